@@ -1,0 +1,26 @@
+* ============================================================================
+* channel.inc  Sequencer, clock, LED and photocurrent of the channel
+* ============================================================================
+.include fixture.inc
+.include sequencer_rtl.inc
+
+.param ipulse=1u inoise=1n
+
+* Clock and reset through their own source impedance
+VCLK   CLK_S 0 pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
+RCLK   CLK_S CLK 1k
+VRST   RST_S 0 pwl(0 0 2.2u 0 2.205u {vdd})
+RRST   RST_S RST_N 1k
+RLED   LED_EN_S LED_EN 1k
+
+XSEQ CLK RST_N LED_EN TRACK_S READ_S LED_ON VDD sequencer_rtl
+
+* LED driver with 1 us edges
+ALED   LED_ON LED slew_led
+.model slew_led slew(rise_slope={vdd/1u} fall_slope={vdd/1u})
+
+* Photocurrent
+* AMBIENT carries the ambient photocurrent in uA. The shot noise is a
+* seeded 1 nA rms sequence at 1 us steps, sized from 2qI over 0.5 MHz.
+BPD    VPD IN i = {1u} * v(AMBIENT) + {ipulse} * v(LED) / {vdd}
+IPDN   VPD IN dc 0 trrandom(2 1u 0 {inoise} 0)

@@ -1,0 +1,33 @@
+* ============================================================================
+* fixture.inc  Supplies, photodiode, next stage and the IP
+* ============================================================================
+.include ../cells/ambient_memory.spice
+
+* Supply and bias reference
+* IBIAS comes from a 50 nA source with 10 kohm and 1 pF of its own.
+VDD    VDD 0 {vdd}
+IBIAS  VDD IBIAS_S 50n
+RBIAS  IBIAS_S IBIAS 10k
+CBIAS  IBIAS 0 1p
+
+* Photodiode, cathode on VPD
+* The benches add their photocurrent from VPD into IN.
+VPD    VPD_S 0 1.8
+RPD    VPD_S VPD 100
+CPD    VPD IN 20p
+
+* Next stage held near 0.9 V
+* The current that it delivers into OUT is -i(VNEXT).
+VNEXT  NEXT 0 0.9
+RNEXT  NEXT OUT 10k
+CNEXT  OUT 0 2p
+
+* Phase controls through 1 kohm
+RTRACK TRACK_S TRACK 1k
+RREAD  READ_S READ 1k
+
+XDUT VDD 0 IN OUT IBIAS TRACK READ ambient_memory
+
+* Parameters as node voltages
+* The control blocks can't read .param values, so each is held on a node.
+VPAR_VDD PAR_VDD 0 {vdd}

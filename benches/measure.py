@@ -1,0 +1,273 @@
+#!/usr/bin/env python3
+# ============================================================================
+# measure.py  Pulse, residue, settling and overshoot figures
+# ============================================================================
+import argparse
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+NANO         = 1e-9
+MICRO        = 1e-6
+RESIDUE_SPAN = 0.5e-6
+HELD_SPAN    = 2e-6
+TRACK_FILE   = re.compile(r"track_([A-Za-z0-9]+)_.+\.dat")
+
+
+class MeasureError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Records
+# ----------------------------------------------------------------------------
+def read_record(path, names):
+    path = Path(path)
+    try:
+        lines = path.read_text(errors="replace").splitlines()
+    except OSError as error:
+        raise MeasureError(error.strerror or str(error)) from None
+    if not lines:
+        raise MeasureError("empty file")
+
+    header = lines[0].split()
+    wanted = ["time", *names]
+    missing = [name for name in wanted if name not in header]
+    if missing:
+        raise MeasureError(f"no column {', '.join(missing)} in header {header}")
+    if len(set(header)) != len(header):
+        raise MeasureError(f"repeated column name in header {header}")
+
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise MeasureError(f"line {number} does not parse: {line.strip()!r}") from None
+        if len(values) != len(header):
+            raise MeasureError(f"line {number} has {len(values)} fields, header has {len(header)}")
+        if not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"line {number} holds a value that is not finite")
+        rows.append(values)
+
+    if len(rows) < 2:
+        raise MeasureError("fewer than two samples")
+    data = np.array(rows)
+    record = {name: data[:, header.index(name)] for name in wanted}
+    if np.any(np.diff(record["time"]) < 0) or record["time"][-1] <= record["time"][0]:
+        raise MeasureError("time does not increase")
+    return record
+
+
+# ----------------------------------------------------------------------------
+# Waveform primitives
+# ----------------------------------------------------------------------------
+def edges(time, signal, level):
+    above = signal > level
+    rises, falls = [], []
+    for i in np.flatnonzero(above[1:] != above[:-1]):
+        fraction = (level - signal[i]) / (signal[i + 1] - signal[i])
+        crossing = float(time[i] + fraction * (time[i + 1] - time[i]))
+        (rises if above[i + 1] else falls).append(crossing)
+    return rises, falls
+
+
+def high_windows(rises, falls):
+    windows = []
+    for rise in rises:
+        later = [fall for fall in falls if fall > rise]
+        if later:
+            windows.append((rise, later[0]))
+    return windows
+
+
+def logic_level(signal, vdd):
+    # Without --vdd the rail is read from the signal itself, since a logic
+    # signal of these benches swings from 0 to vdd.
+    return (vdd if vdd is not None else float(signal.max())) / 2
+
+
+def mean(time, values, start, stop):
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start / MICRO:.4g} to {stop / MICRO:.4g} us "
+                           f"is not inside the record")
+    inside = (time > start) & (time < stop)
+    ends = np.interp([start, stop], time, values)
+    t = np.concatenate(([start], time[inside], [stop]))
+    v = np.concatenate(([ends[0]], values[inside], [ends[1]]))
+    return float(np.sum(np.diff(t) * (v[1:] + v[:-1])) / 2 / (stop - start))
+
+
+# ----------------------------------------------------------------------------
+# Channel pulse and ambient residue
+# ----------------------------------------------------------------------------
+def pulse_figures(path, vdd, pulses, pulse_amps):
+    record = read_record(path, ["led_on", "read", "iout"])
+    time, iout = record["time"], record["iout"]
+
+    led = high_windows(*edges(time, record["led_on"], vdd / 2))
+    if len(led) != pulses:
+        raise MeasureError(f"{len(led)} complete LED windows, {pulses} expected")
+    _, read_falls = edges(time, record["read"], vdd / 2)
+
+    figures = {}
+    errors = []
+    for k, (rise, fall) in enumerate(led, start=1):
+        current = mean(time, iout, (rise + fall) / 2, fall)
+        figures[f"pulse{k}_na"] = current / NANO
+        errors.append(abs(current - pulse_amps) / NANO)
+    figures["pulse_error_na"] = max(errors)
+
+    residues = []
+    for k, (_, fall) in enumerate(led, start=1):
+        after = [t for t in read_falls if t > fall]
+        if not after:
+            raise MeasureError(f"read does not fall after LED window {k}")
+        if after[0] - RESIDUE_SPAN < fall:
+            raise MeasureError(f"read falls within 0.5 us of the end of LED window {k}")
+        residue = mean(time, iout, after[0] - RESIDUE_SPAN, after[0]) / NANO
+        figures[f"residue{k}_na"] = residue
+        residues.append(abs(residue))
+    figures["residue_na"] = max(residues)
+    return figures
+
+
+# ----------------------------------------------------------------------------
+# Track settling and overshoot
+# ----------------------------------------------------------------------------
+def track_run(path, level, vdd):
+    record = read_record(path, ["track", "read", "iout", "g"])
+    time = record["time"]
+
+    track = high_windows(*edges(time, record["track"], logic_level(record["track"], vdd)))
+    if not track:
+        raise MeasureError("no complete track window")
+    start, stop = track[-1]
+
+    read_rises, read_falls = edges(time, record["read"], logic_level(record["read"], vdd))
+    if not read_falls or read_falls[-1] <= stop:
+        raise MeasureError("read does not fall after the last track window")
+    read_fall = read_falls[-1]
+    read_rise = max((t for t in read_rises if t < read_fall), default=None)
+    if read_rise is None or read_rise < stop:
+        raise MeasureError("read does not rise after the last track window")
+    if read_fall - read_rise < HELD_SPAN:
+        raise MeasureError("read is high for less than 2 us")
+
+    held = level - mean(time, record["iout"], read_fall - HELD_SPAN, read_fall)
+    return {"window": (stop - start) / MICRO, "held": held,
+            "time": time, "g": record["g"], "start": start, "stop": stop}
+
+
+def settling_time(runs, tolerance):
+    reference = max(runs, key=lambda run: run["window"])
+    limit = tolerance * abs(reference["held"])
+
+    # Take the shortest window from which every longer window is settled too.
+    # A ringing loop can pass one short window by chance, and this rule does
+    # not credit it.
+    failing = max((run["window"] for run in runs
+                   if abs(run["held"] - reference["held"]) > limit), default=-math.inf)
+    passing = [run["window"] for run in runs if run["window"] > failing]
+    if not passing:
+        raise MeasureError("a window as long as the reference is not settled")
+    return min(passing), reference
+
+
+def overshoot(run):
+    time, g = run["time"], run["g"]
+    first, final = np.interp([run["start"], run["stop"]], time, g)
+    move = final - first
+    if move == 0:
+        raise MeasureError("g does not move over the last track window")
+    inside = (time >= run["start"]) & (time <= run["stop"])
+    beyond = (g[inside] - final) * np.sign(move)
+    return max(0.0, float(beyond.max(initial=0.0))) / abs(move) * 100
+
+
+def settling_figures(paths, tolerance, level, vdd):
+    groups = {}
+    for path in paths:
+        match = TRACK_FILE.fullmatch(Path(path).name)
+        if not match:
+            raise MeasureError(f"{path}: name is not track_<group>_<anything>.dat")
+        try:
+            run = track_run(path, level, vdd)
+        except MeasureError as error:
+            raise MeasureError(f"{path}: {error}") from None
+        groups.setdefault(match.group(1), []).append(run)
+
+    settling, overshoots = {}, {}
+    for group, runs in sorted(groups.items()):
+        if len(runs) < 2:
+            raise MeasureError(f"group {group} has only one track file")
+        try:
+            settling[group], reference = settling_time(runs, tolerance)
+            overshoots[group] = overshoot(reference)
+        except MeasureError as error:
+            raise MeasureError(f"group {group}: {error}") from None
+
+    figures = {f"settling_{group}_us": value for group, value in settling.items()}
+    figures["settling_us"] = max(settling.values())
+    figures.update({f"overshoot_{group}_pct": value for group, value in overshoots.items()})
+    figures["overshoot_pct"] = max(overshoots.values())
+    return figures
+
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+def finite(text):
+    value = float(text)
+    if not math.isfinite(value):
+        raise argparse.ArgumentTypeError(f"{text} is not a finite number")
+    return value
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Figures from ngspice wrdata files")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    pulse = commands.add_parser("pulse", help="LED pulse error and ambient residue")
+    pulse.add_argument("--vdd", type=finite, required=True)
+    pulse.add_argument("--pulses", type=int, required=True)
+    pulse.add_argument("--pulse-amps", type=finite, default=1e-6)
+    pulse.add_argument("file")
+
+    settling = commands.add_parser("settling", help="track settling time and overshoot")
+    settling.add_argument("--tolerance", type=finite, required=True)
+    settling.add_argument("--level", type=finite, required=True)
+    settling.add_argument("--vdd", type=finite)
+    settling.add_argument("files", nargs="+")
+
+    args = parser.parse_args(argv)
+    if args.vdd is not None and not args.vdd > 0:
+        parser.error("--vdd must be positive")
+    if args.command == "pulse" and args.pulses < 1:
+        parser.error("--pulses must be at least 1")
+    if args.command == "settling" and not args.tolerance > 0:
+        parser.error("--tolerance must be positive")
+
+    try:
+        if args.command == "pulse":
+            figures = pulse_figures(args.file, args.vdd, args.pulses, args.pulse_amps)
+        else:
+            figures = settling_figures(args.files, args.tolerance, args.level, args.vdd)
+    except MeasureError as error:
+        where = f"{args.file}: " if args.command == "pulse" else ""
+        print(f"measure.py {args.command}: {where}{error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,48 @@
+* ============================================================================
+* cascode_bias.spice  VCASN and VCASP from the IBIAS reference
+* ============================================================================
+.subckt cascode_bias IBIAS VCASN VCASP KEEP VDD VSS
+
+* VCASN stack
+* IBIAS flows into a long diode over a long triode device. The pair sits
+* at a current density near that of M1C and M2C at 11 uA, so VCASN is
+* about 0.1 V above their Vgs at 11 uA and 0.2 V above it at 1 uA.
+XNA   IBIAS IBIAS NB VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNB1  NB IBIAS NB2 VSS    sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNB2  NB2 IBIAS VSS VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Pin filter
+* The pin carries the reference's own noise and edges, so VCASN is taken
+* through about 30 kohm of poly into the decoupling below.
+XRF   IBIAS VCASN VSS     sky130_fd_pr__res_high_po w=0.35 l=30
+
+* Sink for the VCASP stack
+XNC   VCASP VCASN NC VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XND1  NC VCASN ND2 VSS    sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XND2  ND2 VCASN VSS VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* VCASP diode
+* A regular-threshold diode in weak inversion, against the low-threshold
+* cascodes, leaves M3 and M4 at least 60 mV above Vdsat at 11 uA.
+XPA   VCASP VCASP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Keep-alive current into IN
+* About 12 nA, mirrored from the VCASP diode, keeps M1 conducting at zero
+* photocurrent. Without it IN sinks towards ground in darkness and the
+* 20 pF photodiode must be recharged before the memory can settle.
+XPK   KEEP VCASP VDD VDD  sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Decoupling
+* Both lines are high-impedance at 50 nA, so MOS capacitors hold them
+* against the drain steps of the cascodes at the read edges.
+XCN   VSS VCASN VSS VSS   sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCP   VDD VCASP VDD VDD   sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* Wire loads
+CW_CN VCASN VSS 20f
+CW_CP VCASP VSS 20f
+CW_NB NB VSS 2f
+CW_NC NC VSS 2f
+CW_NB2 NB2 VSS 1f
+CW_ND2 ND2 VSS 1f
+.ends cascode_bias

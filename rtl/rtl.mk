@@ -1,0 +1,50 @@
+# ============================================================================
+# rtl.mk  Sequencer RTL build, Icarus test and d_cosim run
+# ============================================================================
+
+RTL_BUILD   := build/rtl
+COSIM_BUILD := build/cosim
+IVERILOG    := iverilog -g2012
+VVP         := vvp -n
+NGSPICE     := ngspice -b
+
+.PHONY: rtl test-rtl cosim-rtl
+
+# ----------------------------------------------------------------------------
+# Build
+# ----------------------------------------------------------------------------
+rtl: $(RTL_BUILD)/phase_sequencer.vvp
+
+$(RTL_BUILD)/phase_sequencer.vvp: rtl/phase_sequencer.sv
+	@mkdir -p $(@D)
+	$(IVERILOG) -o $@ $<
+
+$(RTL_BUILD)/phase_sequencer_tb.vvp: rtl/phase_sequencer.sv tests/rtl/phase_sequencer_tb.sv
+	@mkdir -p $(@D)
+	$(IVERILOG) -o $@ $^
+
+# ----------------------------------------------------------------------------
+# Icarus test
+# ----------------------------------------------------------------------------
+# The log is checked for the closing line as well as the exit status, so a
+# testbench that stops early also fails.
+test-rtl: $(RTL_BUILD)/phase_sequencer_tb.vvp
+	$(VVP) $< > $(RTL_BUILD)/sequencer_test.log; status=$$?; \
+	cat $(RTL_BUILD)/sequencer_test.log; \
+	test $$status -eq 0 && grep -q '^sequencer_test: [0-9]* passed, 0 failed$$' $(RTL_BUILD)/sequencer_test.log
+
+# ----------------------------------------------------------------------------
+# d_cosim run
+# ----------------------------------------------------------------------------
+# The deck runs in its own folder with a link to the .vvp and $ROOT taken
+# out of the path, because ngspice lowers the case of the sim_args path.
+# Standard input is closed because ngspice waits on it when the .vvp is
+# missing.
+cosim-rtl: $(RTL_BUILD)/phase_sequencer.vvp
+	@mkdir -p $(COSIM_BUILD)
+	ln -sf ../rtl/phase_sequencer.vvp $(COSIM_BUILD)/phase_sequencer.vvp
+	sed 's|$$ROOT/build/rtl/||' benches/sequencer_rtl.inc > $(COSIM_BUILD)/sequencer_rtl.inc
+	sed 's|\.\./\.\./benches/||' tests/cosim/sequencer_cosim.sp > $(COSIM_BUILD)/sequencer_cosim.sp
+	cd $(COSIM_BUILD) && $(NGSPICE) sequencer_cosim.sp < /dev/null > sequencer_cosim.log 2>&1; \
+	status=$$?; grep -E '^(track_fall|read_rise|led_on_rise) *=' sequencer_cosim.log; \
+	test $$status -eq 0 && test $$(grep -cE '^(track_fall|read_rise|led_on_rise) *=' sequencer_cosim.log) -eq 3

@@ -1,0 +1,349 @@
+# ============================================================================
+# test_measure.py  Known answers and failures of benches/measure.py
+# ============================================================================
+import importlib.util
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT    = Path(__file__).resolve().parents[1]
+MEASURE = ROOT / "benches" / "measure.py"
+US      = 1e-6
+NS      = 1e-9
+UA      = 1e-6
+NA      = 1e-9
+
+spec = importlib.util.spec_from_file_location("measure", MEASURE)
+measure = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(measure)
+
+
+# ----------------------------------------------------------------------------
+# Synthetic wrdata records
+# ----------------------------------------------------------------------------
+def write_wrdata(path, columns):
+    # Header and number layout of ngspice-45 wrdata under wr_singlescale and
+    # wr_vecnames, which measure.py must read as the benches write it.
+    with open(path, "w") as handle:
+        handle.write("".join(f" {name:<15}" for name in columns) + "\n")
+        for row in zip(*columns.values()):
+            handle.write("".join(f"{value: .8e} " for value in row) + "\n")
+    return path
+
+
+def uneven_grid(end, corners, largest, seed=1):
+    steps = np.random.default_rng(seed).uniform(largest / 10, largest, int(2 * end / largest) + 10)
+    times = np.concatenate(([0.0], np.cumsum(steps), corners, [end]))
+    return np.unique(times[(times >= 0) & (times <= end)])
+
+
+def logic(times, highs, vdd, edge=10 * NS):
+    points = []
+    for rise, fall in highs:
+        points += [(rise - edge / 2, 0.0), (rise + edge / 2, vdd),
+                   (fall - edge / 2, vdd), (fall + edge / 2, 0.0)]
+    x, y = zip(*sorted(points))
+    return np.interp(times, x, y)
+
+
+def corners_of(*point_lists):
+    return [t for points in point_lists for t, _ in points]
+
+
+# ----------------------------------------------------------------------------
+# Channel pulse records
+# ----------------------------------------------------------------------------
+PERIOD = 40 * US
+WIDTH  = 20 * US
+
+
+def pulse_file(path, halves, residues=None, vdd=1.8):
+    residues = residues or [0.0] * len(halves)
+    leds, reads, current = [], [], [(0.0, 0.0)]
+    for k, ((first, second), residue) in enumerate(zip(halves, residues)):
+        start = 5 * US + k * PERIOD
+        stop = start + WIDTH
+        leds.append((start, stop))
+        reads.append((start - 1 * US, stop + 2 * US))
+        current += [(start - 1 * US, 0.0), (start - 1 * US + 10 * NS, residue),
+                    (start, residue), (start + 0.5 * US, first),
+                    (start + WIDTH / 2 - 10 * NS, first), (start + WIDTH / 2, second),
+                    (stop, second), (stop + 1 * US, residue + 300 * NA),
+                    (stop + 1.5 * US, residue), (stop + 2 * US, residue),
+                    (stop + 2 * US + 10 * NS, 0.0)]
+
+    # Windows cut by the record ends
+    end = 5 * US + len(halves) * PERIOD
+    leds = [(-1 * US, 1 * US), *leds, (end - 1 * US, end + 1 * US)]
+
+    edges = [t for window in leds + reads for t in window]
+    edges += [t + d for t in edges for d in (-5 * NS, 5 * NS)]
+    times = uneven_grid(end, corners_of(current) + edges, 200 * NS)
+    x, y = zip(*current)
+    return write_wrdata(path, {"time": times, "led_on": logic(times, leds, vdd),
+                               "read": logic(times, reads, vdd),
+                               "iout": np.interp(times, x, y)})
+
+
+def run(capsys, *argv):
+    code = measure.main([str(arg) for arg in argv])
+    out, err = capsys.readouterr()
+    figures = {}
+    for line in out.splitlines():
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    return code, figures, err
+
+
+def pulse(capsys, path, pulses, *extra):
+    return run(capsys, "pulse", "--vdd", 1.8, "--pulses", pulses, *extra, path)
+
+
+@pytest.mark.parametrize("amps, error_na", [
+    (1.000 * UA, 0.0),
+    (1.050 * UA, 50.0),
+    (-1.000 * UA, 2000.0),
+    (2.000 * UA, 1000.0),
+])
+def test_pulse_known_answers(tmp_path, capsys, amps, error_na):
+    code, figures, _ = pulse(capsys, pulse_file(tmp_path / "pulse.dat", [(amps, amps)]), 1)
+    assert code == 0
+    assert figures["pulse1_na"] == pytest.approx(amps / NA, abs=1e-3)
+    assert figures["pulse_error_na"] == pytest.approx(error_na, abs=1e-3)
+
+
+@pytest.mark.parametrize("order", [(1.000, 1.050), (1.050, 1.000)])
+def test_pulse_worst_of_two(tmp_path, capsys, order):
+    halves = [(amps * UA, amps * UA) for amps in order]
+    code, figures, _ = pulse(capsys, pulse_file(tmp_path / "pulse.dat", halves), 2)
+    assert code == 0
+    assert figures["pulse1_na"] == pytest.approx(order[0] * 1000, abs=1e-3)
+    assert figures["pulse2_na"] == pytest.approx(order[1] * 1000, abs=1e-3)
+    assert figures["pulse_error_na"] == pytest.approx(50.0, abs=1e-3)
+
+
+def test_pulse_uses_second_half(tmp_path, capsys):
+    path = pulse_file(tmp_path / "pulse.dat", [(1.3 * UA, 1.0 * UA)])
+    code, figures, _ = pulse(capsys, path, 1)
+    assert code == 0
+    assert figures["pulse1_na"] == pytest.approx(1000.0, abs=1e-3)
+    assert figures["pulse_error_na"] == pytest.approx(0.0, abs=1e-3)
+
+
+def test_pulse_amps_option(tmp_path, capsys):
+    path = pulse_file(tmp_path / "pulse.dat", [(2 * UA, 2 * UA)])
+    code, figures, _ = pulse(capsys, path, 1, "--pulse-amps", 2e-6)
+    assert code == 0
+    assert figures["pulse_error_na"] == pytest.approx(0.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("residues", [(12 * NA, -30 * NA), (-30 * NA, 12 * NA)])
+def test_residue_worst_of_two(tmp_path, capsys, residues):
+    path = pulse_file(tmp_path / "pulse.dat", [(1 * UA, 1 * UA)] * 2, residues)
+    code, figures, _ = pulse(capsys, path, 2)
+    assert code == 0
+    assert figures["residue1_na"] == pytest.approx(residues[0] / NA, abs=1e-3)
+    assert figures["residue2_na"] == pytest.approx(residues[1] / NA, abs=1e-3)
+    assert figures["residue_na"] == pytest.approx(30.0, abs=1e-3)
+    assert figures["pulse_error_na"] == pytest.approx(0.0, abs=1e-3)
+
+
+def test_mean_interpolates_window_ends():
+    time = np.array([0.0, 1.0, 1.5, 4.0, 7.0]) * US
+    ramp = time / US
+    assert measure.mean(time, ramp, 0.4 * US, 5.2 * US) == pytest.approx(2.8, rel=1e-12)
+
+
+def test_pulse_command_line(tmp_path):
+    path = pulse_file(tmp_path / "pulse.dat", [(1 * UA, 1 * UA), (1.05 * UA, 1.05 * UA)])
+    result = subprocess.run([sys.executable, "benches/measure.py", "pulse", "--vdd", "1.8",
+                             "--pulses", "2", str(path)],
+                            cwd=ROOT, capture_output=True, text=True, check=True)
+    assert "pulse_error_na = 50\n" in result.stdout
+
+
+# ----------------------------------------------------------------------------
+# Track settling records
+# ----------------------------------------------------------------------------
+LEVEL  = 1 * UA
+HELD   = 0.98 * UA
+WINDOW = 40
+
+
+def settle_from_zero(window):
+    return HELD * (1 + 0.2 * math.exp(-window / 2))
+
+
+def settle_from_ten(window):
+    return HELD * (1 - 0.3 * math.exp(-window / 1))
+
+
+def no_overshoot(t):
+    return 0.8 + 0.2 * math.exp(-t / (1 * US))
+
+
+def damped(start, final, tau, period):
+    return lambda t: final + (start - final) * math.exp(-t / tau) * math.cos(2 * math.pi * t / period)
+
+
+def damped_peak_pct(tau, period):
+    wt = 2 * math.pi / period * tau
+    peak = (math.pi - math.atan(1 / wt)) / (2 * math.pi / period)
+    return 100 * math.exp(-peak / tau) * wt / math.sqrt(1 + wt ** 2)
+
+
+def track_file(folder, group, window, held, g_curve=no_overshoot, vdd=1.62, level=LEVEL):
+    start = 4 * US
+    stop = start + window * US
+    read_rise = stop + 1 * US
+    read_fall = read_rise + 6 * US
+    end = read_fall + 1 * US
+    tracks = [(-1 * US, 0.3 * US), (0.5 * US, 0.8 * US), (start, stop)]
+    reads = [(1 * US, 3 * US), (read_rise, read_fall)]
+
+    # The early part of read holds another current, so a misplaced span shows
+    current = [(0.0, 0.0), (1 * US, 0.0), (1 * US + 10 * NS, 0.5 * UA),
+               (3 * US, 0.5 * UA), (3 * US + 10 * NS, 0.0),
+               (read_rise, 0.0), (read_rise + 10 * NS, level - 0.5 * UA),
+               (read_rise + 3 * US, level - 0.5 * UA), (read_rise + 3.5 * US, level - held),
+               (read_fall, level - held), (read_fall + 10 * NS, 0.0)]
+
+    edges = [t for pair in tracks + reads for t in pair]
+    edges += [t + d for t in edges for d in (-5 * NS, 5 * NS)]
+    times = uneven_grid(end, corners_of(current) + edges, 20 * NS)
+    x, y = zip(*current)
+    g = np.array([g_curve(min(max(t - start, 0.0), stop - start)) for t in times])
+    path = folder / f"track_{group}_w{window:g}us.dat"
+    return write_wrdata(path, {"time": times, "track": logic(times, tracks, vdd),
+                               "read": logic(times, reads, vdd),
+                               "iout": np.interp(times, x, y), "g": g})
+
+
+def group_files(folder, group, curve, g_curve=no_overshoot, windows=(*range(1, 13), WINDOW),
+                level=LEVEL):
+    return [track_file(folder, group, window, curve(window),
+                       g_curve if window == max(windows) else no_overshoot, level=level)
+            for window in windows]
+
+
+def settling(capsys, files, *extra):
+    return run(capsys, "settling", "--tolerance", 0.005, "--level", LEVEL, *extra, *files)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_settling_worst_of_two_groups(tmp_path, capsys, swap):
+    rising = damped(0.9, 1.0, 2 * US, 4 * US)
+    falling = damped(1.0, 0.7, 1 * US, 3 * US)
+    curves = [(settle_from_zero, rising), (settle_from_ten, falling)]
+    if swap:
+        curves.reverse()
+    files = (group_files(tmp_path, "from0", *curves[0])
+             + group_files(tmp_path, "from10u", *curves[1]))
+
+    # 0.2 exp(-T/2) <= 0.005 from T = 7.4 us, 0.3 exp(-T) <= 0.005 from 4.1 us
+    slow, fast = (8.0, 5.0) if not swap else (5.0, 8.0)
+    peak_rising = damped_peak_pct(2 * US, 4 * US)
+    peak_falling = damped_peak_pct(1 * US, 3 * US)
+    if swap:
+        peak_rising, peak_falling = peak_falling, peak_rising
+
+    code, figures, _ = settling(capsys, files)
+    assert code == 0
+    assert figures["settling_from0_us"] == pytest.approx(slow, abs=1e-3)
+    assert figures["settling_from10u_us"] == pytest.approx(fast, abs=1e-3)
+    assert figures["settling_us"] == pytest.approx(8.0, abs=1e-3)
+    assert figures["overshoot_from0_pct"] == pytest.approx(peak_rising, rel=2e-3)
+    assert figures["overshoot_from10u_pct"] == pytest.approx(peak_falling, rel=2e-3)
+    assert figures["overshoot_pct"] == pytest.approx(max(peak_rising, peak_falling), rel=2e-3)
+
+
+def test_settling_ignores_a_lucky_short_window(tmp_path, capsys):
+    errors = {2: 0.08, 3: -0.001, 4: -0.03, 5: 0.012, 6: -0.004, 7: 0.002,
+              8: -0.001, 10: 0.0005, WINDOW: 0.0}
+    files = [track_file(tmp_path, "ring", window, HELD * (1 + error))
+             for window, error in errors.items()]
+    code, figures, _ = settling(capsys, files)
+    assert code == 0
+    assert figures["settling_ring_us"] == pytest.approx(6.0, abs=1e-3)
+
+
+def test_settling_one_group(tmp_path, capsys):
+    files = group_files(tmp_path, "from0", lambda window: 10 * settle_from_zero(window),
+                        windows=(4, 6, 8, 10, WINDOW), level=10 * LEVEL)
+    code, figures, _ = run(capsys, "settling", "--tolerance", 0.005, "--level", 10 * LEVEL,
+                           "--vdd", 1.62, *files)
+    assert code == 0
+    assert figures == pytest.approx({"settling_from0_us": 8.0, "settling_us": 8.0,
+                                     "overshoot_from0_pct": 0.0, "overshoot_pct": 0.0},
+                                    abs=1e-3)
+
+
+# ----------------------------------------------------------------------------
+# Failures
+# ----------------------------------------------------------------------------
+def assert_fails(code, figures, err):
+    assert code != 0
+    assert figures == {}
+    assert err.strip()
+
+
+def edit_line(path, number, edit):
+    lines = path.read_text().splitlines(keepends=True)
+    fields = lines[number].split()
+    lines[number] = " ".join(edit(fields)) + "\n"
+    path.write_text("".join(lines))
+    return path
+
+
+def replace_field(index, text):
+    return lambda fields: fields[:index] + [text] + fields[index + 1:]
+
+
+@pytest.mark.parametrize("damage", ["missing file", "missing column", "garbled line",
+                                    "nan", "short line", "empty", "header only",
+                                    "wrong count", "no read fall"])
+def test_pulse_failures(tmp_path, capsys, damage):
+    path = pulse_file(tmp_path / "pulse.dat", [(1 * UA, 1 * UA)] * 2)
+    pulses = 2
+    if damage == "missing file":
+        path = tmp_path / "absent.dat"
+    elif damage == "missing column":
+        edit_line(path, 0, replace_field(2, "rd"))
+    elif damage == "garbled line":
+        edit_line(path, 40, replace_field(2, "0.0.0"))
+    elif damage == "nan":
+        edit_line(path, 40, replace_field(3, "nan"))
+    elif damage == "short line":
+        edit_line(path, 40, lambda fields: fields[:3])
+    elif damage == "empty":
+        path.write_text("")
+    elif damage == "header only":
+        path.write_text(path.read_text().splitlines(keepends=True)[0])
+    elif damage == "wrong count":
+        pulses = 3
+    elif damage == "no read fall":
+        lines = path.read_text().splitlines(keepends=True)
+        cut = next(i for i, line in enumerate(lines[1:], 1) if float(line.split()[0]) > 66 * US)
+        path.write_text("".join(lines[:cut]))
+    assert_fails(*pulse(capsys, path, pulses))
+
+
+@pytest.mark.parametrize("damage", ["missing file", "missing column", "garbled line",
+                                    "bad name", "single file"])
+def test_settling_failures(tmp_path, capsys, damage):
+    files = group_files(tmp_path, "from0", settle_from_zero, windows=(4, 8, WINDOW))
+    if damage == "missing file":
+        files[1] = tmp_path / "track_from0_w9us.dat"
+    elif damage == "missing column":
+        edit_line(files[0], 0, replace_field(4, "v"))
+    elif damage == "garbled line":
+        edit_line(files[2], 100, replace_field(4, "8.0e-01x"))
+    elif damage == "bad name":
+        files[0] = files[0].rename(tmp_path / "hold_from0.dat")
+    elif damage == "single file":
+        files = files[-1:]
+    assert_fails(*settling(capsys, files))
