@@ -43,8 +43,8 @@ The following table lists the findings and their results.
      - hold bench at tt, 1 and 10 uA, with the X3 dump current in track;
        planted fault ``swapped_dump_drive`` on channel_pattern
      - Met. Transfer error 0.08 % at 10 uA, 27 C. X3 dump current in
-       track below 0.001 nA at every corner. The fault result is in the
-       sign-off report of the CI run.
+       track below 0.001 nA at every corner. The planted fault is caught
+       with 30080 nA on channel_pattern (CI run of commit 176ee60).
    * - R3
      - Sign of the OUT current
      - perfect memory, 5 uA ambient, 1 uA pulse read as 2000 nA

@@ -26,7 +26,30 @@ doc/datasheet.rst.
 
 ## Results
 
-RESULTS_TABLE
+The table below is spec/table.md of one run of `.ci/run` on a clean clone of
+commit 176ee60, which ended in SIGNOFF OPEN. Every figure is from the schematic
+with estimated wire loads, since the core is not drawn yet; the rows that the
+specification sets on the extracted core are therefore met on the schematic
+only. The rows not measured are listed, with their reasons, in
+signoff/pending.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Transfer error, 10 uA, 100 us hold, extracted core | at most 2 | 0.36989 | % | ss iin=1e-05 thold=0.0001 | 0.060933 | 0.36989 | met on the schematic |
+| Absolute error, 1 uA, 100 us hold, 85 C, extracted core | at most 40 | 2.9315 | nA | ff iin=1e-06 temp=85 thold=0.0001 | 0.67032 | 2.9315 | met on the schematic |
+| Transfer-error sigma, 10 uA, 100 us hold, mismatch | at most 1 | 0.50764 | % | tt iin=1e-05 thold=0.0001, sigma of 30 samples | 0.50764 | 0.50764 | met on the schematic |
+| Track settling to 0.5 %, 1 uA | at most 20 | 8 | us | ss | 8 | 8 | met on the schematic |
+| Whole channel, 5 uA ambient and 1 uA pulse, output pulse error | at most 100 | 12.873 | nA | ss | 2.3422 | 12.873 | met on the schematic |
+| Supply current, 10 uA input, one cycle | at most 60 | 20.209 | uA | tt iin=1e-05 thold=0.0001 | 20.209 | 20.209 | met on the schematic |
+| Whole channel, ambient pattern 1, 5, 2, 4 uA, 1 uA pulses, worst pulse error | at most 100 | 2.9371 | nA | tt | 2.9371 | 2.9371 | met on the schematic |
+| Model against transistors, transfer error at 10 uA, 100 us hold | at most 0.5 |  | pp |  |  |  | not measured |
+| Sequencer self-checking bench, failed checks | at most 0 |  |  |  |  |  | not measured |
+| Sequencer reset test, unknown outputs after reset | at most 0 |  |  |  |  |  | not measured |
+| Sequencer worst setup and hold slack, slow corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
+| Sequencer worst setup and hold slack, fast corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
+| Sequencer routed layout, DRC violations and unrouted nets | at most 0 |  |  |  |  |  | not measured |
+| Transfer error, 10 uA, 1 ms hold, 85 C, extracted core | at most 2 | 1.014 | % | ff iin=1e-05 temp=85 thold=0.001 | 0.25947 | 1.014 | met on the schematic (stretch) |
+| Static supply current, zero input | at most 100 | 206.78 | nA | tt | 206.78 | 206.78 | missed on the schematic (stretch) |
 
 ## Use
 
