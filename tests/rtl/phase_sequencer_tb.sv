@@ -107,17 +107,22 @@ module phase_sequencer_tb;
     // Sequences
     // ------------------------------------------------------------------------
 
+    // Ticks 0 to 2 after a sampling edge
+    task automatic expect_rising_ticks(input string what);
+        expect_outputs(3'b000, {what, ", tick 0"});
+        wait_ticks(1);
+        expect_outputs(3'b010, {what, ", tick 1"});
+        wait_ticks(1);
+        expect_outputs(3'b011, {what, ", tick 2"});
+    endtask
+
     // Raise led_en with track settled, and check the rising ticks
     task automatic check_rise(input string what);
         led_en = 1'b1;
         wait_ticks(SYNC_TICKS - 1);
         expect_outputs(3'b100, {what, ", before tick 0"});
         wait_ticks(1);
-        expect_outputs(3'b000, {what, ", tick 0"});
-        wait_ticks(1);
-        expect_outputs(3'b010, {what, ", tick 1"});
-        wait_ticks(1);
-        expect_outputs(3'b011, {what, ", tick 2"});
+        expect_rising_ticks(what);
     endtask
 
     // Drop led_en with the LED on, raise it again after low_ticks (zero
@@ -155,11 +160,7 @@ module phase_sequencer_tb;
             record(sample_ticks == expected_ticks,
                    $sformatf("%s: sampling edge after %0d ticks of track, expected %0d",
                              what, sample_ticks, expected_ticks));
-        expect_outputs(3'b000, {what, ", tick 0"});
-        wait_ticks(1);
-        expect_outputs(3'b010, {what, ", tick 1"});
-        wait_ticks(1);
-        expect_outputs(3'b011, {what, ", tick 2"});
+        expect_rising_ticks(what);
     endtask
 
     // Pulse led_en high for high_ticks with track settled; the LED must
