@@ -26,10 +26,4 @@ XSWP  D2 READ X3 VDD   sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd
 * Read switch, D2 to OUT
 XSRN  D2 READ OUT VSS  sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSRP  D2 READ_B OUT VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* Wire loads
-CW_IN IN VSS 20f
-CW_N1 N1 VSS 5f
-CW_N2 N2 VSS 5f
-CW_D2 D2 VSS 10f
 .ends input_mirror

@@ -30,9 +30,4 @@ XSD   G TRACK_B G VSS  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd
 * Dump switch of X3
 * Closes with READ so that M3 keeps conducting, into DUMP, while M4 reads.
 XSX   X3 READ DUMP VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* Wire loads
-CW_G  G VSS 30f
-CW_S3 S3 VSS 10f
-CW_X3 X3 VSS 10f
 .ends memory_cell

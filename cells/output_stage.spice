@@ -28,10 +28,4 @@ XMD1  DUMP DUMP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd
 XMD2  DUMP DUMP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMD3  DUMP DUMP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMD4  DUMP DUMP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
-
-* Wire loads
-CW_S4 S4 VSS 10f
-CW_Y  Y VSS 10f
-CW_DP DUMP VSS 10f
-CW_O  OUT VSS 20f
 .ends output_stage
