@@ -33,9 +33,10 @@ signoff: rtl
 # ----------------------------------------------------------------------------
 # Design-review runs
 # ----------------------------------------------------------------------------
-# Saturation margins in track and read at the slow and skewed corners.
+# Saturation margins in track and read, and the X3 dump current in track,
+# on the schematic at the typical, slow and skewed corners.
 headroom:
-	$(SIGNOFF) sim $(CONFIG) headroom --corner ss,sf,fs --at iin=1e-6,5e-6,11e-6
+	$(SIGNOFF) sim $(CONFIG) headroom --schematic --corner tt,ss,sf,fs --at iin=1e-6,5e-6,10e-6,11e-6
 
 clean:
 	rm -rf build

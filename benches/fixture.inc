@@ -4,9 +4,13 @@
 .include ../cells/ambient_memory.spice
 
 * Supply and bias reference
-* IBIAS comes from a 50 nA source with 10 kohm and 1 pF of its own.
+* IBIAS comes from the 50 nA output of the reference's PMOS mirror, with
+* its output resistance and drain capacitance, through 10 kohm and 1 pF of
+* wiring.
 VDD    VDD 0 {vdd}
 IBIAS  VDD IBIAS_S 50n
+ROBIAS VDD IBIAS_S 200meg
+COBIAS IBIAS_S VDD 50f
 RBIAS  IBIAS_S IBIAS 10k
 CBIAS  IBIAS 0 1p
 

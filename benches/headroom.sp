@@ -1,4 +1,4 @@
-* headroom: operating margins in track and read
+* headroom: operating margins in track and read, on the schematic
 * ============================================================================
 * headroom.sp  Saturation margins, G, VCASP and read-switch drop
 * ============================================================================
@@ -24,7 +24,15 @@ save @m.xdut.xcore.xmemory.xm3a.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xmem
 save @m.xdut.xcore.xmemory.xm3k.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xcore.xmemory.xm3k.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 save @m.xdut.xcore.xoutput.xm4a.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xoutput.xm4a.msky130_fd_pr__pfet_01v8[vdsat]
 save @m.xdut.xcore.xoutput.xm4k.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xcore.xoutput.xm4k.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xdut.xcore.xmemory.xsx.msky130_fd_pr__nfet_01v8_lvt[id]
 run
+
+* X3 dump switch in track
+* The switch must carry no signal while M3 tracks. Its device probe needs
+* the schematic, since extraction renumbers devices.
+meas tran dump_track avg @m.xdut.xcore.xmemory.xsx.msky130_fd_pr__nfet_01v8_lvt[id] from=5u to=29u
+let x3_dump_track_na = 1e9 * abs(dump_track)
+print x3_dump_track_na
 
 meas tran m2_vds_track find @m.xdut.xcore.xinput.xm2.msky130_fd_pr__nfet_01v8[vds] at=29u
 meas tran m2_vdsat_track find @m.xdut.xcore.xinput.xm2.msky130_fd_pr__nfet_01v8[vdsat] at=29u

@@ -19,7 +19,6 @@ VPAR_CYCLE PAR_CYCLE 0 {tcycle}
 
 .control
 save i(VNEXT) i(VDD) v(xdut.track_s) v(xdut.xcore.g) v(PAR_VDD) v(PAR_IIN) v(PAR_THOLD) v(PAR_CYCLE)
-save @m.xdut.xcore.xmemory.xsx.msky130_fd_pr__nfet_01v8_lvt[id]
 run
 let half_vdd = v(PAR_VDD)[0] / 2
 let iin = v(PAR_IIN)[0]
@@ -43,11 +42,6 @@ let cycle_start = edge - tcycle
 meas tran idd_mean avg i(VDD) from=$&cycle_start to=$&to_t
 let supply_ua = -1e6 * idd_mean
 print supply_ua
-
-* X3 dump switch in track
-meas tran dump_track avg @m.xdut.xcore.xmemory.xsx.msky130_fd_pr__nfet_01v8_lvt[id] from=5u to=$&edge
-let x3_dump_track_na = 1e9 * abs(dump_track)
-print x3_dump_track_na
 
 * Leakage into G over the hold
 * CG of 7 pF converts the drift of G into the leakage current.

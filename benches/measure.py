@@ -141,7 +141,7 @@ def pulse_figures(path, vdd, pulses, pulse_amps):
 # ----------------------------------------------------------------------------
 # Track settling and overshoot
 # ----------------------------------------------------------------------------
-def track_run(path, level, vdd):
+def track_window(path, vdd):
     record = read_record(path, ["track", "read", "iout", "g"])
     time = record["time"]
 
@@ -149,6 +149,12 @@ def track_run(path, level, vdd):
     if not track:
         raise MeasureError("no complete track window")
     start, stop = track[-1]
+    return record, start, stop
+
+
+def track_run(path, level, vdd):
+    record, start, stop = track_window(path, vdd)
+    time = record["time"]
 
     read_rises, read_falls = edges(time, record["read"], logic_level(record["read"], vdd))
     if not read_falls or read_falls[-1] <= stop:
@@ -191,17 +197,22 @@ def overshoot(run):
     return max(0.0, float(beyond.max(initial=0.0))) / abs(move) * 100
 
 
-def settling_figures(paths, tolerance, level, vdd):
+def track_groups(paths, read):
     groups = {}
     for path in paths:
         match = TRACK_FILE.fullmatch(Path(path).name)
         if not match:
             raise MeasureError(f"{path}: name is not track_<group>_<anything>.dat")
         try:
-            run = track_run(path, level, vdd)
+            run = read(path)
         except MeasureError as error:
             raise MeasureError(f"{path}: {error}") from None
         groups.setdefault(match.group(1), []).append(run)
+    return groups
+
+
+def settling_figures(paths, tolerance, level, vdd):
+    groups = track_groups(paths, lambda path: track_run(path, level, vdd))
 
     settling, overshoots = {}, {}
     for group, runs in sorted(groups.items()):
@@ -217,6 +228,22 @@ def settling_figures(paths, tolerance, level, vdd):
     figures["settling_us"] = max(settling.values())
     figures.update({f"overshoot_{group}_pct": value for group, value in overshoots.items()})
     figures["overshoot_pct"] = max(overshoots.values())
+    return figures
+
+
+def overshoot_figures(paths, vdd):
+    # A step group needs no settling search, only its longest track window.
+    def read(path):
+        record, start, stop = track_window(path, vdd)
+        return {"window": stop - start, "time": record["time"], "g": record["g"],
+                "start": start, "stop": stop}
+
+    figures = {}
+    for group, runs in sorted(track_groups(paths, read).items()):
+        try:
+            figures[f"overshoot_{group}_pct"] = overshoot(max(runs, key=lambda run: run["window"]))
+        except MeasureError as error:
+            raise MeasureError(f"group {group}: {error}") from None
     return figures
 
 
@@ -246,6 +273,10 @@ def main(argv=None):
     settling.add_argument("--vdd", type=finite)
     settling.add_argument("files", nargs="+")
 
+    step = commands.add_parser("overshoot", help="loop overshoot of the longest track window")
+    step.add_argument("--vdd", type=finite)
+    step.add_argument("files", nargs="+")
+
     args = parser.parse_args(argv)
     if args.vdd is not None and not args.vdd > 0:
         parser.error("--vdd must be positive")
@@ -257,8 +288,10 @@ def main(argv=None):
     try:
         if args.command == "pulse":
             figures = pulse_figures(args.file, args.vdd, args.pulses, args.pulse_amps)
-        else:
+        elif args.command == "settling":
             figures = settling_figures(args.files, args.tolerance, args.level, args.vdd)
+        else:
+            figures = overshoot_figures(args.files, args.vdd)
     except MeasureError as error:
         where = f"{args.file}: " if args.command == "pulse" else ""
         print(f"measure.py {args.command}: {where}{error}", file=sys.stderr)

@@ -42,5 +42,19 @@ foreach held 10 0
     wrdata $name track read iout g
   end
 end
+
+* Step from a held 10 uA to 11 uA
+* A small step shows the loop's own damping where it is least damped, which
+* the slewing of a large step would hide.
+alterparam istart=10u
+alterparam ilevel=11u
+alterparam twindow=100u
+reset
+run
+let track = v(xdut.track_s)
+let read = v(xdut.read_s)
+let iout = -i(VNEXT)
+let g = v(xdut.xcore.g)
+wrdata track_to11u_100u.dat track read iout g
 .endc
 .end

@@ -282,6 +282,25 @@ def test_settling_one_group(tmp_path, capsys):
                                     abs=1e-3)
 
 
+@pytest.mark.parametrize("swap", [False, True])
+def test_overshoot_of_step_groups(tmp_path, capsys, swap):
+    curves = [damped(0.9, 0.5, 2 * US, 4 * US), damped(0.9, 0.7, 1 * US, 3 * US)]
+    if swap:
+        curves.reverse()
+    files = [track_file(tmp_path, "to11u", WINDOW, HELD, curves[0]),
+             track_file(tmp_path, "to11u", 5, HELD, no_overshoot),
+             track_file(tmp_path, "to5u", WINDOW, HELD, curves[1])]
+    peaks = [damped_peak_pct(2 * US, 4 * US), damped_peak_pct(1 * US, 3 * US)]
+    if swap:
+        peaks.reverse()
+
+    code, figures, _ = run(capsys, "overshoot", "--vdd", 1.62, *files)
+    assert code == 0
+    assert figures.keys() == {"overshoot_to11u_pct", "overshoot_to5u_pct"}
+    assert figures["overshoot_to11u_pct"] == pytest.approx(peaks[0], rel=2e-3)
+    assert figures["overshoot_to5u_pct"] == pytest.approx(peaks[1], rel=2e-3)
+
+
 # ----------------------------------------------------------------------------
 # Failures
 # ----------------------------------------------------------------------------
@@ -347,3 +366,17 @@ def test_settling_failures(tmp_path, capsys, damage):
     elif damage == "single file":
         files = files[-1:]
     assert_fails(*settling(capsys, files))
+
+
+@pytest.mark.parametrize("damage", ["missing file", "missing column", "bad name", "flat g"])
+def test_overshoot_failures(tmp_path, capsys, damage):
+    path = track_file(tmp_path, "to11u", WINDOW, HELD, damped(0.9, 0.5, 2 * US, 4 * US))
+    if damage == "missing file":
+        path = tmp_path / "track_to11u_w9us.dat"
+    elif damage == "missing column":
+        edit_line(path, 0, replace_field(4, "v"))
+    elif damage == "bad name":
+        path = path.rename(tmp_path / "step_to11u.dat")
+    elif damage == "flat g":
+        path = track_file(tmp_path, "to11u", WINDOW, HELD, lambda t: 0.5)
+    assert_fails(*run(capsys, "overshoot", "--vdd", 1.62, path))
