@@ -3,11 +3,12 @@
 # ============================================================================
 SIGNOFF := signoff
 CONFIG  := signoff/ambient_memory.toml
+CONFIGS := signoff/memory_core.toml signoff/ambient_memory.toml
 PYTHON  := python3
 
 .PHONY: all test test-measure signoff channel headroom clean
 
-all: rtl
+all: rtl gds
 
 include rtl/rtl.mk
 
@@ -21,14 +22,16 @@ channel: rtl
 # ----------------------------------------------------------------------------
 # Tests
 # ----------------------------------------------------------------------------
-test: test-measure test-rtl cosim-rtl signoff
-	@cat signoff/pending
+# The open items are printed whatever the verdict.
+test: test-measure test-rtl cosim-rtl
+	@status=0; $(MAKE) --no-print-directory signoff || status=1; cat signoff/pending; exit $$status
 
 test-measure:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-signoff: rtl
-	$(SIGNOFF) run $(CONFIG)
+# Both configurations run whole, and the target fails if either does.
+signoff: rtl gds
+	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 # ----------------------------------------------------------------------------
 # Design-review runs
