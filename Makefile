@@ -10,6 +10,7 @@ PYTHON  := python3
 all: rtl
 
 include rtl/rtl.mk
+include layout/layout.mk
 
 # ----------------------------------------------------------------------------
 # Main job
