@@ -219,17 +219,16 @@ GAP      = 0.7               # between islands, so that implants stay 0.38 apart
 MAIN_Y   = 1.6               # M1 and M2
 CASC_Y   = MAIN_Y + 22.1     # M1C and M2C
 CASC_T   = CASC_Y + 20
-TRACK_Y  = CASC_T + 3.2      # track switch and dummy
-PMOS_Y   = TRACK_Y + 2.2     # M3 and M4 array, support capacitor
+TRACK_Y  = CASC_T + 3.8      # track switch, with M3C and M4C beside it
+CASP_Y   = TRACK_Y + 0.25
+PMOS_Y   = CASC_T + 6.3      # M3 and M4 array, support capacitor
 PMOS_T   = PMOS_Y + 28
-CASP_Y   = PMOS_T + 2.1      # M3C and M4C
-TOP      = CASP_Y + 2.7
 ARRAY_X  = lefts([5.0] + [9.5] * 5 + [5.0], [GAP] + [1.0] * 4 + [GAP])
 EDGE     = ARRAY_X[-1] + 5.0
 SIDE_TAP = EDGE + 0.475      # n-tap columns beside the array
 NWELL_X  = EDGE + 0.86
 LEFT     = -NWELL_X
-RIGHT    = NWELL_X + 0.5     # Y, X3 and VDD come down here
+RIGHT    = NWELL_X + 2.5
 X3_X     = -0.8
 SWITCH_X = 10.0
 SWITCH_Y = 31.0
@@ -288,20 +287,10 @@ for left in (-0.085, 0.39):
 box("li", -0.165, y + 0.165, 0.64, y + 0.335)
 box("mcon", -0.085, y + 0.165, 0.085, y + 0.335)
 
-TRACK_LINE  = y - 0.7
-TRACKB_LINE = y - 1.3
-box("met1", -0.545, TRACK_LINE - 0.16, -0.255, y - 0.22)
-box("met1", 0.305, TRACKB_LINE - 0.16, 0.595, y - 0.22)
-via1(-0.4, TRACK_LINE)
-via1(0.45, TRACKB_LINE)
-hline("met2", TRACK_LINE, LEFT, -0.4)
-hline("met2", TRACKB_LINE, LEFT, 0.45)
-
 # ----------------------------------------------------------------------------
 # M3 and M4, A B B A / B A A B, dummies and support capacitor
 # ----------------------------------------------------------------------------
 x = ARRAY_X
-array_taps = [round(x[i] - 0.5, 3) for i in range(2, 6)]
 array = [
     mos(Frame(x[0], PMOS_Y), 30, 4, ["VDD", "VDD"], ["low"], "p"),
     mos(Frame(x[1], PMOS_Y), 28, 4, ["VDD", "VDD", "S3"], ["low"] * 2, "p", dummies=[0]),
@@ -312,22 +301,19 @@ array = [
     mos(Frame(x[6], PMOS_Y), 30, 4, ["VDD", "VDD"], ["low"], "p"),
 ]
 array_nets = merged(array)
+array_taps = [round(x[i] - 0.5, 3) for i in range(2, 6)]
 g_first, g_last = x[0] + 0.5, x[6] + 4.5
 
 # ----------------------------------------------------------------------------
 # M3C and M4C, mirrored about the axis
 # ----------------------------------------------------------------------------
-# Drawn across the array with one gate line, contacted on the axis.
+# Drawn lengthwise beside the track switch, drains down and sources up, so
+# that only the quiet S3 and S4 face G.
 casp = [
-    mos(Frame(-20.5, CASP_Y, True), 20, 0.5, ["S3", "X3"], [""], "p", lvt=True),
-    mos(Frame(0.5, CASP_Y, True), 20, 0.5, ["S4", "Y"], [""], "p", lvt=True),
+    mos(Frame(-21.6, CASP_Y, True), 20, 0.5, ["X3", "S3"], ["low"], "p", lvt=True),
+    mos(Frame(1.6, CASP_Y, True), 20, 0.5, ["Y", "S4"], ["high"], "p", lvt=True),
 ]
-box("poly", -0.37, CASP_Y + 0.5, 0.37, CASP_Y + 1.0)
-box("licon", -0.085, CASP_Y + 0.665, 0.085, CASP_Y + 0.835)
-box("npc", -0.185, CASP_Y + 0.565, 0.185, CASP_Y + 0.935)
-box("li", -0.085, CASP_Y + 0.585, 0.085, CASP_Y + 0.915)
-box("mcon", -0.085, CASP_Y + 0.665, 0.085, CASP_Y + 0.835)
-via1(0, CASP_Y + 0.75)
+casp_heads = (-21.935, 21.935)
 
 # ----------------------------------------------------------------------------
 # Switches and DUMP diode
@@ -350,14 +336,21 @@ for x in diode[0]["DUMP"]:
 # ----------------------------------------------------------------------------
 # Wells and taps
 # ----------------------------------------------------------------------------
-box("nwell", -NWELL_X, PMOS_Y - 0.8, NWELL_X, CASP_Y + 2.4)
-box("nwell", SWITCH_X - 0.8, SWITCH_Y + 2.5, SWITCH_X + 3.45, SWITCH_Y + 7.05)
-tap(-SIDE_TAP - 0.205, CASP_Y + 1.77, SIDE_TAP + 0.205, CASP_Y + 2.18, "n")
+# The array's well reaches down round M3C and M4C and leaves a notch for the
+# track switch.
+box("nwell", -NWELL_X, TRACK_Y + 1.4, NWELL_X, PMOS_T + 2.86)
 for side in (-1, 1):
-    tap(side * (SIDE_TAP - 0.205), PMOS_Y, side * (SIDE_TAP + 0.205), CASP_Y + 1.3, "n")
-    box("nsdm", side * (SIDE_TAP - 0.33), CASP_Y + 1.175, side * (SIDE_TAP + 0.33), CASP_Y + 2.305)
-    vline("met1", side * SIDE_TAP, CASP_Y + 1.0, CASP_Y + 2.0)
+    box("nwell", side * 1.42, CASP_Y - 0.18, side * 21.8, TRACK_Y + 1.4)
+box("nwell", SWITCH_X - 0.8, SWITCH_Y + 2.5, SWITCH_X + 3.45, SWITCH_Y + 7.05)
+
+tap(-SIDE_TAP - 0.205, PMOS_T + 2.27, SIDE_TAP + 0.205, PMOS_T + 2.68, "n")
+for side in (-1, 1):
+    tap(side * (SIDE_TAP - 0.205), PMOS_Y, side * (SIDE_TAP + 0.205), PMOS_T + 1.8, "n")
+    box("nsdm", side * (SIDE_TAP - 0.33), PMOS_T + 1.675, side * (SIDE_TAP + 0.33), PMOS_T + 2.805)
+    vline("met1", side * SIDE_TAP, PMOS_T + 1.5, PMOS_T + 2.5)
     tap(side * 6.395, MAIN_Y - 0.3, side * 6.805, CASC_T + 0.2, "p")
+for x in array_taps:
+    tap(x - 0.205, PMOS_Y, x + 0.205, PMOS_T, "n")
 tap(SWITCH_X - 0.58, SWITCH_Y + 2.8, SWITCH_X - 0.17, SWITCH_Y + 6.8, "n")
 tap(-7.0, 0.2, 22.5, 0.61, "p")
 tap(-7.0, CASC_T + 0.9, 22.5, CASC_T + 1.31, "p")
@@ -388,18 +381,15 @@ hline("met2", SWITCH_VSS, SWITCH_X + 2.0, diode[0]["VSS"][-1])
 # VDD
 # ----------------------------------------------------------------------------
 VDD_Y = PMOS_Y + 14
-VDD_X = RIGHT + 2.0
 SWITCH_VDD = SWITCH_Y + 5.9
-for x in array_taps:
-    tap(x - 0.205, PMOS_Y, x + 0.205, PMOS_T, "n")
 for x in array_nets["VDD"] + array_taps + [-SIDE_TAP, SIDE_TAP]:
     via1(x, VDD_Y)
-hline("met2", VDD_Y, -SIDE_TAP, VDD_X)
-via2(VDD_X, VDD_Y)
-vline("met3", VDD_X, SWITCH_VDD, VDD_Y, 0.4)
-via2(VDD_X, SWITCH_VDD)
+hline("met2", VDD_Y, -SIDE_TAP, RIGHT)
+via2(RIGHT, VDD_Y)
+vline("met3", RIGHT, SWITCH_VDD, VDD_Y, 0.4)
+via2(RIGHT, SWITCH_VDD)
 via1(SWITCH_X - 0.375, SWITCH_VDD)
-hline("met2", SWITCH_VDD, SWITCH_X - 0.375, VDD_X)
+hline("met2", SWITCH_VDD, SWITCH_X - 0.375, RIGHT)
 
 # ----------------------------------------------------------------------------
 # IN and VCASN
@@ -443,20 +433,51 @@ box("met1", -0.13, TRACK_Y + 0.105, 0.13, PMOS_Y - 0.22)
 # ----------------------------------------------------------------------------
 # S3 and S4
 # ----------------------------------------------------------------------------
-S4_Y = PMOS_T + 0.65
-S3_Y = PMOS_T + 1.45
-s3_stub = array[2][0]["VDD"][0]
-s4_stub = array[4][0]["VDD"][0]
+# Both buses cross the array's foot, and one drop each crosses the G bus
+# over a VDD column, where no gate lies beneath.
+S3_Y = PMOS_Y + 1.0
+S4_Y = PMOS_Y + 1.8
+s3_drop = array[2][0]["VDD"][0]
+s4_drop = array[4][0]["VDD"][0]
 for net, level in (("S3", S3_Y), ("S4", S4_Y)):
     for x in array_nets[net]:
-        vline("met1", x, PMOS_T - 1.0, level + 0.16)
         via1(x, level)
-vline("met1", s3_stub, S3_Y - 0.16, CASP_Y + 0.38)
-vline("met1", s4_stub, S4_Y - 0.16, CASP_Y + 0.38)
-via1(s3_stub, S3_Y)
-via1(s4_stub, S4_Y)
-hline("met2", S3_Y, min(array_nets["S3"] + [s3_stub]), max(array_nets["S3"] + [s3_stub]))
-hline("met2", S4_Y, min(array_nets["S4"] + [s4_stub]), max(array_nets["S4"] + [s4_stub]))
+    places = array_nets[net] + [s3_drop if net == "S3" else s4_drop]
+    hline("met2", level, min(places), max(places))
+vline("met2", s3_drop, CASP_Y + 1.25, S3_Y, 0.32)
+via1(s3_drop, CASP_Y + 1.25)
+via2(s4_drop, S4_Y)
+vline("met3", s4_drop, CASP_Y + 1.25, S4_Y, 0.4)
+via1(s4_drop, CASP_Y + 1.25)
+via2(s4_drop, CASP_Y + 1.25)
+
+# ----------------------------------------------------------------------------
+# VCASP
+# ----------------------------------------------------------------------------
+VCASP_Y = TRACK_Y - 1.9
+for x in casp_heads:
+    vline("met1", x, VCASP_Y, CASP_Y + 0.9)
+    via1(x, VCASP_Y)
+hline("met2", VCASP_Y, LEFT, casp_heads[1])
+
+# ----------------------------------------------------------------------------
+# TRACK and TRACK_B
+# ----------------------------------------------------------------------------
+# The lines leave the switch under M3C and drop beside the input mirror, so
+# that they never run along the array's foot.
+TRACK_LINE  = TRACK_Y - 0.7
+TRACKB_LINE = TRACK_Y - 1.3
+DRIVE_Y     = CASC_Y + 12.9
+box("met1", -0.545, TRACK_LINE - 0.16, -0.255, TRACK_Y - 0.22)
+box("met1", 0.305, TRACKB_LINE - 0.16, 0.595, TRACK_Y - 0.22)
+for x, level, drop, out in ((-0.4, TRACK_LINE, -8.3, DRIVE_Y + 0.6),
+                            (0.45, TRACKB_LINE, -9.1, DRIVE_Y)):
+    via1(x, level)
+    hline("met2", level, drop, x)
+    via2(drop, level)
+    vline("met3", drop, out, level, 0.4)
+    via2(drop, out)
+    hline("met2", out, LEFT, drop)
 
 # ----------------------------------------------------------------------------
 # X3, Y, D2, OUT and DUMP
@@ -466,32 +487,33 @@ DUMP_LINE = SWITCH_Y + 1.15
 D2_LINE   = SWITCH_Y + 3.3
 Y_LINE    = SWITCH_Y + 4.1
 OUT_LINE  = SWITCH_Y + 4.9
+X3_DROP   = 17.6
+Y_DROP    = 18.4
 
-for level in (TRACK_Y + 0.5, CASP_Y + 1.25):
-    via1(X3_X, level)
-    via2(X3_X, level)
-vline("met3", X3_X, TRACK_Y + 0.5, CASP_Y + 2.4, 0.4)
-hline("met3", CASP_Y + 2.4, X3_X - 0.2, RIGHT + 1.0, 0.4)
-vline("met3", RIGHT + 1.0, X3_LINE, CASP_Y + 2.6, 0.4)
-via2(RIGHT + 1.0, X3_LINE)
+box("met1", -1.7, CASP_Y + 0.12, -0.67, CASP_Y + 0.38)
+via1(X3_X, TRACK_Y + 0.5)
+via2(X3_X, TRACK_Y + 0.5)
+vline("met3", X3_X, CASC_T + 1.1, TRACK_Y + 0.5, 0.4)
+hline("met3", CASC_T + 1.1, X3_X - 0.2, X3_DROP + 0.2, 0.4)
+vline("met3", X3_DROP, X3_LINE, CASC_T + 1.1, 0.4)
+via2(X3_DROP, X3_LINE)
 for x in switch_n[0]["X3"]:
     via1(x, X3_LINE)
-hline("met2", X3_LINE, switch["X3"][0], RIGHT + 1.0)
+hline("met2", X3_LINE, switch["X3"][0], X3_DROP)
 
-via1(20.0, CASP_Y + 1.25)
-hline("met2", CASP_Y + 1.25, 20.0, RIGHT)
-via2(RIGHT, CASP_Y + 1.25)
-vline("met3", RIGHT, Y_LINE, CASP_Y + 1.25, 0.4)
-via2(RIGHT, Y_LINE)
+via1(Y_DROP, CASP_Y + 0.25)
+via2(Y_DROP, CASP_Y + 0.25)
+vline("met3", Y_DROP, Y_LINE, CASP_Y + 0.25, 0.4)
+via2(Y_DROP, Y_LINE)
 via1(switch["Y"][0], Y_LINE)
-hline("met2", Y_LINE, switch["Y"][0], RIGHT)
+hline("met2", Y_LINE, switch["Y"][0], Y_DROP)
 
 via1(casc_nets["D2"][0], D2_LINE)
 via1(switch["D2"][0], D2_LINE)
 hline("met2", D2_LINE, casc_nets["D2"][0], switch["D2"][0])
 
 via1(switch["OUT"][0], OUT_LINE)
-hline("met2", OUT_LINE, switch["OUT"][0], VDD_X + 0.5)
+hline("met2", OUT_LINE, switch["OUT"][0], RIGHT + 0.5)
 
 for x in switch["DUMP"][:1] + diode[0]["DUMP"]:
     via1(x, DUMP_LINE)
@@ -521,26 +543,21 @@ vline("met3", read_x, 0, SWITCH_Y + 7.9, 0.4)
 vline("met3", read_b_x, 0, SWITCH_Y + 8.6, 0.4)
 
 # ----------------------------------------------------------------------------
-# VCASP
-# ----------------------------------------------------------------------------
-vline("met2", 0, CASP_Y + 0.75, TOP, 0.32)
-
-# ----------------------------------------------------------------------------
 # Labels
 # ----------------------------------------------------------------------------
 port("IN",      "met2", LEFT, MAIN_Y - 0.485, LEFT + 0.6, MAIN_Y - 0.185)
 port("VCASN",   "met2", LEFT, CASC_T + 0.185, LEFT + 0.6, CASC_T + 0.485)
-port("TRACK_B", "met2", LEFT, TRACKB_LINE - 0.15, LEFT + 0.6, TRACKB_LINE + 0.15)
-port("TRACK",   "met2", LEFT, TRACK_LINE - 0.15, LEFT + 0.6, TRACK_LINE + 0.15)
-port("VCASP",   "met2", -0.16, TOP - 0.6, 0.16, TOP)
+port("VCASP",   "met2", LEFT, VCASP_Y - 0.15, LEFT + 0.6, VCASP_Y + 0.15)
+port("TRACK",   "met2", LEFT, DRIVE_Y + 0.45, LEFT + 0.6, DRIVE_Y + 0.75)
+port("TRACK_B", "met2", LEFT + 8, DRIVE_Y - 0.15, LEFT + 8.6, DRIVE_Y + 0.15)
 port("VDD",     "met2", -SIDE_TAP, VDD_Y - 0.15, -SIDE_TAP + 0.6, VDD_Y + 0.15)
 port("VSS",     "met1", -6.9, 0.29, -6.3, 0.52)
-port("OUT",     "met2", VDD_X - 0.1, OUT_LINE - 0.15, VDD_X + 0.5, OUT_LINE + 0.15)
+port("OUT",     "met2", RIGHT - 0.1, OUT_LINE - 0.15, RIGHT + 0.5, OUT_LINE + 0.15)
 port("READ",    "met3", read_x - 0.2, 0, read_x + 0.2, 0.6)
-port("READ_B",  "met3", read_b_x - 0.2, 0, read_b_x + 0.2, 0.6)
+port("READ_B",  "met3", read_b_x - 0.2, 2.0, read_b_x + 0.2, 2.6)
 
-for name, layer, x, y in (("G", "met1", 0, TRACK_Y + 1.2),
-                          ("X3", "met3", X3_X, CASP_Y + 2.0),
+for name, layer, x, y in (("G", "met1", 0, TRACK_Y + 1.6),
+                          ("X3", "met3", X3_X, TRACK_Y - 0.3),
                           ("DUMP", "met2", DIODE_X - 1.0, DUMP_LINE)):
     number = LAYERS[layer][0]
     top.shapes(layout.layer(number, LABEL)).insert(db.Text(name, db.Trans(db.Vector(nm(x), nm(y)))))
