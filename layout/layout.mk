@@ -14,3 +14,11 @@ gds: $(GDS_BUILD)/memory_core.gds
 $(GDS_BUILD)/memory_core.gds: layout/memory_core.py
 	@mkdir -p $(@D)
 	$(PYTHON_EXE) $< $@
+
+# ----------------------------------------------------------------------------
+# Picture
+# ----------------------------------------------------------------------------
+layout-png: doc/memory_core_layout.png
+
+doc/memory_core_layout.png: layout/memory_core_png.py $(GDS_BUILD)/memory_core.gds
+	$(PYTHON_EXE) $< $(GDS_BUILD)/memory_core.gds $@
