@@ -522,8 +522,8 @@ hline("met2", DUMP_LINE, switch["DUMP"][0], diode[0]["DUMP"][-1])
 # ----------------------------------------------------------------------------
 # READ and READ_B
 # ----------------------------------------------------------------------------
-# Heads of the NMOS strip face down and those of the PMOS strip face up; each
-# side has its own pair of lines, joined by met3 down to the cell's edge.
+# The NMOS strip's heads face down and the PMOS strip's face up. Each side
+# has its own pair of lines, joined by met3 running down to the cell's edge.
 read_x, read_b_x = 16.0, 16.8
 gates_n, gates_p = switch_n[1], switch_p[1]
 head_n, head_p = SWITCH_Y - 0.22, SWITCH_Y + 6.8 + 0.22
