@@ -56,7 +56,7 @@ def spread(low, high, size, space):
 
 
 class Frame:
-    """Local u along the strip, v across it; a turned frame swaps x and y."""
+    """Local u runs along the strip and v across it. Turned, x and y swap."""
 
     def __init__(self, x, y, turned=False):
         self.x, self.y, self.turned = x, y, turned
@@ -134,7 +134,7 @@ def tap(x1, y1, x2, y2, kind):
 # MOS strip
 # ----------------------------------------------------------------------------
 def mos(frame, width, length, terminals, heads, kind, lvt=False, sd=0.5, dummies=()):
-    """One diffusion strip: a gate between each pair of terminals.
+    """One diffusion strip, with a gate between each pair of terminals.
 
     heads names the side of each gate's contact ("low", "high" or "" for
     none). Dummy gates are tied by li to both neighbours at the head.
