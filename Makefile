@@ -11,6 +11,7 @@ PYTHON  := python3
 all: rtl gds
 
 include rtl/rtl.mk
+include layout/layout.mk
 
 # ----------------------------------------------------------------------------
 # Main job
