@@ -15,6 +15,7 @@ MICRO        = 1e-6
 RESIDUE_SPAN = 0.5e-6
 HELD_SPAN    = 2e-6
 TRACK_FILE   = re.compile(r"track_([A-Za-z0-9]+)_.+\.dat")
+PICK         = re.compile(r"([a-z][a-z0-9_]*)=([0-9]+)")
 
 
 class MeasureError(Exception):
@@ -107,7 +108,7 @@ def mean(time, values, start, stop):
 # ----------------------------------------------------------------------------
 # Channel pulse and ambient residue
 # ----------------------------------------------------------------------------
-def pulse_figures(path, vdd, pulses, pulse_amps):
+def pulse_figures(path, vdd, pulses, pulse_amps, picks=()):
     record = read_record(path, ["led_on", "read", "iout"])
     time, iout = record["time"], record["iout"]
 
@@ -123,6 +124,8 @@ def pulse_figures(path, vdd, pulses, pulse_amps):
         figures[f"pulse{k}_na"] = current / NANO
         errors.append(abs(current - pulse_amps) / NANO)
     figures["pulse_error_na"] = max(errors)
+    for name, number in picks:
+        figures[f"{name}_error_na"] = errors[number - 1]
 
     residues = []
     for k, (_, fall) in enumerate(led, start=1):
@@ -257,6 +260,13 @@ def finite(text):
     return value
 
 
+def pick(text):
+    match = PICK.fullmatch(text)
+    if not match:
+        raise argparse.ArgumentTypeError(f"{text!r} is not NAME=PULSE")
+    return match.group(1), int(match.group(2))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Figures from ngspice wrdata files")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -265,6 +275,8 @@ def main(argv=None):
     pulse.add_argument("--vdd", type=finite, required=True)
     pulse.add_argument("--pulses", type=int, required=True)
     pulse.add_argument("--pulse-amps", type=finite, default=1e-6)
+    pulse.add_argument("--pick", type=pick, action="append", default=[],
+                       help="print NAME_error_na, the error of pulse PULSE")
     pulse.add_argument("file")
 
     settling = commands.add_parser("settling", help="track settling time and overshoot")
@@ -280,14 +292,21 @@ def main(argv=None):
     args = parser.parse_args(argv)
     if args.vdd is not None and not args.vdd > 0:
         parser.error("--vdd must be positive")
-    if args.command == "pulse" and args.pulses < 1:
-        parser.error("--pulses must be at least 1")
+    if args.command == "pulse":
+        if args.pulses < 1:
+            parser.error("--pulses must be at least 1")
+        names = [name for name, _ in args.pick]
+        if len(set(names)) != len(names) or "pulse" in names:
+            parser.error("--pick names must differ from each other and from pulse")
+        if any(not 1 <= number <= args.pulses for _, number in args.pick):
+            parser.error(f"--pick takes a pulse from 1 to {args.pulses}")
     if args.command == "settling" and not args.tolerance > 0:
         parser.error("--tolerance must be positive")
 
     try:
         if args.command == "pulse":
-            figures = pulse_figures(args.file, args.vdd, args.pulses, args.pulse_amps)
+            figures = pulse_figures(args.file, args.vdd, args.pulses, args.pulse_amps,
+                                    args.pick)
         elif args.command == "settling":
             figures = settling_figures(args.files, args.tolerance, args.level, args.vdd)
         else:

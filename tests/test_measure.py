@@ -158,6 +158,20 @@ def test_mean_interpolates_window_ends():
     assert measure.mean(time, ramp, 0.4 * US, 5.2 * US) == pytest.approx(2.8, rel=1e-12)
 
 
+@pytest.mark.parametrize("amps", [(1.040, 1.910, 0.997), (0.997, 1.910, 1.040),
+                                  (0.960, 0.090, 1.003)])
+def test_pulse_picks(tmp_path, capsys, amps):
+    path = pulse_file(tmp_path / "pulse.dat", [(value * UA, value * UA) for value in amps])
+    code, figures, _ = pulse(capsys, path, 3, "--pick", "recovery=3", "--pick", "reference=1",
+                             "--pick", "overload=2")
+    assert code == 0
+    errors = [abs(value - 1) * 1000 for value in amps]
+    assert figures["reference_error_na"] == pytest.approx(errors[0], abs=1e-3)
+    assert figures["overload_error_na"] == pytest.approx(errors[1], abs=1e-3)
+    assert figures["recovery_error_na"] == pytest.approx(errors[2], abs=1e-3)
+    assert figures["pulse_error_na"] == pytest.approx(910.0, abs=1e-3)
+
+
 def test_pulse_command_line(tmp_path):
     path = pulse_file(tmp_path / "pulse.dat", [(1 * UA, 1 * UA), (1.05 * UA, 1.05 * UA)])
     result = subprocess.run([sys.executable, "benches/measure.py", "pulse", "--vdd", "1.8",
@@ -349,6 +363,34 @@ def test_pulse_failures(tmp_path, capsys, damage):
         cut = next(i for i, line in enumerate(lines[1:], 1) if float(line.split()[0]) > 66 * US)
         path.write_text("".join(lines[:cut]))
     assert_fails(*pulse(capsys, path, pulses))
+
+
+@pytest.mark.parametrize("damage", ["missing file", "garbled line", "wrong count"])
+def test_pulse_pick_failures(tmp_path, capsys, damage):
+    path = pulse_file(tmp_path / "pulse.dat", [(1 * UA, 1 * UA)] * 3)
+    pulses = 3
+    if damage == "missing file":
+        path = tmp_path / "absent.dat"
+    elif damage == "garbled line":
+        edit_line(path, 40, replace_field(3, "1.0e-06e"))
+    elif damage == "wrong count":
+        pulses = 2
+    picks = ["--pick", "reference=1", "--pick", "overload=2"]
+    assert_fails(*pulse(capsys, path, pulses, *picks))
+
+
+@pytest.mark.parametrize("picks", [["recovery"], ["recovery="], ["=3"], ["recovery=x"],
+                                   ["recovery=2.0"], ["Recovery=3"], ["recovery=4"],
+                                   ["recovery=0"], ["recovery=3", "recovery=2"], ["pulse=1"]])
+def test_pulse_pick_refused(tmp_path, capsys, picks):
+    path = pulse_file(tmp_path / "pulse.dat", [(1 * UA, 1 * UA)] * 3)
+    options = [text for value in picks for text in ("--pick", value)]
+    with pytest.raises(SystemExit) as refusal:
+        pulse(capsys, path, 3, *options)
+    out, err = capsys.readouterr()
+    assert refusal.value.code != 0
+    assert out == ""
+    assert "--pick" in err
 
 
 @pytest.mark.parametrize("damage", ["missing file", "missing column", "garbled line",
