@@ -121,7 +121,36 @@ ngspice has no periodic noise analysis. The channel benches add a
 seeded 1 nA rms photocurrent sequence sized from 2qI, which is an
 estimate and not a noise figure of the circuit.
 
-5 Changes from the published cell
+5 Input range and overload
+==========================
+
+The input range is 0 to 11 uA into IN, ambient and LED pulse together.
+An ambient above the range spoils the pulse of its own cycle only,
+because the memory samples afresh in every LED-off window. In the
+overloaded cycle the held copy falls short of the ambient, and the
+remainder reaches OUT with the pulse.
+
+The overload bench lights three 1 uA LED pulses over 5, 50 and 5 uA of
+ambient. The ambient steps with 1 us edges once read has fallen, as in
+the pattern bench. The following table gives the error of each pulse
+(reference_error_na, overload_error_na and recovery_error_na) from
+``signoff sim signoff/ambient_memory.toml overload`` at each corner, on
+the schematic with estimated wire loads.
+
+======  ===============  ================  ===================
+Corner  Before, 5 uA     Overload, 50 uA   First after, 5 uA
+======  ===============  ================  ===================
+tt      2.7 nA           910 nA            2.9 nA
+ss      12.4 nA          2518 nA           12.6 nA
+ff      5.6 nA           196 nA            5.4 nA
+sf      7.6 nA           4313 nA           7.8 nA
+fs      2.2 nA           815 nA            2.4 nA
+======  ===============  ================  ===================
+
+At every corner the first pulse after the overload is within 0.3 nA of
+the pulse before it, so the channel recovers in one cycle.
+
+6 Changes from the published cell
 =================================
 
 The published cell is described in "Current Memory Circuit of Current
@@ -160,7 +189,7 @@ Input                 current source               photodiode with 20 pF, and a 
                                                    collapse in darkness
 ====================  ===========================  ===========================================
 
-6 Open items
+7 Open items
 ============
 
 The drawn core, the real-number model, the sequencer's flow and its
