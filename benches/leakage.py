@@ -1,0 +1,279 @@
+#!/usr/bin/env python3
+# ============================================================================
+# leakage.py  Currents into G and the 5 ms hold
+# ============================================================================
+import argparse
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+ROOT       = Path(__file__).resolve().parents[1]
+NET        = "g"
+CORE       = "memory_core"
+TERMINALS  = ("drain", "gate", "source", "body")
+DEVICE     = re.compile(r"sky130_fd_pr__[np]fet_01v8(_lvt|_hvt)?", re.IGNORECASE)
+FIGURE     = re.compile(r"^(\w+)\s*=\s*(\S+)")
+CG         = 7e-12
+IIN        = 10e-6
+THOLD      = 5e-3
+
+# Runs of the hold, each at a temperature and a gmin
+# ngspice puts gmin across every junction, so at 27 C the junction current
+# that BSIM4 reports is mostly gmin times the reverse voltage. The second
+# pair of runs lowers gmin to leave the diode current of the model alone.
+RUNS = (("t27", 27, 1e-12), ("t85", 85, 1e-12), ("t27_low", 27, 1e-15), ("t85_low", 85, 1e-15))
+
+
+class LeakageError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Netlist
+# ----------------------------------------------------------------------------
+def core_lines(path):
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise LeakageError(f"{path}: {error.strerror or error}") from None
+
+    lines, inside = [], False
+    for line in text.splitlines():
+        words = line.split()
+        if words[:2] and words[0].lower() == ".subckt" and words[1].lower() == CORE:
+            inside = True
+        if inside:
+            lines.append(line)
+            if words and words[0].lower() == ".ends":
+                return lines
+    raise LeakageError(f"{path}: no complete .subckt {CORE}")
+
+
+def devices_on_g(lines):
+    statements = []
+    for line in lines:
+        if line.startswith("+") and statements:
+            statements[-1] += " " + line[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            statements.append(line)
+
+    devices = []
+    for statement in statements:
+        words = [word for word in statement.split() if "=" not in word]
+        kind = words[0][0].lower()
+        if kind in ".cr" or not any(on_net(word) for word in words[1:]):
+            continue
+        if kind != "x" or not DEVICE.fullmatch(words[-1]):
+            raise LeakageError(f"{words[0]} on G is not a 1.8 V MOS")
+        model = words[-1]
+        nodes = [node.lower() for node in words[1:-1]]
+        if len(nodes) != 4:
+            raise LeakageError(f"{words[0]} has {len(nodes)} nodes, a MOS has 4")
+        on_g = [terminal for terminal, node in zip(TERMINALS, nodes) if on_net(node)]
+        if "body" in on_g:
+            raise LeakageError(f"{words[0]} has its body on G")
+        if "pfet" in model.lower() and set(on_g) - {"gate"}:
+            raise LeakageError(f"{words[0]} is a PMOS with a drain or source on G")
+        devices.append({"name": words[0].lower(), "model": model.lower(), "on_g": on_g})
+    if not devices:
+        raise LeakageError("no MOS has a terminal on G")
+    return devices
+
+
+def on_net(node):
+    # Pieces of G from an extraction with resistance are named G__1, G__2
+    node = node.lower()
+    return node == NET or node.startswith(NET + "__")
+
+
+def probe(device, parameter):
+    return f"@m.xdut.xcore.{device['name']}.m{device['model']}[{parameter}]"
+
+
+def rows(devices):
+    # Every current is counted into G. BSIM4 gives the junction current from
+    # body to terminal. Its id flows from drain to source only while vds is
+    # positive, and ngspice has no [is], so the channel takes the sign of vds.
+    table = []
+    for device in devices:
+        for terminal in device["on_g"]:
+            row = {"device": device["name"], "terminal": terminal}
+            if terminal == "gate":
+                table.append({**row, "kind": "gate", "expression": None, "probes": []})
+                continue
+            junction = probe(device, "ibd" if terminal == "drain" else "ibs")
+            current, vds = probe(device, "id"), probe(device, "vds")
+            channel = f"{current} * (2 * ({vds} ge 0) - 1)"
+            table.append({**row, "kind": "junction", "expression": junction, "probes": [junction]})
+            table.append({**row, "kind": "channel", "probes": [current, vds],
+                          "expression": f"-1 * {channel}" if terminal == "drain" else channel})
+    return table
+
+
+# ----------------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------------
+def without_includes(path, stop=None):
+    lines = []
+    for line in (ROOT / path).read_text().splitlines():
+        if stop and line.strip().lower() == stop:
+            break
+        if not line.lower().startswith(".include"):
+            lines.append(line)
+    return lines
+
+
+def hold_stimulus():
+    lines = without_includes("benches/hold.sp", stop=".control")
+    for name, value in (("iin", f"{IIN:g}"), ("thold", f"{THOLD:g}")):
+        pattern = re.compile(rf"^(\.param\b.*\b{name}=)\S+", re.IGNORECASE)
+        found = [i for i, line in enumerate(lines) if pattern.match(line)]
+        if len(found) != 1:
+            raise LeakageError(f"benches/hold.sp: {len(found)} .param lines set {name}")
+        lines[found[0]] = re.sub(rf"\b{name}=\S+", f"{name}={value}", lines[found[0]])
+    return lines
+
+
+def measures(table, run, temperature, gmin):
+    lines = [
+        f"option temp={temperature} gmin={gmin}",
+        "run",
+        "let half_vdd = v(PAR_VDD)[0] / 2",
+        "meas tran edge when v(xdut.track_s)=$&half_vdd fall=1",
+        "let to_t = edge + v(PAR_THOLD)[0]",
+        "let from_t = to_t - 2u",
+        "let settled_t = edge + 5u",
+        "meas tran iout_mean avg i(VNEXT) from=$&from_t to=$&to_t",
+        f"let error_pct_{run} = abs(100 * iout_mean / v(PAR_IIN)[0])",
+        f"meas tran g_{run} find v(xdut.xcore.g) at=$&settled_t",
+        "meas tran g_end find v(xdut.xcore.g) at=$&to_t",
+        f"let g_leak_pa_{run} = 1e12 * {CG} * (g_end - g_{run}) / (to_t - settled_t)",
+        f"print error_pct_{run} g_leak_pa_{run}",
+    ]
+    for index, row in enumerate(table):
+        if row["expression"]:
+            lines.append(f"let into{index} = {row['expression']}")
+            lines.append(f"meas tran current{index}_{run} avg into{index} "
+                         f"from=$&settled_t to=$&to_t")
+    return lines
+
+
+def write_deck(netlist, output):
+    core = core_lines(netlist)
+    table = rows(devices_on_g(core))
+    kit = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+    if not kit.is_file():
+        raise LeakageError(f"{kit}: no such file")
+
+    saves = sorted({name for row in table for name in row["probes"]})
+    deck = [
+        f"* leakage: currents into G and the 5 ms hold of 10 uA, {Path(netlist).name}",
+        f".lib {kit} tt",
+        f".include {ROOT / 'cells/cascode_bias.spice'}",
+        f".include {ROOT / 'cells/switch_drivers.spice'}",
+        *core,
+        *without_includes("cells/ambient_memory.spice"),
+        *without_includes("benches/fixture.inc"),
+        *hold_stimulus(),
+        ".control",
+        "set num_threads=1",
+        "save i(VNEXT) v(xdut.track_s) v(xdut.xcore.g) v(PAR_VDD) v(PAR_IIN) v(PAR_THOLD)",
+        *(f"save {name}" for name in saves),
+    ]
+    for run, temperature, gmin in RUNS:
+        deck += measures(table, run, temperature, gmin)
+    deck += [".endc", ".end"]
+    Path(output).write_text("\n".join(deck) + "\n")
+
+
+# ----------------------------------------------------------------------------
+# Report
+# ----------------------------------------------------------------------------
+def read_figures(log):
+    try:
+        text = Path(log).read_text(errors="replace")
+    except OSError as error:
+        raise LeakageError(f"{log}: {error.strerror or error}") from None
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            try:
+                figures[match.group(1).lower()] = float(match.group(2))
+            except ValueError:
+                pass
+    return figures
+
+
+def report(netlist, log):
+    table = rows(devices_on_g(core_lines(netlist)))
+    figures = read_figures(log)
+    runs = [run for run, _, _ in RUNS]
+
+    def figure(name):
+        if not math.isfinite(figures.get(name, math.nan)):
+            raise LeakageError(f"{log}: no finite figure {name}")
+        return figures[name]
+
+    def line(label, cells):
+        print(f"{label:<44}" + "".join(f"{cell:>14}" for cell in cells))
+
+    # Table
+    sums = dict.fromkeys(runs, 0.0)
+    body = []
+    for index, row in enumerate(table):
+        label = f"{row['device']:<24}{row['terminal']:<10}{row['kind']}"
+        if row["expression"] is None:
+            body.append((label, ["not modelled"] * len(runs)))
+            continue
+        values = [figure(f"current{index}_{run}") / 1e-12 for run in runs]
+        for run, value in zip(runs, values):
+            sums[run] += value
+        body.append((label, [f"{value:.4g}" for value in values]))
+
+    print(f"Currents into G (pA) on {netlist}")
+    line("", [f"{temperature} C" for _, temperature, _ in RUNS])
+    line("gmin (S)", [f"{gmin:g}" for _, _, gmin in RUNS])
+    line(f"{'device':<24}{'terminal':<10}current", [])
+    for label, cells in body:
+        line(label, cells)
+
+    # Balance and hold
+    slopes = [figure(f"g_leak_pa_{run}") for run in runs]
+    line("sum of the devices", [f"{sums[run]:.4g}" for run in runs])
+    line(f"CG dV(G)/dt, CG = {CG / 1e-12:g} pF", [f"{slope:.4g}" for slope in slopes])
+    line("CG that balances the sum (pF)",
+         [f"{CG / 1e-12 * sums[run] / slope:.3g}" if slope else "-" for run, slope in zip(runs, slopes)])
+    line("G at the start of the hold (V)", [f"{figure(f'g_{run}'):.4g}" for run in runs])
+    line("transfer error, 10 uA, 5 ms (%)", [f"{figure(f'error_pct_{run}'):.4g}" for run in runs])
+
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Currents into G and the 5 ms hold")
+    commands = parser.add_subparsers(dest="command", required=True)
+    deck = commands.add_parser("deck", help="write the ngspice deck")
+    deck.add_argument("netlist")
+    deck.add_argument("output")
+    table = commands.add_parser("report", help="print the table from the ngspice log")
+    table.add_argument("netlist")
+    table.add_argument("log")
+    args = parser.parse_args(argv)
+
+    try:
+        if args.command == "deck":
+            write_deck(args.netlist, args.output)
+        else:
+            report(args.netlist, args.log)
+    except LeakageError as error:
+        print(f"leakage.py {args.command}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
