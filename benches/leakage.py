@@ -245,7 +245,8 @@ def report(netlist, log):
     line("sum of the devices", [f"{sums[run]:.4g}" for run in runs])
     line(f"CG dV(G)/dt, CG = {CG / 1e-12:g} pF", [f"{slope:.4g}" for slope in slopes])
     line("CG that balances the sum (pF)",
-         [f"{CG / 1e-12 * sums[run] / slope:.3g}" if slope else "-" for run, slope in zip(runs, slopes)])
+         [f"{CG / 1e-12 * sums[run] / slope:.3g}" if sums[run] * slope > 0 else "-"
+          for run, slope in zip(runs, slopes)])
     line("G at the start of the hold (V)", [f"{figure(f'g_{run}'):.4g}" for run in runs])
     line("transfer error, 10 uA, 5 ms (%)", [f"{figure(f'error_pct_{run}'):.4g}" for run in runs])
 

@@ -1,0 +1,132 @@
+# ============================================================================
+# test_leakage.py  Devices on G and failures of benches/leakage.py
+# ============================================================================
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+ROOT    = Path(__file__).resolve().parents[1]
+LEAKAGE = ROOT / "benches" / "leakage.py"
+
+spec = importlib.util.spec_from_file_location("leakage", LEAKAGE)
+leakage = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(leakage)
+
+CORE = """\
+* memory_core, flat
+.subckt memory_core IN OUT VCASN VCASP TRACK TRACK_B READ READ_B VDD VSS
+X0 VDD G S3 VDD sky130_fd_pr__pfet_01v8 ad=7 pd=28.5 as=14 ps=57 w=28 l=4
+X1 G TRACK x3 VSS sky130_fd_pr__nfet_01v8 ad=0.14 pd=1.3
++ as=0.64 ps=3.3 w=1 l=0.15
+X2 g__1 TRACK_B g VSS sky130_fd_pr__nfet_01v8 ad=0.14 pd=1.3 as=0.42 ps=4.2 w=0.5 l=0.15
+X3 x3 READ dump VSS sky130_fd_pr__nfet_01v8_lvt ad=1.4 pd=5.4 as=0.7 ps=2.7 w=2 l=0.15
+Cw0 g VSS 5.5e-15
+Rw0 g g__1 2.1
+.ends memory_core
+"""
+
+
+def core_file(tmp_path, text=CORE):
+    path = tmp_path / "memory_core.spice"
+    path.write_text(text)
+    return path
+
+
+def log_file(tmp_path, currents, edit=lambda line: line):
+    lines = []
+    for name, _, _ in leakage.RUNS:
+        lines += [f"error_pct_{name} = 2.5", f"g_leak_pa_{name} = -2.1",
+                  f"g_{name}             =  6.8e-01"]
+        lines += [f"current{index}_{name}     =  {value * 1e-12:e} from= 1e-05 to= 5e-03"
+                  for index, value in currents.items()]
+    path = tmp_path / "leakage.log"
+    path.write_text("".join(f"{edited}\n" for edited in map(edit, lines) if edited))
+    return path
+
+
+def run(capsys, *argv):
+    code = leakage.main([str(arg) for arg in argv])
+    out, err = capsys.readouterr()
+    return code, out, err
+
+
+# ----------------------------------------------------------------------------
+# Devices and their rows
+# ----------------------------------------------------------------------------
+def test_devices_on_g(tmp_path):
+    devices = leakage.devices_on_g(leakage.core_lines(core_file(tmp_path)))
+    assert [(device["name"], device["on_g"]) for device in devices] == [
+        ("x0", ["gate"]), ("x1", ["drain"]), ("x2", ["drain", "source"])]
+    assert devices[1]["model"] == "sky130_fd_pr__nfet_01v8"
+
+
+def test_rows_count_into_g(tmp_path):
+    table = leakage.rows(leakage.devices_on_g(leakage.core_lines(core_file(tmp_path))))
+    kinds = [(row["device"], row["terminal"], row["kind"]) for row in table]
+    assert kinds == [("x0", "gate", "gate"),
+                     ("x1", "drain", "junction"), ("x1", "drain", "channel"),
+                     ("x2", "drain", "junction"), ("x2", "drain", "channel"),
+                     ("x2", "source", "junction"), ("x2", "source", "channel")]
+    probe = "@m.xdut.xcore.x1.msky130_fd_pr__nfet_01v8"
+    assert table[0]["expression"] is None
+    assert table[1]["expression"] == f"{probe}[ibd]"
+    assert table[2]["expression"].startswith(f"-1 * {probe}[id] * ")
+    assert table[5]["expression"].endswith("[ibs]")
+    assert not table[6]["expression"].startswith("-1")
+
+
+def test_report_sums_the_devices(tmp_path, capsys):
+    path = core_file(tmp_path)
+    table = leakage.rows(leakage.devices_on_g(leakage.core_lines(path)))
+    log = log_file(tmp_path, {1: -0.7, 2: -0.001, 3: -0.6, 4: 0.002, 5: -0.5, 6: -0.002})
+
+    code, out, _ = run(capsys, "report", path, log)
+    assert code == 0
+    assert len(table) == 7
+    assert out.count("not modelled") == len(leakage.RUNS)
+    total = [line for line in out.splitlines() if line.startswith("sum of the devices")]
+    assert total[0].split()[4:] == ["-1.801"] * len(leakage.RUNS)
+
+
+# ----------------------------------------------------------------------------
+# Failures
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("damage", ["missing file", "no core", "no device", "pmos source",
+                                    "body", "diode", "three nodes"])
+def test_deck_failures(tmp_path, capsys, damage):
+    text = CORE
+    if damage == "no core":
+        text = CORE.replace("memory_core", "memory_cell")
+    elif damage == "no device":
+        text = CORE.replace(" G ", " GX ").replace(" g__1 ", " X3 ").replace(" g ", " X3 ")
+    elif damage == "pmos source":
+        text = CORE.replace("X0 VDD G S3", "X0 VDD G G")
+    elif damage == "body":
+        text = CORE.replace("X3 x3 READ dump VSS", "X3 x3 READ dump g")
+    elif damage == "diode":
+        text = CORE.replace("Cw0", "D0 VSS g sky130_fd_pr__diode_pw2nd_05v5 area=1\nCw0")
+    elif damage == "three nodes":
+        text = CORE.replace("X0 VDD G S3 VDD", "X0 VDD G S3")
+    path = core_file(tmp_path, text)
+    if damage == "missing file":
+        path = tmp_path / "absent.spice"
+    code, out, err = run(capsys, "deck", path, tmp_path / "leakage.sp")
+    assert code != 0
+    assert err.strip()
+    assert not (tmp_path / "leakage.sp").exists()
+
+
+@pytest.mark.parametrize("damage", ["missing log", "missing figure", "nan"])
+def test_report_failures(tmp_path, capsys, damage):
+    path = core_file(tmp_path)
+    currents = dict.fromkeys(range(1, 7), -0.1)
+    if damage == "missing log":
+        log = tmp_path / "absent.log"
+    elif damage == "missing figure":
+        log = log_file(tmp_path, currents, lambda line: "" if line.startswith("current4_t85 ") else line)
+    else:
+        log = log_file(tmp_path, currents, lambda line: line.replace("-2.1", "nan"))
+    code, out, err = run(capsys, "report", path, log)
+    assert code != 0
+    assert err.strip()
