@@ -148,9 +148,67 @@ fs      2.2 nA           815 nA            2.4 nA
 ======  ===============  ================  ===================
 
 At every corner the first pulse after the overload is within 0.3 nA of
-the pulse before it, so the channel recovers in one cycle.
+the pulse before it, so the channel recovers in one cycle. The bench is a
+record, and no row judges it.
 
-6 Changes from the published cell
+6 Long holds and leakage
+========================
+
+In hold, G loses charge through the junctions of the track switch and
+its dummy, whose diffusions lie on G. The gates of M3, M4 and the
+support capacitor lie on G too, but the kit models no gate current.
+ngspice places gmin (1 pS by default, as in every sign-off run) across
+each junction, so at 27 C the junction current that BSIM4 reports is
+almost all gmin times the voltage of G. Each hold is therefore run twice,
+once with the default gmin and once with gmin at 1 fS, which leaves the
+diode current of the model.
+
+``make leakage`` runs the hold bench at 10 uA with a 5 ms hold at tt,
+27 C and 85 C, on the netlist that ``signoff extract
+signoff/memory_core.toml memory_core`` writes for the layout merged at
+commit 12a9cec. It averages each device's current into G over the hold.
+These long holds are records, and no row judges them. The following
+table gives the currents in pA, with the extracted device names in
+parentheses. Currents out of G are negative.
+
+==============================  ================  ==========  ==========  ==========  ==========
+Device                          Terminal          27 C, 1 pS  85 C, 1 pS  27 C, 1 fS  85 C, 1 fS
+==============================  ================  ==========  ==========  ==========  ==========
+Track switch (x12)              drain, junction   -0.681      -0.951      -0.0011     -0.181
+Track switch (x12)              drain, channel    <0.001      <0.001      <0.001      <0.001
+Dummy, shared diffusion (x35)   drain, junction   -0.682      -1.043      -0.0013     -0.272
+Dummy, own diffusion (x35)      source, junction  -0.683      -1.795      -0.0030     -1.024
+Dummy (x35)                     drain, channel    <0.001      -0.015      <0.001      -0.014
+Dummy (x35)                     source, channel   <0.001      0.015       <0.001      0.014
+M3, M4, support capacitor       gate              not         not         not         not
+                                                  modelled    modelled    modelled    modelled
+Sum of the devices                                -2.05       -3.79       -0.0054     -1.48
+7 pF times dV(G)/dt                               -2.51       -4.90       0.046       -1.87
+==============================  ================  ==========  ==========  ==========  ==========
+
+The following table gives the transfer error after the 5 ms hold at
+10 uA from the same run. ``signoff sim signoff/memory_core.toml hold
+--corner tt --at thold=5e-3 --at iin=10e-6 --at temp=27,85 --samples 0``
+gives the same 2.63 % and 4.66 % on the same extracted netlist.
+
+===========  ==========  ==========
+Temperature  gmin 1 pS   gmin 1 fS
+===========  ==========  ==========
+27 C         2.63 %      0.006 %
+85 C         4.66 %      1.88 %
+===========  ==========  ==========
+
+The shared diffusion still leaves three junctions on G, each with its
+own gmin, so with the default gmin the drift at 27 C is set by gmin and
+not by the layout. At 85 C the dummy's own diffusion (0.42 um2 with
+4.18 um of perimeter) carries 1.02 pA of the 1.48 pA that the model's
+diodes draw. The device currents balance the drift of G for a CG of 5.4
+to 5.7 pF, so the 7 pF that the hold bench takes for g_leak_pa reads the
+leakage about 25 % high. At 27 C with gmin at 1 fS, G rises by 33 uV
+over the hold, a drift that the 5 fA of the junctions does not set, and
+no CG follows from it.
+
+7 Changes from the published cell
 =================================
 
 The published cell is described in "Current Memory Circuit of Current
@@ -189,7 +247,7 @@ Input                 current source               photodiode with 20 pF, and a 
                                                    collapse in darkness
 ====================  ===========================  ===========================================
 
-7 Open items
+8 Open items
 ============
 
 The drawn core, the real-number model, the sequencer's flow and its
