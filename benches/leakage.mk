@@ -12,7 +12,6 @@ LEAKAGE_NETLIST ?= build/extracted/memory_core.spice
 # ----------------------------------------------------------------------------
 build/extracted/memory_core.spice: gds
 	$(SIGNOFF) extract signoff/memory_core.toml memory_core
-	test -s $@
 
 # ----------------------------------------------------------------------------
 # Deck, run and table

@@ -163,7 +163,9 @@ def measures(table, run, temperature, gmin):
 def write_deck(netlist, output):
     core = core_lines(netlist)
     table = rows(devices_on_g(core))
-    kit = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+    if not os.environ.get("PDK_ROOT"):
+        raise LeakageError("PDK_ROOT is not set")
+    kit = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/sky130.lib.spice"
     if not kit.is_file():
         raise LeakageError(f"{kit}: no such file")
 
