@@ -12,6 +12,7 @@ all: rtl gds
 
 include rtl/rtl.mk
 include layout/layout.mk
+include benches/leakage.mk
 
 # ----------------------------------------------------------------------------
 # Main job
