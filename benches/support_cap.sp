@@ -1,0 +1,43 @@
+* support_cap: gate capacitance on G at the track point, on the schematic
+* ============================================================================
+* support_cap.sp  Gate capacitance of the support pair, M3 and M4 in track
+* ============================================================================
+.include fixture.inc
+
+.param vdd=1.8 iin=10u
+
+* Track phase held
+IPD    VPD IN {iin}
+VTRACK TRACK_S 0 {vdd}
+VREAD  READ_S 0 0
+
+* Replica of one support device
+* Its gate follows G through a unity VCVS with a 1 V AC source in series,
+* so its AC gate current gives the whole gate capacitance, overlap
+* included, as a check on the cgg probes.
+EREP   GREP_S 0 xdut.xcore.g 0 1
+VREP   GREP_S GREP dc 0 ac 1
+XREP   VDD GREP VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=4 ad=8.7 as=8.7 pd=60.58 ps=60.58
+
+.control
+op
+let vsg_mv = 1000 * (v(VDD) - v(xdut.xcore.g))
+print vsg_mv
+
+* Device probes
+* Each needs the schematic, since extraction renumbers devices.
+let cs1_cgg_ff = 1e15 * @m.xdut.xcore.xmemory.xcs1.msky130_fd_pr__pfet_01v8[cgg]
+let cs2_cgg_ff = 1e15 * @m.xdut.xcore.xmemory.xcs2.msky130_fd_pr__pfet_01v8[cgg]
+let support_cgg_ff = cs1_cgg_ff + cs2_cgg_ff
+print cs1_cgg_ff cs2_cgg_ff support_cgg_ff
+
+let m3_cgg_ff = 1e15 * (@m.xdut.xcore.xmemory.xm3a.msky130_fd_pr__pfet_01v8[cgg] + @m.xdut.xcore.xmemory.xm3b.msky130_fd_pr__pfet_01v8[cgg] + @m.xdut.xcore.xmemory.xm3c.msky130_fd_pr__pfet_01v8[cgg] + @m.xdut.xcore.xmemory.xm3d.msky130_fd_pr__pfet_01v8[cgg])
+let m4_cgg_ff = 1e15 * (@m.xdut.xcore.xoutput.xm4a.msky130_fd_pr__pfet_01v8[cgg] + @m.xdut.xcore.xoutput.xm4b.msky130_fd_pr__pfet_01v8[cgg] + @m.xdut.xcore.xoutput.xm4c.msky130_fd_pr__pfet_01v8[cgg] + @m.xdut.xcore.xoutput.xm4d.msky130_fd_pr__pfet_01v8[cgg])
+print m3_cgg_ff m4_cgg_ff
+
+* Replica check
+ac lin 1 1k 1k
+let replica_ac_ff = 1e15 * imag(-i(VREP)) / (2 * pi * 1k)
+print replica_ac_ff
+.endc
+.end
