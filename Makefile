@@ -10,6 +10,7 @@ PYTHON  := python3
 all: rtl
 
 include rtl/rtl.mk
+include benches/records.mk
 
 # ----------------------------------------------------------------------------
 # Main job

@@ -1,0 +1,17 @@
+# ============================================================================
+# records.mk  Support-capacitor comparison
+# ============================================================================
+RECORDS := build/records
+
+.PHONY: cap-comparison
+
+# ----------------------------------------------------------------------------
+# Support capacitor
+# ----------------------------------------------------------------------------
+# Six runs measure the gate capacitance on G in track (three conditions,
+# 1 and 10 uA), and the MIM is sized from the pair's at tt, 10 uA. Then the
+# hold bench runs with the pair, the MIM and none: 3 options x 3 conditions
+# x 3 holds, three runs at a time.
+cap-comparison:
+	rm -rf $(RECORDS)/cap
+	$(PYTHON) benches/records.py cap-comparison --signoff $(SIGNOFF) --out $(RECORDS)/cap
