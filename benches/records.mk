@@ -1,9 +1,9 @@
 # ============================================================================
-# records.mk  Support-capacitor comparison
+# records.mk  Support-capacitor comparison and crossing runs
 # ============================================================================
 RECORDS := build/records
 
-.PHONY: cap-comparison
+.PHONY: cap-comparison crossings
 
 # ----------------------------------------------------------------------------
 # Support capacitor
@@ -15,3 +15,12 @@ RECORDS := build/records
 cap-comparison:
 	rm -rf $(RECORDS)/cap
 	$(PYTHON) benches/records.py cap-comparison --signoff $(SIGNOFF) --out $(RECORDS)/cap
+
+# ----------------------------------------------------------------------------
+# Crossings
+# ----------------------------------------------------------------------------
+# Four corners x six runs, one at a time, each a separate signoff run so
+# that its row verdict belongs to that run alone. Kept out of CI.
+crossings: rtl
+	rm -rf $(RECORDS)/crossings
+	$(PYTHON) benches/records.py crossings --signoff $(SIGNOFF) --out $(RECORDS)/crossings
