@@ -160,10 +160,111 @@ Input                 current source               photodiode with 20 pF, and a 
                                                    collapse in darkness
 ====================  ===========================  ===========================================
 
-6 Open items
+6 Support capacitor
+===================
+
+The support capacitor on G is a pair of pfet_01v8 devices of 30/4 (XCS1,
+XCS2), with source, drain and well on VDD. It was compared in the hold
+bench with a sky130_fd_pr__cap_mim_m3_1 of equal capacitance in its
+place, and with no support capacitor. Every figure in this section comes
+from ``make cap-comparison`` at commit 3d45697, on the schematic, through
+the generated configurations ambient_memory-support_designed,
+ambient_memory-support_mim and ambient_memory-support_none.
+
+The equal value is the pair's gate capacitance in track at tt and 10 uA,
+read as cgg of XCS1 and XCS2 from device probes at the operating point of
+the support_cap bench (the hold bench's fixture with the track phase
+held). It is 1380 fF at Vsg = 1.12 V. The AC gate current of a replica
+device biased at the same Vsg gives 694.5 fF a device, within 1 % of the
+probe. The following table gives the capacitance on G at the three
+conditions of the comparison. The MIM column follows the kit's capacitor
+corner, which is low at ff.
+
+=========  =====  =======  ========  =======  =======  =======
+Condition  Input  Vsg      Pair (a)  M3       M4       MIM (b)
+=========  =====  =======  ========  =======  =======  =======
+tt, 27 C   1 uA   980 mV   1030 fF   1539 fF  1538 fF  1380 fF
+tt, 27 C   10 uA  1118 mV  1380 fF   2014 fF  2013 fF  1380 fF
+tt, 85 C   1 uA   868 mV   964 fF    1452 fF  1452 fF  1380 fF
+tt, 85 C   10 uA  1026 mV  1312 fF   1924 fF  1923 fF  1380 fF
+ff, 85 C   1 uA   858 mV   963 fF    1451 fF  1450 fF  1220 fF
+ff, 85 C   10 uA  1016 mV  1311 fF   1917 fF  1916 fF  1220 fF
+=========  =====  =======  ========  =======  =======  =======
+
+The MIM is one device of w = l = 26.12 um. The kit's model gives it
+2.0 fF/um2 of plate, with 0.15 um added to w and l for the edge, so it
+has 1380 fF at nominal. That model has no separate perimeter term (the
+0.19 fF/um of the kit's linear R and C file would add 1.5 %). The MIM is
+placed between G and VDD, because the held quantity is the Vsg of M3 and
+M4, whose sources are on VDD. Referred to VSS, the MIM would pass about a
+quarter of any VDD step into Vsg. The top plate (c0, capm) is on G and
+the bottom plate (c1, met3) on VDD, so the bottom plate's own
+capacitance to the substrate loads the supply and not G.
+
+The options take the following area.
+
+======  ===============================  ===========================================
+Option  Support capacitor                Area
+======  ===============================  ===========================================
+(a)     two pfet_01v8, 30/4              240 um2 of gate, about 300 um2 drawn
+(b)     one cap_mim_m3_1, 26.12/26.12    682 um2 of plate on met3 under met4
+(c)     none                             0
+======  ===============================  ===========================================
+
+The drawn estimate of (a) counts the diffusion with its 0.29 um source
+and drain and a 0.18 um n-well enclosure, without taps. The MIM of (b)
+can be placed over M3, M4 or other devices, as long as its edges do not
+straddle diffusion, poly, li, met1 or an n-well edge.
+
+The following table gives the signed transfer error (error_signed_pct,
+whose magnitude is hold.error_pct) and the leakage into G as the bench
+reports it (g_leak_pa), at 10 uA.
+
+=========  ======  =========  =========  =========  ========  ========  ========
+Condition  Hold    Error (a)  Error (b)  Error (c)  Leak (a)  Leak (b)  Leak (c)
+=========  ======  =========  =========  =========  ========  ========  ========
+tt, 27 C   100 us  +0.075 %   +0.075 %   +0.072 %   -2.99 pA  -3.00 pA  -4.02 pA
+tt, 27 C   1 ms    -0.405 %   -0.406 %   -0.571 %   -2.60 pA  -2.61 pA  -3.48 pA
+tt, 27 C   5 ms    -2.557 %   -2.562 %   -3.461 %   -2.60 pA  -2.61 pA  -3.48 pA
+tt, 85 C   100 us  -0.009 %   -0.008 %   -0.027 %   -5.22 pA  -5.16 pA  -6.99 pA
+tt, 85 C   1 ms    -0.762 %   -0.753 %   -1.035 %   -4.65 pA  -4.60 pA  -6.22 pA
+tt, 85 C   5 ms    -4.152 %   -4.107 %   -5.589 %   -4.64 pA  -4.59 pA  -6.20 pA
+ff, 85 C   100 us  -0.135 %   -0.137 %   -0.173 %   -6.12 pA  -6.23 pA  -8.20 pA
+ff, 85 C   1 ms    -1.019 %   -1.039 %   -1.359 %   -5.45 pA  -5.56 pA  -7.30 pA
+ff, 85 C   5 ms    -5.014 %   -5.117 %   -6.740 %   -5.43 pA  -5.54 pA  -7.26 pA
+=========  ======  =========  =========  =========  ========  ========  ========
+
+The bench converts the drift of G into g_leak_pa with CG = 7 pF. The
+probes give about 5.4 pF on G with a support capacitor and 4.0 pF
+without, so the true leakage is the same in all three options, about
+2.0 pA at tt, 27 C, 3.4 pA at tt, 85 C and 4.0 pA at ff, 85 C.
+
+The pair and the MIM hold within 0.11 percentage points of each other
+everywhere, as their capacitances are within 8 % of each other. At tt,
+85 C the MIM holds slightly better (4.11 % against 4.15 % after 5 ms),
+because the pair's capacitance falls to 1312 fF as Vsg falls when hot.
+At ff, 85 C the pair holds better (5.01 % against 5.12 %), because the
+MIM is at the kit's low capacitance there. The pair sits at M3's own
+Vsg, so its capacitance rises with the stored current, from 1030 fF at 1
+uA to 1380 fF at 10 uA at tt.
+
+Over no support capacitor, the pair cuts the error after 5 ms from
+3.46 % to 2.56 % at tt, 27 C and from 6.74 % to 5.01 % at ff, 85 C. The
+factor of 1.34 to 1.35 is the ratio of the capacitance on G with and
+without it. The published cell gained a factor of 5.4 (26.26 % to
+4.88 % after 5 ms, section 5). The gain is smaller here because M3 and
+M4, four 28/4 units each for matching, already hold 4.0 pF on G.
+
+At the binding 100 us hold every option is within 0.2 %, and at the 1 ms
+stretch hold every option meets 2 % (1.36 % without support at ff, 85
+C). The sequencer ends the read phase after about 1000 ticks, so with
+the 1 MHz clock a hold never reaches 5 ms. The pair is kept, because it
+gives the MIM's hold in 240 um2 of gate against 682 um2 of plate.
+
+7 Open items
 ============
 
 The drawn core, the real-number model, the sequencer's flow and its
-self-checking bench around the model, the comparison of the support
-capacitor with a MIM capacitor, and three of the four planted faults are
-not built yet. The project's list of open items holds each of them.
+self-checking bench around the model, and three of the four planted
+faults are not built yet. The project's list of open items holds each of
+them.
