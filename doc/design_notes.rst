@@ -56,3 +56,97 @@ shrunk to match.
 Three 20/0.5 lvt diodes put DUMP at 0.56 V at ss, 11 uA. Four 20/0.35
 diodes bring it to 0.51 V. The NMOS dump switches still see 1.1 V of
 gate drive, so this is noted in the design review and left.
+
+7 Crossings
+===========
+
+``make crossings`` runs the shortest bench of each block once at each
+crossing of the specification's ranges, on the schematic, at commit
+3d45697. Its generated configuration (ambient_memory-crossings) includes
+the sign-off configuration and adds three corners, so that signoff judges
+every row at them. Each bench and corner is a signoff run of its own, 24
+in all, and five more runs of the static_items bench split the
+zero-input supply by branch. The crossings are given in the following
+table.
+
+=========  =======  ======  ===========  =======  ===================================
+Corner     Process  VDD     Temperature  R and C  Crossing
+=========  =======  ======  ===========  =======  ===================================
+ss         ss       1.62 V  -20 C        high     slow and cold, the locked ss corner
+ff_lowvdd  ff       1.62 V  85 C         low      fast and hot at low supply
+ss_lowrc   ss       1.62 V  -20 C        low      slow devices, low R and C
+ff_highrc  ff       1.98 V  85 C         high     fast devices, high R and C
+=========  =======  ======  ===========  =======  ===================================
+
+The core (input_mirror, memory_cell and output_stage) is run through the
+hold bench at 10 and 1 uA after 100 us and through the track bench,
+cascode_bias through the static and headroom benches, and switch_drivers
+with the sequencer RTL through the channel bench. The following table
+gives each figure against its row's limit. No row judges the headroom
+margin, so it is held to the 50 mV of the design review. The least
+margin is that of M2 at every crossing.
+
+==============================  ========  =======  =========  ========  =========  ==============
+Figure                          Bench     ss       ff_lowvdd  ss_lowrc  ff_highrc  Limit
+==============================  ========  =======  =========  ========  =========  ==============
+Transfer error, 10 uA, 100 us   hold      0.353 %  0.097 %    0.353 %   0.135 %    at most 2 %
+Absolute error, 1 uA, 100 us    hold      1.20 nA  0.81 nA    1.20 nA   2.96 nA    at most 40 nA
+Track settling to 0.5 %, 1 uA   track     8 us     10 us      8 us      10 us      at most 20 us
+Channel pulse error             channel   12.4 nA  3.7 nA     12.4 nA   5.6 nA     at most 100 nA
+Least saturation margin, 11 uA  headroom  94.6 mV  96.9 mV    94.6 mV   103.1 mV   at least 50 mV
+Static supply, zero input       static    221 nA   284 nA     221 nA    345 nA     at most 100 nA
+==============================  ========  =======  =========  ========  =========  ==============
+
+Every binding row is met at all four crossings, as signoff judged them.
+The static row, a stretch row set at tt alone, is missed at all four, as
+it is at tt. At ss the read switch drops 52 mV and DUMP sits at 0.51 V,
+as in the design review.
+
+The crossings of passives against transistors give the figures of the
+matching locked corners. ss_lowrc repeats ss to four digits, and
+ff_highrc gives the 0.135 % of ff at 10 uA. The only kit passive in the
+schematic is the poly filter XRF, which carries no DC current, and the
+wire loads are fixed capacitors. These two crossings must therefore be
+run again on the extracted core.
+
+The static supply is split by branch in the following table (static_items
+bench, operating point in track, nA). Nothing else draws more than
+0.1 nA.
+
+=========  ======  =====  =====  ==========  ====  ====  =======
+Corner     Supply  VCASN  VCASP  Keep-alive  M3    M4    Drivers
+=========  ======  =====  =====  ==========  ====  ====  =======
+tt         226.5   55.1   55.1   38.4        38.6  38.6  0.6
+ss         220.2   54.0   53.9   37.4        37.4  37.4  0.0
+ff_lowvdd  283.2   54.4   54.5   39.9        40.9  41.0  52.4
+ss_lowrc   220.2   54.0   53.9   37.4        37.4  37.4  0.0
+ff_highrc  343.7   56.2   56.3   41.4        42.5  42.6  104.5
+=========  ======  =====  =====  ==========  ====  ====  =======
+
+Two causes stand out.
+
+The keep-alive current is 37 to 41 nA at every corner, tt included,
+against the 12 nA of note 2, and M3 and M4 carry a copy each. XPA (4/1)
+and XPK (1/1) fall in different width bins of the kit's pfet_01v8 model
+(the bins from w = 3 um and from w = 1 um at l = 1 um), whose thresholds
+differ. Both work in weak inversion, so XPK copies about 0.7 of XPA's
+current instead of a quarter. The keep-alive cancels at OUT, so no
+binding row sees it. The proposed mend builds XPA from four 1/1 units,
+the unit of XPK. On a copy of cascode_bias in build/, ``signoff sim``
+gives 14.0 nA of keep-alive and 154 nA of static supply at tt with it,
+and track settling at ss stays at 8 us. VCASP rises by 50 to 75 mV,
+however, which cuts the read margin of M4 at sf, 11 uA from 112 mV to
+66 mV. The mend is therefore left to the bias design. If XPA stays as it
+is, note 2 and the datasheet should give 38 nA.
+
+At ff and 85 C the drivers draw 52 nA at 1.62 V and 105 nA at 1.98 V. Two
+of the four inverter outputs are low at any time, and the off 1/0.15
+pfet_01v8 of each leaks 26 nA and 52 nA there (0.3 nA at tt). The
+proposed mend gives the four driver pfets a length of 0.35 um. On a copy
+of switch_drivers in build/, ``signoff sim`` gives 0.03 nA of driver
+current at ff_highrc (239 nA of static supply), and moves the transfer
+error at 10 uA, 100 us by at most 0.011 points and the channel pulse
+error by at most 0.44 nA at the five locked corners.
+
+Neither mend is made in cells/. The static row stays missed at tt with
+either, and the first costs headroom.
