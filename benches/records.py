@@ -271,8 +271,11 @@ def variant_netlists(out, plan):
            f"* {MIM_MODEL} of the pair's gate capacitance, top plate on G",
            *[f"XCM{unit}  G VDD {MIM_MODEL} w={plan['side']:.2f} l={plan['side']:.2f}"
              for unit in range(1, plan["units"] + 1)]]
+    after = last + 1
+    if after < len(lines) and not lines[after].strip():
+        after += 1
     bodies = {"mim": lines[:first] + mim + lines[last + 1:],
-              "none": lines[:first] + lines[last + 2:]}
+              "none": lines[:first] + lines[after:]}
 
     for option, body in bodies.items():
         folder = out / "netlists" / option
