@@ -13,6 +13,7 @@ all: rtl gds
 include rtl/rtl.mk
 include layout/layout.mk
 include benches/leakage.mk
+include benches/records.mk
 
 # ----------------------------------------------------------------------------
 # Main job
