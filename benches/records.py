@@ -17,6 +17,7 @@ from pathlib import Path
 CONFIG      = Path("signoff/ambient_memory.toml")
 LIMITS      = Path("signoff/ambient_memory.limits.toml")
 MEMORY_CELL = Path("cells/memory_cell.spice")
+CORE_BLOCKS = ["input_mirror", "memory_cell", "output_stage"]
 KIT_CAP     = "sky130A/libs.tech/combined/continuous/parameters_cap_{cap}.spice"
 
 CAP_IIN      = "10e-6"
@@ -27,6 +28,9 @@ MIM_MODEL    = "sky130_fd_pr__cap_mim_m3_1"
 MIM_MAX_SIDE = 30.0
 NWELL_MARGIN = 0.18
 HEADROOM_MIN = 50.0
+
+# Benches that probe devices by name, which only the schematic keeps
+SCHEMATIC_BENCHES = ("headroom", "static_items")
 
 RUN_LINE = re.compile(r"^(\S+) (\S+)((?: [A-Za-z_]\w*=\S+)*): (.*)$")
 ROW_LINE = re.compile(r"^row (\w+), ([^:]+): (.*)$")
@@ -98,9 +102,10 @@ def parse_log(text):
     return runs, rows
 
 
-def simulate(signoff, config, bench, out, corners, jobs, at=()):
+def simulate(signoff, config, bench, out, corners, jobs, at=(), schematic=True):
     command = [signoff, "sim", str(config), bench, "--corner", ",".join(corners),
-               "--schematic", "--samples", "0", "-j", str(jobs), "--out", str(out)]
+               *(["--schematic"] if schematic else []),
+               "--samples", "0", "-j", str(jobs), "--out", str(out)]
     for name, values in at:
         command += ["--at", f"{name}={','.join(values)}"]
     print("+", shlex.join(command), flush=True)
@@ -300,7 +305,12 @@ def option_config(out, option, benches, schematic=None):
                                       "name": f"ambient_memory-support_{option}"})
     if "models" in limits:
         text += "\n" + toml_table("[models]", limits["models"])
-    text += "\n" + toml_table("[library]", {"cells": library["cells"],
+    # The drawn core is listed by its three schematic blocks, so that the
+    # variant of memory_cell takes the product's place.
+    cells = []
+    for cell in library["cells"]:
+        cells += CORE_BLOCKS if cell == "memory_core" else [cell]
+    text += "\n" + toml_table("[library]", {"cells": cells,
                                             "schematic": library["schematic"]})
     if schematic:
         text += "\n" + toml_table("[[cell]]", {"name": "memory_cell", "schematic": schematic})
@@ -480,7 +490,7 @@ CROSSINGS = [
              {"process": "ff", "vdd": 1.98, "temp": 85, "res": "high", "cap": "high"}),
 ]
 
-CORE = "input_mirror, memory_cell, output_stage"
+CORE = "memory_core"
 CHECKS = [
     Check("hold_10u", CORE, "hold", "10 uA, 100 us", "error_pct", "transfer_error",
           {"iin": "10e-6", "thold": "100e-6"}),
@@ -525,9 +535,10 @@ def crossing_temperatures():
     return temperatures
 
 
-def single_run(args, out, config, bench, corner, at=()):
+def single_run(args, out, config, bench, corner, at=(), schematic=False):
     try:
-        result = simulate(args.signoff, config, bench, out / f"{bench}.{corner}", [corner], 1, at)
+        result = simulate(args.signoff, config, bench, out / f"{bench}.{corner}", [corner], 1, at,
+                          schematic)
     except RecordError as error:
         return None, None, str(error)
     if len(result.runs) != 1:
@@ -554,7 +565,8 @@ def crossing_check(args, out, config, crossing, check, temperature):
             "condition": check.condition, "figure": check.figure, "value": "",
             "limit": "", "status": "", "failed": "", "figures": {}}
     run, rows, failure = single_run(args, out / check.name, config, check.bench, crossing.name,
-                                    [(name, [value]) for name, value in at.items()])
+                                    [(name, [value]) for name, value in at.items()],
+                                    check.bench in SCHEMATIC_BENCHES)
     if failure:
         line["failed"] = failure
         return line
@@ -607,7 +619,8 @@ def crossings(args):
     print("== Zero-input supply by branch", flush=True)
     items, failures = {}, []
     for corner in ["tt"] + [crossing.name for crossing in CROSSINGS]:
-        run, _, failure = single_run(args, out / "static_items", config, "static_items", corner)
+        run, _, failure = single_run(args, out / "static_items", config, "static_items", corner,
+                                     schematic=True)
         missing = [name for name in ITEMS if run and name not in run.figures]
         if failure or missing:
             failures.append(f"static_items {corner}: {failure or 'no ' + ', '.join(missing)}")
@@ -615,7 +628,8 @@ def crossings(args):
             items[corner] = run.figures
 
     stream = StringIO()
-    print(f"\nCrossings, {config.name}, schematic, {git_commit()}", file=stream)
+    print(f"\nCrossings, {config.name}, {git_commit()}: extracted core, but "
+          f"{' and '.join(SCHEMATIC_BENCHES)} on the schematic", file=stream)
     for crossing in CROSSINGS:
         corner = crossing.corner or {"process": "as locked"}
         print(f"  {crossing.name:<10} {crossing.about}: "
