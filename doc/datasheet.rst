@@ -25,7 +25,7 @@ The following sketch shows the signal path.
 
 ::
 
-   VPD -- photodiode (20 pF) --+-- IN <-- keep-alive (12 nA)
+   VPD -- photodiode (20 pF) --+-- IN <-- keep-alive (38 nA)
                                |
    input_mirror:  M1C, M1 as a cascoded diode on IN
                   M2 -- M2C -- D2 --[write]--> X3
@@ -158,7 +158,7 @@ The support capacitor on G is a pair of pfet_01v8 devices of 30/4 (XCS1,
 XCS2), with source, drain and well on VDD. It was compared in the hold
 bench with a sky130_fd_pr__cap_mim_m3_1 of equal capacitance in its
 place, and with no support capacitor. Every figure in this section comes
-from ``make cap-comparison`` at commit 3d45697, on the schematic, through
+from ``make cap-comparison`` at commit d945797, on the schematic, through
 the generated configurations ambient_memory-support_designed,
 ambient_memory-support_mim and ambient_memory-support_none.
 
@@ -214,15 +214,15 @@ reports it (g_leak_pa), at 10 uA.
 =========  ======  =========  =========  =========  ========  ========  ========
 Condition  Hold    Error (a)  Error (b)  Error (c)  Leak (a)  Leak (b)  Leak (c)
 =========  ======  =========  =========  =========  ========  ========  ========
-tt, 27 C   100 us  +0.075 %   +0.075 %   +0.072 %   -2.99 pA  -3.00 pA  -4.02 pA
-tt, 27 C   1 ms    -0.405 %   -0.406 %   -0.571 %   -2.60 pA  -2.61 pA  -3.48 pA
-tt, 27 C   5 ms    -2.557 %   -2.562 %   -3.461 %   -2.60 pA  -2.61 pA  -3.48 pA
-tt, 85 C   100 us  -0.009 %   -0.008 %   -0.027 %   -5.22 pA  -5.16 pA  -6.99 pA
-tt, 85 C   1 ms    -0.762 %   -0.753 %   -1.035 %   -4.65 pA  -4.60 pA  -6.22 pA
-tt, 85 C   5 ms    -4.152 %   -4.107 %   -5.589 %   -4.64 pA  -4.59 pA  -6.20 pA
-ff, 85 C   100 us  -0.135 %   -0.137 %   -0.173 %   -6.12 pA  -6.23 pA  -8.20 pA
-ff, 85 C   1 ms    -1.019 %   -1.039 %   -1.359 %   -5.45 pA  -5.56 pA  -7.30 pA
-ff, 85 C   5 ms    -5.014 %   -5.117 %   -6.740 %   -5.43 pA  -5.54 pA  -7.26 pA
+tt, 27 C   100 us  +0.076 %   +0.076 %   +0.074 %   -2.44 pA  -2.44 pA  -3.26 pA
+tt, 27 C   1 ms    -0.404 %   -0.405 %   -0.570 %   -2.60 pA  -2.61 pA  -3.48 pA
+tt, 27 C   5 ms    -2.556 %   -2.562 %   -3.460 %   -2.60 pA  -2.61 pA  -3.48 pA
+tt, 85 C   100 us  -0.007 %   -0.007 %   -0.025 %   -4.49 pA  -4.44 pA  -6.01 pA
+tt, 85 C   1 ms    -0.761 %   -0.752 %   -1.033 %   -4.65 pA  -4.60 pA  -6.22 pA
+tt, 85 C   5 ms    -4.151 %   -4.106 %   -5.588 %   -4.64 pA  -4.59 pA  -6.20 pA
+ff, 85 C   100 us  -0.124 %   -0.126 %   -0.159 %   -5.40 pA  -5.50 pA  -7.24 pA
+ff, 85 C   1 ms    -1.009 %   -1.029 %   -1.346 %   -5.45 pA  -5.56 pA  -7.29 pA
+ff, 85 C   5 ms    -5.004 %   -5.107 %   -6.726 %   -5.43 pA  -5.54 pA  -7.26 pA
 =========  ======  =========  =========  =========  ========  ========  ========
 
 The bench converts the drift of G into g_leak_pa with CG = 7 pF. The
@@ -234,20 +234,20 @@ The pair and the MIM hold within 0.11 percentage points of each other
 everywhere, as their capacitances are within 8 % of each other. At tt,
 85 C the MIM holds slightly better (4.11 % against 4.15 % after 5 ms),
 because the pair's capacitance falls to 1312 fF as Vsg falls when hot.
-At ff, 85 C the pair holds better (5.01 % against 5.12 %), because the
+At ff, 85 C the pair holds better (5.00 % against 5.11 %), because the
 MIM is at the kit's low capacitance there. The pair sits at M3's own
 Vsg, so its capacitance rises with the stored current, from 1030 fF at 1
 uA to 1380 fF at 10 uA at tt.
 
 Over no support capacitor, the pair cuts the error after 5 ms from
-3.46 % to 2.56 % at tt, 27 C and from 6.74 % to 5.01 % at ff, 85 C. The
+3.46 % to 2.56 % at tt, 27 C and from 6.73 % to 5.00 % at ff, 85 C. The
 factor of 1.34 to 1.35 is the ratio of the capacitance on G with and
 without it. The published cell gained a factor of 5.4 (26.26 % to
 4.88 % after 5 ms, section 9). The gain is smaller here because M3 and
 M4, four 28/4 units each for matching, already hold 4.0 pF on G.
 
 At the binding 100 us hold every option is within 0.2 %, and at the 1 ms
-stretch hold every option meets 2 % (1.36 % without support at ff, 85
+stretch hold every option meets 2 % (1.35 % without support at ff, 85
 C). The sequencer ends the read phase after about 1000 ticks, so with
 the 1 MHz clock a hold never reaches 5 ms. The pair is kept, because it
 gives the MIM's hold in 240 um2 of gate against 682 um2 of plate.
@@ -266,48 +266,47 @@ diode current of the model.
 
 ``make leakage`` runs the hold bench at 10 uA with a 5 ms hold at tt,
 27 C and 85 C, on the netlist that ``signoff extract
-signoff/memory_core.toml memory_core`` writes for the layout merged at
-commit 12a9cec. It averages each device's current into G over the hold.
-These long holds are records, and no row judges them. The following
-table gives the currents in pA, with the extracted device names in
-parentheses. Currents out of G are negative.
+signoff/memory_core.toml memory_core`` writes at commit d945797. It
+averages each device's current into G over the hold. These long holds
+are records, and no row judges them. The following table gives the
+currents in pA, with the extracted device names in parentheses. Currents
+out of G are negative.
 
 ==============================  ================  ==========  ==========  ==========  ==========
 Device                          Terminal          27 C, 1 pS  85 C, 1 pS  27 C, 1 fS  85 C, 1 fS
 ==============================  ================  ==========  ==========  ==========  ==========
-Track switch (x12)              drain, junction   -0.681      -0.951      -0.0011     -0.181
-Track switch (x12)              drain, channel    <0.001      <0.001      <0.001      <0.001
-Dummy, shared diffusion (x35)   drain, junction   -0.682      -1.043      -0.0013     -0.272
-Dummy, own diffusion (x35)      source, junction  -0.683      -1.795      -0.0030     -1.024
-Dummy (x35)                     drain, channel    <0.001      -0.015      <0.001      -0.014
-Dummy (x35)                     source, channel   <0.001      0.015       <0.001      0.014
+Track switch (x7)               drain, junction   -0.681      -0.952      -0.0011     -0.181
+Track switch (x7)               drain, channel    <0.001      <0.001      <0.001      <0.001
+Dummy, shared diffusion (x33)   drain, junction   -0.682      -1.043      -0.0013     -0.272
+Dummy, own diffusion (x33)      source, junction  -0.683      -1.796      -0.0030     -1.024
+Dummy (x33)                     drain, channel    <0.001      -0.015      <0.001      -0.015
+Dummy (x33)                     source, channel   <0.001      0.015       <0.001      0.015
 M3, M4, support capacitor       gate              not         not         not         not
                                                   modelled    modelled    modelled    modelled
 Sum of the devices                                -2.05       -3.79       -0.0054     -1.48
-7 pF times dV(G)/dt                               -2.51       -4.90       0.046       -1.87
+7 pF times dV(G)/dt                               -2.56       -4.96       0.004       -1.93
 ==============================  ================  ==========  ==========  ==========  ==========
 
 The following table gives the transfer error after the 5 ms hold at
-10 uA from the same run. ``signoff sim signoff/memory_core.toml hold
---corner tt --at thold=5e-3 --at iin=10e-6 --at temp=27,85 --samples 0``
-gives the same 2.63 % and 4.66 % on the same extracted netlist.
+10 uA from the same run.
 
 ===========  ==========  ==========
 Temperature  gmin 1 pS   gmin 1 fS
 ===========  ==========  ==========
-27 C         2.63 %      0.006 %
-85 C         4.66 %      1.88 %
+27 C         2.47 %      0.16 %
+85 C         4.45 %      1.67 %
 ===========  ==========  ==========
 
-The shared diffusion still leaves three junctions on G, each with its
-own gmin, so with the default gmin the drift at 27 C is set by gmin and
-not by the layout. At 85 C the dummy's own diffusion (0.42 um2 with
-4.18 um of perimeter) carries 1.02 pA of the 1.48 pA that the model's
-diodes draw. The device currents balance the drift of G for a CG of 5.4
-to 5.7 pF, so the 7 pF that the hold bench takes for g_leak_pa reads the
-leakage about 25 % high. At 27 C with gmin at 1 fS, G rises by 33 uV
-over the hold, a drift that the 5 fA of the junctions does not set, and
-no CG follows from it.
+G touches two drawn n+ diffusions, the one that the switch and its dummy
+share (0.29 um2) and the dummy's own (0.13 um2). Magic extracts the shared
+one as a drain of each device and gives the dummy's source the whole
+junction of G again, so the netlist carries 0.71 um2 on three terminals,
+each with its own gmin. The simulated droop is therefore larger than the
+drawn junctions give, on the safe side. At 85 C with gmin at 1 fS the
+dummy's own terminal carries 1.02 pA of the 1.48 pA that the diodes
+draw. The device currents balance the drift of G for a CG of 5.3 to 5.6
+pF, so the 7 pF that the hold bench takes for g_leak_pa reads the
+leakage about 25 % high.
 
 8 Layout
 ========
@@ -359,7 +358,7 @@ Item                  Published cell               This design, and why
 ====================  ===========================  ===========================================
 Supply, process       3.3 V, 0.35 um               1.62 to 1.98 V, SKY130 1.8 V devices
 Memory transistor     M3/M4 mirror, 0.35 um        four repeated 28/4 pfet_01v8 units near
-                                                   Vov = 0.1 V: pfet_01v8 has |Vth| up to
+                                                   Vov = 0.1 V: pfet_01v8 has a threshold up to
                                                    1.14 V, so G sits near 0.4 V at ss, -20 C
                                                    and every device under G needs headroom
 Cascodes              none                         M1C, M2C on VCASN and lvt M3C, M4C on VCASP,
@@ -378,7 +377,7 @@ Signal switches       single devices               lvt transmission gates for wr
                                                    lvt NMOS dump switches, since regular
                                                    devices at 0.9 V and 1.62 V sit in the
                                                    dead zone
-Input                 current source               photodiode with 20 pF, and a 12 nA
+Input                 current source               photodiode with 20 pF, and a 38 nA
                                                    keep-alive current so that IN does not
                                                    collapse in darkness
 ====================  ===========================  ===========================================
@@ -386,7 +385,8 @@ Input                 current source               photodiode with 20 pF, and a 
 10 Open items
 =============
 
-The drawn core, the real-number model, the sequencer's flow and its
-self-checking bench around the model, and three of the four planted
-faults are not built yet. The project's list of open items holds each of
-them.
+The real-number model, the sequencer's flow and its self-checking bench
+around the model, the circuit fault that must move a figure of the
+model, the logic fault and the plots of the main curves are not built
+yet. The static current stretch row is missed. The project's list of
+open items holds each of them.

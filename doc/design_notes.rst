@@ -2,8 +2,10 @@
 Ambient memory: design notes
 =================================================
 
-Each design failure met while building the first cut is listed with its
-cause and fix. Figures are from ``signoff sim`` runs on the schematic.
+Each design failure met while building the design is listed with its
+cause and fix. Notes 1 to 6 come from the first cut, with figures from
+``signoff sim`` runs on the schematic. Later notes name the run that gave
+each figure. The last section records the crossing runs.
 
 1 VCASN left floating
 =====================
@@ -21,9 +23,9 @@ own edges off the cascode gates.
 The track bench at ss gave 20 us from a held zero against the 20 us
 limit (5 us from a held 10 uA). At zero photocurrent M1 carries no
 current, so IN sinks towards ground, and the 1 uA step must first
-recharge the 20 pF photodiode by about 0.4 V. A keep-alive current of
-about 12 nA, mirrored from the VCASP diode into IN, now keeps M1
-conducting. It flows through M2, M3 and M4 alike, so it cancels at OUT.
+recharge the 20 pF photodiode by about 0.4 V. A keep-alive current,
+mirrored from the VCASP diode into IN, now keeps M1 conducting. It was
+sized for about 12 nA, and is 38 nA (note 11). It flows through M2, M3 and M4 alike, so it cancels at OUT.
 Settling is 8 us at ss and 10 us at ff.
 
 3 M2 close to triode at 11 uA
@@ -57,17 +59,97 @@ Three 20/0.5 lvt diodes put DUMP at 0.56 V at ss, 11 uA. Four 20/0.35
 diodes bring it to 0.51 V. The NMOS dump switches still see 1.1 V of
 gate drive, so this is noted in the design review and left.
 
-7 Crossings
-===========
+7 Memory gate coupled to X3 in the first floorplan
+==================================================
+
+The first drawn core, which passed DRC and LVS, ran X3 across the array
+over the gates of M3, Y down beside the array and TRACK along its foot.
+Its extraction coupled 3.5 fF from X3, 1.0 fF from Y and 0.31 fF from
+TRACK into G. X3 moves by about 0.8 V when read starts, which by estimate
+(0.8 V times 3.5 fF over 5.5 pF, at gm/Id of 13) costs about 0.7 % of
+transfer error. This was found in the extracted netlist and was never
+simulated. The floorplan was reworked so that M3C and M4C lie beside the
+track switch under the array and the drives leave the cell outside the
+mirror rows. The coupling into G is now 0.30 fF from X3, 0.05 fF from Y
+and 0.06 fF from each of TRACK and TRACK_B.
+
+8 Circuit fault missed once the core was drawn
+==============================================
+
+The planted fault swapped_dump_drive patched cells/memory_core.spice
+alone. Once the rows simulated the extracted core, the patched schematic
+no longer reached any simulation, and ``signoff run
+signoff/ambient_memory.toml --only faults`` reported that no item of
+channel_pattern went from pass to fail. The slip is now planted in the
+schematic and in the drawn core alike (the X3 dump switch's gate joined to
+the READ_B line), and the fault rebuilds the GDS. It is caught with
+29793 nA on channel_pattern.
+
+9 Support comparison ran the product cell in every option
+=========================================================
+
+After memory_core was listed with its layout, the first run of ``make
+cap-comparison`` gave three identical columns. Its generated
+configurations took the cell list of the sign-off configuration, in which
+memory_cell is no longer a cell of its own, so the variant netlist was
+never used. The configurations now list the core by its three schematic
+blocks, and the columns differ as before (section 6 of the datasheet).
+
+10 Simulated droop at 27 C is gmin
+==================================
+
+The first cut's review put about 0.68 pA on each n+ junction of G at tt,
+27 C, and drew the track switch and its dummy with a shared G-side
+diffusion to cut it. ``make leakage`` shows that this current is
+ngspice's gmin (1 pS) across each junction times V(G) of 0.68 V. The
+kit's diodes leak 1 to 3 fA there. With gmin at 1 fS the 5 ms transfer
+error at tt, 27 C falls from 2.47 % to 0.16 %. Magic also extracts the
+shared diffusion as a drain of each device and gives the dummy's second
+terminal the whole junction of G again, so the netlist carries three
+terminals and 0.71 um2 of junction on G where 0.42 um2 is drawn. Both
+effects make the simulated droop larger than the layout's, so the
+sign-off runs keep ngspice's default gmin and the figures stay on the
+safe side. At 85 C the dummy's own diffusion carries 1.02 pA of the
+1.48 pA that the diodes draw.
+
+11 Keep-alive current three times its design value
+==================================================
+
+The crossing runs (section 13) itemise the zero-input supply at 38 nA of
+keep-alive at tt, with a copy each in M3 and M4, against the 12 nA that
+note 2 sized. XPA (4/1) and XPK (1/1) fall in different width bins of
+the kit's pfet_01v8 model, whose thresholds differ, and both work in
+weak inversion, so XPK copies about 0.7 of XPA's current instead of a
+quarter. The keep-alive cancels at OUT, so no binding row sees it. Four
+1/1 units for XPA would give 14 nA, but raise VCASP by 50 to 75 mV and
+cut M4's read margin at sf, 11 uA from 112 mV to 66 mV (one
+``signoff sim`` run on a copy in build/, not kept as a target). The bias
+is left as it is, and the static current stretch row stays open.
+
+12 Switch drivers leaked when hot
+=================================
+
+At ff and 85 C, the off 1/0.15 pfet_01v8 of each low driver output
+leaked 26 nA at 1.62 V and 52 nA at 1.98 V, so the drivers drew 52 nA
+and 105 nA of the zero-input supply (``make crossings``, schematic, at
+commit 3d45697). The four driver PMOS are now 0.35 um long. The drivers
+then draw under 0.1 nA at every crossing, and the transfer error and
+channel pulse error move by at most 0.011 points and 0.44 nA at the
+locked corners (``signoff sim`` on a copy in build/ before the change).
+
+13 Crossings
+============
 
 ``make crossings`` runs the shortest bench of each block once at each
-crossing of the specification's ranges, on the schematic, at commit
-3d45697. Its generated configuration (ambient_memory-crossings) includes
-the sign-off configuration and adds three corners, so that signoff judges
-every row at them. Each bench and corner is a signoff run of its own, 24
-in all, and five more runs of the static_items bench split the
-zero-input supply by branch. The crossings are given in the following
-table.
+crossing of the specification's ranges, at commit d945797. The hold,
+track, static and channel benches run on the extracted core with the
+bias and drivers from their schematics, and the headroom and
+static_items benches, which probe devices by name, on the schematic. Its
+generated configuration (ambient_memory-crossings) includes the sign-off
+configuration and adds three corners, so that signoff judges every row
+at them. Each bench and corner is a signoff run of its own, 24 in all,
+and five more runs of the static_items bench split the zero-input supply
+by branch. The crossings are given in the following table.
 
 =========  =======  ======  ===========  =======  ===================================
 Corner     Process  VDD     Temperature  R and C  Crossing
@@ -78,75 +160,46 @@ ss_lowrc   ss       1.62 V  -20 C        low      slow devices, low R and C
 ff_highrc  ff       1.98 V  85 C         high     fast devices, high R and C
 =========  =======  ======  ===========  =======  ===================================
 
-The core (input_mirror, memory_cell and output_stage) is run through the
-hold bench at 10 and 1 uA after 100 us and through the track bench,
-cascode_bias through the static and headroom benches, and switch_drivers
-with the sequencer RTL through the channel bench. The following table
-gives each figure against its row's limit. No row judges the headroom
-margin, so it is held to the 50 mV of the design review. The least
-margin is that of M2 at every crossing.
+The core is run through the hold bench at 10 and 1 uA after 100 us and
+through the track bench, cascode_bias through the static and headroom
+benches, and switch_drivers with the sequencer RTL through the channel
+bench. The following table gives each figure against its row's limit. No
+row judges the headroom margin, so it is held to the 50 mV of the design
+review. The least margin is that of M2 at every crossing.
 
-==============================  ========  =======  =========  ========  =========  ==============
-Figure                          Bench     ss       ff_lowvdd  ss_lowrc  ff_highrc  Limit
-==============================  ========  =======  =========  ========  =========  ==============
-Transfer error, 10 uA, 100 us   hold      0.353 %  0.097 %    0.353 %   0.135 %    at most 2 %
-Absolute error, 1 uA, 100 us    hold      1.20 nA  0.81 nA    1.20 nA   2.96 nA    at most 40 nA
-Track settling to 0.5 %, 1 uA   track     8 us     10 us      8 us      10 us      at most 20 us
-Channel pulse error             channel   12.4 nA  3.7 nA     12.4 nA   5.6 nA     at most 100 nA
-Least saturation margin, 11 uA  headroom  94.6 mV  96.9 mV    94.6 mV   103.1 mV   at least 50 mV
-Static supply, zero input       static    221 nA   284 nA     221 nA    345 nA     at most 100 nA
-==============================  ========  =======  =========  ========  =========  ==============
+==============================  ========  ========  =========  ========  =========  ==============
+Figure                          Bench     ss        ff_lowvdd  ss_lowrc  ff_highrc  Limit
+==============================  ========  ========  =========  ========  =========  ==============
+Transfer error, 10 uA, 100 us   hold      0.474 %   0.135 %    0.474 %   0.156 %    at most 2 %
+Absolute error, 1 uA, 100 us    hold      3.14 nA   0.65 nA    3.14 nA   4.12 nA    at most 40 nA
+Track settling to 0.5 %, 1 uA   track     8 us      10 us      8 us      10 us      at most 20 us
+Channel pulse error             channel   19.5 nA   6.1 nA     19.5 nA   10.2 nA    at most 100 nA
+Least saturation margin, 11 uA  headroom  94.6 mV   96.9 mV    94.6 mV   103.1 mV   at least 50 mV
+Static supply, zero input       static    221 nA    232 nA     221 nA    241 nA     at most 100 nA
+==============================  ========  ========  =========  ========  =========  ==============
 
 Every binding row is met at all four crossings, as signoff judged them.
 The static row, a stretch row set at tt alone, is missed at all four, as
 it is at tt. At ss the read switch drops 52 mV and DUMP sits at 0.51 V,
-as in the design review.
+as in the design review. The crossings of passives against transistors
+give the figures of the matching locked corners to three digits, because
+the core's wiring adds only 450 fF in all and the one kit resistor, the
+filter XRF, carries no DC current.
 
-The crossings of passives against transistors give the figures of the
-matching locked corners. ss_lowrc repeats ss to four digits, and
-ff_highrc gives the 0.135 % of ff at 10 uA. The only kit passive in the
-schematic is the poly filter XRF, which carries no DC current, and the
-wire loads are fixed capacitors. These two crossings must therefore be
-run again on the extracted core.
-
-The static supply is split by branch in the following table (static_items
-bench, operating point in track, nA). Nothing else draws more than
-0.1 nA.
+The zero-input supply is split by branch in the following table
+(static_items bench, schematic, operating point in track, nA). Nothing
+else draws more than 0.1 nA.
 
 =========  ======  =====  =====  ==========  ====  ====  =======
 Corner     Supply  VCASN  VCASP  Keep-alive  M3    M4    Drivers
 =========  ======  =====  =====  ==========  ====  ====  =======
-tt         226.5   55.1   55.1   38.4        38.6  38.6  0.6
+tt         225.9   55.1   55.1   38.4        38.6  38.6  0.0
 ss         220.2   54.0   53.9   37.4        37.4  37.4  0.0
-ff_lowvdd  283.2   54.4   54.5   39.9        40.9  41.0  52.4
+ff_lowvdd  230.8   54.4   54.5   39.9        40.9  41.0  0.0
 ss_lowrc   220.2   54.0   53.9   37.4        37.4  37.4  0.0
-ff_highrc  343.7   56.2   56.3   41.4        42.5  42.6  104.5
+ff_highrc  239.2   56.2   56.3   41.4        42.5  42.6  0.0
 =========  ======  =====  =====  ==========  ====  ====  =======
 
-Two causes stand out.
-
-The keep-alive current is 37 to 41 nA at every corner, tt included,
-against the 12 nA of note 2, and M3 and M4 carry a copy each. XPA (4/1)
-and XPK (1/1) fall in different width bins of the kit's pfet_01v8 model
-(the bins from w = 3 um and from w = 1 um at l = 1 um), whose thresholds
-differ. Both work in weak inversion, so XPK copies about 0.7 of XPA's
-current instead of a quarter. The keep-alive cancels at OUT, so no
-binding row sees it. The proposed mend builds XPA from four 1/1 units,
-the unit of XPK. On a copy of cascode_bias in build/, ``signoff sim``
-gives 14.0 nA of keep-alive and 154 nA of static supply at tt with it,
-and track settling at ss stays at 8 us. VCASP rises by 50 to 75 mV,
-however, which cuts the read margin of M4 at sf, 11 uA from 112 mV to
-66 mV. The mend is therefore left to the bias design. If XPA stays as it
-is, note 2 and the datasheet should give 38 nA.
-
-At ff and 85 C the drivers draw 52 nA at 1.62 V and 105 nA at 1.98 V. Two
-of the four inverter outputs are low at any time, and the off 1/0.15
-pfet_01v8 of each leaks 26 nA and 52 nA there (0.3 nA at tt). The
-proposed mend gives the four driver pfets a length of 0.35 um. On a copy
-of switch_drivers in build/, ``signoff sim`` gives 0.03 nA of driver
-current at ff_highrc (239 nA of static supply), and moves the transfer
-error at 10 uA, 100 us by at most 0.011 points and the channel pulse
-error by at most 0.44 nA at the five locked corners.
-
-Neither mend is made in cells/. The static row stays missed at tt with
-either, and the first costs headroom.
+Notes 11 and 12 give the two causes that the first run of the crossings,
+on the schematic at commit 3d45697, found in this table: the keep-alive
+current, left as it is, and the driver leakage when hot, now mended.

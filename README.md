@@ -54,29 +54,43 @@ signoff/pending.
 ## Use
 
 The project needs `signoff`, the sign-off tool installed on this machine,
-together with ngspice 45, Icarus Verilog and the SKY130 kit under
-`$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. A run
-that ends in SIGNOFF OPEN has failed only on items listed in
-signoff/pending.
+together with ngspice 45, Icarus Verilog, Magic, netgen, KLayout with its
+Python module (`$PYTHON_EXE`) and the SKY130 kit under `$PDK_ROOT`. Only a
+run whose last line is SIGNOFF PASS is signed off. A run that ends in
+SIGNOFF OPEN has failed only on items listed in signoff/pending.
 
 The main job runs the whole channel at the typical corner, with the
-sequencer RTL in the loop, and prints both pulses and the worst pulse error:
+sequencer RTL in the loop and the drawn core extracted, and prints both
+pulses and the worst pulse error:
 
     make channel
 
 The tests (measurement tests, the sequencer's Icarus test, its
-co-simulation run, and `signoff run` on signoff/ambient_memory.toml) run
-with:
+co-simulation run, and `signoff run` on signoff/memory_core.toml and
+signoff/ambient_memory.toml, after the core's GDS is built from
+layout/memory_core.py) run with:
 
     make test
+
+The records that are too long for CI are make targets, each printing its
+table:
+
+| Target | Record |
+|---|---|
+| `make cap-comparison` | support pfet pair against an equal cap_mim_m3_1 and against none, schematic |
+| `make crossings` | each block's shortest bench at the crossings of the ranges |
+| `make leakage` | each device's current into G and the 5 ms hold, extracted core |
+| `make headroom` | saturation margins and the X3 dump current in track, schematic |
+| `make layout-png` | doc/memory_core_layout.png from the GDS |
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block, and the top ambient_memory |
+| layout/ | memory_core.py, the klayout.db script of the drawn core, and its make rules |
 | rtl/ | phase_sequencer.sv and its make rules |
-| benches/ | ngspice benches (hold, track, channel, pattern, static, headroom) and measure.py |
-| signoff/ | the sign-off configuration, the copied limits and the open items |
+| benches/ | ngspice benches (hold, track, channel, pattern, overload, static, headroom, support_cap), measure.py, and the record scripts |
+| signoff/ | both sign-off configurations, the copied limits and the open items |
 | tests/ | measurement tests, the Icarus test, the co-simulation deck and planted faults |
-| doc/ | datasheet, design review results and design notes |
+| doc/ | datasheet, design review results, design notes and the layout picture |
