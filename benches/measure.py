@@ -14,6 +14,7 @@ NANO         = 1e-9
 MICRO        = 1e-6
 RESIDUE_SPAN = 0.5e-6
 HELD_SPAN    = 2e-6
+EDGE_GUARD   = 0.5e-6
 TRACK_FILE   = re.compile(r"track_([A-Za-z0-9]+)_.+\.dat")
 PICK         = re.compile(r"([a-z][a-z0-9_]*)=([0-9]+)")
 
@@ -190,12 +191,18 @@ def settling_time(runs, tolerance):
 
 
 def overshoot(run):
+    # The settled value is taken before the sampling edge, because the
+    # switch is already off when its drive crosses VDD/2, and the charge
+    # that it injects would otherwise count as overshoot.
     time, g = run["time"], run["g"]
-    first, final = np.interp([run["start"], run["stop"]], time, g)
+    settled = run["stop"] - EDGE_GUARD
+    if settled <= run["start"]:
+        raise MeasureError("the last track window is shorter than the edge guard")
+    first, final = np.interp([run["start"], settled], time, g)
     move = final - first
     if move == 0:
         raise MeasureError("g does not move over the last track window")
-    inside = (time >= run["start"]) & (time <= run["stop"])
+    inside = (time >= run["start"]) & (time <= settled)
     beyond = (g[inside] - final) * np.sign(move)
     return max(0.0, float(beyond.max(initial=0.0))) / abs(move) * 100
 

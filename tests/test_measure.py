@@ -315,6 +315,18 @@ def test_overshoot_of_step_groups(tmp_path, capsys, swap):
     assert figures["overshoot_to5u_pct"] == pytest.approx(peaks[1], rel=2e-3)
 
 
+def test_overshoot_ignores_the_sampling_edge(tmp_path, capsys):
+    # A kick in the last 0.2 us before the drive crosses VDD/2 is the
+    # injection of the sampling edge, 20 % of the move, and must not count.
+    ringing = damped(0.9, 0.5, 2 * US, 4 * US)
+    kicked = lambda t: ringing(t) - (0.08 if t > (WINDOW - 0.2) * US else 0.0)
+    path = track_file(tmp_path, "to11u", WINDOW, HELD, kicked)
+    code, figures, _ = run(capsys, "overshoot", "--vdd", 1.62, path)
+    assert code == 0
+    assert figures["overshoot_to11u_pct"] == pytest.approx(damped_peak_pct(2 * US, 4 * US),
+                                                           rel=2e-3)
+
+
 # ----------------------------------------------------------------------------
 # Failures
 # ----------------------------------------------------------------------------
