@@ -11,7 +11,7 @@ GDS_BUILD  := build/gds
 # ----------------------------------------------------------------------------
 gds: $(GDS_BUILD)/memory_core.gds
 
-$(GDS_BUILD)/memory_core.gds: layout/memory_core.py
+$(GDS_BUILD)/memory_core.gds: layout/memory_core.py layout/shapes.py
 	@mkdir -p $(@D)
 	$(PYTHON_EXE) $< $@
 
