@@ -1,17 +1,18 @@
 # ============================================================================
-# layout.mk  GDS and picture of the drawn memory core
+# layout.mk  GDS and picture of the drawn blocks
 # ============================================================================
 PYTHON_EXE ?= /opt/eda/bin/python3
 GDS_BUILD  := build/gds
+DRAWN      := memory_core cascode_bias switch_drivers
 
 .PHONY: gds layout-png
 
 # ----------------------------------------------------------------------------
 # GDS
 # ----------------------------------------------------------------------------
-gds: $(GDS_BUILD)/memory_core.gds
+gds: $(DRAWN:%=$(GDS_BUILD)/%.gds)
 
-$(GDS_BUILD)/memory_core.gds: layout/memory_core.py layout/shapes.py
+$(GDS_BUILD)/%.gds: layout/%.py layout/shapes.py
 	@mkdir -p $(@D)
 	$(PYTHON_EXE) $< $@
 
