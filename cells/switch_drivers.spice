@@ -18,9 +18,4 @@ XRB_P READ_B READ VDD VDD     sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29
 XRS_N READ_S READ_B VSS VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XRS_P READ_S READ_B VDD VDD   sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Wire loads
-CW_TB TRACK_B VSS 5f
-CW_TS TRACK_S VSS 5f
-CW_RB READ_B VSS 5f
-CW_RS READ_S VSS 5f
 .ends switch_drivers
