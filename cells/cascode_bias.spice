@@ -38,11 +38,4 @@ XPK   KEEP VCASP VDD VDD  sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.5
 XCN   VSS VCASN VSS VSS   sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XCP   VDD VCASP VDD VDD   sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* Wire loads
-CW_CN VCASN VSS 20f
-CW_CP VCASP VSS 20f
-CW_NB NB VSS 2f
-CW_NC NC VSS 2f
-CW_NB2 NB2 VSS 1f
-CW_ND2 ND2 VSS 1f
 .ends cascode_bias

@@ -1,0 +1,145 @@
+# ============================================================================
+# cascode_bias.py  Drawn cascode bias as one leaf cell
+# ============================================================================
+import sys
+
+import shapes
+from shapes import Frame, box, hline, mos, port, spread, start, tap, via1, vline, write
+
+# Resistor layers that the primitives leave out
+for name, pair in (("rpm", (86, 20)), ("polyres", (66, 13))):
+    shapes.LAYERS[name] = pair
+    shapes.index[name] = shapes.layout.layer(*pair)
+
+start("cascode_bias")
+
+# ----------------------------------------------------------------------------
+# Floor plan
+# ----------------------------------------------------------------------------
+STACK_Y  = 0.6               # XNA, XNB1, XNB2
+SPLIT_Y  = STACK_Y + 0.955   # VSS taps between the stacks
+SINK_Y   = SPLIT_Y + 0.9     # XNC, XND1, XND2
+RES_Y    = SINK_Y + 1.3      # XRF, 0.88 um off the sink's n+ (rpm.3, rpm.6, nsd.5a)
+ROW_Y    = RES_Y + 1.6       # decoupling, VCASP diode and keep-alive source
+ROW_T    = ROW_Y + 10
+TAP_Y    = ROW_T + 0.55      # top taps, centre line
+RES_X    = -0.8
+RES_L    = 30
+RES_W    = 0.35
+HEAD     = 2.16              # licon.1c contact plus the end surround
+END      = 47.0              # length of each stack
+VSS_X    = END - 0.25
+IBIAS_X  = -0.6
+VCASN_X  = 33.0
+PA_X     = 0.0
+PK_X     = 2.65
+CP_X     = 5.6
+CN_X     = 36.0
+
+# ----------------------------------------------------------------------------
+# VCASN stack and VCASP sink, side by side
+# ----------------------------------------------------------------------------
+# Both strips run drain to source from left to right with their gate heads
+# below. The VSS taps between them part the sink's VCASN heads from the
+# IBIAS gates, which otherwise put 7 fF across the pin filter.
+stack = mos(Frame(0, STACK_Y), 0.42, 15, ["IBIAS", "NB", "NB2", "VSS"], ["low"] * 3, "n")
+sink = mos(Frame(0, SINK_Y), 0.42, 15, ["VCASP", "NC", "ND2", "VSS"], ["low"] * 3, "n")
+gate_end = stack[1][-1] + 7.35
+
+box("met1", IBIAS_X - 0.13, STACK_Y - 0.45, gate_end, STACK_Y - 0.22)
+box("met1", 0.12, STACK_Y - 0.45, 0.38, STACK_Y + 0.42)
+box("met1", 0.65, SINK_Y - 0.45, gate_end, SINK_Y - 0.22)
+
+# ----------------------------------------------------------------------------
+# Pin filter XRF
+# ----------------------------------------------------------------------------
+# No kit primitive draws a p+ poly resistor, so the body and its heads are
+# drawn here. Magic reads RPM without URPM as res_high_po. The marker covers
+# the 30 um body alone and Magic adds back the 0.16 um that it takes off.
+RES_END = RES_X + 2 * HEAD + RES_L
+res_mid = RES_Y + RES_W / 2
+box("poly", RES_X, RES_Y, RES_END, RES_Y + RES_W)
+box("rpm", RES_X - 0.2, res_mid - 0.635, RES_END + 0.2, res_mid + 0.635)
+box("psdm", RES_X - 0.11, RES_Y - 0.11, RES_END + 0.11, RES_Y + RES_W + 0.11)
+box("npc", RES_X - 0.095, RES_Y - 0.095, RES_END + 0.095, RES_Y + RES_W + 0.095)
+box("polyres", RES_X + HEAD, RES_Y, RES_END - HEAD, RES_Y + RES_W)
+
+for outer, inner in ((RES_X, RES_X + HEAD), (RES_END, RES_END - HEAD)):
+    low, high = min(outer, inner), max(outer, inner)
+    slot = outer + (0.08 if outer < inner else -0.08)
+    box("licon", slot, res_mid - 0.095, slot + (2.0 if outer < inner else -2.0), res_mid + 0.095)
+    box("li", low, RES_Y, high, RES_Y + RES_W)
+    cuts = spread(low + 0.1, high - 0.1, 0.17, 0.19)
+    for x in cuts:
+        box("mcon", x, res_mid - 0.085, x + 0.17, res_mid + 0.085)
+    box("met1", cuts[0] - 0.06, RES_Y + 0.03, cuts[-1] + 0.23, RES_Y + 0.32)
+
+# ----------------------------------------------------------------------------
+# PMOS row
+# ----------------------------------------------------------------------------
+# XPA and XPK face the same way, drains left, and share the gate bar with
+# the decoupling device XCP.
+diode = mos(Frame(PA_X, ROW_Y), 4, 1, ["VCASP", "VDD"], ["low"], "p")
+keep = mos(Frame(PK_X, ROW_Y), 1, 1, ["KEEP", "VDD"], ["low"], "p")
+decap_p = mos(Frame(CP_X, ROW_Y), 10, 10, ["VDD", "VDD"], ["low"], "p", lvt=True)
+
+box("met1", PA_X + 0.12, ROW_Y - 0.45, decap_p[1][0] + 4.85, ROW_Y - 0.22)
+box("met1", PA_X + 0.12, ROW_Y - 0.45, PA_X + 0.38, ROW_Y + 0.5)
+
+# ----------------------------------------------------------------------------
+# Decoupling XCN
+# ----------------------------------------------------------------------------
+decap_n = mos(Frame(CN_X, ROW_Y), 10, 10, ["VSS", "VSS"], ["low"], "n")
+box("met1", CN_X + 0.65, ROW_Y - 0.45, CN_X + 10.35, ROW_Y - 0.22)
+
+# ----------------------------------------------------------------------------
+# Wells and taps
+# ----------------------------------------------------------------------------
+PMOS_END = CP_X + 11
+box("nwell", PA_X - 0.38, ROW_Y - 0.18, PMOS_END + 0.38, TAP_Y + 0.385)
+tap(PA_X - 0.2, TAP_Y - 0.205, PMOS_END + 0.2, TAP_Y + 0.205, "n")
+tap(CN_X, TAP_Y - 0.205, END, TAP_Y + 0.205, "p")
+tap(0, SPLIT_Y - 0.205, END, SPLIT_Y + 0.205, "p")
+
+# ----------------------------------------------------------------------------
+# VSS
+# ----------------------------------------------------------------------------
+vline("met1", VSS_X, STACK_Y, TAP_Y)
+vline("met1", CN_X + 0.25, ROW_T, TAP_Y)
+
+# ----------------------------------------------------------------------------
+# VDD
+# ----------------------------------------------------------------------------
+for x, bottom in ((diode[0]["VDD"][0], ROW_Y + 4), (keep[0]["VDD"][0], ROW_Y + 1)):
+    vline("met1", x, bottom, TAP_Y)
+for x in decap_p[0]["VDD"]:
+    vline("met1", x, ROW_T, TAP_Y)
+
+# ----------------------------------------------------------------------------
+# IBIAS, VCASN, VCASP and KEEP
+# ----------------------------------------------------------------------------
+vline("met1", IBIAS_X, STACK_Y - 0.45, RES_Y + 0.32)
+
+vline("met1", VCASN_X, SINK_Y - 0.45, ROW_Y - 0.22)
+hline("met1", ROW_Y - 0.335, VCASN_X, CN_X + 1.0, 0.23)
+
+vcasp_x = sink[0]["VCASP"][0]
+via1(vcasp_x, SINK_Y + 0.21)
+via1(vcasp_x, ROW_Y - 0.335)
+vline("met2", vcasp_x, SINK_Y + 0.21, ROW_Y - 0.335, 0.32)
+
+keep_x = keep[0]["KEEP"][0]
+via1(keep_x, ROW_Y + 0.5)
+vline("met2", keep_x, ROW_Y + 0.5, TAP_Y + 0.3, 0.32)
+
+# ----------------------------------------------------------------------------
+# Labels
+# ----------------------------------------------------------------------------
+port("IBIAS", "met1", IBIAS_X - 0.13, STACK_Y + 0.5, IBIAS_X + 0.13, STACK_Y + 1.1)
+port("VCASN", "met1", CN_X - 2.0, ROW_Y - 0.45, CN_X - 1.4, ROW_Y - 0.22)
+port("VCASP", "met2", vcasp_x - 0.16, SINK_Y + 0.6, vcasp_x + 0.16, SINK_Y + 1.2)
+port("KEEP",  "met2", keep_x - 0.16, TAP_Y - 0.3, keep_x + 0.16, TAP_Y + 0.3)
+port("VDD",   "met1", PA_X, TAP_Y - 0.115, PA_X + 0.6, TAP_Y + 0.115)
+port("VSS",   "met1", 0.3, SPLIT_Y - 0.115, 0.9, SPLIT_Y + 0.115)
+
+write(sys.argv[1])
