@@ -3,13 +3,7 @@
 # ============================================================================
 import sys
 
-import shapes
 from shapes import Frame, box, hline, mos, port, spread, start, tap, via1, vline, write
-
-# Resistor layers that the primitives leave out
-for name, pair in (("rpm", (86, 20)), ("polyres", (66, 13))):
-    shapes.LAYERS[name] = pair
-    shapes.index[name] = shapes.layout.layer(*pair)
 
 start("cascode_bias")
 
