@@ -95,27 +95,35 @@ the track switch drive crosses VDD/2.
 4 Electrical characteristics
 ============================
 
-The following table gives the figures of the first cut. They come from
-``signoff sim signoff/ambient_memory.toml`` runs of the benches named, on
-the schematic with estimated wire loads. The core is not drawn yet, so no
-figure is extracted.
+The following table gives the worst figure of each row over its corners
+from the CI run of commit 078f7f9 (``signoff run
+signoff/ambient_memory.toml``). Every figure is simulated on the
+extracted blocks: the core, the cascode bias and the switch drivers, each
+drawn and extracted by Magic with capacitance only.
 
 ==============================  ===========================  ==========  ==========  ==========
 Figure                          Condition                    Worst       Limit       Bench
 ==============================  ===========================  ==========  ==========  ==========
-Transfer error                  10 uA, 100 us, five corners  0.37 %      2 %         hold
-Absolute error                  1 uA, 100 us, 85 C, ss, ff   2.9 nA      40 nA       hold
-Transfer-error sigma            10 uA, tt, 30 seeds          0.51 %      1.0 %       hold
+Transfer error                  10 uA, 100 us, five corners  0.47 %      2 %         hold
+Absolute error                  1 uA, 100 us, 85 C, ss, ff   4.0 nA      40 nA       hold
+Transfer-error sigma            10 uA, tt, 30 seeds          0.48 %      1.0 %       hold
 Track settling to 0.5 %         1 uA, ss                     8 us        20 us       track
-Channel pulse error             5 uA + 1 uA, five corners    12.9 nA     100 nA      channel
-Pattern pulse error             1, 5, 2, 4 uA, tt            2.9 nA      100 nA      pattern
+Channel pulse error             5 uA + 1 uA, five corners    19.6 nA     100 nA      channel
+Pattern pulse error             1, 5, 2, 4 uA, tt            5.2 nA      100 nA      pattern
 Supply current                  10 uA, tt                    20.2 uA     60 uA       hold
-Transfer error (stretch)        10 uA, 1 ms, 85 C            1.01 %      2 %         hold
-Static current (stretch)        zero input, tt               207 nA      100 nA      static
+Pulse error after overload      50 uA, then 5 uA             19.0 nA     100 nA      overload
+Transfer error (stretch)        10 uA, 1 ms, 85 C            1.07 %      2 %         hold
+Static current (stretch)        zero input, tt               227 nA      100 nA      static
 ==============================  ===========================  ==========  ==========  ==========
 
-The static current misses its stretch limit. The VCASP stack draws 50 nA,
-and the keep-alive source and its copies in M3 and M4 about 14 nA each.
+The static current misses its stretch limit. The VCASN and VCASP stacks
+draw about 55 nA each, and the keep-alive source and its copies in M3 and
+M4 about 38 nA each (design notes, note 11).
+
+The track bench also steps from a held 10 uA to 11 uA, where the loop
+is least damped. The overshoot of that step is 4.4e-6 % at ss in the
+same CI run and 0.0036 % at ff in ``signoff sim`` of the track bench at
+commit 078f7f9. No row judges it.
 
 ngspice has no periodic noise analysis. The channel benches add a
 seeded 1 nA rms photocurrent sequence sized from 2qI, which is an
@@ -133,23 +141,23 @@ remainder reaches OUT with the pulse.
 The overload bench lights three 1 uA LED pulses over 5, 50 and 5 uA of
 ambient. The ambient steps with 1 us edges once read has fallen, as in
 the pattern bench. The following table gives the error of each pulse
-(reference_error_na, overload_error_na and recovery_error_na) from
-``signoff sim signoff/ambient_memory.toml overload`` at each corner, on
-the schematic with estimated wire loads.
+(reference_error_na, overload_error_na and recovery_error_na) from the CI
+run of commit 078f7f9, on the extracted blocks.
 
 ======  ===============  ================  ===================
 Corner  Before, 5 uA     Overload, 50 uA   First after, 5 uA
 ======  ===============  ================  ===================
-tt      2.7 nA           910 nA            2.9 nA
-ss      12.4 nA          2518 nA           12.6 nA
-ff      5.6 nA           196 nA            5.4 nA
-sf      7.6 nA           4313 nA           7.8 nA
-fs      2.2 nA           815 nA            2.4 nA
+tt      3.0 nA           926 nA            4.6 nA
+ss      17.4 nA          2533 nA           19.0 nA
+ff      9.8 nA           202 nA            8.2 nA
+sf      8.1 nA           4314 nA           9.7 nA
+fs      2.8 nA           833 nA            4.4 nA
 ======  ===============  ================  ===================
 
-At every corner the first pulse after the overload is within 0.3 nA of
-the pulse before it, so the channel recovers in one cycle. The bench is a
-record, and no row judges it.
+At every corner the first pulse after the overload is within 1.7 nA of
+the pulse before it, so the channel recovers in one cycle. The project's
+own row overload_recovery holds that pulse to the 100 nA of the channel
+row at every corner. The overloaded pulse itself is not specified.
 
 6 Support capacitor
 ===================
@@ -266,7 +274,8 @@ diode current of the model.
 
 ``make leakage`` runs the hold bench at 10 uA with a 5 ms hold at tt,
 27 C and 85 C, on the netlist that ``signoff extract
-signoff/memory_core.toml memory_core`` writes at commit d945797. It
+signoff/memory_core.toml memory_core`` writes at commit d945797, with
+the bias and drivers from their schematics, which were not drawn then. It
 averages each device's current into G over the hold. These long holds
 are records, and no row judges them. The following table gives the
 currents in pA, with the extracted device names in parentheses. Currents
@@ -312,20 +321,34 @@ leakage about 25 % high.
 ========
 
 The core (memory_core: input_mirror, memory_cell and output_stage) is
-drawn as one leaf cell by layout/memory_core.py, and ``make gds`` writes
-it to build/gds/memory_core.gds. The bias and driver blocks are not
-drawn, and every bench simulates them from their schematics. The cell
-measures 65.6 um by 80.9 um (5306 um2). It holds the 34 devices of the
-schematic and 6 shorted dummies. ``signoff run
-signoff/memory_core.toml`` finds no DRC violation in the kit's KLayout
-deck or in Magic's full rules, and LVS matches all 34 devices and 10
-ports. Parasitics are extracted as capacitance only.
+drawn as one leaf cell by layout/memory_core.py. The cascode bias and the
+switch drivers are drawn as leaf cells of their own, by
+layout/cascode_bias.py and layout/switch_drivers.py, to be placed beside
+the core. ``make gds`` writes the three cells to build/gds/. The
+following table gives each cell from the CI run of commit 078f7f9
+(``signoff run signoff/memory_core.toml``), which finds no DRC violation
+in the kit's KLayout deck or in Magic's full rules. Parasitics are
+extracted as capacitance only.
+
+==============  ===============  ==========  ========================  ==============
+Cell            Size             Area        LVS                       Wiring
+==============  ===============  ==========  ========================  ==============
+memory_core     65.6 x 80.9 um   5306 um2    34 devices, 10 ports      450 fF
+cascode_bias    48.1 x 16.2 um   780 um2     11 devices, 6 ports       70 fF
+switch_drivers  5.8 x 4.2 um     24 um2      8 devices, 8 ports        5.5 fF
+==============  ===============  ==========  ========================  ==============
+
+The core also holds 6 shorted dummies, which LVS drops. In cascode_bias
+the VCASN stack and its mirror, the VCASP sink, lie side by side in the
+same orientation, with a row of VSS taps between them to keep IBIAS off
+VCASN. XRF is one straight strip of high-resistance poly. The drawn core
+is shown below.
 
 .. image:: memory_core_layout.png
    :width: 60 %
 
 The figure is made from the GDS by ``make layout-png``. The following
-table gives the arrangement.
+table gives the arrangement of the core.
 
 ================  ==================================================================
 Group             Arrangement

@@ -5,7 +5,7 @@ Ambient memory: design notes
 Each design failure met while building the design is listed with its
 cause and fix. Notes 1 to 6 come from the first cut, with figures from
 ``signoff sim`` runs on the schematic. Later notes name the run that gave
-each figure. The last section records the crossing runs.
+each figure. Note 13 records the crossing runs.
 
 1 VCASN left floating
 =====================
@@ -203,3 +203,30 @@ ff_highrc  239.2   56.2   56.3   41.4        42.5  42.6  0.0
 Notes 11 and 12 give the two causes that the first run of the crossings,
 on the schematic at commit 3d45697, found in this table: the keep-alive
 current, left as it is, and the driver leakage when hot, now mended.
+
+14 Overshoot counted the sampling edge
+======================================
+
+The first run of the track bench's 11 uA step on the extracted core
+(``signoff sim`` at ss, commit d945797) printed 0.81 % overshoot, where
+the first cut's review had 0.05 % at ss on the schematic. The loop was
+not ringing. The measure took the settled value of G at the end of the
+track window, where the track switch's drive crosses VDD/2, and the
+switch is already off there, so the charge injected at the sampling edge
+was counted as overshoot. The settled value is now taken 0.5 us before
+the end of the window, and a known-answer test with a kick in the last
+0.2 us holds the measure to it. The CI run of commit 078f7f9 gives
+4.4e-6 % at ss, and ``signoff sim`` of the track bench at ff, at the same
+commit, gives 0.0036 %. Both are on the extracted blocks.
+
+15 Pin filter bridged in the first bias floorplan
+=================================================
+
+The first drawn cascode_bias placed the gate contacts of the VCASP sink
+(on VCASN) next to the IBIAS gates of the VCASN stack. Its extraction put
+7 fF from IBIAS to VCASN, across the 30 kohm pin filter XRF, which lets
+the reference's edges past the filter. A row of VSS taps now runs
+between the two stacks, and the coupling is 0.96 fF in the extraction of
+the CI run of commit 078f7f9. The first floorplan's coupling was read from
+its extracted netlist and never simulated.
+

@@ -8,8 +8,10 @@ Ambient memory: design review results
 The plan was reviewed before design work against the requirement alone.
 Each finding below has a failing case worked through the plan, the fix
 that the design now carries, and the run that covers it. A result names
-the run that gave it. Every figure here is from the schematic with
-estimated wire loads, because the core is not drawn yet.
+the run that gave it. The results of R1 to R12 come from the first cut,
+on the schematic with estimated wire loads, unless a later run is named.
+Section 2 gives the findings of the review of the first cut, whose
+results come from the drawn and extracted blocks.
 
 The following table lists the findings and their results.
 
@@ -40,11 +42,14 @@ The following table lists the findings and their results.
      - any corner in track: G tied to DUMP, half the input stored
      - breaks the function
      - X3's dump closes with read, Y's dump with write
-     - hold bench at tt, 1 and 10 uA, with the X3 dump current in track;
-       planted fault ``swapped_dump_drive`` on channel_pattern
-     - Met. Transfer error 0.08 % at 10 uA, 27 C. X3 dump current in
-       track below 0.001 nA at every corner. The planted fault is caught
-       with 30080 nA on channel_pattern (CI run of commit 176ee60).
+     - hold bench at tt, 10 uA; X3 dump current in track from ``make
+       headroom`` on the schematic (C3); planted fault
+       ``swapped_dump_drive`` on channel_pattern
+     - Met. Transfer error 0.097 % at 10 uA, 27 C (CI run of commit
+       078f7f9). X3 dump current in track at most 2.7e-4 nA at tt, ss,
+       sf and fs, 1 to 11 uA (``make headroom`` at commit 078f7f9). The
+       planted fault is caught with 29791 nA on channel_pattern (CI run
+       of commit 078f7f9).
    * - R3
      - Sign of the OUT current
      - perfect memory, 5 uA ambient, 1 uA pulse read as 2000 nA
@@ -126,10 +131,105 @@ The following table lists the findings and their results.
      - track bench overshoot at ss and ff
      - Met. Overshoot 0.021 % at ss and 0.017 % at ff.
 
-2 Runs
+2 Review of the first cut
+=========================
+
+The first cut was read at its landing, with its netlists, its CI run and
+extra runs with probes on G. The following table lists the findings and
+their results on the drawn blocks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 18 22 8 22 25 25
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Result
+   * - C1
+     - n+ junctions on G set the droop
+     - tt, 27 C, 10 uA: 2.53 % after 5 ms, three n+ junctions of
+       0.68 pA each on G
+     - margin (long holds)
+     - the track switch and its dummy share their G-side diffusion, so G
+       touches two drawn n+ diffusions; leakage itemised by device
+     - ``make leakage``, extracted core, 5 ms at tt, 27 C and 85 C
+     - Recorded in the datasheet, section 7 (commit d945797). 2.47 % at
+       27 C and 4.45 % at 85 C with ngspice's default gmin, 0.16 % and
+       1.67 % with gmin at 1 fS. At 27 C the junction current is gmin
+       times V(G) (design notes, note 10). No row judges long holds.
+   * - C2
+     - IBIAS had no real source impedance
+     - every bench: an ideal 50 nA source behind 10 kohm
+     - bench realism
+     - IBIAS through 200 Mohm and 50 fF to VDD in the shared fixture
+     - every bench of both configurations
+     - Met. Every binding row is met through the new fixture (CI run of
+       commit 078f7f9). The static current is 227 nA, against 207 nA in
+       the first cut.
+   * - C3
+     - R2's check probed a device by name
+     - extracted core: the dump switch of X3 is renumbered
+     - coverage once extracted
+     - the probe moved to the headroom bench, which runs on the
+       schematic and says so
+     - ``make headroom``, schematic, tt, ss, sf and fs at 1, 5, 10 and
+       11 uA
+     - Met. X3 dump current in track at most 2.7e-4 nA (commit 078f7f9).
+       The least saturation margin is 94.6 mV (M2, ss, 11 uA).
+   * - C4
+     - Ambient overload above the range
+     - 50 uA of ambient for one cycle: pulse off by 0.24 to 2.7 uA
+     - behaviour not stated
+     - none in the circuit; the datasheet states the input range and the
+       recovery, and the project's row overload_recovery holds the next
+       pulse to 100 nA
+     - overload bench at every corner
+     - Met. Overloaded pulse off by 202 to 4314 nA, the next pulse by at
+       most 19.0 nA, within 1.7 nA of the pulse before the overload (CI
+       run of commit 078f7f9).
+   * - C5
+     - Short led_en low lets the LED flash in read
+     - led_en low for 1 to 3 ticks inside an LED window
+     - breaks the function (logic)
+     - in the sequencer, a fall of led_en ends the pulse until the next
+       sample
+     - the sequencer's self-checking bench, led_en low for 1, 2 and 3
+       ticks
+     - Not yet run. The sequencer's bench around the model is not built,
+       and the case is listed as open.
+   * - C6
+     - Track-loop stability shown only at 1 uA
+     - 11 uA, where the loop is least damped
+     - coverage
+     - the track bench also steps from a held 10 uA to 11 uA and prints
+       its overshoot
+     - track bench on the extracted blocks, ss (sign-off) and ff
+       (``signoff sim``)
+     - Met. Overshoot 4.4e-6 % at ss (CI run of commit 078f7f9) and
+       0.0036 % at ff (``signoff sim`` at commit 078f7f9).
+   * - C7
+     - Static current above its stretch limit
+     - tt, zero input: 207 nA against 100 nA
+     - stretch row
+     - one recorded attempt at a lower-current bias
+     - static bench
+     - Not yet run. No attempt is recorded. The row is missed with
+       227 nA (CI run of commit 078f7f9).
+
+3 Runs
 ======
 
-The results above come from ``signoff sim signoff/ambient_memory.toml``
-runs of the hold, track, channel, pattern and headroom benches on the
-schematic, and from ``make test``. The headroom and the ff track runs are
-not part of the sign-off configuration's rows.
+The results of section 2 come from the CI run of commit 078f7f9 on a
+clean clone (``signoff run`` on signoff/memory_core.toml and
+signoff/ambient_memory.toml, which simulate the core, the cascode bias
+and the switch drivers extracted by Magic), from ``make headroom`` and
+``signoff sim`` of the track bench at ff at the same commit, and from
+``make leakage`` at commit d945797. The results of section 1 come from
+``signoff sim signoff/ambient_memory.toml`` runs of the hold, track,
+channel, pattern and headroom benches on the first cut's schematic, and
+from ``make test``, unless a later run is named. The headroom and the ff
+track runs are not part of the sign-off configuration's rows.

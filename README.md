@@ -26,30 +26,42 @@ doc/datasheet.rst.
 
 ## Results
 
-The table below is spec/table.md of one run of `.ci/run` on a clean clone of
-commit 176ee60, which ended in SIGNOFF OPEN. Every figure is from the schematic
-with estimated wire loads, since the core is not drawn yet; the rows that the
-specification sets on the extracted core are therefore met on the schematic
-only. The rows not measured are listed, with their reasons, in
-signoff/pending.
+The tables below are spec/table.md of the two configurations from one run of
+`.ci/run` on a clean clone of commit 078f7f9. signoff/memory_core.toml ended
+in SIGNOFF PASS and signoff/ambient_memory.toml in SIGNOFF OPEN. Every row
+with a figure is simulated on the extracted blocks: the core, the cascode bias
+and the switch drivers, each drawn, matched by LVS and extracted by Magic with
+capacitance only. No row is simulated on a schematic. The sign-off tool labels
+these netlists "layout" in the core's values.csv and "configured" in that of
+ambient_memory. The rows not measured, and the missed stretch row, are listed
+with their reasons in signoff/pending.
+
+The core's own configuration:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Transfer error, 10 uA, 100 us hold, extracted core | at most 2 | 0.36989 | % | ss iin=1e-05 thold=0.0001 | 0.060933 | 0.36989 | met on the schematic |
-| Absolute error, 1 uA, 100 us hold, 85 C, extracted core | at most 40 | 2.9315 | nA | ff iin=1e-06 temp=85 thold=0.0001 | 0.67032 | 2.9315 | met on the schematic |
-| Transfer-error sigma, 10 uA, 100 us hold, mismatch | at most 1 | 0.50764 | % | tt iin=1e-05 thold=0.0001, sigma of 30 samples | 0.50764 | 0.50764 | met on the schematic |
-| Track settling to 0.5 %, 1 uA | at most 20 | 8 | us | ss | 8 | 8 | met on the schematic |
-| Whole channel, 5 uA ambient and 1 uA pulse, output pulse error | at most 100 | 12.873 | nA | ss | 2.3422 | 12.873 | met on the schematic |
-| Supply current, 10 uA input, one cycle | at most 60 | 20.209 | uA | tt iin=1e-05 thold=0.0001 | 20.209 | 20.209 | met on the schematic |
-| Whole channel, ambient pattern 1, 5, 2, 4 uA, 1 uA pulses, worst pulse error | at most 100 | 2.9371 | nA | tt | 2.9371 | 2.9371 | met on the schematic |
+| Transfer error, 10 uA, 100 us hold, extracted core | at most 2 | 0.46948 | % | ss iin=1e-05 thold=0.0001 | 0.097474 | 0.46948 | met |
+
+The whole memory:
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Transfer error, 10 uA, 100 us hold, extracted core | at most 2 | 0.46948 | % | ss iin=1e-05 thold=0.0001 | 0.097474 | 0.46948 | met |
+| Absolute error, 1 uA, 100 us hold, 85 C, extracted core | at most 40 | 4.0066 | nA | ff iin=1e-06 temp=85 thold=0.0001 | 0.195 | 4.0066 | met |
+| Transfer-error sigma, 10 uA, 100 us hold, mismatch | at most 1 | 0.48446 | % | tt iin=1e-05 thold=0.0001, sigma of 30 samples | 0.48446 | 0.48446 | met |
+| Track settling to 0.5 %, 1 uA | at most 20 | 8.0002 | us | ss | 8.0002 | 8.0002 | met |
+| Whole channel, 5 uA ambient and 1 uA pulse, output pulse error | at most 100 | 19.552 | nA | ss | 4.9808 | 19.552 | met |
+| Supply current, 10 uA input, one cycle | at most 60 | 20.225 | uA | tt iin=1e-05 thold=0.0001 | 20.225 | 20.225 | met |
+| Whole channel, ambient pattern 1, 5, 2, 4 uA, 1 uA pulses, worst pulse error | at most 100 | 5.1867 | nA | tt | 5.1867 | 5.1867 | met |
 | Model against transistors, transfer error at 10 uA, 100 us hold | at most 0.5 |  | pp |  |  |  | not measured |
 | Sequencer self-checking bench, failed checks | at most 0 |  |  |  |  |  | not measured |
 | Sequencer reset test, unknown outputs after reset | at most 0 |  |  |  |  |  | not measured |
 | Sequencer worst setup and hold slack, slow corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
 | Sequencer worst setup and hold slack, fast corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
 | Sequencer routed layout, DRC violations and unrouted nets | at most 0 |  |  |  |  |  | not measured |
-| Transfer error, 10 uA, 1 ms hold, 85 C, extracted core | at most 2 | 1.014 | % | ff iin=1e-05 temp=85 thold=0.001 | 0.25947 | 1.014 | met on the schematic (stretch) |
-| Static supply current, zero input | at most 100 | 206.78 | nA | tt | 206.78 | 206.78 | missed on the schematic (stretch) |
+| Transfer error, 10 uA, 1 ms hold, 85 C, extracted core | at most 2 | 1.0746 | % | ff iin=1e-05 temp=85 thold=0.001 | 0.29026 | 1.0746 | met (stretch) |
+| Static supply current, zero input | at most 100 | 227.19 | nA | tt | 227.19 | 227.19 | missed (stretch) |
+| Pulse after one cycle at 50 uA of ambient, error | at most 100 | 19.007 | nA | ss | 4.4224 | 19.007 | met |
 
 ## Use
 
@@ -67,8 +79,8 @@ pulses and the worst pulse error:
 
 The tests (measurement tests, the sequencer's Icarus test, its
 co-simulation run, and `signoff run` on signoff/memory_core.toml and
-signoff/ambient_memory.toml, after the core's GDS is built from
-layout/memory_core.py) run with:
+signoff/ambient_memory.toml, after the GDS of the drawn blocks is built
+from layout/) run with:
 
     make test
 
@@ -88,7 +100,7 @@ table:
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block, and the top ambient_memory |
-| layout/ | memory_core.py, the klayout.db script of the drawn core, and its make rules |
+| layout/ | the klayout.db scripts of the drawn core, bias and drivers, their drawing primitives (shapes.py), and the make rules |
 | rtl/ | phase_sequencer.sv and its make rules |
 | benches/ | ngspice benches (hold, track, channel, pattern, overload, static, headroom, support_cap), measure.py, and the record scripts |
 | signoff/ | both sign-off configurations, the copied limits and the open items |
