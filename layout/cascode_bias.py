@@ -12,8 +12,10 @@ start("cascode_bias")
 # ----------------------------------------------------------------------------
 STACK_Y  = 0.6               # XNA, XNB1, XNB2
 SPLIT_Y  = STACK_Y + 0.955   # VSS taps between the stacks
-SINK_Y   = SPLIT_Y + 0.9     # XNC, XND1, XND2
-RES_Y    = SINK_Y + 1.3      # XRF, 0.88 um off the sink's n+ (rpm.3, rpm.6, nsd.5a)
+SINK_Y   = SPLIT_Y + 0.9     # XNC and XND1 to XND11, five strips
+SINK_P   = 1.3               # pitch of the sink strips
+SINK_T   = SINK_Y + 4 * SINK_P
+RES_Y    = SINK_T + 1.3      # XRF, 0.88 um off the sink's n+ (rpm.3, rpm.6, nsd.5a)
 ROW_Y    = RES_Y + 1.6       # decoupling, VCASP diode and keep-alive source
 ROW_T    = ROW_Y + 10
 TAP_Y    = ROW_T + 0.55      # top taps, centre line
@@ -22,27 +24,56 @@ RES_L    = 30
 RES_W    = 0.35
 HEAD     = 2.16              # licon.1c contact plus the end surround
 END      = 47.0              # length of each stack
-VSS_X    = END - 0.25
+VSS_X    = END + 0.5
 IBIAS_X  = -0.6
 VCASN_X  = 33.0
 PA_X     = 0.0
-PK_X     = 2.65
-CP_X     = 5.6
+PK_X     = 5.65
+CP_X     = 15.3
 CN_X     = 36.0
 
 # ----------------------------------------------------------------------------
 # VCASN stack and VCASP sink, side by side
 # ----------------------------------------------------------------------------
-# Both strips run drain to source from left to right with their gate heads
-# below. The VSS taps between them part the sink's VCASN heads from the
-# IBIAS gates, which otherwise put 7 fF across the pin filter.
+# The stack runs drain to source from left to right with its gate heads
+# below. The VSS taps above it part the sink's VCASN heads from the IBIAS
+# gates, which otherwise put 7 fF across the pin filter.
 stack = mos(Frame(0, STACK_Y), 0.42, 15, ["IBIAS", "NB", "NB2", "VSS"], ["low"] * 3, "n")
-sink = mos(Frame(0, SINK_Y), 0.42, 15, ["VCASP", "NC", "ND2", "VSS"], ["low"] * 3, "n")
 gate_end = stack[1][-1] + 7.35
 
 box("met1", IBIAS_X - 0.13, STACK_Y - 0.45, gate_end, STACK_Y - 0.22)
 box("met1", 0.12, STACK_Y - 0.45, 0.38, STACK_Y + 0.42)
-box("met1", 0.65, SINK_Y - 0.45, gate_end, SINK_Y - 0.22)
+hline("met1", STACK_Y + 0.21, VSS_X - 0.9, VSS_X + 0.13, 0.26)
+
+# The sink is twelve devices in series, folded into five strips that run
+# alternately right and left. Left ends are joined on met1 and right ends
+# on met2, so that the links cross no gate bar.
+chain = ["VCASP"] + [f"ND{i}" for i in range(1, 12)] + ["VSS"]
+folds = [chain[0:4], chain[3:7][::-1], chain[6:9], chain[8:11][::-1], chain[10:13]]
+sink = []
+for k, terminals in enumerate(folds):
+    y = SINK_Y + k * SINK_P
+    strip = mos(Frame(0, y), 0.42, 15, terminals, ["low"] * (len(terminals) - 1), "n")
+    sink.append(strip)
+    bar_end = gate_end if len(terminals) == 4 else VCASN_X + 0.13
+    box("met1", 0.65, y - 0.45, bar_end, y - 0.22)
+
+for k in range(len(folds) - 1):
+    low, high = SINK_Y + k * SINK_P + 0.21, SINK_Y + (k + 1) * SINK_P + 0.21
+    shared = set(folds[k]) & set(folds[k + 1])
+    x = sink[k][0][shared.pop()][0]
+    if x < 1:
+        vline("met1", x, low, high)
+    else:
+        via1(x, low)
+        via1(x, high)
+        vline("met2", x, low, high, 0.32)
+
+sink_vss_x = sink[-1][0]["VSS"][0]
+sink_vss_y = SINK_T + 0.21
+via1(sink_vss_x, sink_vss_y)
+via1(VSS_X, sink_vss_y)
+hline("met2", sink_vss_y, sink_vss_x, VSS_X, 0.32)
 
 # ----------------------------------------------------------------------------
 # Pin filter XRF
@@ -73,8 +104,8 @@ for outer, inner in ((RES_X, RES_X + HEAD), (RES_END, RES_END - HEAD)):
 # ----------------------------------------------------------------------------
 # XPA and XPK face the same way, drains left, and share the gate bar with
 # the decoupling device XCP.
-diode = mos(Frame(PA_X, ROW_Y), 4, 1, ["VCASP", "VDD"], ["low"], "p")
-keep = mos(Frame(PK_X, ROW_Y), 1, 1, ["KEEP", "VDD"], ["low"], "p")
+diode = mos(Frame(PA_X, ROW_Y), 4, 4, ["VCASP", "VDD"], ["low"], "p")
+keep = mos(Frame(PK_X, ROW_Y), 4, 8, ["KEEP", "VDD"], ["low"], "p")
 decap_p = mos(Frame(CP_X, ROW_Y), 10, 10, ["VDD", "VDD"], ["low"], "p", lvt=True)
 
 box("met1", PA_X + 0.12, ROW_Y - 0.45, decap_p[1][0] + 4.85, ROW_Y - 0.22)
@@ -98,13 +129,16 @@ tap(0, SPLIT_Y - 0.205, END, SPLIT_Y + 0.205, "p")
 # ----------------------------------------------------------------------------
 # VSS
 # ----------------------------------------------------------------------------
-vline("met1", VSS_X, STACK_Y, TAP_Y)
-vline("met1", CN_X + 0.25, ROW_T, TAP_Y)
+vline("met1", VSS_X, STACK_Y + 0.08, TAP_Y + 0.115)
+hline("met1", SPLIT_Y, END - 0.5, VSS_X + 0.13, 0.23)
+hline("met1", TAP_Y, END - 0.5, VSS_X + 0.13, 0.23)
+for x in decap_n[0]["VSS"]:
+    vline("met1", x, ROW_T, TAP_Y)
 
 # ----------------------------------------------------------------------------
 # VDD
 # ----------------------------------------------------------------------------
-for x, bottom in ((diode[0]["VDD"][0], ROW_Y + 4), (keep[0]["VDD"][0], ROW_Y + 1)):
+for x, bottom in ((diode[0]["VDD"][0], ROW_Y + 4), (keep[0]["VDD"][0], ROW_Y + 4)):
     vline("met1", x, bottom, TAP_Y)
 for x in decap_p[0]["VDD"]:
     vline("met1", x, ROW_T, TAP_Y)
@@ -117,7 +151,7 @@ vline("met1", IBIAS_X, STACK_Y - 0.45, RES_Y + 0.32)
 vline("met1", VCASN_X, SINK_Y - 0.45, ROW_Y - 0.22)
 hline("met1", ROW_Y - 0.335, VCASN_X, CN_X + 1.0, 0.23)
 
-vcasp_x = sink[0]["VCASP"][0]
+vcasp_x = sink[0][0]["VCASP"][0]
 via1(vcasp_x, SINK_Y + 0.21)
 via1(vcasp_x, ROW_Y - 0.335)
 vline("met2", vcasp_x, SINK_Y + 0.21, ROW_Y - 0.335, 0.32)
