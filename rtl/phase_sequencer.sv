@@ -15,6 +15,7 @@ module phase_sequencer (
     localparam int TRACK_TICKS_MIN = 25;
     localparam int LED_TICKS_MAX   = 1000;
     localparam int TAIL_TICKS      = 2;
+    localparam int DROP_SYNC_TICKS = 2;
     localparam int TICK_BITS       = $clog2(LED_TICKS_MAX + 2);
 
     // State encoding
@@ -46,10 +47,42 @@ module phase_sequencer (
 
     assign led_request = led_sync[1];
 
+    // Arming register
+    // armed is cleared by led_en low without a clock, so a fall of the pin
+    // keeps the LED dark for the rest of the window even when the pin is high
+    // again before led_sync has seen it. It is loaded with 1 only in TRACK
+    // with led_request high and holds its value in every other state. A
+    // release of the clear therefore finds armed_next at the 0 that armed
+    // holds, except after a low shorter than the synchroniser delay in
+    // TRACK. There led_enable stays low for at least two more ticks and
+    // armed reaches the state machine only through drop_sync.
+    logic arm_clear_n;
+    logic armed;
+    logic armed_next;
+
+    assign arm_clear_n = reset_n && led_en;
+
+    always_ff @(posedge clk or negedge arm_clear_n)
+        if (!arm_clear_n) armed <= 1'b0;
+        else              armed <= armed_next;
+
+    // Drop synchroniser
+    // Brings a clear of armed to the state machine, which ends READ on it
+    // even when led_request never fell.
+    logic [1:0] drop_sync;
+    logic       led_dropped;
+
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n) drop_sync <= 2'b00;
+        else          drop_sync <= {drop_sync[0], !armed};
+
+    assign led_dropped = drop_sync[1];
+
     // State machine
     // Keep Yosys from re-encoding the state, which would turn track and read
     // into decodes of several bits. expired is set by the on-time limit and
-    // holds off the next sample until led_en has been seen low.
+    // holds off the next sample until led_en has been seen low, by either
+    // synchroniser.
     (* fsm_encoding = "none" *)
     logic [2:0]           state;
     logic [2:0]           state_next;
@@ -63,12 +96,15 @@ module phase_sequencer (
     always_comb begin
         state_next   = state;
         enable_next  = led_enable;
-        expired_next = expired && led_request;
+        expired_next = expired && led_request && !led_dropped;
+        armed_next   = armed;
 
         case (state)
-            TRACK:
+            TRACK: begin
+                armed_next = led_request;
                 if (led_request && !expired && ticks >= TRACK_TICKS_MIN)
                     state_next = HOLD;
+            end
 
             // A sample whose led_en has already fallen still raises read,
             // so the falling ticks run as for a full pulse.
@@ -77,8 +113,11 @@ module phase_sequencer (
 
             // led_on rises one tick into READ, so the on-time limit is
             // reached when READ has lasted one tick more than LED_TICKS_MAX.
+            // led_dropped shows armed as it was two ticks earlier, so it is
+            // taken only once it describes this window, from the third edge
+            // after the sampling edge.
             READ:
-                if (!led_request) begin
+                if (!led_request || (led_dropped && ticks >= DROP_SYNC_TICKS)) begin
                     state_next  = TAIL;
                     enable_next = 1'b0;
                 end else if (ticks > LED_TICKS_MAX) begin
@@ -122,9 +161,11 @@ module phase_sequencer (
 
     // Outputs
     // led_on is gated by the raw pin, so the LED goes off with led_en even
-    // when the clock has stopped.
+    // when the clock has stopped. armed keeps it off until the next sample.
+    // armed changes at a clock edge only in TRACK, where led_enable is low,
+    // so no edge moves two inputs of the gate.
     assign track  = state[0];
     assign read   = state[1];
-    assign led_on = led_enable && led_en;
+    assign led_on = led_enable && armed && led_en;
 
 endmodule

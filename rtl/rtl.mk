@@ -8,6 +8,11 @@ IVERILOG    := iverilog -g2012
 VVP         := vvp -n
 NGSPICE     := ngspice -b
 
+# The sequencer bench of signoff/ambient_memory.toml runs test-rtl with this
+# folder set to its own run folder.
+SEQUENCER_TB_DIR     ?= $(RTL_BUILD)
+SEQUENCER_TB_SOURCES := rtl/phase_sequencer.sv model/memory_model.sv tests/rtl/phase_sequencer_tb.sv
+
 .PHONY: rtl test-rtl cosim-rtl
 
 # ----------------------------------------------------------------------------
@@ -19,7 +24,7 @@ $(RTL_BUILD)/phase_sequencer.vvp: rtl/phase_sequencer.sv
 	@mkdir -p $(@D)
 	$(IVERILOG) -o $@ $<
 
-$(RTL_BUILD)/phase_sequencer_tb.vvp: rtl/phase_sequencer.sv tests/rtl/phase_sequencer_tb.sv
+$(SEQUENCER_TB_DIR)/phase_sequencer_tb.vvp: $(SEQUENCER_TB_SOURCES)
 	@mkdir -p $(@D)
 	$(IVERILOG) -o $@ $^
 
@@ -28,10 +33,10 @@ $(RTL_BUILD)/phase_sequencer_tb.vvp: rtl/phase_sequencer.sv tests/rtl/phase_sequ
 # ----------------------------------------------------------------------------
 # The log is checked for the closing line as well as the exit status, so a
 # testbench that stops early also fails.
-test-rtl: $(RTL_BUILD)/phase_sequencer_tb.vvp
-	$(VVP) $< > $(RTL_BUILD)/sequencer_test.log; status=$$?; \
-	cat $(RTL_BUILD)/sequencer_test.log; \
-	test $$status -eq 0 && grep -q '^sequencer_test: [0-9]* passed, 0 failed$$' $(RTL_BUILD)/sequencer_test.log
+test-rtl: $(SEQUENCER_TB_DIR)/phase_sequencer_tb.vvp
+	$(VVP) $< > $(SEQUENCER_TB_DIR)/sequencer_test.log; status=$$?; \
+	cat $(SEQUENCER_TB_DIR)/sequencer_test.log; \
+	test $$status -eq 0 && grep -q '^sequencer_test: [0-9]* passed, 0 failed$$' $(SEQUENCER_TB_DIR)/sequencer_test.log
 
 # ----------------------------------------------------------------------------
 # d_cosim run

@@ -1,5 +1,5 @@
 // ============================================================================
-// phase_sequencer_tb.sv  Self-checking Icarus testbench of phase_sequencer
+// phase_sequencer_tb.sv  Self-checking bench of the sequencer and model
 // ============================================================================
 `timescale 1ns/1ps
 
@@ -14,6 +14,28 @@ module phase_sequencer_tb;
     // machine at the third rising edge after the change (tick 0).
     localparam int SYNC_TICKS = 3;
 
+    // A fall of led_en reaches the state machine after SYNC_TICKS, and read
+    // falls two ticks later, so read may be high with the LED dark for at
+    // most this many clock edges.
+    localparam int READ_DARK_TICKS_MAX = SYNC_TICKS + 3;
+
+    // LED and ambient
+    localparam real LED_CURRENT_A    = 1.0e-6;
+    localparam real LED_EDGE_NS      = 1000.0;
+    localparam real STEP_NS          = 10.0;
+    localparam real LED_STEP_A       = LED_CURRENT_A * STEP_NS / LED_EDGE_NS;
+    localparam real IOUT_TOLERANCE_A = 100.0e-9;
+    localparam int  AMBIENT_LEVELS   = 6;
+
+    // The second half of a shorter window still holds part of the LED's
+    // 1 us edge, so only windows of this length or longer are judged.
+    localparam real FULL_WINDOW_NS   = 4000.0;
+    localparam int  FULL_WINDOWS_MIN = 30;
+
+    // Random led_en timing
+    localparam int RANDOM_SEED   = 20250;
+    localparam int RANDOM_CYCLES = 80;
+
     logic clk    = 1'b0;
     logic rst_n  = 1'b1;
     logic led_en = 1'b0;
@@ -21,8 +43,16 @@ module phase_sequencer_tb;
     logic read;
     logic led_on;
 
-    logic clock_running  = 1'b1;
-    logic reset_released = 1'b0;
+    real  ambient_a = 1.0e-6;
+    real  led_a     = 0.0;
+    real  iin;
+    real  iout;
+    real  ambient_levels_a[AMBIENT_LEVELS] = '{1.0e-6, 5.0e-6, 2.0e-6, 4.0e-6, 11.0e-6, 0.1e-6};
+    int   ambient_index = 0;
+
+    logic clock_running   = 1'b1;
+    logic reset_asserted  = 1'b0;
+    logic led_blocked     = 1'b0;
     int   passed          = 0;
     int   failed          = 0;
     int   unknown_outputs = 0;
@@ -30,6 +60,17 @@ module phase_sequencer_tb;
     int   track_ticks     = 0;
     int   sample_ticks    = 0;
     int   samples         = 0;
+    int   read_dark_ticks = 0;
+    integer random_state  = RANDOM_SEED;
+
+    // LED windows
+    logic window_open     = 1'b0;
+    logic window_cut      = 1'b0;
+    real  window_start_ns = 0.0;
+    int   window_level    = 0;
+    real  window_samples_a[$];
+    int   windows_checked = 0;
+    int   windows_at_level[AMBIENT_LEVELS];
 
     // LED-off times, in ticks, of the short-low cases
     int   low_cases[7]    = '{1, 2, 3, 4, 24, 25, 40};
@@ -43,12 +84,48 @@ module phase_sequencer_tb;
         .led_on (led_on)
     );
 
+    memory_model memory (
+        .iin   (iin),
+        .track (track),
+        .read  (read),
+        .iout  (iout)
+    );
+
     // ------------------------------------------------------------------------
     // Clock
     // ------------------------------------------------------------------------
     always #HALF_PERIOD if (clock_running) clk = !clk;
 
     always @(posedge clk) clock_edges++;
+
+    // ------------------------------------------------------------------------
+    // Photodiode current
+    // ------------------------------------------------------------------------
+    // The ambient moves to the next level each time track rises, and the LED
+    // current follows led_on with 1 us ramps. iin and the iout samples are
+    // updated at the middle of each model step, away from the model's own
+    // updates.
+    always @(posedge track)
+        if (reset_asserted) begin
+            ambient_index = (ambient_index + 1) % AMBIENT_LEVELS;
+            ambient_a     = ambient_levels_a[ambient_index];
+        end
+
+    initial begin
+        iin = ambient_a + led_a;
+        #(STEP_NS / 2);
+        forever begin
+            if (window_open) window_samples_a.push_back(iout);
+
+            if (led_on === 1'b1)
+                led_a = (led_a + LED_STEP_A < LED_CURRENT_A) ? led_a + LED_STEP_A : LED_CURRENT_A;
+            else
+                led_a = (led_a - LED_STEP_A > 0.0) ? led_a - LED_STEP_A : 0.0;
+            iin = ambient_a + led_a;
+
+            #(STEP_NS);
+        end
+    end
 
     // ------------------------------------------------------------------------
     // Check helpers
@@ -72,6 +149,14 @@ module phase_sequencer_tb;
     task automatic wait_ticks(input int count);
         repeat (count) @(negedge clk);
     endtask
+
+    // Uniform integer in [low, high] from the seeded generator
+    function automatic int random_between(input int low, input int high);
+        int value;
+        value = $random(random_state);
+        if (value < 0) value = -value;
+        return low + value % (high - low + 1);
+    endfunction
 
     // ------------------------------------------------------------------------
     // Continuous monitors
@@ -97,11 +182,68 @@ module phase_sequencer_tb;
     // Icarus 13 returns 1 from $isunknown for some concatenations of known
     // bits, so the reduction XOR is used instead.
     always @(track or read or led_on or posedge clk)
-        if (reset_released && (^{track, read, led_on}) === 1'bx) begin
+        if (reset_asserted && (^{track, read, led_on}) === 1'bx) begin
             unknown_outputs++;
             record(1'b0, $sformatf("unknown output after reset, track read led_on = %b",
                                    {track, read, led_on}));
         end
+
+    // led_on falls with led_en, clock or no clock, and stays low until the
+    // next sampling edge.
+    always @(negedge led_en) begin
+        led_blocked = 1'b1;
+        #1 record(led_on === 1'b0, "led_on still high 1 ns after led_en fell");
+    end
+
+    always @(negedge track) led_blocked = 1'b0;
+
+    always @(posedge led_on)
+        record(!led_blocked && led_en === 1'b1,
+               "led_on rose after a fall of led_en with no sample since");
+
+    // A fall of led_en, even one too short for the synchroniser, ends READ.
+    always @(posedge clk)
+        if (read === 1'b1 && led_on !== 1'b1) begin
+            read_dark_ticks++;
+            if (read_dark_ticks == READ_DARK_TICKS_MAX + 1)
+                record(1'b0, $sformatf("read high with the LED dark for more than %0d ticks",
+                                       READ_DARK_TICKS_MAX));
+        end else begin
+            read_dark_ticks = 0;
+        end
+
+    // Mean of iout over the second half of each full LED window
+    always @(negedge rst_n) window_cut = 1'b1;
+
+    always @(led_on)
+        if (led_on === 1'b1 && !window_open) begin
+            window_open     = 1'b1;
+            window_cut      = 1'b0;
+            window_start_ns = $realtime;
+            window_level    = ambient_index;
+            window_samples_a.delete();
+        end else if (led_on !== 1'b1 && window_open) begin
+            window_open = 1'b0;
+            if (!window_cut && rst_n === 1'b1 && $realtime - window_start_ns >= FULL_WINDOW_NS)
+                check_window();
+        end
+
+    task automatic check_window();
+        int  count = window_samples_a.size();
+        real sum   = 0.0;
+        real mean_a;
+
+        for (int i = count / 2; i < count; i++) sum += window_samples_a[i];
+        mean_a = sum / (count - count / 2);
+
+        windows_checked++;
+        windows_at_level[window_level]++;
+        record(mean_a >= LED_CURRENT_A - IOUT_TOLERANCE_A
+               && mean_a <= LED_CURRENT_A + IOUT_TOLERANCE_A,
+               $sformatf("LED window of %0.1f us over %0.2f uA of ambient: mean iout %0.2f nA",
+                         ($realtime - window_start_ns) / 1000.0,
+                         ambient_levels_a[window_level] * 1.0e6, mean_a * 1.0e9));
+    endtask
 
     // ------------------------------------------------------------------------
     // Sequences
@@ -126,15 +268,21 @@ module phase_sequencer_tb;
     endtask
 
     // Drop led_en with the LED on, raise it again after low_ticks (zero
-    // keeps it low), and check the falling ticks
-    task automatic check_fall(input int low_ticks, input string what);
+    // keeps it low), and check the falling ticks. With glitch_ns set, led_en
+    // is low for that long inside the first tick instead, too short for the
+    // synchroniser, and the ticks are the same.
+    task automatic check_fall(input int low_ticks, input string what, input int glitch_ns = 0);
         led_en = 1'b0;
         #1 expect_outputs(3'b010, {what, ", led_on with led_en"});
+        if (glitch_ns > 0) begin
+            #(glitch_ns - 1) led_en = 1'b1;
+            #1 expect_outputs(3'b010, {what, ", led_on after led_en returned"});
+        end
 
         for (int k = 1; k <= SYNC_TICKS + 3 || k <= low_ticks; k++) begin
             @(negedge clk);
             case (k - SYNC_TICKS)
-                -2, -1:  expect_outputs(3'b01x, {what, ", before tick 0"});
+                -2, -1:  expect_outputs(3'b010, {what, ", before tick 0"});
                 0:       expect_outputs(3'b010, {what, ", tick 0"});
                 1:       expect_outputs(3'b010, {what, ", tick 1"});
                 2:       expect_outputs(3'b000, {what, ", tick 2"});
@@ -185,6 +333,103 @@ module phase_sequencer_tb;
         end
     endtask
 
+    // Wait for track to rise within limit_ticks
+    task automatic check_track_returns(input int limit_ticks, input string what);
+        int count = 0;
+
+        while (track !== 1'b1 && count < limit_ticks) begin
+            @(negedge clk);
+            count++;
+        end
+        record(track === 1'b1, $sformatf("%s, track back within %0d ticks", what, limit_ticks));
+    endtask
+
+    // Assert rst_n between clock edges, hold it for three ticks and release
+    // it. The outputs must be track alone from the assertion, with no clock
+    // edge, to TRACK_TICKS_MIN ticks after the release.
+    task automatic check_reset(input string what);
+        int edges_before;
+
+        #100 rst_n = 1'b0;
+        edges_before = clock_edges;
+        #10 expect_outputs(3'b100, {what, ", reset asserted"});
+        record(clock_edges == edges_before, {what, ", no clock edge before the outputs reset"});
+
+        repeat (3) begin
+            wait_ticks(1);
+            expect_outputs(3'b100, {what, ", reset held"});
+        end
+        rst_n = 1'b1;
+
+        repeat (TRACK_TICKS_MIN) begin
+            wait_ticks(1);
+            expect_outputs(3'b100, {what, ", after the release"});
+        end
+    endtask
+
+    // Wait for delay_ticks falling edges, at least one, and then for a
+    // random time that ends 20 ns or more from either clock edge
+    task automatic random_delay(input int delay_ticks);
+        wait_ticks(delay_ticks > 0 ? delay_ticks : 1);
+        #(random_between(20, HALF_PERIOD - 20) + HALF_PERIOD * random_between(0, 1));
+    endtask
+
+    // Random low shorter than a tick, lengthened where its end would fall
+    // within 20 ns of a clock edge
+    function automatic int random_glitch_ns();
+        int length_ns = random_between(20, 400);
+        int end_phase = ($time + length_ns) % HALF_PERIOD;
+
+        if (end_phase < 20 || end_phase > HALF_PERIOD - 20) length_ns += 40;
+        return length_ns;
+    endfunction
+
+    // led_en high and low for random times, some of them with a low shorter
+    // than a tick inside the high time. The monitors judge every cycle.
+    task automatic random_cycles(input int cycles);
+        int high_ticks;
+        int low_ticks;
+        int glitch_tick;
+        int glitch_ns;
+        int samples_before = samples;
+
+        for (int c = 0; c < cycles; c++) begin
+            high_ticks = (random_between(0, 9) < 7) ? random_between(35, 150)
+                                                     : random_between(1, 34);
+            low_ticks  = (random_between(0, 9) < 3) ? random_between(1, 3)
+                                                     : random_between(4, 40);
+            glitch_tick = (random_between(0, 9) < 3) ? random_between(1, high_ticks) : 0;
+
+            led_en = 1'b1;
+            if (glitch_tick > 0) begin
+                random_delay(glitch_tick - 1);
+                glitch_ns = random_glitch_ns();
+                led_en = 1'b0;
+                #(glitch_ns) led_en = 1'b1;
+                random_delay(high_ticks - glitch_tick);
+            end else begin
+                random_delay(high_ticks - 1);
+            end
+
+            led_en = 1'b0;
+            random_delay(low_ticks - 1);
+        end
+
+        record(samples - samples_before >= cycles / 2,
+               $sformatf("random led_en timing: %0d samples in %0d cycles",
+                         samples - samples_before, cycles));
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Result
+    // ------------------------------------------------------------------------
+    task automatic report_result();
+        $display("failures = %0d", failed);
+        $display("unknown_outputs = %0d", unknown_outputs);
+        $display("LED windows judged: %0d", windows_checked);
+        $display("sequencer_test: %0d passed, %0d failed", passed, failed);
+    endtask
+
     // ------------------------------------------------------------------------
     // Main sequence
     // ------------------------------------------------------------------------
@@ -197,13 +442,16 @@ module phase_sequencer_tb;
 
         $timeformat(-6, 3, " us", 0);
 
-        // Reset test
+        // Reset at power-up
+        // Unknown outputs are counted from 1 ps after the first assertion,
+        // once the reset has reached the outputs in zero time.
         #10 rst_n = 1'b0;
+        #0.001 reset_asserted = 1'b1;
+        record((^{track, read, led_on}) !== 1'bx, "outputs known after the first reset assertion");
         #10 expect_outputs(3'b100, "reset asserted without a clock edge");
         record(clock_edges == 0, "reset test ran before the first clock edge");
         wait_ticks(3);
-        rst_n          = 1'b1;
-        reset_released = 1'b1;
+        rst_n = 1'b1;
         wait_ticks(40);
         expect_outputs(3'b100, "idle after reset");
 
@@ -215,6 +463,8 @@ module phase_sequencer_tb;
         wait_ticks(40);
 
         // Short LED-off times
+        // The low of 1, 2 and 3 ticks is shorter than the synchroniser
+        // delay, and the LED must stay dark after led_en returns.
         check_rise("first pulse");
         foreach (low_cases[i]) begin
             what           = $sformatf("led_en low %0d ticks", low_cases[i]);
@@ -272,24 +522,101 @@ module phase_sequencer_tb;
         expect_outputs(3'b100, "clock restarted, back to track");
         wait_ticks(40);
 
+        // Short low with the clock stopped
+        // The synchroniser never sees this low, so only the arming path can
+        // end READ once the clock runs again.
+        check_rise("pulse before a low with the clock stopped");
+        wait_ticks(10);
+        #1 clock_running = 1'b0;
+        edges_before = clock_edges;
+        #2000 led_en = 1'b0;
+        #10 expect_outputs(3'b010, "clock stopped, led_on with led_en");
+        #1990 led_en = 1'b1;
+        #10 expect_outputs(3'b010, "clock stopped, led_on after led_en returned");
+        #2000 expect_outputs(3'b010, "clock stopped, led_on dark 2 us after led_en returned");
+        record(clock_edges == edges_before, "clock stopped through the low, no clock edge");
+        clock_running = 1'b1;
+        check_track_returns(READ_DARK_TICKS_MAX + 2, "clock restarted after a short low");
+        check_sample(TRACK_TICKS_MIN, "pulse after a low with the clock stopped");
+        wait_ticks(10);
+
+        // Lows shorter than a tick
+        // The first lies inside an LED window, the next two in ticks 0 and 1
+        // before the LED lights, and the last in track, where the following
+        // pulse must light as usual.
+        @(negedge clk) #100;
+        check_fall(0, "300 ns low in the LED window", 300);
+        check_sample(TRACK_TICKS_MIN, "pulse after a 300 ns low in the LED window");
+
+        wait_ticks(10);
+        led_en = 1'b0;
+        wait_ticks(40);
+        led_en = 1'b1;
+        wait_ticks(SYNC_TICKS - 1);
+        while (track === 1'b1) @(negedge clk);
+        #100 led_en = 1'b0;
+        #300 led_en = 1'b1;
+        check_track_returns(READ_DARK_TICKS_MAX + 2, "300 ns low in tick 0");
+        check_sample(TRACK_TICKS_MIN, "pulse after a 300 ns low in tick 0");
+
+        wait_ticks(10);
+        led_en = 1'b0;
+        wait_ticks(40);
+        led_en = 1'b1;
+        wait_ticks(SYNC_TICKS - 1);
+        while (track === 1'b1) @(negedge clk);
+        wait_ticks(1);
+        #100 led_en = 1'b0;
+        #300 led_en = 1'b1;
+        check_track_returns(READ_DARK_TICKS_MAX + 2, "300 ns low in tick 1");
+        check_sample(TRACK_TICKS_MIN, "pulse after a 300 ns low in tick 1");
+
+        wait_ticks(10);
+        check_fall(1, "led_en low 1 tick before a 300 ns low in track");
+        wait_ticks(10);
+        #100 led_en = 1'b0;
+        #300 led_en = 1'b1;
+        check_sample(TRACK_TICKS_MIN, "pulse after a 300 ns low in track");
+        wait_ticks(10);
+        expect_outputs(3'b011, "pulse after a 300 ns low in track, LED on");
+        check_fall(0, "pulse after a 300 ns low in track");
+        wait_ticks(40);
+
         // Reset with the LED on
         check_rise("pulse before reset");
         wait_ticks(5);
-        #100 rst_n = 1'b0;
-        edges_before = clock_edges;
-        #10 expect_outputs(3'b100, "reset asserted with the LED on");
-        record(clock_edges == edges_before, "reset with the LED on, no clock edge");
-        wait_ticks(3);
-        rst_n = 1'b1;
+        check_reset("reset with the LED on");
         check_sample(0, "first pulse after reset");
         wait_ticks(5);
         check_fall(0, "first pulse after reset");
         wait_ticks(10);
 
+        // Reset in track
+        led_en = 1'b1;
+        wait_ticks(10);
+        check_reset("reset in track");
+        check_sample(0, "first pulse after a reset in track");
+        wait_ticks(5);
+        check_fall(0, "first pulse after a reset in track");
+        wait_ticks(40);
+
+        // Random led_en timing
+        random_cycles(RANDOM_CYCLES);
+        led_en = 1'b0;
+        wait_ticks(40);
+        expect_outputs(3'b100, "random led_en timing, back to track");
+
+        // LED windows judged
+        record(windows_checked >= FULL_WINDOWS_MIN,
+               $sformatf("%0d full LED windows judged, expected at least %0d",
+                         windows_checked, FULL_WINDOWS_MIN));
+        foreach (windows_at_level[i])
+            record(windows_at_level[i] > 0,
+                   $sformatf("no full LED window over %0.2f uA of ambient",
+                             ambient_levels_a[i] * 1.0e6));
+
         // Result
-        $display("sequencer.failures = %0d", failed);
-        $display("sequencer.unknown_outputs = %0d", unknown_outputs);
-        $display("sequencer_test: %0d passed, %0d failed", passed, failed);
+        report_result();
 
         // $finish_and_return is an Icarus task, used so that vvp exits with
         // status 1 after the closing line.
@@ -299,9 +626,9 @@ module phase_sequencer_tb;
 
     // Watchdog
     initial begin
-        #10ms;
+        #40ms;
         record(1'b0, "watchdog expired");
-        $display("sequencer_test: %0d passed, %0d failed", passed, failed);
+        report_result();
         $finish_and_return(1);
     end
 
