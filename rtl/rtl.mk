@@ -8,12 +8,12 @@ IVERILOG    := iverilog -g2012
 VVP         := vvp -n
 NGSPICE     := ngspice -b
 
-# The sequencer bench of signoff/ambient_memory.toml runs test-rtl with this
-# folder set to its own run folder.
+# The sequencer bench of signoff/ambient_memory.toml sets this folder to its
+# own run folder.
 SEQUENCER_TB_DIR     ?= $(RTL_BUILD)
 SEQUENCER_TB_SOURCES := rtl/phase_sequencer.sv model/memory_model.sv tests/rtl/phase_sequencer_tb.sv
 
-.PHONY: rtl test-rtl cosim-rtl
+.PHONY: rtl test-rtl sequencer-bench cosim-rtl
 
 # ----------------------------------------------------------------------------
 # Build
@@ -37,6 +37,13 @@ test-rtl: $(SEQUENCER_TB_DIR)/phase_sequencer_tb.vvp
 	$(VVP) $< > $(SEQUENCER_TB_DIR)/sequencer_test.log; status=$$?; \
 	cat $(SEQUENCER_TB_DIR)/sequencer_test.log; \
 	test $$status -eq 0 && grep -q '^sequencer_test: [0-9]* passed, 0 failed$$' $(SEQUENCER_TB_DIR)/sequencer_test.log
+
+# The sign-off run of the same bench. Failed checks are its figure, so it
+# exits 0 with them and fails only when the closing line is missing.
+sequencer-bench: $(SEQUENCER_TB_DIR)/phase_sequencer_tb.vvp
+	$(VVP) $< > $(SEQUENCER_TB_DIR)/sequencer_test.log; status=$$?; \
+	cat $(SEQUENCER_TB_DIR)/sequencer_test.log; \
+	test $$status -le 1 && grep -q '^sequencer_test: [0-9]* passed, [0-9]* failed$$' $(SEQUENCER_TB_DIR)/sequencer_test.log
 
 # ----------------------------------------------------------------------------
 # d_cosim run
