@@ -94,6 +94,7 @@ table:
 | `make leakage` | each device's current into G and the 5 ms hold, extracted core |
 | `make headroom` | saturation margins and the X3 dump current in track, schematic |
 | `make layout-png` | doc/memory_core_layout.png from the GDS |
+| `make model-records` | the model bench at the five corners, then the model's transfer error against held current and hold time, tables and plots in doc/records/ |
 
 ## Files
 
@@ -104,5 +105,6 @@ table:
 | rtl/ | phase_sequencer.sv and its make rules |
 | benches/ | ngspice benches (hold, track, channel, pattern, overload, static, headroom, support_cap), measure.py, and the record scripts |
 | signoff/ | both sign-off configurations, the copied limits and the open items |
+| model/ | the real-number model of the memory and its hold testbench |
 | tests/ | measurement tests, the Icarus test, the co-simulation deck and planted faults |
-| doc/ | datasheet, design review results, design notes and the layout picture |
+| doc/ | datasheet, design review results, design notes, the layout picture and the generated model records (records/) |
