@@ -6,7 +6,7 @@ CONFIG  := signoff/ambient_memory.toml
 CONFIGS := signoff/memory_core.toml signoff/ambient_memory.toml
 PYTHON  := python3
 
-.PHONY: all test test-measure signoff channel headroom clean
+.PHONY: all test test-measure signoff channel headroom noise clean
 
 all: rtl gds
 
@@ -44,6 +44,11 @@ signoff: rtl gds
 # on the schematic at the typical, slow and skewed corners.
 headroom:
 	$(SIGNOFF) sim $(CONFIG) headroom --schematic --corner tt,ss,sf,fs --at iin=1e-6,5e-6,10e-6,11e-6
+
+# Noise estimate from .noise on the extracted blocks: the noise sampled on
+# G and the output current noise in read.
+noise: gds
+	$(SIGNOFF) sim $(CONFIG) noise --corner tt,ss,ff --at iin=1e-6,5e-6,10e-6
 
 clean:
 	rm -rf build

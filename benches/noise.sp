@@ -1,0 +1,67 @@
+* noise: noise estimate from .noise in track and in read
+* ============================================================================
+* noise.sp  Sampled and read-phase noise estimate from .noise
+* ============================================================================
+.include fixture.inc
+
+.param vdd=1.8 iin=10u
+
+IPD    VPD IN dc {iin} ac 1
+VTRACK TRACK_S 0 {vdd}
+VREAD  READ_S 0 0
+
+* Hold of G for the read phase
+* ngspice's .noise runs about a DC point, where a floating G has no
+* voltage. A noiseless 1 Tohm source holds G at its tracked value, which
+* puts the pole of G below 0.1 Hz.
+VHOLD  HOLD 0 0
+RHOLD  HOLD xdut.xcore.g 1e12 noisy=0
+
+VPAR_IIN PAR_IIN 0 {iin}
+
+.control
+* Each analysis opens a new plot, so the figures that later steps use are
+* carried in shell variables.
+
+* Track point and gm of M3
+op
+set vdd = "$&v(PAR_VDD)"
+set iin = "$&v(PAR_IIN)"
+set g_track = "$&v(xdut.xcore.g)"
+alter IPD dc = 1.01 * $iin
+op
+let gm_us = 1e6 * 0.01 * $iin / ($g_track - v(xdut.xcore.g))
+set gm_us = "$&gm_us"
+alter IPD dc = $iin
+print gm_us
+
+* Noise sampled on G
+* The switch freezes the whole band of G at the sampling edge. Below
+* 1 kHz, the noise of M2 and M3 is nearly the same at the sample and in
+* the LED window 1 ms later, so it is left out of the sampled figure.
+alter VHOLD dc = $g_track
+noise v(xdut.xcore.g) IPD dec 20 1k 10g
+let g_noise_uv = 1e6 * onoise_total
+let held_noise_na = 1e-3 * $gm_us * g_noise_uv
+print g_noise_uv held_noise_na
+
+* Read phase
+* The next stage's own 10 kohm is made noiseless, and OUT's current is
+* its voltage over 10 kohm, within 1 % up to 1 MHz.
+alter VTRACK dc = 0
+alter VREAD dc = $vdd
+alter RNEXT noisy = 0
+op
+noise v(OUT) IPD dec 1 100 100k
+setplot previous
+let out_density_pa = 1e12 * onoise_spectrum / 10k
+let out_100hz_pa = out_density_pa[0]
+let out_1khz_pa = out_density_pa[1]
+let out_10khz_pa = out_density_pa[2]
+let out_100khz_pa = out_density_pa[3]
+print out_100hz_pa out_1khz_pa out_10khz_pa out_100khz_pa
+noise v(OUT) IPD dec 20 10 1meg
+let out_noise_na = 1e9 * onoise_total / 10k
+print out_noise_na
+.endc
+.end
