@@ -6,7 +6,7 @@ CONFIG  := signoff/ambient_memory.toml
 CONFIGS := signoff/memory_core.toml signoff/ambient_memory.toml
 PYTHON  := python3
 
-.PHONY: all test test-measure signoff channel headroom noise clean
+.PHONY: all test test-measure signoff channel channel-plot headroom noise clean
 
 all: rtl gds
 
@@ -22,6 +22,12 @@ include benches/model.mk
 # Two LED pulses over 5 uA of ambient at the typical corner.
 channel: rtl
 	$(SIGNOFF) sim $(CONFIG) channel --corner tt
+
+# Waveform of the two pulses at tt for the datasheet. matplotlib is needed
+# here alone.
+channel-plot: rtl gds
+	$(SIGNOFF) sim $(CONFIG) channel --corner tt
+	$(PYTHON) benches/channel_plot.py --vdd 1.8 --png doc/channel_waveform.png build/signoff/ambient_memory.sim.channel/spec/channel/tt/pulse.dat
 
 # ----------------------------------------------------------------------------
 # Tests
