@@ -149,8 +149,6 @@ def classify(statements):
     for group, members in groups.items():
         if not members:
             raise ModelError(f"no {group} device found on G")
-    if len(groups["m3"]) != len(groups["m4"]):
-        raise ModelError(f"{len(groups['m3'])} M3 units against {len(groups['m4'])} M4 units")
     return groups
 
 
@@ -434,6 +432,8 @@ def bench():
                     (f"transistor_cg_{label}_pf", (run["g_cgg"] + wiring) * 1e12),
                     (f"transistor_step_{label}_pct", run["error_signed_pct"])]
     figures += [
+        ("transistor_m3_units", len(groups["m3"])),
+        ("transistor_m4_units", len(groups["m4"])),
         ("transistor_wiring_cg_pf", wiring * 1e12),
         ("transistor_g_drift_mv_per_s", drift["g_rate"] * 1e3),
         ("transistor_error_signed_pct", transistor_error),
