@@ -14,6 +14,7 @@ include rtl/rtl.mk
 include layout/layout.mk
 include benches/leakage.mk
 include benches/records.mk
+include flow/flow.mk
 
 # ----------------------------------------------------------------------------
 # Main job

@@ -67,7 +67,8 @@ The whole memory:
 
 The project needs `signoff`, the sign-off tool installed on this machine,
 together with ngspice 45, Icarus Verilog, Magic, netgen, KLayout with its
-Python module (`$PYTHON_EXE`) and the SKY130 kit under `$PDK_ROOT`. Only a
+Python module (`$PYTHON_EXE`), OpenROAD-flow-scripts under `$FLOW_HOME`
+(with Yosys and OpenROAD) and the SKY130 kit under `$PDK_ROOT`. Only a
 run whose last line is SIGNOFF PASS is signed off. A run that ends in
 SIGNOFF OPEN has failed only on items listed in signoff/pending.
 
@@ -83,6 +84,11 @@ signoff/ambient_memory.toml, after the GDS of the drawn blocks is built
 from layout/) run with:
 
     make test
+
+The sequencer is taken through the stock OpenROAD flow of sky130hd, and
+its routed result is timed at the slow and fast Liberty corners, with:
+
+    make flow
 
 The records that are too long for CI are make targets, each printing its
 table:
@@ -102,6 +108,7 @@ table:
 | cells/ | one SPICE subcircuit a block, and the top ambient_memory |
 | layout/ | the klayout.db scripts of the drawn core, bias and drivers, their drawing primitives (shapes.py), and the make rules |
 | rtl/ | phase_sequencer.sv and its make rules |
+| flow/ | the sequencer's ORFS configuration, its SDC and the run script |
 | benches/ | ngspice benches (hold, track, channel, pattern, overload, static, headroom, support_cap), measure.py, and the record scripts |
 | signoff/ | both sign-off configurations, the copied limits and the open items |
 | tests/ | measurement tests, the Icarus test, the co-simulation deck and planted faults |
