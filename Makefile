@@ -15,6 +15,7 @@ include layout/layout.mk
 include benches/leakage.mk
 include benches/records.mk
 include benches/model.mk
+include flow/flow.mk
 
 # ----------------------------------------------------------------------------
 # Main job
