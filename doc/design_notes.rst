@@ -5,7 +5,8 @@ Ambient memory: design notes
 Each design failure met while building the design is listed with its
 cause and fix. Notes 1 to 6 come from the first cut, with figures from
 ``signoff sim`` runs on the schematic. Later notes name the run that gave
-each figure. Note 13 records the crossing runs.
+each figure. Note 13 records the crossing runs, which were made before
+the bias change of note 16.
 
 1 VCASN left floating
 =====================
@@ -25,7 +26,8 @@ limit (5 us from a held 10 uA). At zero photocurrent M1 carries no
 current, so IN sinks towards ground, and the 1 uA step must first
 recharge the 20 pF photodiode by about 0.4 V. A keep-alive current,
 mirrored from the VCASP diode into IN, now keeps M1 conducting. It was
-sized for about 12 nA, and is 38 nA (note 11). It flows through M2, M3 and M4 alike, so it cancels at OUT.
+sized for about 12 nA, and was 38 nA (note 11) until note 16 set it to
+about 6 nA. It flows through M2, M3 and M4 alike, so it cancels at OUT.
 Settling is 8 us at ss and 10 us at ff.
 
 3 M2 close to triode at 11 uA
@@ -124,7 +126,8 @@ quarter. The keep-alive cancels at OUT, so no binding row sees it. Four
 1/1 units for XPA would give 14 nA, but raise VCASP by 50 to 75 mV and
 cut M4's read margin at sf, 11 uA from 112 mV to 66 mV (one
 ``signoff sim`` run on a copy in build/, not kept as a target). The bias
-is left as it is, and the static current stretch row stays open.
+was left as it was then. Note 16 later brought the keep-alive to about
+6 nA with a 4/4 diode, which moves VCASP by 16 to 24 mV only.
 
 12 Switch drivers leaked when hot
 =================================
@@ -230,3 +233,42 @@ between the two stacks, and the coupling is 0.96 fF in the extraction of
 the CI run of commit 078f7f9. The first floorplan's coupling was read from
 its extracted netlist and never simulated.
 
+
+16 Static current above its stretch limit
+=========================================
+
+The zero-input supply was 227 nA at tt on the extracted blocks (CI run of
+commit 078f7f9) against the 100 nA stretch limit. Only the 50 nA
+reference is fixed. The rest was the VCASP sink, a copy of the VCASN
+stack at the full 50 nA, and the keep-alive current of note 11 with its
+two copies in M3 and M4. One attempt at a lower-current bias was made,
+and it meets the row. The VCASP sink now has twelve 0.42/15 devices in
+series against the three of the VCASN stack, so it draws a quarter of
+IBIAS. The VCASP diode went from 4/1 to 4/4, which keeps its current
+density and moves VCASP by 16 to 24 mV. The keep-alive source went from
+1/1 to 4/8, in the same width bin as the diode, so it copies about half
+of the diode's current instead of 0.7 of it.
+
+The following table splits the zero-input supply by branch, from the
+static_items bench on the schematic at tt (operating point in track,
+nA), before and after the change. The figure on the extracted blocks is
+88.2 nA (``signoff sim`` of the static bench at tt, commit ab99007)
+against 227 nA before.
+
+==========  ======  =====  =====  ==========  ====  ====
+Bias        Supply  VCASN  VCASP  Keep-alive  M3    M4
+==========  ======  =====  =====  ==========  ====  ====
+Before      225.9   55.1   55.1   38.4        38.6  38.6
+After       87.0    55.1   13.2   6.1         6.3   6.3
+==========  ======  =====  =====  ==========  ====  ====
+
+``make headroom`` at the same commit keeps the least saturation margin
+at 94.7 mV (M2, ss, 11 uA). The largest loss is M4C in read at fs,
+1 uA, from 125 to 104 mV. ``signoff sim`` of the hold, track, channel,
+pattern and overload benches on the extracted blocks at commit ab99007
+meets every row at every corner: transfer error at most 0.44 %, track
+settling 8 us at ss, channel pulse error at most 18.4 nA, overload
+recovery at most 16.8 nA. The folded sink makes cascode_bias 5.2 um
+taller (1042 um2 against 780 um2). DRC and LVS of the three cells pass
+(``signoff run signoff/memory_core.toml --only drc,lvs`` at commit
+ab99007).
