@@ -144,11 +144,12 @@ locked corners (``signoff sim`` on a copy in build/ before the change).
 ============
 
 ``make crossings`` runs the shortest bench of each block once at each
-crossing of the specification's ranges, at commit d945797. The hold,
-track, static and channel benches run on the extracted core with the
-bias and drivers from their schematics, and the headroom and
-static_items benches, which probe devices by name, on the schematic. Its
-generated configuration (ambient_memory-crossings) includes the sign-off
+crossing of the specification's ranges. Its last run is at commit
+c642b36, after the bias change of note 16. The hold, track, static and
+channel benches run on the extracted blocks (the core, the cascode bias
+and the switch drivers), and the headroom and static_items benches,
+which probe devices by name, on the schematic. Its generated
+configuration (ambient_memory-crossings) includes the sign-off
 configuration and adds three corners, so that signoff judges every row
 at them. Each bench and corner is a signoff run of its own, 24 in all,
 and five more runs of the static_items bench split the zero-input supply
@@ -173,21 +174,24 @@ review. The least margin is that of M2 at every crossing.
 ==============================  ========  ========  =========  ========  =========  ==============
 Figure                          Bench     ss        ff_lowvdd  ss_lowrc  ff_highrc  Limit
 ==============================  ========  ========  =========  ========  =========  ==============
-Transfer error, 10 uA, 100 us   hold      0.474 %   0.135 %    0.474 %   0.156 %    at most 2 %
-Absolute error, 1 uA, 100 us    hold      3.14 nA   0.65 nA    3.14 nA   4.12 nA    at most 40 nA
-Track settling to 0.5 %, 1 uA   track     8 us      10 us      8 us      10 us      at most 20 us
-Channel pulse error             channel   19.5 nA   6.1 nA     19.5 nA   10.2 nA    at most 100 nA
-Least saturation margin, 11 uA  headroom  94.6 mV   96.9 mV    94.6 mV   103.1 mV   at least 50 mV
-Static supply, zero input       static    221 nA    232 nA     221 nA    241 nA     at most 100 nA
+Transfer error, 10 uA, 100 us   hold      0.439 %   0.121 %    0.439 %   0.146 %    at most 2 %
+Absolute error, 1 uA, 100 us    hold      2.76 nA   0.75 nA    2.76 nA   3.93 nA    at most 40 nA
+Track settling to 0.5 %, 1 uA   track     8 us      12 us      8 us      12 us      at most 20 us
+Channel pulse error             channel   18.4 nA   5.7 nA     18.4 nA   8.5 nA     at most 100 nA
+Least saturation margin, 11 uA  headroom  94.7 mV   97.1 mV    94.7 mV   103.3 mV   at least 50 mV
+Static supply, zero input       static    86.9 nA   87.0 nA    86.9 nA   90.6 nA    at most 100 nA
 ==============================  ========  ========  =========  ========  =========  ==============
 
-Every binding row is met at all four crossings, as signoff judged them.
-The static row, a stretch row set at tt alone, is missed at all four, as
-it is at tt. At ss the read switch drops 52 mV and DUMP sits at 0.51 V,
-as in the design review. The crossings of passives against transistors
-give the figures of the matching locked corners to three digits, because
-the core's wiring adds only 450 fF in all and the one kit resistor, the
-filter XRF, carries no DC current.
+Every row is met at all four crossings, as signoff judged them, the
+static stretch row too. At ss the read switch drops 52 mV and DUMP sits
+at 0.51 V, as in the design review. The crossings of passives against
+transistors give the figures of the matching locked corners to three
+digits, because the core's wiring adds only 450 fF in all and the one
+kit resistor, the filter XRF, carries no DC current. Track settling at
+the fast, hot crossings is 12 us, against 10 us before note 16. The
+smaller keep-alive current is the likely cause, since the step from a
+held zero must first recharge the photodiode (note 2). This was not
+run apart.
 
 The zero-input supply is split by branch in the following table
 (static_items bench, schematic, operating point in track, nA). Nothing
@@ -196,16 +200,16 @@ else draws more than 0.1 nA.
 =========  ======  =====  =====  ==========  ====  ====  =======
 Corner     Supply  VCASN  VCASP  Keep-alive  M3    M4    Drivers
 =========  ======  =====  =====  ==========  ====  ====  =======
-tt         225.9   55.1   55.1   38.4        38.6  38.6  0.0
-ss         220.2   54.0   53.9   37.4        37.4  37.4  0.0
-ff_lowvdd  230.8   54.4   54.5   39.9        40.9  41.0  0.0
-ss_lowrc   220.2   54.0   53.9   37.4        37.4  37.4  0.0
-ff_highrc  239.2   56.2   56.3   41.4        42.5  42.6  0.0
+tt         87.0    55.1   13.2   6.1         6.3   6.3   0.0
+ss         86.0    54.0   13.1   6.3         6.3   6.3   0.0
+ff_lowvdd  85.5    54.4   13.0   5.7         6.2   6.2   0.0
+ss_lowrc   86.0    54.0   13.1   6.3         6.3   6.3   0.0
+ff_highrc  88.7    56.2   13.5   5.9         6.5   6.5   0.0
 =========  ======  =====  =====  ==========  ====  ====  =======
 
 Notes 11 and 12 give the two causes that the first run of the crossings,
-on the schematic at commit 3d45697, found in this table: the keep-alive
-current, left as it is, and the driver leakage when hot, now mended.
+on the schematic at commit 3d45697, found in this split: the keep-alive
+current, mended by note 16, and the driver leakage when hot.
 
 14 Overshoot counted the sampling edge
 ======================================

@@ -4,12 +4,14 @@
 `timescale 1ns/1ps
 
 module memory_model #(
-    parameter real CG_F         = 5.4e-12,  // capacitance on G
-    parameter real N_UT_V       = 0.036,    // slope factor times kT/q, M3
-    parameter real I_SPEC_A     = 8.0e-6,   // specific current, M3
-    parameter real COPY_SHARE   = 0.0,      // step part that scales with current
-    parameter real INJECTION_V  = 0.0,      // step part that is a voltage on G
-    parameter real LEAK_G_A     = 0.0,      // current into G while it floats
+    // Defaults are the tt parameters of make model-records at commit
+    // 665abad. The model bench overrides each of them at its corner.
+    parameter real CG_F         = 5.30e-12,  // capacitance on G
+    parameter real N_UT_V       = 0.0515,    // slope factor times kT/q, M3
+    parameter real I_SPEC_A     = 20.2e-6,   // specific current, M3
+    parameter real COPY_SHARE   = 0.00502,   // step part that scales with current
+    parameter real INJECTION_V  = -0.251e-3, // step part that is a voltage on G
+    parameter real LEAK_G_A     = -1.96e-12, // current into G while it floats
     parameter real TIME_STEP_NS = 10.0
 ) (
     input  real  iin,

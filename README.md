@@ -100,6 +100,11 @@ table:
 | `make leakage` | each device's current into G and the 5 ms hold, extracted core |
 | `make headroom` | saturation margins and the X3 dump current in track, schematic |
 | `make layout-png` | doc/memory_core_layout.png from the GDS |
+| `make noise` | noise estimate from .noise, sampled on G in track and at OUT in read, extracted blocks |
+| `make channel-plot` | doc/channel_waveform.png from a channel run at tt |
+
+The plots of `make model-records` and `make channel-plot` need matplotlib,
+which CI does not install, because no check uses them.
 | `make model-records` | the model bench at the five corners, then the model's transfer error against held current and hold time, tables and plots in doc/records/ |
 
 ## Files
@@ -110,8 +115,8 @@ table:
 | layout/ | the klayout.db scripts of the drawn core, bias and drivers, their drawing primitives (shapes.py), and the make rules |
 | rtl/ | phase_sequencer.sv and its make rules |
 | flow/ | the sequencer's ORFS configuration, its SDC and the run script |
-| benches/ | ngspice benches (hold, track, channel, pattern, overload, static, headroom, support_cap), measure.py, and the record scripts |
+| benches/ | ngspice benches (hold, track, channel, pattern, overload, static, headroom, noise, support_cap), the model bench (model.py), measure.py, and the record and plot scripts |
 | signoff/ | both sign-off configurations, the copied limits and the open items |
 | model/ | the real-number model of the memory and its hold testbench |
 | tests/ | measurement tests, the Icarus test, the co-simulation deck and planted faults |
-| doc/ | datasheet, design review results, design notes, the layout picture and the generated model records (records/) |
+| doc/ | datasheet, design review results, design notes, the layout picture, the channel waveform and the generated model records (records/) |
