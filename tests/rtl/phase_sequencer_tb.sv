@@ -150,6 +150,16 @@ module phase_sequencer_tb;
         repeat (count) @(negedge clk);
     endtask
 
+    // Ends the present window and waits for the next sampling edge
+    task automatic next_sample();
+        wait_ticks(10);
+        led_en = 1'b0;
+        wait_ticks(40);
+        led_en = 1'b1;
+        wait_ticks(SYNC_TICKS - 1);
+        while (track === 1'b1) @(negedge clk);
+    endtask
+
     // Uniform integer in [low, high] from the seeded generator
     function automatic int random_between(input int low, input int high);
         int value;
@@ -548,23 +558,13 @@ module phase_sequencer_tb;
         check_fall(0, "300 ns low in the LED window", 300);
         check_sample(TRACK_TICKS_MIN, "pulse after a 300 ns low in the LED window");
 
-        wait_ticks(10);
-        led_en = 1'b0;
-        wait_ticks(40);
-        led_en = 1'b1;
-        wait_ticks(SYNC_TICKS - 1);
-        while (track === 1'b1) @(negedge clk);
+        next_sample();
         #100 led_en = 1'b0;
         #300 led_en = 1'b1;
         check_track_returns(READ_DARK_TICKS_MAX + 2, "300 ns low in tick 0");
         check_sample(TRACK_TICKS_MIN, "pulse after a 300 ns low in tick 0");
 
-        wait_ticks(10);
-        led_en = 1'b0;
-        wait_ticks(40);
-        led_en = 1'b1;
-        wait_ticks(SYNC_TICKS - 1);
-        while (track === 1'b1) @(negedge clk);
+        next_sample();
         wait_ticks(1);
         #100 led_en = 1'b0;
         #300 led_en = 1'b1;
