@@ -25,7 +25,7 @@ The following sketch shows the signal path.
 
 ::
 
-   VPD -- photodiode (20 pF) --+-- IN <-- keep-alive (38 nA)
+   VPD -- photodiode (20 pF) --+-- IN <-- keep-alive (6 nA)
                                |
    input_mirror:  M1C, M1 as a cascoded diode on IN
                   M2 -- M2C -- D2 --[write]--> X3
@@ -65,11 +65,11 @@ rst_n      input      asynchronous assert, synchronous release
 led_en     input      LED request, synchronised by two flip-flops
 track      output     track phase (high after reset)
 read       output     read phase, never high together with track
-led_on     output     LED driver enable, the registered enable AND led_en
+led_on     output     LED driver enable, low from any fall of led_en to the next sample
 =========  =========  ==========================================================
 
-3 Operation
-===========
+3 Operation and timing
+======================
 
 The sequencer runs one state machine (TRACK, HOLD, READ, TAIL, GUARD),
 whose ticks count from the synchronised edges of led_en as the following
@@ -86,50 +86,181 @@ Tick  After led_en rises                 After led_en falls
 
 A rise of led_en is deferred until track has been high for 25 ticks, so
 the least LED-off time is 25 us at 1 MHz. led_on is forced low after 1000
-ticks of LED on-time. That limit needs a running clock. With the clock
-stopped, led_on still falls with led_en because of the AND gate.
+ticks of LED on-time. That limit needs a running clock.
+
+led_on is the registered enable AND an armed flag AND the led_en pin. A
+fall of led_en turns the LED off at once, with or without a clock, and
+clears the armed flag asynchronously, so the LED stays dark until the
+next sample even when led_en returns before the synchroniser has seen
+it. The clear also reaches the state machine through a two-flop
+synchroniser of its own, which ends the read phase after a low too short
+for the led_en synchroniser. The armed flag is set again only in track.
+A low of led_en must last at least the minimum clear pulse of a sky130hd
+flip-flop, a fraction of a nanosecond.
 
 The hold time of every figure is counted from the sampling edge, where
 the track switch drive crosses VDD/2.
+
+The sequencer's self-checking bench (tests/rtl/phase_sequencer_tb.sv)
+drives the real-number model of section 5 with a 1 uA LED pulse over an
+ambient that steps through 1, 5, 2, 4, 11 and 0.1 uA. It checks that
+track and read never overlap, that every sample follows 25 ticks of
+track, that led_on falls with led_en with the clock stopped, that a low
+of led_en for 1, 2 or 3 ticks (or less than a tick) inside an LED window
+ends the pulse, that the model's output in every full LED window is
+within 100 nA of the 1 uA pulse, and that no output is unknown after a
+reset at power-up, in an LED window and in track. In the CI run of
+commit 12cad34 it passes 702 checks over 88 full LED windows, with no
+failure and no unknown output.
+
+The sequencer is taken through the stock OpenROAD flow of sky130hd
+(``make flow``, flow/). Its SDC times clk at 10 MHz, bounds led_en to
+led_on at 5 ns pin to pin, bounds each asynchronous input to one period
+before the first synchroniser stage, and derates cell and net delays by
+5 % (0.95 early, 1.05 late). The routed result is timed one Liberty
+corner at a time with the flow's extracted parasitics. The following
+table gives the flow's figures from the CI run of commit 12cad34.
+
+===============================  =======================  ==========  ==========
+Figure                           Corner                   Value       Limit
+===============================  =======================  ==========  ==========
+Worst setup and hold slack       ss, 100 C, 1.60 V        0.555 ns    at least 0
+Worst setup and hold slack       ff, -40 C, 1.95 V        0.099 ns    at least 0
+DRC violations, unrouted nets    routed layout            0           0
+===============================  =======================  ==========  ==========
+
+The worst slack at both corners is a hold slack. The worst setup slack
+is 3.39 ns at the slow corner and 4.28 ns at the fast one (the flow's
+timing logs of the same run).
+The kit's Liberty corners are not the project's ss and ff corners of
+supply and temperature, and the parasitics are the flow's single
+nominal extraction.
 
 4 Electrical characteristics
 ============================
 
 The following table gives the worst figure of each row over its corners
-from the CI run of commit 078f7f9 (``signoff run
-signoff/ambient_memory.toml``). Every figure is simulated on the
-extracted blocks: the core, the cascode bias and the switch drivers, each
-drawn and extracted by Magic with capacitance only.
+from the CI run of commit 12cad34 (``signoff run`` on
+signoff/memory_core.toml and signoff/ambient_memory.toml, both ending in
+SIGNOFF PASS). The source column says what each figure is simulated on.
+Extracted means the core, the cascode bias and the switch drivers, each
+drawn and extracted by Magic with capacitance only. The sign-off tool
+labels these netlists "configured" in the values file of
+ambient_memory.
 
-==============================  ===========================  ==========  ==========  ==========
-Figure                          Condition                    Worst       Limit       Bench
-==============================  ===========================  ==========  ==========  ==========
-Transfer error                  10 uA, 100 us, five corners  0.47 %      2 %         hold
-Absolute error                  1 uA, 100 us, 85 C, ss, ff   4.0 nA      40 nA       hold
-Transfer-error sigma            10 uA, tt, 30 seeds          0.48 %      1.0 %       hold
-Track settling to 0.5 %         1 uA, ss                     8 us        20 us       track
-Channel pulse error             5 uA + 1 uA, five corners    19.6 nA     100 nA      channel
-Pattern pulse error             1, 5, 2, 4 uA, tt            5.2 nA      100 nA      pattern
-Supply current                  10 uA, tt                    20.2 uA     60 uA       hold
-Pulse error after overload      50 uA, then 5 uA             19.0 nA     100 nA      overload
-Transfer error (stretch)        10 uA, 1 ms, 85 C            1.07 %      2 %         hold
-Static current (stretch)        zero input, tt               227 nA      100 nA      static
-==============================  ===========================  ==========  ==========  ==========
+==============================  ===========================  ==========  ==========  ==================  ========
+Figure                          Condition                    Worst       Limit       Source              Bench
+==============================  ===========================  ==========  ==========  ==================  ========
+Transfer error                  10 uA, 100 us, five corners  0.44 %      2 %         extracted           hold
+Absolute error                  1 uA, 100 us, 85 C, ss, ff   3.9 nA      40 nA       extracted           hold
+Transfer-error sigma            10 uA, tt, 30 seeds          0.66 %      1.0 %       extracted           hold
+Track settling to 0.5 %         1 uA, ss                     8 us        20 us       extracted           track
+Channel pulse error             5 uA + 1 uA, five corners    18.4 nA     100 nA      extracted, RTL      channel
+Pattern pulse error             1, 5, 2, 4 uA, tt            4.2 nA      100 nA      extracted, RTL      pattern
+Supply current                  10 uA, tt                    20.1 uA     60 uA       extracted           hold
+Pulse error after overload      50 uA, then 5 uA             16.8 nA     100 nA      extracted, RTL      overload
+Model against transistors       10 uA, 100 us, five corners  0.012 pp    0.5 pp      model, extracted    model
+Sequencer failed checks         702 checks, 88 LED windows   0           0           RTL, model          sequencer
+Unknown outputs after reset     three resets                 0           0           RTL, model          sequencer
+Sequencer slack, slow corner    setup and hold, 5 % derate   0.55 ns     at least 0  routed sky130hd     flow
+Sequencer slack, fast corner    setup and hold, 5 % derate   0.099 ns    at least 0  routed sky130hd     flow
+DRC violations, unrouted nets   routed sequencer             0           0           routed sky130hd     flow
+Transfer error (stretch)        10 uA, 1 ms, 85 C            1.07 %      2 %         extracted           hold
+Static current (stretch)        zero input, tt               88.2 nA     100 nA      extracted           static
+==============================  ===========================  ==========  ==========  ==================  ========
 
-The static current misses its stretch limit. The VCASN and VCASP stacks
-draw about 55 nA each, and the keep-alive source and its copies in M3 and
-M4 about 38 nA each (design notes, note 11).
+The sigma of 30 seeds is 0.66 %, against 0.48 % in the CI run of commit
+078f7f9. The circuit of the core did not change between them. The bias
+change of design note 16 added nine devices ahead of the core in the
+netlist, which changes every seed's draws of the core's devices (design
+notes, note 17).
 
 The track bench also steps from a held 10 uA to 11 uA, where the loop
-is least damped. The overshoot of that step is 4.4e-6 % at ss in the
-same CI run and 0.0036 % at ff in ``signoff sim`` of the track bench at
-commit 078f7f9. No row judges it.
+is least damped. The overshoot of that step is 0.0018 % at ss in the
+same CI run. No row judges it. Section 10 gives the noise estimate.
 
-ngspice has no periodic noise analysis. The channel benches add a
-seeded 1 nA rms photocurrent sequence sized from 2qI, which is an
-estimate and not a noise figure of the circuit.
+5 Real-number model
+===================
 
-5 Input range and overload
+model/memory_model.sv models the memory in SystemVerilog with real
+numbers, for records too long for the transistors and for the
+sequencer's bench. Its current iout is delivered into OUT in read and is
+zero otherwise. It follows these equations, with I the tracked current
+and gm/Id that of M3.
+
+==================  ============================================================
+Part                Equation
+==================  ============================================================
+gm/Id               2 / (N_UT (1 + sqrt(1 + 4 I / I_SPEC))), the EKV form
+Track               first order towards the input, tau = CG / gm
+Sampling edge       held current = I - I (COPY_SHARE + gm/Id INJECTION_V)
+Hold                G moves at LEAK_G / CG, and the held current by -gm dV(G)
+Read                iout = iin - held current
+==================  ============================================================
+
+The model bench (benches/model.py, bench ``model``) takes the parameters
+at its own corner from four runs of the extracted blocks. Two hold runs
+at 5 and 11 uA with a 10 us hold give the whole step from track to read,
+and their operating points in track give gm/Id of M3 and CG (cgg of every
+device whose gate is on G, plus the extracted wiring on G). N_UT and
+I_SPEC are fitted to the two gm/Id values, and COPY_SHARE and INJECTION_V
+to the two steps. One hold of 1 ms at 10 uA gives the drift of G, and
+LEAK_G is CG times that drift. The fourth run is the transistors' own
+transfer error at 10 uA and 100 us, with the hold bench's definition. The
+model then runs in Icarus at 10 uA and 100 us, and model.agreement_pp is
+the magnitude of the difference of the two signed errors.
+
+The following table gives the parameters and the agreement of each
+corner from ``make model-records`` at commit 665abad, which runs the
+model bench at the five corners one at a time. CG is in pF, N_UT and
+INJECTION_V in mV, I_SPEC in uA, COPY_SHARE in %, LEAK_G (into G) in pA,
+and the signed transfer errors of the transistors and the model in %.
+
+======  ======  ======  ======  ==========  ===========  ======  ===========  ======  =========
+Corner  CG      N_UT    I_SPEC  COPY_SHARE  INJECTION_V  LEAK_G  Transistors  Model   Agreement
+======  ======  ======  ======  ==========  ===========  ======  ===========  ======  =========
+tt      5.30    51.5    20.2    0.502       -0.251       -1.96   +0.091       +0.093  0.0016
+ss      5.57    43.0    15.9    0.998       -0.322       -1.22   +0.439       +0.443  0.0037
+ff      5.03    60.5    24.0    0.296       -0.271       -4.13   -0.146       -0.145  0.0013
+sf      5.07    60.3    22.7    1.725       -1.062       -2.99   +0.317       +0.329  0.0119
+fs      5.03    60.6    24.2    0.537       -0.284       -3.20   +0.101       +0.102  0.0007
+======  ======  ======  ======  ==========  ===========  ======  ===========  ======  =========
+
+The split of the step into COPY_SHARE and INJECTION_V is a two-point
+fit, not a measured charge. INJECTION_V comes out negative at every
+corner and is largest in magnitude at sf, where COPY_SHARE is largest
+too. Their sum
+holds at 5 to 11 uA, where it is fitted.
+
+The planted circuit fault m4_unit_on_vdd leaves one of the four M4 units
+dead. ``signoff sim`` of the model bench at tt, on a copy of commit
+c642b36 with the fault's patch, gives a transistor error of 25.04 % and a
+model error of 25.04 %, against 0.091 % and 0.093 % without it (the
+table above), so the fault moves both by the same 24.95 points.
+
+The following plots give the model's transfer error against hold time
+at 10 uA and against held current after 100 us, at each corner's
+parameters. Both are made by ``make model-records``, whose tables are in
+doc/records/.
+
+.. image:: records/model_hold.png
+   :width: 70 %
+
+.. image:: records/model_current.png
+   :width: 70 %
+
+Below 5 uA the model extrapolates its step and takes the leakage into G
+at 10 uA. At tt the hold bench on the extracted blocks (``signoff sim``
+at commit c642b36) gives -0.354 %, -0.081 % and
++0.032 % at 0.1, 1 and 5 uA, against -0.051 %, -0.031 % and +0.039 % from
+the model, so below 1 uA the model reads the error up to 0.30 points low.
+The leakage out of G grows with V(G), which is highest at the lowest
+current (0.95 V at 0.1 uA against 0.68 V at 10 uA), because most of it is
+ngspice's gmin across the junctions on G (section 9). The model keeps
+one leakage current, so its records below 1 uA are optimistic by that
+much.
+
+6 Input range and overload
 ==========================
 
 The input range is 0 to 11 uA into IN, ambient and LED pulse together.
@@ -142,24 +273,24 @@ The overload bench lights three 1 uA LED pulses over 5, 50 and 5 uA of
 ambient. The ambient steps with 1 us edges once read has fallen, as in
 the pattern bench. The following table gives the error of each pulse
 (reference_error_na, overload_error_na and recovery_error_na) from the CI
-run of commit 078f7f9, on the extracted blocks.
+run of commit 12cad34, on the extracted blocks.
 
 ======  ===============  ================  ===================
 Corner  Before, 5 uA     Overload, 50 uA   First after, 5 uA
 ======  ===============  ================  ===================
-tt      3.0 nA           926 nA            4.6 nA
-ss      17.4 nA          2533 nA           19.0 nA
-ff      9.8 nA           202 nA            8.2 nA
-sf      8.1 nA           4314 nA           9.7 nA
-fs      2.8 nA           833 nA            4.4 nA
+tt      4.6 nA           762 nA            3.0 nA
+ss      18.4 nA          2025 nA           16.8 nA
+ff      8.1 nA           170 nA            9.6 nA
+sf      9.2 nA           3928 nA           7.7 nA
+fs      4.5 nA           701 nA            3.0 nA
 ======  ===============  ================  ===================
 
-At every corner the first pulse after the overload is within 1.7 nA of
+At every corner the first pulse after the overload is within 1.6 nA of
 the pulse before it, so the channel recovers in one cycle. The project's
 own row overload_recovery holds that pulse to the 100 nA of the channel
 row at every corner. The overloaded pulse itself is not specified.
 
-6 Support capacitor
+7 Support capacitor
 ===================
 
 The support capacitor on G is a pair of pfet_01v8 devices of 30/4 (XCS1,
@@ -251,7 +382,7 @@ Over no support capacitor, the pair cuts the error after 5 ms from
 3.46 % to 2.56 % at tt, 27 C and from 6.73 % to 5.00 % at ff, 85 C. The
 factor of 1.34 to 1.35 is the ratio of the capacitance on G with and
 without it. The published cell gained a factor of 5.4 (26.26 % to
-4.88 % after 5 ms, section 9). The gain is smaller here because M3 and
+4.88 % after 5 ms, section 12). The gain is smaller here because M3 and
 M4, four 28/4 units each for matching, already hold 4.0 pF on G.
 
 At the binding 100 us hold every option is within 0.2 %, and at the 1 ms
@@ -260,7 +391,32 @@ C). The sequencer ends the read phase after about 1000 ticks, so with
 the 1 MHz clock a hold never reaches 5 ms. The pair is kept, because it
 gives the MIM's hold in 240 um2 of gate against 682 um2 of plate.
 
-7 Long holds and leakage
+8 Crossings
+===========
+
+Before the corners were closed, the shortest bench of each block was run
+once at each crossing of the specification's ranges: slow and cold (ss,
+1.62 V, -20 C, high R and C), fast and hot at low supply (ff, 1.62 V,
+85 C, low R and C), and passives against transistors (ss devices with low
+R and C, ff devices with high R and C). The following table gives the
+worst figure over the four crossings from ``make crossings`` at commit
+c642b36, on the extracted blocks except for the headroom bench, which
+runs on the schematic. The design notes (note 13) give each crossing.
+
+==============================  ========  ===========  =================
+Figure                          Bench     Worst        Limit
+==============================  ========  ===========  =================
+Transfer error, 10 uA, 100 us   hold      0.439 %      at most 2 %
+Absolute error, 1 uA, 100 us    hold      3.93 nA      at most 40 nA
+Track settling to 0.5 %, 1 uA   track     12 us        at most 20 us
+Channel pulse error             channel   18.4 nA      at most 100 nA
+Least saturation margin, 11 uA  headroom  94.7 mV      at least 50 mV
+Static supply, zero input       static    90.6 nA      at most 100 nA
+==============================  ========  ===========  =================
+
+Every row is met at every crossing.
+
+9 Long holds and leakage
 ========================
 
 In hold, G loses charge through the junctions of the track switch and
@@ -276,8 +432,11 @@ diode current of the model.
 27 C and 85 C, on the netlist that ``signoff extract
 signoff/memory_core.toml memory_core`` writes at commit d945797, with
 the bias and drivers from their schematics, which were not drawn then. It
-averages each device's current into G over the hold. These long holds
-are records, and no row judges them. The following table gives the
+averages each device's current into G over the hold. It was not run
+again after the bias change of design note 16, which touches no device
+on G. These long holds are records, and no row judges them. Section 5
+gives the model's transfer error against hold time up to 10 ms at every
+corner. The following table gives the
 currents in pA, with the extracted device names in parentheses. Currents
 out of G are negative.
 
@@ -317,15 +476,59 @@ draw. The device currents balance the drift of G for a CG of 5.3 to 5.6
 pF, so the 7 pF that the hold bench takes for g_leak_pa reads the
 leakage about 25 % high.
 
-8 Layout
+10 Noise
 ========
+
+ngspice has no periodic noise analysis, and its devices make no noise in
+a transient, so the noise of this clocked circuit is an estimate from
+two small-signal ``.noise`` runs at fixed phases (benches/noise.sp,
+``make noise``). The photocurrent's own shot noise belongs to the signal
+and is not counted, and the next stage's 10 kohm is made noiseless.
+
+The first run holds the track phase and gives the noise voltage on G,
+integrated from 1 kHz to 10 GHz. The track switch freezes this noise at
+the sampling edge, and gm of M3 (from two operating points 1 % apart)
+turns it into the rms error of one held sample. Noise below 1 kHz is left
+out, because it is nearly the same at the sample and in the LED window
+that follows within a millisecond. The second run holds the read phase,
+with G held at its tracked value through a noiseless 1 Tohm source, and
+gives the current noise that reaches OUT during the LED pulse. The
+following table gives both from ``make noise`` at commit 3e2d6b7, on the
+extracted blocks. G is the sampled noise on G (uV rms) and Held the
+error of one held sample (nA rms). The next four columns give the OUT
+current noise density in read (pA/rtHz), and Total the OUT current noise
+from 10 Hz to 1 MHz (nA rms).
+
+======  =====  ====  =====  ======  =====  ======  =======  =====
+Corner  Input  G     Held   100 Hz  1 kHz  10 kHz  100 kHz  Total
+======  =====  ====  =====  ======  =====  ======  =======  =====
+tt      1 uA   62.7  1.10   20.1    9.8    7.4     2.7      2.0
+tt      5 uA   64.5  5.23   28.0    12.5   8.4     3.1      2.4
+tt      10 uA  68.1  9.75   41.2    17.2   10.1    3.8      3.0
+ss      1 uA   55.9  1.15   17.5    8.0    5.8     2.3      1.7
+ss      5 uA   57.9  5.41   28.8    12.0   7.0     2.9      2.2
+ss      10 uA  61.6  10.00  45.8    18.3   9.2     3.7      3.0
+ff      1 uA   68.7  1.07   22.9    11.9   9.5     3.3      2.5
+ff      5 uA   71.1  5.02   29.1    14.1   10.4    3.7      2.8
+ff      10 uA  74.8  9.43   39.8    17.9   11.8    4.3      3.3
+======  =====  ====  =====  ======  =====  ======  =======  =====
+
+The sampled noise on G is 56 to 75 uV rms, about twice the kT/C of CG
+(28 uV for 5.3 pF), because the noise of M2, M3 and the switch reaches G
+through the track loop. It costs about 0.1 % of the held current at every
+current, one sigma of a single sample, well within the channel's 100 nA.
+The read-phase noise is dominated by flicker noise below 10 kHz. Both
+figures are estimates, and no row judges them.
+
+11 Layout
+=========
 
 The core (memory_core: input_mirror, memory_cell and output_stage) is
 drawn as one leaf cell by layout/memory_core.py. The cascode bias and the
 switch drivers are drawn as leaf cells of their own, by
 layout/cascode_bias.py and layout/switch_drivers.py, to be placed beside
 the core. ``make gds`` writes the three cells to build/gds/. The
-following table gives each cell from the CI run of commit 078f7f9
+following table gives each cell from the CI run of commit 12cad34
 (``signoff run signoff/memory_core.toml``), which finds no DRC violation
 in the kit's KLayout deck or in Magic's full rules. Parasitics are
 extracted as capacitance only.
@@ -334,14 +537,16 @@ extracted as capacitance only.
 Cell            Size             Area        LVS                       Wiring
 ==============  ===============  ==========  ========================  ==============
 memory_core     65.6 x 80.9 um   5306 um2    34 devices, 10 ports      450 fF
-cascode_bias    48.1 x 16.2 um   780 um2     11 devices, 6 ports       70 fF
+cascode_bias    48.7 x 21.4 um   1042 um2    20 devices, 6 ports       107 fF
 switch_drivers  5.8 x 4.2 um     24 um2      8 devices, 8 ports        5.5 fF
 ==============  ===============  ==========  ========================  ==============
 
 The core also holds 6 shorted dummies, which LVS drops. In cascode_bias
-the VCASN stack and its mirror, the VCASP sink, lie side by side in the
-same orientation, with a row of VSS taps between them to keep IBIAS off
-VCASN. XRF is one straight strip of high-resistance poly. The drawn core
+the VCASN stack lies along the bottom, with a row of VSS taps above it
+to keep IBIAS off VCASN, and the VCASP sink, twelve 0.42/15 devices in
+series, is folded into five strips above the taps, joined at their left
+ends on met1 and at their right ends on met2. XRF is one straight strip
+of high-resistance poly. The drawn core
 is shown below.
 
 .. image:: memory_core_layout.png
@@ -366,8 +571,8 @@ Switches, DUMP    at the lower right, away from G, with READ and READ_B on
                   met3 outside the mirror rows
 ================  ==================================================================
 
-9 Changes from the published cell
-=================================
+12 Changes from the published cell
+==================================
 
 The published cell is described in "Current Memory Circuit of Current
 Transfer Structure using a Support MOS Capacitor" (title in
@@ -376,40 +581,37 @@ Sciences, vol. 15, no. 3, 2020, p. 487. In its 3.3 V, 0.35 um cell the
 support capacitor cut the transfer error after 5 ms from 26.26 % to
 4.88 %. The port to 1.8 V changed the following, for the reasons given.
 
-====================  ===========================  ===========================================
-Item                  Published cell               This design, and why
-====================  ===========================  ===========================================
-Supply, process       3.3 V, 0.35 um               1.62 to 1.98 V, SKY130 1.8 V devices
-Memory transistor     M3/M4 mirror, 0.35 um        four repeated 28/4 pfet_01v8 units near
-                                                   Vov = 0.1 V: pfet_01v8 has a threshold up to
-                                                   1.14 V, so G sits near 0.4 V at ss, -20 C
-                                                   and every device under G needs headroom
-Cascodes              none                         M1C, M2C on VCASN and lvt M3C, M4C on VCASP,
-                                                   so M1 and M2, and M3 and M4, sit at equal
-                                                   Vds in both phases
-Phases                track, hold, output          M3 and M4 conduct in every phase, into DUMP
-                                                   when not in use, so that no drain steps
-                                                   kick G and the track switch leaks little
-                                                   when hot
-Support capacitor     MOS capacitor, 200 um wide   pfet_01v8 of M3's length with source, drain
-                                                   and well on VDD, biased at M3's own Vsg so
-                                                   that it stays inverted
-Injected charge       not compensated              1/0.15 track switch with a half-size dummy
-                                                   on G, driven by the complement
-Signal switches       single devices               lvt transmission gates for write and read,
-                                                   lvt NMOS dump switches, since regular
-                                                   devices at 0.9 V and 1.62 V sit in the
-                                                   dead zone
-Input                 current source               photodiode with 20 pF, and a 38 nA
-                                                   keep-alive current so that IN does not
-                                                   collapse in darkness
-====================  ===========================  ===========================================
-
-10 Open items
-=============
-
-The real-number model, the sequencer's flow and its self-checking bench
-around the model, the circuit fault that must move a figure of the
-model, the logic fault and the plots of the main curves are not built
-yet. The static current stretch row is missed. The project's list of
-open items holds each of them.
+=========================  ===========================  ===========================================
+Item                       Published cell               This design, and why
+=========================  ===========================  ===========================================
+Supply, process            3.3 V, 0.35 um               1.62 to 1.98 V, SKY130 1.8 V devices
+Headroom                   M3/M4 mirror, no cascodes    four repeated 28/4 pfet_01v8 units near
+                                                        Vov = 0.1 V, since pfet_01v8 has a
+                                                        threshold up to 1.14 V and G sits near
+                                                        0.4 V at ss, -20 C; M2 and M2C in weak
+                                                        inversion under G; lvt cascodes M3C and
+                                                        M4C on VCASP and M1C, M2C on VCASN, so that
+                                                        M1 and M2, and M3 and M4, sit at equal Vds
+Switch leakage when hot    track, hold, output phases   M3 and M4 conduct in every phase, into
+                                                        DUMP when not in use, so that X3 sits at
+                                                        DUMP in read and the off track switch sees
+                                                        a gate well below both terminals; G
+                                                        touches two n+ diffusions, the one that the
+                                                        switch shares with its dummy and the
+                                                        dummy's own (section 9)
+Injected charge            not compensated              1/0.15 track switch with a half-size dummy
+                                                        on G, driven by the complement, and drains
+                                                        of M3 and M4 that never move, so the read
+                                                        edges do not kick G
+Capacitor bias             MOS capacitor, 200 um wide   pfet_01v8 pair of M3's length with source,
+                                                        drain and well on VDD, so that it sits at
+                                                        M3's own Vsg and stays inverted whenever M3
+                                                        conducts (section 7)
+Signal switches            single devices               lvt transmission gates for write and read,
+                                                        lvt NMOS dump switches, since regular
+                                                        devices at 0.9 V and 1.62 V sit in the
+                                                        dead zone
+Input                      current source               photodiode with 20 pF, and a 6 nA
+                                                        keep-alive current so that IN does not
+                                                        collapse in darkness
+=========================  ===========================  ===========================================

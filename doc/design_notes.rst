@@ -276,3 +276,20 @@ recovery at most 16.8 nA. The folded sink makes cascode_bias 5.2 um
 taller (1042 um2 against 780 um2). DRC and LVS of the three cells pass
 (``signoff run signoff/memory_core.toml --only drc,lvs`` at commit
 ab99007).
+
+17 Mismatch sigma moved with the netlist order
+==============================================
+
+The CI run of commit 12cad34 gave a transfer-error sigma of 0.66 % over
+30 seeds, against 0.48 % in the CI run of commit 078f7f9, though no
+device of the core changed between them. The bias change of note 16 put
+nine more devices in cascode_bias, whose instance comes ahead of the
+core in ambient_memory, so every seed now draws a different threshold
+for each device of the core. With the bias moved after the core in a
+scratch copy of each commit (d560da5 before note 16 and 12cad34 after
+it, ``signoff sim`` of the hold bench at tt, 10 uA, 30 seeds, extracted
+blocks), both give 0.57 %. The mismatch of the new bias therefore adds
+nothing that 30 seeds can resolve, and the spread from 0.48 % to 0.66 %
+is that of the 30-seed estimate itself, about 13 % of the sigma at one
+standard error. The row stays met at 0.66 % against 1.0 %, and the
+instance order is left as it is.

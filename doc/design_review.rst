@@ -45,11 +45,11 @@ The following table lists the findings and their results.
      - hold bench at tt, 10 uA; X3 dump current in track from ``make
        headroom`` on the schematic (C3); planted fault
        ``swapped_dump_drive`` on channel_pattern
-     - Met. Transfer error 0.097 % at 10 uA, 27 C (CI run of commit
-       078f7f9). X3 dump current in track at most 2.7e-4 nA at tt, ss,
+     - Met. Transfer error 0.091 % at 10 uA, 27 C (CI run of commit
+       12cad34). X3 dump current in track at most 2.7e-4 nA at tt, ss,
        sf and fs, 1 to 11 uA (``make headroom`` at commit 078f7f9). The
-       planted fault is caught with 29791 nA on channel_pattern (CI run
-       of commit 078f7f9).
+       planted fault is caught with 29715 nA on channel_pattern (CI run
+       of commit 12cad34).
    * - R3
      - Sign of the OUT current
      - perfect memory, 5 uA ambient, 1 uA pulse read as 2000 nA
@@ -89,17 +89,23 @@ The following table lists the findings and their results.
      - breaks the function
      - one state machine, track and read as bits of one state register,
        25-tick least track time
-     - Icarus test tests/rtl/phase_sequencer_tb.sv (make test-rtl)
-     - Met. 175 checks pass, with led_en low for 1, 2, 3, 4, 24, 25 and
-       40 ticks and high for 1 and 2 ticks.
+     - the sequencer's self-checking bench around the model
+       (tests/rtl/phase_sequencer_tb.sv), run by ``make test-rtl`` and as
+       the sign-off bench ``sequencer``
+     - Met. 702 checks pass in the CI run of commit 12cad34, with led_en
+       low for 1, 2, 3, 4, 24, 25 and 40 ticks and for 300 ns, high for
+       1 and 2 ticks, and 80 cycles of random timing.
    * - R8
      - A stopped clock left the LED lit
      - clock stopped at tick 500 of an LED window
      - breaks the function
      - led_on is the registered enable AND led_en
-     - Icarus test, stopped clock then led_en dropped
+     - the sequencer's bench, stopped clock then led_en dropped; reset
+       test at power-up, in an LED window and in track
      - Met. led_on falls with no clock edge, and no output is unknown
-       after reset.
+       after reset (CI run of commit 12cad34). The planted fault
+       ``led_on_from_register`` (led_on from the register alone) is caught
+       with 143 failed checks.
    * - R9
      - Mismatch budget assumed one draw per device
      - tt, 10 uA, 30 seeds with m = 4: 1.04 % against 1.0 %
@@ -112,8 +118,14 @@ The following table lists the findings and their results.
      - ff, 85 C: 0.6 pp from terms the model left out
      - breaks a row
      - model step as a function of current, droop as a rate on G
-     - model bench at all five corners
-     - Not yet run. The model is not built.
+     - model bench at all five corners; the planted fault
+       ``m4_unit_on_vdd`` run through the model bench
+     - Met. The model agrees with the transistors within 0.012 pp at all
+       five corners (CI run of commit 12cad34). With the planted fault,
+       the transistors give 25.04 % and the model 25.04 % at tt, against
+       0.091 % and 0.093 % without it (``signoff sim`` of the model
+       bench on a copy of commit c642b36 with the patch), so the fault
+       moves both by the same amount.
    * - R11
      - Budgets on G did not add up
      - 1 uA, 85 C: 48 nA against 40 nA
@@ -167,9 +179,9 @@ their results on the drawn blocks.
      - bench realism
      - IBIAS through 200 Mohm and 50 fF to VDD in the shared fixture
      - every bench of both configurations
-     - Met. Every binding row is met through the new fixture (CI run of
-       commit 078f7f9). The static current is 227 nA, against 207 nA in
-       the first cut.
+     - Met. Every binding row is met through the new fixture (CI runs
+       of commits 078f7f9 and 12cad34). The static current was 227 nA
+       through it, against 207 nA in the first cut, before C7.
    * - C3
      - R2's check probed a device by name
      - extracted core: the dump switch of X3 is renumbered
@@ -188,9 +200,9 @@ their results on the drawn blocks.
        recovery, and the project's row overload_recovery holds the next
        pulse to 100 nA
      - overload bench at every corner
-     - Met. Overloaded pulse off by 202 to 4314 nA, the next pulse by at
-       most 19.0 nA, within 1.7 nA of the pulse before the overload (CI
-       run of commit 078f7f9).
+     - Met. Overloaded pulse off by 170 to 3928 nA, the next pulse by at
+       most 16.8 nA, within 1.6 nA of the pulse before the overload (CI
+       run of commit 12cad34).
    * - C5
      - Short led_en low lets the LED flash in read
      - led_en low for 1 to 3 ticks inside an LED window
@@ -199,8 +211,13 @@ their results on the drawn blocks.
        sample
      - the sequencer's self-checking bench, led_en low for 1, 2 and 3
        ticks
-     - Not yet run. The sequencer's bench around the model is not built,
-       and the case is listed as open.
+     - Met. The sequencer now clears an armed flag asynchronously on any
+       low of led_en and sets it again only in track, and a second
+       synchroniser ends the read phase after a low too short for the
+       first. The bench counts no failure (CI run of commit 12cad34). Run on a scratch
+       copy with the previous RTL, not kept, the same bench counted 64
+       failures from the relit pulses, the sub-tick lows and the low with
+       the clock stopped.
    * - C6
      - Track-loop stability shown only at 1 uA
      - 11 uA, where the loop is least damped
@@ -209,27 +226,85 @@ their results on the drawn blocks.
        its overshoot
      - track bench on the extracted blocks, ss (sign-off) and ff
        (``signoff sim``)
-     - Met. Overshoot 4.4e-6 % at ss (CI run of commit 078f7f9) and
-       0.0036 % at ff (``signoff sim`` at commit 078f7f9).
+     - Met. Overshoot 0.0018 % at ss (CI run of commit 12cad34) and
+       0.0036 % at ff (``signoff sim`` at commit 078f7f9, before the
+       bias change of design note 16).
    * - C7
      - Static current above its stretch limit
      - tt, zero input: 207 nA against 100 nA
      - stretch row
-     - one recorded attempt at a lower-current bias
-     - static bench
-     - Not yet run. No attempt is recorded. The row is missed with
-       227 nA (CI run of commit 078f7f9).
+     - one recorded attempt at a lower-current bias: the VCASP sink at a
+       quarter of IBIAS and the keep-alive at about 6 nA (design notes,
+       note 16)
+     - static bench; ``make headroom``; ``make crossings``
+     - Met (stretch). 88.2 nA at tt against 100 nA (CI run of commit 12cad34),
+       86.9 to 90.6 nA at the crossings (``make crossings`` at commit
+       c642b36). Every binding row stays met, and the least saturation
+       margin is 94.7 mV (``make headroom`` at commit ab99007).
 
-3 Runs
+3 Planted faults
+================
+
+Each planted fault is a patch in tests/faults/ that signoff applies to a
+copy of the project, whose row must then fail. The following table lists
+them with the figure that caught each in the CI run of commit 12cad34.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 30 12 18 22
+
+   * - Fault
+     - Slip
+     - Part
+     - Row
+     - Result
+   * - swapped_dump_drive
+     - X3's dump switch driven by the complement of read (R2), in the
+       schematic and the layout
+     - circuit
+     - channel_pattern
+     - caught, 29715 nA at tt
+   * - m4_unit_on_vdd
+     - one M4 unit strapped to VDD with the end dummy, in the schematic
+       and the layout, so the held copy falls by a quarter
+     - circuit, moves the model's step
+     - transfer_error
+     - caught, 24.9 to 25.3 % at the five corners
+   * - m4_drain_on_m3
+     - one M4 unit's drain drawn onto S3 in the layout alone
+     - layout
+     - LVS of memory_core
+     - caught, XM3A 140 um and XM4A 84 um of width in the layout
+   * - led_on_from_register
+     - led_on taken from the enable register alone, without the armed
+       flag and the pin
+     - logic
+     - sequencer_failures
+     - caught, 143 failed checks
+
+The circuit fault that moves the model was first sought where the
+architecture suggests it, in the track-switch dummy driven by the wrong
+phase (TRACK in place of TRACK_B). ``signoff sim`` of the hold bench on
+the schematic, on a copy of commit a5348bc with that slip, gives
+-0.25 % at tt, 10 uA and 7.7 nA at ff, 1 uA, within every limit, because
+the uncompensated charge of a 1/0.15 switch and its dummy is about 1 fC
+on 5.3 pF. No row can catch that slip, so the dead M4 unit was planted in
+its place. It moves the step that the model takes by a quarter of the
+current, which the transistors' error follows (R10).
+
+4 Runs
 ======
 
-The results of section 2 come from the CI run of commit 078f7f9 on a
-clean clone (``signoff run`` on signoff/memory_core.toml and
+The results of sections 2 and 3 come from the CI run of commit 12cad34
+on a clean clone (``signoff run`` on signoff/memory_core.toml and
 signoff/ambient_memory.toml, which simulate the core, the cascode bias
-and the switch drivers extracted by Magic), from ``make headroom`` and
-``signoff sim`` of the track bench at ff at the same commit, and from
-``make leakage`` at commit d945797. The results of section 1 come from
-``signoff sim signoff/ambient_memory.toml`` runs of the hold, track,
-channel, pattern and headroom benches on the first cut's schematic, and
-from ``make test``, unless a later run is named. The headroom and the ff
-track runs are not part of the sign-off configuration's rows.
+and the switch drivers extracted by Magic, run the model bench, the
+sequencer's bench and the OpenROAD flow, and apply the four planted
+faults), from ``make crossings`` at commit c642b36, ``make headroom``
+at commits 078f7f9 and ab99007, ``signoff sim`` of the track bench at ff
+at commit 078f7f9, and ``make leakage`` at commit d945797, each named
+where it is used. The results of section 1 come from ``signoff sim
+signoff/ambient_memory.toml`` runs of the hold, track, channel, pattern
+and headroom benches on the first cut's schematic, and from ``make
+test``, unless a later run is named. The headroom, crossing and ff track
+runs are not part of the sign-off configuration's rows.

@@ -19,7 +19,7 @@ doc/datasheet.rst.
                 support pfet_01v8 on G, source, drain and well on VDD
  output_stage:  VDD -- M4 (G) -- M4C -- Y --[read]--> OUT --> next stage (0.9 V)
                                          Y --[write]--> DUMP (diode)
- cascode_bias:  IBIAS (50 nA) --> VCASN, VCASP
+ cascode_bias:  IBIAS (50 nA) --> VCASN, VCASP, keep-alive (6 nA)
  switch_drivers: inverters from TRACK and READ
  phase_sequencer (rtl/): clk, rst_n, led_en --> track, read, led_on
 ```
@@ -27,41 +27,43 @@ doc/datasheet.rst.
 ## Results
 
 The tables below are spec/table.md of the two configurations from one run of
-`.ci/run` on a clean clone of commit 078f7f9. signoff/memory_core.toml ended
-in SIGNOFF PASS and signoff/ambient_memory.toml in SIGNOFF OPEN. Every row
-with a figure is simulated on the extracted blocks: the core, the cascode bias
-and the switch drivers, each drawn, matched by LVS and extracted by Magic with
-capacitance only. No row is simulated on a schematic. The sign-off tool labels
-these netlists "layout" in the core's values.csv and "configured" in that of
-ambient_memory. The rows not measured, and the missed stretch row, are listed
-with their reasons in signoff/pending.
+`.ci/run` on a clean clone of commit 12cad34 (4 min 35 s on 8 cores). Both
+signoff/memory_core.toml and signoff/ambient_memory.toml ended in SIGNOFF
+PASS, with all four planted faults caught, and signoff/pending holds no open
+item. The analog rows are simulated on the extracted blocks: the core, the
+cascode bias and the switch drivers, each drawn, matched by LVS and extracted
+by Magic with capacitance only. The sign-off tool labels these netlists
+"layout" in the core's values.csv and "configured" in that of ambient_memory.
+The model row compares the real-number model with the same extracted blocks,
+the sequencer rows run the RTL around the model in Icarus, and the flow rows
+time the sequencer routed by the stock OpenROAD flow on sky130hd.
 
 The core's own configuration:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Transfer error, 10 uA, 100 us hold, extracted core | at most 2 | 0.46948 | % | ss iin=1e-05 thold=0.0001 | 0.097474 | 0.46948 | met |
+| Transfer error, 10 uA, 100 us hold, extracted core | at most 2 | 0.43897 | % | ss iin=1e-05 thold=0.0001 | 0.091094 | 0.43897 | met |
 
 The whole memory:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Transfer error, 10 uA, 100 us hold, extracted core | at most 2 | 0.46948 | % | ss iin=1e-05 thold=0.0001 | 0.097474 | 0.46948 | met |
-| Absolute error, 1 uA, 100 us hold, 85 C, extracted core | at most 40 | 4.0066 | nA | ff iin=1e-06 temp=85 thold=0.0001 | 0.195 | 4.0066 | met |
-| Transfer-error sigma, 10 uA, 100 us hold, mismatch | at most 1 | 0.48446 | % | tt iin=1e-05 thold=0.0001, sigma of 30 samples | 0.48446 | 0.48446 | met |
+| Transfer error, 10 uA, 100 us hold, extracted core | at most 2 | 0.43897 | % | ss iin=1e-05 thold=0.0001 | 0.091094 | 0.43897 | met |
+| Absolute error, 1 uA, 100 us hold, 85 C, extracted core | at most 40 | 3.9303 | nA | ff iin=1e-06 temp=85 thold=0.0001 | 0.22082 | 3.9303 | met |
+| Transfer-error sigma, 10 uA, 100 us hold, mismatch | at most 1 | 0.65724 | % | tt iin=1e-05 thold=0.0001, sigma of 30 samples | 0.65724 | 0.65724 | met |
 | Track settling to 0.5 %, 1 uA | at most 20 | 8.0002 | us | ss | 8.0002 | 8.0002 | met |
-| Whole channel, 5 uA ambient and 1 uA pulse, output pulse error | at most 100 | 19.552 | nA | ss | 4.9808 | 19.552 | met |
-| Supply current, 10 uA input, one cycle | at most 60 | 20.225 | uA | tt iin=1e-05 thold=0.0001 | 20.225 | 20.225 | met |
-| Whole channel, ambient pattern 1, 5, 2, 4 uA, 1 uA pulses, worst pulse error | at most 100 | 5.1867 | nA | tt | 5.1867 | 5.1867 | met |
-| Model against transistors, transfer error at 10 uA, 100 us hold | at most 0.5 |  | pp |  |  |  | not measured |
-| Sequencer self-checking bench, failed checks | at most 0 |  |  |  |  |  | not measured |
-| Sequencer reset test, unknown outputs after reset | at most 0 |  |  |  |  |  | not measured |
-| Sequencer worst setup and hold slack, slow corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| Sequencer worst setup and hold slack, fast corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| Sequencer routed layout, DRC violations and unrouted nets | at most 0 |  |  |  |  |  | not measured |
-| Transfer error, 10 uA, 1 ms hold, 85 C, extracted core | at most 2 | 1.0746 | % | ff iin=1e-05 temp=85 thold=0.001 | 0.29026 | 1.0746 | met (stretch) |
-| Static supply current, zero input | at most 100 | 227.19 | nA | tt | 227.19 | 227.19 | missed (stretch) |
-| Pulse after one cycle at 50 uA of ambient, error | at most 100 | 19.007 | nA | ss | 4.4224 | 19.007 | met |
+| Whole channel, 5 uA ambient and 1 uA pulse, output pulse error | at most 100 | 18.407 | nA | ss | 4.493 | 18.407 | met |
+| Supply current, 10 uA input, one cycle | at most 60 | 20.087 | uA | tt iin=1e-05 thold=0.0001 | 20.087 | 20.087 | met |
+| Whole channel, ambient pattern 1, 5, 2, 4 uA, 1 uA pulses, worst pulse error | at most 100 | 4.1971 | nA | tt | 4.1971 | 4.1971 | met |
+| Model against transistors, transfer error at 10 uA, 100 us hold | at most 0.5 | 0.011865 | pp | sf | 0.00074296 | 0.011865 | met |
+| Sequencer self-checking bench, failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Sequencer reset test, unknown outputs after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Sequencer worst setup and hold slack, slow corner, 5 % derate | at least 0 | 0.5548 | ns | tt | 0.5548 | 0.5548 | met |
+| Sequencer worst setup and hold slack, fast corner, 5 % derate | at least 0 | 0.0994 | ns | tt | 0.0994 | 0.0994 | met |
+| Sequencer routed layout, DRC violations and unrouted nets | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Transfer error, 10 uA, 1 ms hold, 85 C, extracted core | at most 2 | 1.0724 | % | ff iin=1e-05 temp=85 thold=0.001 | 0.33335 | 1.0724 | met (stretch) |
+| Static supply current, zero input | at most 100 | 88.168 | nA | tt | 88.168 | 88.168 | met (stretch) |
+| Pulse after one cycle at 50 uA of ambient, error | at most 100 | 16.753 | nA | ss | 2.9888 | 16.753 | met |
 
 ## Use
 
