@@ -256,8 +256,10 @@ of the diode's current instead of 0.7 of it.
 The following table splits the zero-input supply by branch, from the
 static_items bench on the schematic at tt (operating point in track,
 nA), before and after the change. The figure on the extracted blocks is
-88.2 nA (``signoff sim`` of the static bench at tt, commit ab99007)
-against 227 nA before.
+88.2 nA (``signoff sim`` of the static bench at tt) against 227 nA
+before. The runs of this note were made on the change that became
+commit ab99007, whose devices and layout they simulate; only comments
+of the schematic were written after them.
 
 ==========  ======  =====  =====  ==========  ====  ====
 Bias        Supply  VCASN  VCASP  Keep-alive  M3    M4
@@ -266,16 +268,16 @@ Before      225.9   55.1   55.1   38.4        38.6  38.6
 After       87.0    55.1   13.2   6.1         6.3   6.3
 ==========  ======  =====  =====  ==========  ====  ====
 
-``make headroom`` at the same commit keeps the least saturation margin
-at 94.7 mV (M2, ss, 11 uA). The largest loss is M4C in read at fs,
-1 uA, from 125 to 104 mV. ``signoff sim`` of the hold, track, channel,
-pattern and overload benches on the extracted blocks at commit ab99007
-meets every row at every corner: transfer error at most 0.44 %, track
+The headroom bench on the schematic at tt, ss, sf and fs, at 1 and
+11 uA (the corners of ``make headroom`` without its 5 and 10 uA points),
+keeps the least saturation margin at 94.7 mV (M2, ss, 11 uA). The
+largest loss is M4C in read at fs, 1 uA, from 125 to 104 mV.
+``signoff sim`` of the hold, track, channel, pattern and overload
+benches on the extracted blocks meets every row at every corner: transfer error at most 0.44 %, track
 settling 8 us at ss, channel pulse error at most 18.4 nA, overload
 recovery at most 16.8 nA. The folded sink makes cascode_bias 5.2 um
 taller (1042 um2 against 780 um2). DRC and LVS of the three cells pass
-(``signoff run signoff/memory_core.toml --only drc,lvs`` at commit
-ab99007).
+(``signoff run signoff/memory_core.toml --only drc,lvs``).
 
 17 Mismatch sigma moved with the netlist order
 ==============================================

@@ -240,7 +240,8 @@ their results on the drawn blocks.
      - Met (stretch). 88.2 nA at tt against 100 nA (CI run of commit 12cad34),
        86.9 to 90.6 nA at the crossings (``make crossings`` at commit
        c642b36). Every binding row stays met, and the least saturation
-       margin is 94.7 mV (``make headroom`` at commit ab99007).
+       margin is 94.7 mV (headroom bench at 1 and 11 uA, design notes,
+       note 16).
 
 3 Planted faults
 ================
@@ -301,9 +302,9 @@ signoff/ambient_memory.toml, which simulate the core, the cascode bias
 and the switch drivers extracted by Magic, run the model bench, the
 sequencer's bench and the OpenROAD flow, and apply the four planted
 faults), from ``make crossings`` at commit c642b36, ``make headroom``
-at commits 078f7f9 and ab99007, ``signoff sim`` of the track bench at ff
-at commit 078f7f9, and ``make leakage`` at commit d945797, each named
-where it is used. The results of section 1 come from ``signoff sim
+at commit 078f7f9, the headroom runs of design note 16, ``signoff sim``
+of the track bench at ff at commit 078f7f9, and ``make leakage`` at
+commit d945797, each named where it is used. The results of section 1 come from ``signoff sim
 signoff/ambient_memory.toml`` runs of the hold, track, channel, pattern
 and headroom benches on the first cut's schematic, and from ``make
 test``, unless a later run is named. The headroom, crossing and ff track
