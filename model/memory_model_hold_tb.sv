@@ -4,12 +4,12 @@
 `timescale 1ns/1ps
 
 module memory_model_hold_tb #(
-    parameter real CG_F         = 5.4e-12,
-    parameter real N_UT_V       = 0.036,
-    parameter real I_SPEC_A     = 8.0e-6,
-    parameter real COPY_SHARE   = 0.0,
-    parameter real INJECTION_V  = 0.0,
-    parameter real LEAK_G_A     = 0.0,
+    parameter real CG_F         = 5.30e-12,
+    parameter real N_UT_V       = 0.0515,
+    parameter real I_SPEC_A     = 20.2e-6,
+    parameter real COPY_SHARE   = 0.00502,
+    parameter real INJECTION_V  = -0.251e-3,
+    parameter real LEAK_G_A     = -1.96e-12,
     parameter real TIME_STEP_NS = 10.0
 );
 

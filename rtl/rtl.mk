@@ -33,17 +33,21 @@ $(SEQUENCER_TB_DIR)/phase_sequencer_tb.vvp: $(SEQUENCER_TB_SOURCES)
 # ----------------------------------------------------------------------------
 # The log is checked for the closing line as well as the exit status, so a
 # testbench that stops early also fails.
-test-rtl: $(SEQUENCER_TB_DIR)/phase_sequencer_tb.vvp
+# Runs the bench, prints its log, and passes on exit status at most $(1)
+# with a closing line that ends in $(2) failed.
+define run_sequencer_tb
 	$(VVP) $< > $(SEQUENCER_TB_DIR)/sequencer_test.log; status=$$?; \
 	cat $(SEQUENCER_TB_DIR)/sequencer_test.log; \
-	test $$status -eq 0 && grep -q '^sequencer_test: [0-9]* passed, 0 failed$$' $(SEQUENCER_TB_DIR)/sequencer_test.log
+	test $$status -le $(1) && grep -q '^sequencer_test: [0-9]* passed, $(2) failed$$' $(SEQUENCER_TB_DIR)/sequencer_test.log
+endef
+
+test-rtl: $(SEQUENCER_TB_DIR)/phase_sequencer_tb.vvp
+	$(call run_sequencer_tb,0,0)
 
 # The sign-off run of the same bench. Failed checks are its figure, so it
 # exits 0 with them and fails only when the closing line is missing.
 sequencer-bench: $(SEQUENCER_TB_DIR)/phase_sequencer_tb.vvp
-	$(VVP) $< > $(SEQUENCER_TB_DIR)/sequencer_test.log; status=$$?; \
-	cat $(SEQUENCER_TB_DIR)/sequencer_test.log; \
-	test $$status -le 1 && grep -q '^sequencer_test: [0-9]* passed, [0-9]* failed$$' $(SEQUENCER_TB_DIR)/sequencer_test.log
+	$(call run_sequencer_tb,1,[0-9]*)
 
 # ----------------------------------------------------------------------------
 # d_cosim run
