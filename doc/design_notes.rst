@@ -295,3 +295,17 @@ nothing that 30 seeds can resolve, and the spread from 0.48 % to 0.66 %
 is that of the 30-seed estimate itself, about 13 % of the sigma at one
 standard error. The row stays met at 0.66 % against 1.0 %, and the
 instance order is left as it is.
+
+18 Folded sink failed its first DRC and LVS
+===========================================
+
+The first drawing of the folded VCASP sink (note 16) failed
+``signoff run signoff/memory_core.toml --only drc,lvs``. At a strip pitch
+of 1.2 um the gate heads of each strip came 0.15 um from the poly of the
+strip below (poly.2, 0.21 um), and the wider XPA and XPK left 0.35 um
+between the select layers of neighbouring PMOS (psdm.1, 0.38 um). LVS
+found one open net: moving the VSS rail to the right of the folded
+strips left the right-hand VSS column of the decoupling device XCN
+unconnected. The pitch is now 1.3 um, the PMOS row is spaced 0.65 um
+diffusion to diffusion, and both VSS columns of XCN are strapped to the
+top taps. DRC and LVS then pass for all three cells.
