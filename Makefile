@@ -12,23 +12,23 @@ all: rtl gds
 
 include rtl/rtl.mk
 include layout/layout.mk
-include benches/leakage.mk
-include benches/records.mk
-include benches/model.mk
+include scripts/leakage.mk
+include scripts/records.mk
+include scripts/model.mk
 include flow/flow.mk
 
 # ----------------------------------------------------------------------------
 # Main job
 # ----------------------------------------------------------------------------
 # Two LED pulses over 5 uA of ambient at the typical corner.
-channel: rtl
+channel: rtl gds
 	$(SIGNOFF) sim $(CONFIG) channel --corner tt
 
 # Waveform of the two pulses at tt for the datasheet. matplotlib is needed
 # here alone.
 channel-plot: rtl gds
 	$(SIGNOFF) sim $(CONFIG) channel --corner tt
-	$(PYTHON) benches/channel_plot.py --vdd 1.8 --png doc/channel_waveform.png build/signoff/ambient_memory.sim.channel/spec/channel/tt/pulse.dat
+	$(PYTHON) scripts/channel_plot.py --vdd 1.8 --png doc/channel_waveform.png build/signoff/ambient_memory.sim.channel/spec/channel/tt/pulse.dat
 
 # ----------------------------------------------------------------------------
 # Tests

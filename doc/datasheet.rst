@@ -198,7 +198,7 @@ Hold                G moves at LEAK_G / CG, and the held current by -gm dV(G)
 Read                iout = iin - held current
 ==================  ============================================================
 
-The model bench (benches/model.py, bench ``model``) takes the parameters
+The model bench (scripts/model.py, bench ``model``) takes the parameters
 at its own corner from four runs of the extracted blocks. Two hold runs
 at 5 and 11 uA with a 10 us hold give the whole step from track to read,
 and their operating points in track give gm/Id of M3 and CG (cgg of every

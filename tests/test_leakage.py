@@ -1,5 +1,5 @@
 # ============================================================================
-# test_leakage.py  Devices on G and failures of benches/leakage.py
+# test_leakage.py  Devices on G and failures of scripts/leakage.py
 # ============================================================================
 import importlib.util
 from pathlib import Path
@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 ROOT    = Path(__file__).resolve().parents[1]
-LEAKAGE = ROOT / "benches" / "leakage.py"
+LEAKAGE = ROOT / "scripts" / "leakage.py"
 
 spec = importlib.util.spec_from_file_location("leakage", LEAKAGE)
 leakage = importlib.util.module_from_spec(spec)

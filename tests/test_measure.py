@@ -1,5 +1,5 @@
 # ============================================================================
-# test_measure.py  Known answers and failures of benches/measure.py
+# test_measure.py  Known answers and failures of scripts/measure.py
 # ============================================================================
 import importlib.util
 import math
@@ -11,7 +11,7 @@ import numpy as np
 import pytest
 
 ROOT    = Path(__file__).resolve().parents[1]
-MEASURE = ROOT / "benches" / "measure.py"
+MEASURE = ROOT / "scripts" / "measure.py"
 US      = 1e-6
 NS      = 1e-9
 UA      = 1e-6
@@ -174,7 +174,7 @@ def test_pulse_picks(tmp_path, capsys, amps):
 
 def test_pulse_command_line(tmp_path):
     path = pulse_file(tmp_path / "pulse.dat", [(1 * UA, 1 * UA), (1.05 * UA, 1.05 * UA)])
-    result = subprocess.run([sys.executable, "benches/measure.py", "pulse", "--vdd", "1.8",
+    result = subprocess.run([sys.executable, "scripts/measure.py", "pulse", "--vdd", "1.8",
                              "--pulses", "2", str(path)],
                             cwd=ROOT, capture_output=True, text=True, check=True)
     assert "pulse_error_na = 50\n" in result.stdout

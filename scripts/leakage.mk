@@ -21,6 +21,6 @@ build/extracted/memory_core.spice: gds
 leakage: $(LEAKAGE_NETLIST)
 	@mkdir -p $(LEAKAGE_BUILD)
 	cp $(PDK_ROOT)/sky130A/libs.tech/combined/spinit $(LEAKAGE_BUILD)/.spiceinit
-	$(PYTHON) benches/leakage.py deck $(LEAKAGE_NETLIST) $(LEAKAGE_BUILD)/leakage.sp
+	$(PYTHON) scripts/leakage.py deck $(LEAKAGE_NETLIST) $(LEAKAGE_BUILD)/leakage.sp
 	cd $(LEAKAGE_BUILD) && $(NGSPICE) leakage.sp < /dev/null > leakage.log 2>&1
-	$(PYTHON) benches/leakage.py report $(LEAKAGE_NETLIST) $(LEAKAGE_BUILD)/leakage.log
+	$(PYTHON) scripts/leakage.py report $(LEAKAGE_NETLIST) $(LEAKAGE_BUILD)/leakage.log

@@ -12,15 +12,15 @@ RECORDS := build/records
 # 1 and 10 uA), and the MIM is sized from the pair's at tt, 10 uA. Then the
 # hold bench runs with the pair, the MIM and none: 3 options x 3 conditions
 # x 3 holds, three runs at a time.
-cap-comparison:
+cap-comparison: gds
 	rm -rf $(RECORDS)/cap
-	$(PYTHON) benches/records.py cap-comparison --signoff $(SIGNOFF) --out $(RECORDS)/cap
+	$(PYTHON) scripts/records.py cap-comparison --signoff $(SIGNOFF) --out $(RECORDS)/cap
 
 # ----------------------------------------------------------------------------
 # Crossings
 # ----------------------------------------------------------------------------
 # Four corners x six runs, one at a time, each a separate signoff run so
 # that its row verdict belongs to that run alone. Kept out of CI.
-crossings: rtl
+crossings: rtl gds
 	rm -rf $(RECORDS)/crossings
-	$(PYTHON) benches/records.py crossings --signoff $(SIGNOFF) --out $(RECORDS)/crossings
+	$(PYTHON) scripts/records.py crossings --signoff $(SIGNOFF) --out $(RECORDS)/crossings

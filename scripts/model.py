@@ -343,7 +343,7 @@ def fit(step_runs, drift, wiring):
 # ----------------------------------------------------------------------------
 def write_parameters(path, parameters, corner):
     lines = [f"# Parameters of model/memory_model.sv from the transistor runs of "
-             f"benches/model.py at corner {corner}"]
+             f"scripts/model.py at corner {corner}"]
     lines += [f"{name:<12} = {parameters[name]:.9e}" for name in PARAMETERS]
     Path(path).write_text("\n".join(lines) + "\n")
 

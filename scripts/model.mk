@@ -13,7 +13,7 @@ MODEL_TABLES  := doc/records
 # parameter file is kept for the sweeps. Kept out of CI.
 model-parameters: gds
 	@mkdir -p $(MODEL_TABLES)
-	$(PYTHON) benches/model_records.py parameters --signoff $(SIGNOFF) --out $(MODEL_RECORDS) --table $(MODEL_TABLES)/model_parameters
+	$(PYTHON) scripts/model_records.py parameters --signoff $(SIGNOFF) --out $(MODEL_RECORDS) --table $(MODEL_TABLES)/model_parameters
 
 # ----------------------------------------------------------------------------
 # Sweeps
@@ -22,19 +22,19 @@ model-parameters: gds
 # corner without one is recorded as failed.
 model-current:
 	@mkdir -p $(MODEL_TABLES)
-	$(PYTHON) benches/model_records.py current --out $(MODEL_RECORDS) --table $(MODEL_TABLES)/model_current
+	$(PYTHON) scripts/model_records.py current --out $(MODEL_RECORDS) --table $(MODEL_TABLES)/model_current
 
 model-hold:
 	@mkdir -p $(MODEL_TABLES)
-	$(PYTHON) benches/model_records.py hold --out $(MODEL_RECORDS) --table $(MODEL_TABLES)/model_hold
+	$(PYTHON) scripts/model_records.py hold --out $(MODEL_RECORDS) --table $(MODEL_TABLES)/model_hold
 
 # ----------------------------------------------------------------------------
 # Plots
 # ----------------------------------------------------------------------------
 # matplotlib is needed here alone.
 model-plots:
-	$(PYTHON) benches/model_records.py plot --table $(MODEL_TABLES)/model_current --png $(MODEL_TABLES)/model_current.png
-	$(PYTHON) benches/model_records.py plot --table $(MODEL_TABLES)/model_hold --png $(MODEL_TABLES)/model_hold.png
+	$(PYTHON) scripts/model_records.py plot --table $(MODEL_TABLES)/model_current --png $(MODEL_TABLES)/model_current.png
+	$(PYTHON) scripts/model_records.py plot --table $(MODEL_TABLES)/model_hold --png $(MODEL_TABLES)/model_hold.png
 
 # ----------------------------------------------------------------------------
 # All records

@@ -104,10 +104,10 @@ table:
 | `make layout-png` | doc/memory_core_layout.png from the GDS |
 | `make noise` | noise estimate from .noise, sampled on G in track and at OUT in read, extracted blocks |
 | `make channel-plot` | doc/channel_waveform.png from a channel run at tt |
+| `make model-records` | the model bench at the five corners, then the model's transfer error against held current and hold time, tables and plots in doc/records/ |
 
 The plots of `make model-records` and `make channel-plot` need matplotlib,
 which CI does not install, because no check uses them.
-| `make model-records` | the model bench at the five corners, then the model's transfer error against held current and hold time, tables and plots in doc/records/ |
 
 ## Files
 
@@ -117,7 +117,8 @@ which CI does not install, because no check uses them.
 | layout/ | the klayout.db scripts of the drawn core, bias and drivers, their drawing primitives (shapes.py), and the make rules |
 | rtl/ | phase_sequencer.sv and its make rules |
 | flow/ | the sequencer's ORFS configuration, its SDC and the run script |
-| benches/ | ngspice benches (hold, track, channel, pattern, overload, static, headroom, noise, support_cap), the model bench (model.py), measure.py, and the record and plot scripts |
+| benches/ | ngspice benches (hold, track, channel, pattern, overload, static, headroom, noise, support_cap) and their includes |
+| scripts/ | the model bench (model.py), the measurement program (measure.py), and the record and plot programs with their make rules |
 | signoff/ | both sign-off configurations, the copied limits and the open items |
 | model/ | the real-number model of the memory and its hold testbench |
 | tests/ | measurement tests, the Icarus test, the co-simulation deck and planted faults |
