@@ -123,8 +123,11 @@ def pulse_figures(path, vdd, pulses, pulse_amps, picks=()):
     for k, (rise, fall) in enumerate(led, start=1):
         current = mean(time, iout, (rise + fall) / 2, fall)
         figures[f"pulse{k}_na"] = current / NANO
-        errors.append(abs(current - pulse_amps) / NANO)
-    figures["pulse_error_na"] = max(errors)
+        errors.append((current - pulse_amps) / NANO)
+    worst = max(errors, key=abs)
+    figures["pulse_error_na"] = abs(worst)
+    figures["pulse_error_signed_na"] = worst
+    errors = [abs(error) for error in errors]
     for name, number in picks:
         figures[f"{name}_error_na"] = errors[number - 1]
 

@@ -114,6 +114,19 @@ def test_pulse_known_answers(tmp_path, capsys, amps, error_na):
     assert code == 0
     assert figures["pulse1_na"] == pytest.approx(amps / NA, abs=1e-3)
     assert figures["pulse_error_na"] == pytest.approx(error_na, abs=1e-3)
+    assert figures["pulse_error_signed_na"] == pytest.approx(amps / NA - 1000.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("order", [(0.960, 1.050), (1.050, 0.960), (0.940, 1.050),
+                                   (1.050, 0.940)])
+def test_pulse_signed_worst_of_two(tmp_path, capsys, order):
+    halves = [(amps * UA, amps * UA) for amps in order]
+    code, figures, _ = pulse(capsys, pulse_file(tmp_path / "pulse.dat", halves), 2)
+    worst = max((amps - 1.0) * 1000 for amps in order), min((amps - 1.0) * 1000 for amps in order)
+    expected = worst[0] if abs(worst[0]) > abs(worst[1]) else worst[1]
+    assert code == 0
+    assert figures["pulse_error_signed_na"] == pytest.approx(expected, abs=1e-3)
+    assert figures["pulse_error_na"] == pytest.approx(abs(expected), abs=1e-3)
 
 
 @pytest.mark.parametrize("order", [(1.000, 1.050), (1.050, 1.000)])
