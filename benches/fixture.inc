@@ -32,6 +32,7 @@ RREAD  READ_S READ 1k
 
 XDUT VDD 0 IN OUT IBIAS TRACK READ ambient_memory
 
-* Parameters as node voltages
-* The control blocks can't read .param values, so each is held on a node.
-VPAR_VDD PAR_VDD 0 {vdd}
+* Parameters for the control blocks
+* .csparam copies each into the const plot, where a node of the same name
+* (VDD) would hide it, so control blocks read it as const.vdd.
+.csparam vdd={vdd}

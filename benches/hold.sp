@@ -11,19 +11,14 @@ IPD    VPD IN {iin}
 VTRACK TRACK_S 0 pwl(0 {vdd} {tsample} {vdd} {tsample+1n} 0 {tsample+thold+1u} 0 {tsample+thold+1u+1n} {vdd})
 VREAD  READ_S 0 pwl(0 0 {tsample+1u} 0 {tsample+1u+1n} {vdd} {tsample+thold} {vdd} {tsample+thold+1n} 0)
 
-VPAR_IIN   PAR_IIN 0 {iin}
-VPAR_THOLD PAR_THOLD 0 {thold}
-VPAR_CYCLE PAR_CYCLE 0 {tcycle}
+.csparam iin={iin} thold={thold} tcycle={tcycle}
 
 .tran 10n {tsample+thold+2u} 0 200n
 
 .control
-save i(VNEXT) i(VDD) v(xdut.track_s) v(xdut.xcore.g) v(PAR_VDD) v(PAR_IIN) v(PAR_THOLD) v(PAR_CYCLE)
+save i(VNEXT) i(VDD) v(xdut.track_s) v(xdut.xcore.g)
 run
-let half_vdd = v(PAR_VDD)[0] / 2
-let iin = v(PAR_IIN)[0]
-let thold = v(PAR_THOLD)[0]
-let tcycle = v(PAR_CYCLE)[0]
+let half_vdd = const.vdd / 2
 
 * Sampling edge
 meas tran edge when v(xdut.track_s)=$&half_vdd fall=1
@@ -43,12 +38,13 @@ meas tran idd_mean avg i(VDD) from=$&cycle_start to=$&to_t
 let supply_ua = -1e6 * idd_mean
 print supply_ua
 
-* Leakage into G over the hold
-* CG of 7 pF converts the drift of G into the leakage current.
+* Drift of G over the hold
+* The drift is printed as a rate. The programs that need the leakage
+* current take CG from their own operating point of the same netlist.
 let settled_t = edge + 5u
 meas tran g_start find v(xdut.xcore.g) at=$&settled_t
 meas tran g_end find v(xdut.xcore.g) at=$&to_t
-let g_leak_pa = 1e12 * 7p * (g_end - g_start) / (to_t - settled_t)
-print g_leak_pa
+let g_drift_uv_ms = 1e3 * (g_end - g_start) / (to_t - settled_t)
+print g_drift_uv_ms
 .endc
 .end

@@ -9,13 +9,14 @@ import re
 import sys
 from pathlib import Path
 
+import model
+
 ROOT       = Path(__file__).resolve().parents[1]
 NET        = "g"
 CORE       = "memory_core"
 TERMINALS  = ("drain", "gate", "source", "body")
 DEVICE     = re.compile(r"sky130_fd_pr__[np]fet_01v8(_lvt|_hvt)?", re.IGNORECASE)
 FIGURE     = re.compile(r"^(\w+)\s*=\s*(\S+)")
-CG         = 7e-12
 IIN        = 10e-6
 THOLD      = 5e-3
 
@@ -125,32 +126,25 @@ def without_includes(path, stop=None):
     return lines
 
 
-def hold_stimulus():
-    lines = without_includes("benches/hold.sp", stop=".control")
-    for name, value in (("iin", f"{IIN:g}"), ("thold", f"{THOLD:g}")):
-        pattern = re.compile(rf"^(\.param\b.*\b{name}=)\S+", re.IGNORECASE)
-        found = [i for i, line in enumerate(lines) if pattern.match(line)]
-        if len(found) != 1:
-            raise LeakageError(f"benches/hold.sp: {len(found)} .param lines set {name}")
-        lines[found[0]] = re.sub(rf"\b{name}=\S+", f"{name}={value}", lines[found[0]])
-    return lines
-
-
-def measures(table, run, temperature, gmin):
+def measures(table, groups, wiring, run, temperature, gmin):
+    # CG at the track point of this run, measured as the model bench does
     lines = [
         f"option temp={temperature} gmin={gmin}",
+        *model.operating_point(groups),
+        f"let cg_pf_{run} = 1e12 * (g_cgg + {wiring:.6e})",
+        f"print cg_pf_{run}",
         "run",
-        "let half_vdd = v(PAR_VDD)[0] / 2",
+        "let half_vdd = const.vdd / 2",
         "meas tran edge when v(xdut.track_s)=$&half_vdd fall=1",
-        "let to_t = edge + v(PAR_THOLD)[0]",
+        "let to_t = edge + thold",
         "let from_t = to_t - 2u",
         "let settled_t = edge + 5u",
         "meas tran iout_mean avg i(VNEXT) from=$&from_t to=$&to_t",
-        f"let error_pct_{run} = abs(100 * iout_mean / v(PAR_IIN)[0])",
+        f"let error_pct_{run} = abs(100 * iout_mean / iin)",
         f"meas tran g_{run} find v(xdut.xcore.g) at=$&settled_t",
         "meas tran g_end find v(xdut.xcore.g) at=$&to_t",
-        f"let g_leak_pa_{run} = 1e12 * {CG} * (g_end - g_{run}) / (to_t - settled_t)",
-        f"print error_pct_{run} g_leak_pa_{run}",
+        f"let g_drift_uv_ms_{run} = 1e3 * (g_end - g_{run}) / (to_t - settled_t)",
+        f"print error_pct_{run} g_drift_uv_ms_{run}",
     ]
     for index, row in enumerate(table):
         if row["expression"]:
@@ -163,6 +157,12 @@ def measures(table, run, temperature, gmin):
 def write_deck(netlist, output):
     core = core_lines(netlist)
     table = rows(devices_on_g(core))
+    try:
+        statements = model.core_statements("\n".join(core), netlist)
+        groups = model.classify(statements)
+        wiring = model.wiring_capacitance(statements)
+    except model.ModelError as error:
+        raise LeakageError(str(error)) from None
     if not os.environ.get("PDK_ROOT"):
         raise LeakageError("PDK_ROOT is not set")
     kit = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/sky130.lib.spice"
@@ -178,15 +178,15 @@ def write_deck(netlist, output):
         *core,
         *without_includes("cells/ambient_memory.spice"),
         *without_includes("benches/fixture.inc"),
-        *hold_stimulus(),
+        *without_includes("benches/hold.sp", stop=".control"),
         ".control",
         "set num_threads=1",
-        "save i(VNEXT) v(xdut.track_s) v(xdut.xcore.g) v(PAR_VDD) v(PAR_IIN) v(PAR_THOLD)",
+        "save i(VNEXT) v(xdut.track_s) v(xdut.xcore.g)",
         *(f"save {name}" for name in saves),
     ]
     for run, temperature, gmin in RUNS:
-        deck += measures(table, run, temperature, gmin)
-    deck += [".endc", ".end"]
+        deck += measures(table, groups, wiring, run, temperature, gmin)
+    deck += [".endc", *model.parameter_lines({"iin": IIN, "thold": THOLD}), ".end"]
     Path(output).write_text("\n".join(deck) + "\n")
 
 
@@ -243,12 +243,15 @@ def report(netlist, log):
         line(label, cells)
 
     # Balance and hold
-    slopes = [figure(f"g_leak_pa_{run}") for run in runs]
+    # A drift of 1 uV/ms on 1 pF is 1 fA.
+    drifts = [figure(f"g_drift_uv_ms_{run}") for run in runs]
+    capacitances = [figure(f"cg_pf_{run}") for run in runs]
     line("sum of the devices", [f"{sums[run]:.4g}" for run in runs])
-    line(f"CG dV(G)/dt, CG = {CG / 1e-12:g} pF", [f"{slope:.4g}" for slope in slopes])
+    line("CG dV(G)/dt", [f"{cg * drift * 1e-3:.4g}" for cg, drift in zip(capacitances, drifts)])
+    line("CG at the track point (pF)", [f"{cg:.3g}" for cg in capacitances])
     line("CG that balances the sum (pF)",
-         [f"{CG / 1e-12 * sums[run] / slope:.3g}" if sums[run] * slope > 0 else "-"
-          for run, slope in zip(runs, slopes)])
+         [f"{sums[run] / (drift * 1e-3):.3g}" if sums[run] * drift > 0 else "-"
+          for run, drift in zip(runs, drifts)])
     line("G at the start of the hold (V)", [f"{figure(f'g_{run}'):.4g}" for run in runs])
     line("transfer error, 10 uA, 5 ms (%)", [f"{figure(f'error_pct_{run}'):.4g}" for run in runs])
 

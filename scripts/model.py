@@ -192,16 +192,14 @@ def project_lines(path, start=None, stop=None):
     return lines
 
 
-def hold_stimulus(vdd, iin, thold):
-    lines = project_lines("benches/hold.sp", stop=".control")[1:]
-    values = {"vdd": f"{vdd:g}", "iin": f"{iin:g}", "thold": f"{thold:g}"}
-    for name, value in values.items():
-        pattern = re.compile(rf"^\.param\b.*\b{name}=\S+", re.IGNORECASE)
-        found = [index for index, line in enumerate(lines) if pattern.match(line)]
-        if len(found) != 1:
-            raise ModelError(f"benches/hold.sp: {len(found)} .param lines set {name}")
-        lines[found[0]] = re.sub(rf"\b{name}=\S+", f"{name}={value}", lines[found[0]])
-    return lines
+def hold_stimulus():
+    return project_lines("benches/hold.sp", stop=".control")[1:]
+
+
+def parameter_lines(values):
+    # As in signoff's run decks, the values follow the deck, so that they
+    # override its own .param lines and reach its .csparam copies.
+    return [f".param {name}={value:g}" for name, value in values.items()]
 
 
 def operating_point(groups):
@@ -218,10 +216,9 @@ def operating_point(groups):
 def hold_measures():
     return [
         "run",
-        "let half_vdd = v(PAR_VDD)[0] / 2",
-        "let iin = v(PAR_IIN)[0]",
+        "let half_vdd = const.vdd / 2",
         "meas tran edge when v(xdut.track_s)=$&half_vdd fall=1",
-        "let to_t = edge + v(PAR_THOLD)[0]",
+        "let to_t = edge + thold",
         f"let from_t = to_t - {WINDOW:g}",
         f"let settled_t = edge + {SETTLED:g}",
         "meas tran iout_mean avg i(VNEXT) from=$&from_t to=$&to_t",
@@ -240,13 +237,14 @@ def write_deck(path, title, header, netlist, vdd, iin, thold, groups=None):
         f".include {netlist}",
         *project_lines("cells/ambient_memory.spice", start="ambient_memory"),
         *project_lines("benches/fixture.inc"),
-        *hold_stimulus(vdd, iin, thold),
+        *hold_stimulus(),
         ".control",
         "set num_threads=1",
-        "save i(VNEXT) v(xdut.track_s) v(xdut.xcore.g) v(PAR_VDD) v(PAR_IIN) v(PAR_THOLD)",
+        "save i(VNEXT) v(xdut.track_s) v(xdut.xcore.g)",
         *(operating_point(groups) if groups else []),
         *hold_measures(),
         ".endc",
+        *parameter_lines({"vdd": vdd, "iin": iin, "thold": thold}),
         ".end",
     ]
     Path(path).write_text("\n".join(deck) + "\n")
@@ -323,6 +321,14 @@ def droop_share(current, n_ut, i_spec, rate, hold):
     return gm_over_id(current, n_ut, i_spec) * rate * (hold - WINDOW / 2)
 
 
+def gate_capacitance(runs, wiring):
+    # Mean cgg of the devices on G at the runs' track points, with wiring
+    cg = sum(run["g_cgg"] for run in runs) / len(runs) + wiring
+    if not cg > 0:
+        raise ModelError(f"capacitance on G of {cg:g} F is not positive")
+    return cg
+
+
 def fit(step_runs, drift, wiring):
     points = [(run["m3_id"], run["m3_gm"] / run["m3_id"]) for run in step_runs]
     n_ut, i_spec = fit_ekv(points)
@@ -331,9 +337,7 @@ def fit(step_runs, drift, wiring):
                - droop_share(current, n_ut, i_spec, rate, STEP_HOLD))
               for current, run in zip(STEP_CURRENTS, step_runs)]
     copy, injection = solve_step(shares, n_ut, i_spec)
-    cg = sum(run["g_cgg"] for run in step_runs) / len(step_runs) + wiring
-    if not cg > 0:
-        raise ModelError(f"capacitance on G of {cg:g} F is not positive")
+    cg = gate_capacitance(step_runs, wiring)
     return {"CG_F": cg, "N_UT_V": n_ut, "I_SPEC_A": i_spec, "COPY_SHARE": copy,
             "INJECTION_V": injection, "LEAK_G_A": cg * rate}
 

@@ -2,12 +2,16 @@
 # test_leakage.py  Devices on G and failures of scripts/leakage.py
 # ============================================================================
 import importlib.util
+import sys
 from pathlib import Path
 
 import pytest
 
 ROOT    = Path(__file__).resolve().parents[1]
 LEAKAGE = ROOT / "scripts" / "leakage.py"
+
+# leakage.py imports model.py from its own folder
+sys.path.insert(0, str(ROOT / "scripts"))
 
 spec = importlib.util.spec_from_file_location("leakage", LEAKAGE)
 leakage = importlib.util.module_from_spec(spec)
@@ -36,7 +40,8 @@ def core_file(tmp_path, text=CORE):
 def log_file(tmp_path, currents, edit=lambda line: line):
     lines = []
     for name, _, _ in leakage.RUNS:
-        lines += [f"error_pct_{name} = 2.5", f"g_leak_pa_{name} = -2.1",
+        lines += [f"error_pct_{name} = 2.5", f"g_drift_uv_ms_{name} = -400.0",
+                  f"cg_pf_{name} = 5.0",
                   f"g_{name}             =  6.8e-01"]
         lines += [f"current{index}_{name}     =  {value * 1e-12:e} from= 1e-05 to= 5e-03"
                   for index, value in currents.items()]
@@ -88,6 +93,12 @@ def test_report_sums_the_devices(tmp_path, capsys):
     total = [line for line in out.splitlines() if line.startswith("sum of the devices")]
     assert total[0].split()[4:] == ["-1.801"] * len(leakage.RUNS)
 
+    # 5 pF at -400 uV/ms is -2 pA, and -1.801 pA balances 4.5 pF
+    slope = [line for line in out.splitlines() if line.startswith("CG dV(G)/dt")]
+    assert slope[0].split()[2:] == ["-2"] * len(leakage.RUNS)
+    balance = [line for line in out.splitlines() if line.startswith("CG that balances")]
+    assert balance[0].split()[-len(leakage.RUNS):] == ["4.5"] * len(leakage.RUNS)
+
 
 # ----------------------------------------------------------------------------
 # Failures
@@ -117,7 +128,7 @@ def test_deck_failures(tmp_path, capsys, damage):
     assert not (tmp_path / "leakage.sp").exists()
 
 
-@pytest.mark.parametrize("damage", ["missing log", "missing figure", "nan"])
+@pytest.mark.parametrize("damage", ["missing log", "missing figure", "nan", "no cg"])
 def test_report_failures(tmp_path, capsys, damage):
     path = core_file(tmp_path)
     currents = dict.fromkeys(range(1, 7), -0.1)
@@ -125,8 +136,10 @@ def test_report_failures(tmp_path, capsys, damage):
         log = tmp_path / "absent.log"
     elif damage == "missing figure":
         log = log_file(tmp_path, currents, lambda line: "" if line.startswith("current4_t85 ") else line)
+    elif damage == "nan":
+        log = log_file(tmp_path, currents, lambda line: line.replace("-400.0", "nan"))
     else:
-        log = log_file(tmp_path, currents, lambda line: line.replace("-2.1", "nan"))
+        log = log_file(tmp_path, currents, lambda line: "" if line.startswith("cg_pf_t27 ") else line)
     code, out, err = run(capsys, "report", path, log)
     assert code != 0
     assert err.strip()
