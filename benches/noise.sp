@@ -17,7 +17,7 @@ VREAD  READ_S 0 0
 VHOLD  HOLD 0 0
 RHOLD  HOLD xdut.xcore.g 1e12 noisy=0
 
-VPAR_IIN PAR_IIN 0 {iin}
+.csparam iin={iin}
 
 .control
 * Each analysis opens a new plot, so the figures that later steps use are
@@ -25,8 +25,8 @@ VPAR_IIN PAR_IIN 0 {iin}
 
 * Track point and gm of M3
 op
-set vdd = "$&v(PAR_VDD)"
-set iin = "$&v(PAR_IIN)"
+set vdd = "$&const.vdd"
+set iin = "$&const.iin"
 set g_track = "$&v(xdut.xcore.g)"
 alter IPD dc = 1.01 * $iin
 op
@@ -45,12 +45,46 @@ let g_noise_uv = 1e6 * onoise_total
 let held_noise_na = 1e-3 * $gm_us * g_noise_uv
 print g_noise_uv held_noise_na
 
+* Noise on G in the PPG band
+* The held sample carries the band's noise of G from one sample to the
+* next, M3's flicker noise above all.
+noise v(xdut.xcore.g) IPD dec 20 0.5 10
+let g_band_noise_uv = 1e6 * onoise_total
+set g_band_noise_uv = "$&g_band_noise_uv"
+print g_band_noise_uv
+
 * Read phase
 * The next stage's own 10 kohm is made noiseless, and OUT's current is
 * its voltage over 10 kohm, within 1 % up to 1 MHz.
 alter VTRACK dc = 0
 alter VREAD dc = $vdd
 alter RNEXT noisy = 0
+
+* Hold point of G in read
+* ngspice's gmin across the junctions on G outweighs the 1 Tohm, so with
+* VHOLD at g_track, G settles hundreds of mV low. G follows VHOLD
+* linearly, so two points give the VHOLD that puts G at g_track.
+op
+set g_low = "$&v(xdut.xcore.g)"
+alter VHOLD dc = $g_track + 1
+op
+set g_high = "$&v(xdut.xcore.g)"
+let hold_v = $g_track + ($g_track - $g_low) / ($g_high - $g_low)
+set hold_v = "$&hold_v"
+alter VHOLD dc = $hold_v
+op
+set g_read = "$&v(xdut.xcore.g)"
+set out_current = "$&i(VNEXT)"
+let read_g_error_mv = 1e3 * ($g_read - $g_track)
+print read_g_error_mv
+
+* gm of M4 from G to OUT, with G about 2 mV lower
+alter VHOLD dc = $hold_v - 2m / ($g_high - $g_low)
+op
+let m4_gm_us = 1e6 * abs(i(VNEXT) - $out_current) / abs(v(xdut.xcore.g) - $g_read)
+set m4_gm_us = "$&m4_gm_us"
+print m4_gm_us
+alter VHOLD dc = $hold_v
 op
 noise v(OUT) IPD dec 1 100 100k
 setplot previous
@@ -63,5 +97,15 @@ print out_100hz_pa out_1khz_pa out_10khz_pa out_100khz_pa
 noise v(OUT) IPD dec 20 10 1meg
 let out_noise_na = 1e9 * onoise_total / 10k
 print out_noise_na
+
+* PPG band at OUT
+* ngspice has no periodic noise analysis, so the two phases are summed as
+* uncorrelated. The input mirror's low-frequency noise enters both and in
+* the circuit largely cancels, so the sum is an upper estimate.
+noise v(OUT) IPD dec 20 0.5 10
+let read_band_noise_pa = 1e12 * onoise_total / 10k
+let track_band_noise_pa = $m4_gm_us * $g_band_noise_uv
+let band_noise_pa = sqrt(track_band_noise_pa^2 + read_band_noise_pa^2)
+print track_band_noise_pa read_band_noise_pa band_noise_pa
 .endc
 .end
