@@ -14,7 +14,7 @@ RECORDS := build/records
 # x 3 holds, three runs at a time.
 cap-comparison: gds
 	rm -rf $(RECORDS)/cap
-	$(PYTHON) scripts/records.py cap-comparison --signoff $(SIGNOFF) --out $(RECORDS)/cap
+	$(PYTHON) scripts/cap_comparison.py --signoff $(SIGNOFF) --out $(RECORDS)/cap
 
 # ----------------------------------------------------------------------------
 # Crossings
@@ -23,4 +23,4 @@ cap-comparison: gds
 # that its row verdict belongs to that run alone. Kept out of CI.
 crossings: rtl gds
 	rm -rf $(RECORDS)/crossings
-	$(PYTHON) scripts/records.py crossings --signoff $(SIGNOFF) --out $(RECORDS)/crossings
+	$(PYTHON) scripts/crossings.py --signoff $(SIGNOFF) --out $(RECORDS)/crossings
