@@ -15,6 +15,7 @@ include layout/layout.mk
 include scripts/leakage.mk
 include scripts/records.mk
 include scripts/model.mk
+include scripts/results.mk
 include flow/flow.mk
 
 # ----------------------------------------------------------------------------

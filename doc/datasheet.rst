@@ -169,6 +169,8 @@ Transfer error (stretch)        10 uA, 1 ms, 85 C            1.07 %      2 %    
 Static current (stretch)        zero input, tt               88.2 nA     100 nA      extracted           static
 ==============================  ===========================  ==========  ==========  ==================  ========
 
+.. include:: results.rst
+
 The sigma of 30 seeds is 0.66 %, against 0.48 % in the CI run of commit
 078f7f9. The circuit of the core did not change between them. The bias
 change of design note 16 added nine devices ahead of the core in the

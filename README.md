@@ -38,6 +38,7 @@ The model row compares the real-number model with the same extracted blocks,
 the sequencer rows run the RTL around the model in Icarus, and the flow rows
 time the sequencer routed by the stock OpenROAD flow on sky130hd.
 
+<!-- results: begin -->
 The core's own configuration:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
@@ -64,6 +65,8 @@ The whole memory:
 | Transfer error, 10 uA, 1 ms hold, 85 C, extracted core | at most 2 | 1.0724 | % | ff iin=1e-05 temp=85 thold=0.001 | 0.33335 | 1.0724 | met (stretch) |
 | Static supply current, zero input | at most 100 | 88.168 | nA | tt | 88.168 | 88.168 | met (stretch) |
 | Pulse after one cycle at 50 uA of ambient, error | at most 100 | 16.753 | nA | ss | 2.9888 | 16.753 | met |
+
+<!-- results: end -->
 
 ## Use
 
