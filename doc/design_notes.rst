@@ -309,3 +309,21 @@ strips left the right-hand VSS column of the decoupling device XCN
 unconnected. The pitch is now 1.3 um, the PMOS row is spaced 0.65 um
 diffusion to diffusion, and both VSS columns of XCN are strapped to the
 top taps. DRC and LVS then pass for all three cells.
+
+N Read-phase noise at a false operating point of G
+==================================================
+
+The read phase of benches/noise.sp held G at its tracked value through a
+noiseless 1 Tohm source. ngspice's gmin across the junctions on G is of
+the same order as that source, so G settled at 0.18 V instead of the
+tracked 0.73 V (tt, 5 uA, extracted blocks), M4 drove 66 uA into OUT,
+and the small-signal gm of M4 from G to OUT read 3.2 uS, because G moved
+only a quarter of each step of the source. The bench now finds, from two
+operating points, the source voltage that puts G at its tracked value,
+and prints the remaining difference (read_g_error_mv, 0.034 mV). The gm
+of M4 then reads 81.7 uS against 81.0 uS for M3. At tt and 5 uA
+(``signoff sim signoff/ambient_memory.toml noise --corner tt --at
+iin=5e-6``), the OUT current noise density in read rose from 28.0 to
+61.7 pA/rtHz at 100 Hz and from 12.5 to 23.5 pA/rtHz at 1 kHz, and the
+read-phase noise from 10 Hz to 1 MHz from 2.39 to 3.74 nA rms. The
+sampled noise on G in track did not change (held_noise_na 5.23 nA).
