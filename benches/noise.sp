@@ -46,8 +46,8 @@ let held_noise_na = 1e-3 * $gm_us * g_noise_uv
 print g_noise_uv held_noise_na
 
 * Noise on G in the PPG band
-* The held sample carries the band's noise of G from one sample to the
-* next, M3's flicker noise above all.
+* Each sample freezes the noise of G, so its low-frequency part goes from
+* sample to sample into the held current.
 noise v(xdut.xcore.g) IPD dec 20 0.5 10
 let g_band_noise_uv = 1e6 * onoise_total
 set g_band_noise_uv = "$&g_band_noise_uv"
