@@ -30,7 +30,13 @@ CNEXT  OUT 0 2p
 RTRACK TRACK_S TRACK 1k
 RREAD  READ_S READ 1k
 
-XDUT VDD 0 IN OUT IBIAS TRACK READ ambient_memory
+* Keep-alive setting through 1 kohm
+* High unless a bench sets keep=0.
+.param keep=1
+VKEEP  KEEP_S 0 {keep*vdd}
+RKEEP  KEEP_S KEEP 1k
+
+XDUT VDD 0 IN OUT IBIAS TRACK READ KEEP ambient_memory
 
 * Parameters as node voltages
 * The control blocks can't read .param values, so each is held on a node.

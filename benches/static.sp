@@ -5,6 +5,12 @@
 .include fixture.inc
 
 .param vdd=1.8 thold=100u
+
+* Low keep-alive setting
+* The static stretch row is judged in the low setting, because the
+* keep-alive of the high setting and its copies in M3 and M4 draw about
+* 3 uA by design.
+.param keep=0
 .param tsample=30u tcycle=25u
 
 * Dark photodiode

@@ -309,3 +309,39 @@ strips left the right-hand VSS column of the decoupling device XCN
 unconnected. The pitch is now 1.3 um, the PMOS row is spaced 0.65 um
 diffusion to diffusion, and both VSS columns of XCN are strapped to the
 top taps. DRC and LVS then pass for all three cells.
+
+N Switched keep-alive short at sf
+=================================
+
+The first switched keep-alive source, a 1/4 pfet_01v8_lvt with its gate
+on VCASP, gave 0.57 uA at sf (1.62 V, 85 C) against the 0.6 uA below
+which a pulse from darkness starts to lose charge, and 1.19 uA at ff.
+These are operating points of the schematic at each corner, with zero
+photocurrent, from a scratch deck outside the project. The source is now
+1/3, which gives 0.75 uA at sf, 1.30 uA at ss, 1.48 uA at tt, 1.53 uA at
+fs and 1.58 uA at ff by the same runs. The switch XKS drops under 25 mV,
+and in the low setting the branch carries 1.4 to 2.1 pA at tt, sf and ff.
+
+N Keep-alive switch head under the least metal area
+===================================================
+
+The first drawing of XKS and XKH failed ``signoff run
+signoff/memory_core.toml --only drc,lvs`` on cascode_bias (m1.6 in
+KLayout, met1.6 in Magic), because the met1 on the contact head of the
+1 um gate of XKS is under 0.083 um2. LVS passed. A 0.6 um met1 pad on
+that head, which also carries the KEEP_B label, clears the rule, and DRC
+and LVS then pass for all three cells.
+
+N Sequencer lost after a reset of the channel deck
+==================================================
+
+The first channel_dark bench ran its pulsed and blank cases as four runs
+of one deck, with ``alterparam`` and ``reset`` between them. After each
+reset ngspice warned of mismatched XSPICE and co-simulator input counts
+(3 against 0) for the sequencer, because Icarus can't be loaded a second
+time in one ngspice process. The later runs had no sequencer (3987 rows
+against 4264), and ``signoff sim`` of the bench at tt gave no value. The
+bench now runs six 16-tick cycles in one transient, a blank cycle and
+two pulsed cycles in darkness and then the same at 5 uA, with the pulse
+switched per cycle by a source of its own. The seeded shot noise is
+left out of this bench, since it would not cancel between cycles.

@@ -3,7 +3,7 @@
 # ============================================================================
 import sys
 
-from shapes import Frame, box, hline, mos, port, spread, start, tap, via1, vline, write
+from shapes import Frame, box, hline, label, mos, port, spread, start, tap, via1, vline, write
 
 start("cascode_bias")
 
@@ -17,6 +17,7 @@ SINK_P   = 1.3               # pitch of the sink strips
 SINK_T   = SINK_Y + 4 * SINK_P
 RES_Y    = SINK_T + 1.3      # XRF, 0.88 um off the sink's n+ (rpm.3, rpm.6, nsd.5a)
 ROW_Y    = RES_Y + 1.6       # decoupling, VCASP diode and keep-alive source
+SWITCH_Y = ROW_Y + 5.5       # XKH and XKS, above XPK
 ROW_T    = ROW_Y + 10
 TAP_Y    = ROW_T + 0.55      # top taps, centre line
 RES_X    = -0.8
@@ -31,6 +32,8 @@ PA_X     = 0.0
 PK_X     = 5.65
 CP_X     = 15.3
 CN_X     = 36.0
+KH_X     = 6.5
+KS_X     = 11.15
 
 # ----------------------------------------------------------------------------
 # VCASN stack and VCASP sink, side by side
@@ -105,11 +108,26 @@ for outer, inner in ((RES_X, RES_X + HEAD), (RES_END, RES_END - HEAD)):
 # XPA and XPK face the same way, drains left, and share the gate bar with
 # the decoupling device XCP.
 diode = mos(Frame(PA_X, ROW_Y), 4, 4, ["VCASP", "VDD"], ["low"], "p")
-keep = mos(Frame(PK_X, ROW_Y), 4, 8, ["KEEP", "VDD"], ["low"], "p")
+keep = mos(Frame(PK_X, ROW_Y), 4, 8, ["IN", "VDD"], ["low"], "p")
 decap_p = mos(Frame(CP_X, ROW_Y), 10, 10, ["VDD", "VDD"], ["low"], "p", lvt=True)
 
 box("met1", PA_X + 0.12, ROW_Y - 0.45, decap_p[1][0] + 4.85, ROW_Y - 0.22)
 box("met1", PA_X + 0.12, ROW_Y - 0.45, PA_X + 0.38, ROW_Y + 0.5)
+
+# ----------------------------------------------------------------------------
+# Switched keep-alive XKH and XKS
+# ----------------------------------------------------------------------------
+# Both strips sit above XPK with their heads low, 0.65 um apart, so that
+# KS is one short met1 strap between them.
+source = mos(Frame(KH_X, SWITCH_Y), 1, 3, ["IN", "KS"], ["low"], "p", lvt=True)
+switch = mos(Frame(KS_X, SWITCH_Y), 1, 1, ["KS", "VDD"], ["low"], "p")
+head_y = SWITCH_Y - 0.335
+hline("met1", SWITCH_Y + 0.5, source[0]["KS"][0], switch[0]["KS"][0])
+
+# The head of the 1 um gate alone is under the least met1 area, so KEEP_B
+# gets a 0.6 um pad on it.
+keep_b_x = switch[1][0]
+hline("met1", head_y, keep_b_x - 0.3, keep_b_x + 0.3, 0.23)
 
 # ----------------------------------------------------------------------------
 # Decoupling XCN
@@ -138,13 +156,14 @@ for x in decap_n[0]["VSS"]:
 # ----------------------------------------------------------------------------
 # VDD
 # ----------------------------------------------------------------------------
-for x, bottom in ((diode[0]["VDD"][0], ROW_Y + 4), (keep[0]["VDD"][0], ROW_Y + 4)):
+for x, bottom in ((diode[0]["VDD"][0], ROW_Y + 4), (keep[0]["VDD"][0], ROW_Y + 4),
+                  (switch[0]["VDD"][0], SWITCH_Y + 1)):
     vline("met1", x, bottom, TAP_Y)
 for x in decap_p[0]["VDD"]:
     vline("met1", x, ROW_T, TAP_Y)
 
 # ----------------------------------------------------------------------------
-# IBIAS, VCASN, VCASP and KEEP
+# IBIAS, VCASN, VCASP and IN
 # ----------------------------------------------------------------------------
 vline("met1", IBIAS_X, STACK_Y - 0.45, RES_Y + 0.32)
 
@@ -156,18 +175,27 @@ via1(vcasp_x, SINK_Y + 0.21)
 via1(vcasp_x, ROW_Y - 0.335)
 vline("met2", vcasp_x, SINK_Y + 0.21, ROW_Y - 0.335, 0.32)
 
-keep_x = keep[0]["KEEP"][0]
-via1(keep_x, ROW_Y + 0.5)
-vline("met2", keep_x, ROW_Y + 0.5, TAP_Y + 0.3, 0.32)
+in_x = keep[0]["IN"][0]
+via1(in_x, ROW_Y + 0.5)
+vline("met2", in_x, ROW_Y + 0.5, TAP_Y + 0.3, 0.32)
+via1(in_x, SWITCH_Y + 0.5)
+hline("met1", SWITCH_Y + 0.5, in_x, source[0]["IN"][0])
+
+vcasp_up_x = source[1][0]
+via1(vcasp_up_x, ROW_Y - 0.335)
+via1(vcasp_up_x, head_y)
+vline("met2", vcasp_up_x, ROW_Y - 0.335, head_y, 0.32)
 
 # ----------------------------------------------------------------------------
 # Labels
 # ----------------------------------------------------------------------------
-port("IBIAS", "met1", IBIAS_X - 0.13, STACK_Y + 0.5, IBIAS_X + 0.13, STACK_Y + 1.1)
-port("VCASN", "met1", CN_X - 2.0, ROW_Y - 0.45, CN_X - 1.4, ROW_Y - 0.22)
-port("VCASP", "met2", vcasp_x - 0.16, SINK_Y + 0.6, vcasp_x + 0.16, SINK_Y + 1.2)
-port("KEEP",  "met2", keep_x - 0.16, TAP_Y - 0.3, keep_x + 0.16, TAP_Y + 0.3)
-port("VDD",   "met1", PA_X, TAP_Y - 0.115, PA_X + 0.6, TAP_Y + 0.115)
-port("VSS",   "met1", 0.3, SPLIT_Y - 0.115, 0.9, SPLIT_Y + 0.115)
+port("IBIAS",   "met1", IBIAS_X - 0.13, STACK_Y + 0.5, IBIAS_X + 0.13, STACK_Y + 1.1)
+port("VCASN",   "met1", CN_X - 2.0, ROW_Y - 0.45, CN_X - 1.4, ROW_Y - 0.22)
+port("VCASP",   "met2", vcasp_x - 0.16, SINK_Y + 0.6, vcasp_x + 0.16, SINK_Y + 1.2)
+port("IN",      "met2", in_x - 0.16, TAP_Y - 0.3, in_x + 0.16, TAP_Y + 0.3)
+port("KEEP_B",  "met1", keep_b_x - 0.3, head_y - 0.115, keep_b_x + 0.3, head_y + 0.115)
+label("KS", "met1", (source[0]["KS"][0] + switch[0]["KS"][0]) / 2, SWITCH_Y + 0.5)
+port("VDD",     "met1", PA_X, TAP_Y - 0.115, PA_X + 0.6, TAP_Y + 0.115)
+port("VSS",     "met1", 0.3, SPLIT_Y - 0.115, 0.9, SPLIT_Y + 0.115)
 
 write(sys.argv[1])

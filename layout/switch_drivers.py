@@ -17,7 +17,7 @@ NMOS_SD  = 0.75
 PMOS_SD  = 0.55
 NMOS_W   = 0.42
 PMOS_W   = 1.0
-PAIR_X   = (0.0, 2.85)
+PAIR_X   = (0.0, 2.85, 5.7)
 VSS_Y    = 0.0
 NMOS_Y   = 0.7
 PMOS_Y   = NMOS_Y + 1.46     # input strap and first output strap 0.14 apart
@@ -31,7 +31,8 @@ RIGHT    = PAIR_X[-1] + 2.55
 # Each pair shares its supply column. The first gate's head sits on the
 # NMOS side and the second's on the PMOS side, so that the first output's
 # strap passes over the first head in met1.
-pairs = (("TRACK", "TRACK_B", "TRACK_S"), ("READ", "READ_B", "READ_S"))
+pairs = (("TRACK", "TRACK_B", "TRACK_S"), ("READ", "READ_B", "READ_S"),
+         ("KEEP", "KEEP_B", "KEEP_S"))
 for x, (net_in, net_mid, net_out) in zip(PAIR_X, pairs):
     nmos = mos(Frame(x, NMOS_Y), NMOS_W, 0.15, [net_mid, "VSS", net_out],
                ["high", ""], "n", sd=NMOS_SD)

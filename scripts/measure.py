@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ============================================================================
-# measure.py  Pulse, residue, settling and overshoot figures
+# measure.py  Pulse, charge, residue, settling and overshoot figures
 # ============================================================================
 import argparse
 import math
@@ -10,6 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
+PICO         = 1e-12
 NANO         = 1e-9
 MICRO        = 1e-6
 RESIDUE_SPAN = 0.5e-6
@@ -17,6 +18,7 @@ HELD_SPAN    = 2e-6
 EDGE_GUARD   = 0.5e-6
 TRACK_FILE   = re.compile(r"track_([A-Za-z0-9]+)_.+\.dat")
 PICK         = re.compile(r"([a-z][a-z0-9_]*)=([0-9]+)")
+WINDOWS      = re.compile(r"[0-9]+(,[0-9]+)*")
 
 
 class MeasureError(Exception):
@@ -142,6 +144,52 @@ def pulse_figures(path, vdd, pulses, pulse_amps, picks=()):
         figures[f"residue{k}_na"] = residue
         residues.append(abs(residue))
     figures["residue_na"] = max(residues)
+    return figures
+
+
+# ----------------------------------------------------------------------------
+# Pulse charge in darkness
+# ----------------------------------------------------------------------------
+def integral(time, values, start, stop):
+    return mean(time, values, start, stop) * (stop - start)
+
+
+def read_charges(path, vdd, windows):
+    record = read_record(path, ["led_on", "read", "iout"])
+    time = record["time"]
+    reads = high_windows(*edges(time, record["read"], vdd / 2))
+    led_rises, _ = edges(time, record["led_on"], vdd / 2)
+    found = [(start, stop) for start, stop in reads
+             if any(start < rise < stop for rise in led_rises)]
+    if len(found) != windows:
+        raise MeasureError(f"{len(found)} complete read windows with an LED window, "
+                           f"{windows} expected")
+    return [integral(time, record["iout"], start, stop) for start, stop in found]
+
+
+def charge_figures(path, vdd, windows, dark, ambient):
+    # Each group is a blank window, read without a pulse, and then the
+    # pulse windows at the same ambient.
+    charges = read_charges(path, vdd, windows)
+    groups = {}
+    for name, (blank, *pulses) in (("dark", dark), ("ambient", ambient)):
+        groups[name] = [charges[k - 1] - charges[blank - 1] for k in pulses]
+
+    figures = {}
+    worst = None
+    for k, (in_dark, in_ambient) in enumerate(zip(groups["dark"], groups["ambient"]), start=1):
+        if not in_ambient > 0:
+            raise MeasureError(f"pulse {k} carries no charge at the reference ambient")
+        error = (in_dark / in_ambient - 1) * 100
+        figures[f"dark_charge{k}_pc"] = in_dark / PICO
+        figures[f"ambient_charge{k}_pc"] = in_ambient / PICO
+        figures[f"charge_error{k}_pct"] = abs(error)
+        if worst is None or abs(error) > abs(worst[0]):
+            worst = (error, in_dark, in_ambient)
+    figures["charge_error_pct"] = abs(worst[0])
+    figures["charge_error_signed_pct"] = worst[0]
+    figures["dark_charge_pc"] = worst[1] / PICO
+    figures["ambient_charge_pc"] = worst[2] / PICO
     return figures
 
 
@@ -277,6 +325,12 @@ def pick(text):
     return match.group(1), int(match.group(2))
 
 
+def window_list(text):
+    if not WINDOWS.fullmatch(text):
+        raise argparse.ArgumentTypeError(f"{text!r} is not a list of windows such as 1,2,3")
+    return [int(number) for number in text.split(",")]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Figures from ngspice wrdata files")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -288,6 +342,15 @@ def main(argv=None):
     pulse.add_argument("--pick", type=pick, action="append", default=[],
                        help="print NAME_error_na, the error of pulse PULSE")
     pulse.add_argument("file")
+
+    charge = commands.add_parser("charge", help="pulse charge in darkness against an ambient")
+    charge.add_argument("--vdd", type=finite, required=True)
+    charge.add_argument("--windows", type=int, required=True)
+    charge.add_argument("--dark", type=window_list, required=True, metavar="BLANK,PULSE,...",
+                        help="the blank window in darkness, then its pulse windows")
+    charge.add_argument("--ambient", type=window_list, required=True, metavar="BLANK,PULSE,...",
+                        help="the blank window at the reference ambient, then its pulse windows")
+    charge.add_argument("file")
 
     settling = commands.add_parser("settling", help="track settling time and overshoot")
     settling.add_argument("--tolerance", type=finite, required=True)
@@ -302,9 +365,17 @@ def main(argv=None):
     args = parser.parse_args(argv)
     if args.vdd is not None and not args.vdd > 0:
         parser.error("--vdd must be positive")
+    if args.command == "pulse" and args.pulses < 1:
+        parser.error("--pulses must be at least 1")
+    if args.command == "charge":
+        chosen = args.dark + args.ambient
+        if len(args.dark) < 2 or len(args.dark) != len(args.ambient):
+            parser.error("--dark and --ambient take a blank window and as many pulse windows")
+        if len(set(chosen)) != len(chosen):
+            parser.error("--dark and --ambient name each window once")
+        if any(not 1 <= number <= args.windows for number in chosen):
+            parser.error(f"--dark and --ambient take windows from 1 to {args.windows}")
     if args.command == "pulse":
-        if args.pulses < 1:
-            parser.error("--pulses must be at least 1")
         names = [name for name, _ in args.pick]
         if len(set(names)) != len(names) or "pulse" in names:
             parser.error("--pick names must differ from each other and from pulse")
@@ -317,12 +388,14 @@ def main(argv=None):
         if args.command == "pulse":
             figures = pulse_figures(args.file, args.vdd, args.pulses, args.pulse_amps,
                                     args.pick)
+        elif args.command == "charge":
+            figures = charge_figures(args.file, args.vdd, args.windows, args.dark, args.ambient)
         elif args.command == "settling":
             figures = settling_figures(args.files, args.tolerance, args.level, args.vdd)
         else:
             figures = overshoot_figures(args.files, args.vdd)
     except MeasureError as error:
-        where = f"{args.file}: " if args.command == "pulse" else ""
+        where = f"{args.file}: " if args.command in ("pulse", "charge") else ""
         print(f"measure.py {args.command}: {where}{error}", file=sys.stderr)
         return 1
 

@@ -194,6 +194,124 @@ def test_pulse_command_line(tmp_path):
 
 
 # ----------------------------------------------------------------------------
+# Pulse charge records
+# ----------------------------------------------------------------------------
+CYCLE    = 60 * US
+LED_SPAN = 16 * US
+PC       = 1e-12
+
+
+def charge_file(path, cycles, vdd=1.8):
+    """cycles holds (held error, pulse current) of each LED cycle."""
+    leds, reads, current = [], [], [(0.0, 0.0)]
+    for k, (held, amps) in enumerate(cycles):
+        start = 10 * US + k * CYCLE
+        stop = start + LED_SPAN
+        leds.append((start, stop))
+        reads.append((start - 1 * US, stop + 2 * US))
+
+        # The pulse has 1 us edges and a tail that read still catches
+        current += [(start - 1 * US, 0.0), (start - 1 * US + 10 * NS, held),
+                    (start, held), (start + 1 * US, held + amps),
+                    (stop - 1 * US, held + amps), (stop, held + 0.1 * amps),
+                    (stop + 1 * US, held), (stop + 2 * US, held),
+                    (stop + 2 * US + 10 * NS, 0.0)]
+
+    # A read window without an LED window, which must not count
+    end = 10 * US + len(cycles) * CYCLE
+    reads.append((end - 20 * US, end - 15 * US))
+
+    edges = [t for window in leds + reads for t in window]
+    edges += [t + d for t in edges for d in (-5 * NS, 5 * NS)]
+    times = uneven_grid(end, corners_of(current) + edges, 200 * NS)
+    x, y = zip(*current)
+    return write_wrdata(path, {"time": times, "led_on": logic(times, leds, vdd),
+                               "read": logic(times, reads, vdd),
+                               "iout": np.interp(times, x, y)})
+
+
+def pulse_charge(amps):
+    # 14 us at full current, two 1 us edges and a 1 us tail from 0.1
+    return amps * (14 * US + 0.5 * US + 0.55 * US + 0.05 * US)
+
+
+def charge(capsys, path, *extra, dark=(1, 2, 3), ambient=(4, 5, 6), windows=6):
+    return run(capsys, "charge", "--vdd", 1.8, "--windows", windows,
+               "--dark", ",".join(map(str, dark)), "--ambient", ",".join(map(str, ambient)),
+               *extra, path)
+
+
+def test_charge_known_answer(tmp_path, capsys):
+    cycles = [(20 * NA, 0.0), (20 * NA, 0.99 * UA), (20 * NA, 1.0 * UA),
+              (-10 * NA, 0.0), (-10 * NA, 1.0 * UA), (-10 * NA, 1.0 * UA)]
+    code, figures, _ = charge(capsys, charge_file(tmp_path / "pulse.dat", cycles))
+    assert code == 0
+    assert figures["dark_charge1_pc"] == pytest.approx(pulse_charge(0.99 * UA) / PC, rel=1e-6)
+    assert figures["dark_charge2_pc"] == pytest.approx(pulse_charge(1.0 * UA) / PC, rel=1e-6)
+    assert figures["ambient_charge1_pc"] == pytest.approx(pulse_charge(1.0 * UA) / PC, rel=1e-6)
+    assert figures["charge_error1_pct"] == pytest.approx(1.0, abs=1e-6)
+    assert figures["charge_error2_pct"] == pytest.approx(0.0, abs=1e-4)
+    assert figures["charge_error_pct"] == pytest.approx(1.0, abs=1e-6)
+    assert figures["charge_error_signed_pct"] == pytest.approx(-1.0, abs=1e-6)
+    assert figures["dark_charge_pc"] == pytest.approx(figures["dark_charge1_pc"], rel=1e-9)
+
+
+@pytest.mark.parametrize("order", [(0.98, 1.03), (1.03, 0.98)])
+def test_charge_signed_worst_of_two(tmp_path, capsys, order):
+    cycles = [(5 * NA, 0.0), *[(5 * NA, amps * UA) for amps in order],
+              (0.0, 0.0), (0.0, 1.0 * UA), (0.0, 1.0 * UA)]
+    code, figures, _ = charge(capsys, charge_file(tmp_path / "pulse.dat", cycles))
+    assert code == 0
+    assert figures["charge_error_pct"] == pytest.approx(3.0, abs=1e-6)
+    assert figures["charge_error_signed_pct"] == pytest.approx(3.0, abs=1e-6)
+    assert figures["dark_charge_pc"] == pytest.approx(pulse_charge(1.03 * UA) / PC, rel=1e-6)
+
+
+def test_charge_groups_in_order(tmp_path, capsys):
+    # Windows named out of order and the groups swapped give the inverse ratio
+    cycles = [(0.0, 1.0 * UA), (0.0, 0.0), (30 * NA, 1.02 * UA), (30 * NA, 0.0)]
+    path = charge_file(tmp_path / "pulse.dat", cycles)
+    code, figures, _ = charge(capsys, path, dark=(4, 3), ambient=(2, 1), windows=4)
+    assert code == 0
+    assert figures["charge_error_signed_pct"] == pytest.approx(2.0, abs=1e-6)
+    code, figures, _ = charge(capsys, path, dark=(2, 1), ambient=(4, 3), windows=4)
+    assert code == 0
+    assert figures["charge_error_signed_pct"] == pytest.approx(100 / 1.02 - 100, abs=1e-4)
+
+
+@pytest.mark.parametrize("damage", ["missing file", "garbled line", "missing column",
+                                    "wrong count", "no ambient charge"])
+def test_charge_failures(tmp_path, capsys, damage):
+    cycles = [(0.0, 0.0), (0.0, 1.0 * UA), (0.0, 0.0), (0.0, 1.0 * UA)]
+    path = charge_file(tmp_path / "pulse.dat", cycles)
+    windows = 4
+    if damage == "missing file":
+        path = tmp_path / "absent.dat"
+    elif damage == "garbled line":
+        edit_line(path, 40, replace_field(3, "1.0e-06e"))
+    elif damage == "missing column":
+        edit_line(path, 0, replace_field(1, "led"))
+    elif damage == "wrong count":
+        windows = 5
+    elif damage == "no ambient charge":
+        path = charge_file(tmp_path / "pulse.dat", cycles[:3] + [(0.0, 0.0)])
+    assert_fails(*charge(capsys, path, dark=(1, 2), ambient=(3, 4), windows=windows))
+
+
+@pytest.mark.parametrize("groups", [((1,), (3,)), ((1, 2), (3,)), ((1, 2), (2, 3)),
+                                    ((1, 2), (3, 5)), ((0, 2), (3, 4)), (("1 2",), (3, 4)),
+                                    (("1,",), (3, 4)), (("x",), (3, 4))])
+def test_charge_groups_refused(tmp_path, capsys, groups):
+    path = charge_file(tmp_path / "pulse.dat", [(0.0, 0.0), (0.0, 1.0 * UA)] * 2)
+    with pytest.raises(SystemExit) as refusal:
+        charge(capsys, path, dark=groups[0], ambient=groups[1], windows=4)
+    out, err = capsys.readouterr()
+    assert refusal.value.code != 0
+    assert out == ""
+    assert "--dark" in err
+
+
+# ----------------------------------------------------------------------------
 # Track settling records
 # ----------------------------------------------------------------------------
 LEVEL  = 1 * UA

@@ -1,0 +1,38 @@
+* keepalive_change: pulses after the keep-alive setting goes high and back
+* ============================================================================
+* keepalive_change.sp  LED pulses around two changes of keep-alive setting
+* ============================================================================
+.include channel.inc
+
+.param vdd=1.8 keep=0
+.csparam keep_level={vdd}
+
+* 1 uA of ambient, the least at which the low setting is meant to serve,
+* where the input is slowest to follow the change of keep-alive current
+VAMB   AMBIENT 0 1
+VLEDEN LED_EN_S 0 pwl(0 0 40u 0 40.005u {vdd} 140u {vdd} 140.005u 0
++                     180u 0 180.005u {vdd} 280u {vdd} 280.005u 0
++                     320u 0 320.005u {vdd} 420u {vdd} 420.005u 0)
+
+.tran 10n 430u 0 100n
+
+.control
+set wr_singlescale
+set wr_vecnames
+save i(VNEXT) v(LED_ON) v(READ_S) v(KEEP) v(xdut.vcasp) v(xdut.vcasn)
+
+* Setting changes
+* KEEP goes high and then low once read has fallen after the first and
+* second pulses, as a user would change it between cycles. The fixture's
+* source holds a level alone, so its waveform is replaced here.
+alter @VKEEP[pwl] = [ 0 0 150u 0 150.001u $&keep_level 290u $&keep_level 290.001u 0 ]
+run
+let led_on = v(LED_ON)
+let read = v(READ_S)
+let iout = -i(VNEXT)
+let keep = v(KEEP)
+let vcasp = v(xdut.vcasp)
+let vcasn = v(xdut.vcasn)
+wrdata pulse.dat led_on read iout keep vcasp vcasn
+.endc
+.end
