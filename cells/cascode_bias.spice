@@ -49,13 +49,14 @@ XPK   IN VCASP VDD VDD    sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.5
 * XKS switches the supply side, on while KEEP is high, so that the gate
 * of XKH stays on VCASP in both settings. A gate switch would dump the
 * gate charge of XKH on VCASP at every change of setting. XKS is a
-* regular-threshold 1/1 device, which drops under 25 mV at 1.6 uA and
+* regular-threshold 1/1 device, which drops at most 30 mV (ss) and
 * leaks only picoamps when off at 85 C.
 XKS   KS KEEP_B VDD VDD   sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * XKH is a low-threshold 1/3 source on the regular-threshold VCASP line,
-* so it runs in strong inversion (Vdsat 0.3 to 0.45 V) and its noise is
-* about a third of the shot noise of its current. It gives 0.75 uA at sf
-* to 1.6 uA at ff. Its 3 um2 gate keeps the kick on VCASP small.
+* so it runs in strong inversion (Vdsat about 0.3 to 0.45 V), where its channel
+* noise is a small part of the shot noise of its current. It gives
+* 0.75 uA at sf to 1.6 uA at ff. Its 3 um2 gate moves VCASP by about
+* 5 mV at a change of setting.
 XKH   IN VCASP KS VDD     sky130_fd_pr__pfet_01v8_lvt w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Decoupling

@@ -319,7 +319,7 @@ which a pulse from darkness starts to lose charge, and 1.19 uA at ff.
 These are operating points of the schematic at each corner, with zero
 photocurrent, from a scratch deck outside the project. The source is now
 1/3, which gives 0.75 uA at sf, 1.30 uA at ss, 1.48 uA at tt, 1.53 uA at
-fs and 1.58 uA at ff by the same runs. The switch XKS drops under 25 mV,
+fs and 1.58 uA at ff by the same runs. The switch XKS drops at most 30 mV,
 and in the low setting the branch carries 1.4 to 2.1 pA at tt, sf and ff.
 
 N Keep-alive switch head under the least metal area
@@ -345,3 +345,19 @@ bench now runs six 16-tick cycles in one transient, a blank cycle and
 two pulsed cycles in darkness and then the same at 5 uA, with the pulse
 switched per cycle by a source of its own. The seeded shot noise is
 left out of this bench, since it would not cancel between cycles.
+
+N Held noise above its target in the high setting
+=================================================
+
+The noise bench on the extracted blocks at tt and 5 uA gives a held
+noise of 6.64 nA rms in the high setting, 27 % above the 5.23 nA of the
+low setting, against the 10 % allowed for the darkness input. The excess
+is not the noise of the keep-alive source. The low setting at 6.49 uA,
+the same total current as 5 uA plus the 1.49 uA keep-alive at tt, gives
+6.65 nA rms. The held noise is the sampled noise on G (about 65 uV rms)
+times gm of M3, and gm follows the held current, so any keep-alive adds
+its share of the held current to the noise. Even the least keep-alive
+of 0.6 uA would add about 12 %. The target is left open for the plan's
+owner. The runs were ``signoff sim signoff/ambient_memory.toml noise
+--corner tt`` with ``--at iin=5e-6``, then with ``--at keep=0`` at
+``iin=5e-6`` and at ``iin=6.49e-6``.
