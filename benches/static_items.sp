@@ -6,6 +6,9 @@
 
 .param vdd=1.8
 
+* Low keep-alive setting, as for the static row
+.param keep=0
+
 * Dark photodiode in track
 IPD    VPD IN 1p
 VTRACK TRACK_S 0 {vdd}
