@@ -6,6 +6,9 @@ CONFIG  := signoff/ambient_memory.toml
 CONFIGS := signoff/memory_core.toml signoff/ambient_memory.toml
 PYTHON  := python3
 
+HEADROOM_RUNS := --corner tt,ss,sf,fs --at iin=1e-6,5e-6,10e-6,11e-6
+NOISE_RUNS    := --corner tt,ss,ff --at iin=1e-6,5e-6,10e-6
+
 .PHONY: all test test-measure signoff channel channel-plot headroom noise clean
 
 all: rtl gds
@@ -50,13 +53,17 @@ signoff: rtl gds
 # ----------------------------------------------------------------------------
 # Saturation margins in track and read, and the X3 dump current in track,
 # on the schematic at the typical, slow and skewed corners.
+# The table goes to doc/records/headroom.rst.
 headroom:
-	$(SIGNOFF) sim $(CONFIG) headroom --schematic --corner tt,ss,sf,fs --at iin=1e-6,5e-6,10e-6,11e-6
+	$(SIGNOFF) sim $(CONFIG) headroom --schematic $(HEADROOM_RUNS) --out $(RECORDS)/headroom
+	$(PYTHON) scripts/sim_records.py headroom $(HEADROOM_RUNS) --out $(RECORDS)/headroom --rst doc/records/headroom.rst
 
 # Noise estimate from .noise on the extracted blocks: the noise sampled on
 # G and the output current noise in read.
+# The table goes to doc/records/noise.rst.
 noise: gds
-	$(SIGNOFF) sim $(CONFIG) noise --corner tt,ss,ff --at iin=1e-6,5e-6,10e-6
+	$(SIGNOFF) sim $(CONFIG) noise $(NOISE_RUNS) --out $(RECORDS)/noise
+	$(PYTHON) scripts/sim_records.py noise $(NOISE_RUNS) --out $(RECORDS)/noise --rst doc/records/noise.rst
 
 clean:
 	rm -rf build

@@ -13,6 +13,7 @@ from pathlib import Path
 
 from record_runs import (CONFIG, LIMITS, RecordError, banner, expect_runs, git_commit,
                          main_benches, print_table, read_toml, report, simulate, toml_table)
+from record_tables import TableError, provenance, replace_files, rst_text, tree_state
 
 MEMORY_CELL = Path("cells/memory_cell.spice")
 CORE_BLOCKS = ["input_mirror", "memory_cell", "output_stage"]
@@ -209,6 +210,8 @@ def cap_comparison(args):
     text = cap_report(measured, plan, runs, configs)
     text += "".join(f"FAILED {failure}\n" for failure in failures)
     report(text, out / "table.txt")
+    if args.rst:
+        write_rst(Path(args.rst), out, measured, plan, runs)
     return 1 if failures else 0
 
 
@@ -282,17 +285,92 @@ def cap_report(measured, plan, runs, configs):
 
 
 # ----------------------------------------------------------------------------
+# Tables for the datasheet
+# ----------------------------------------------------------------------------
+RST_FILES = {"capacitance": "cap_capacitance.rst", "area": "cap_area.rst",
+             "hold": "cap_comparison.rst"}
+
+
+def capacitance_rows(measured, plan):
+    corners = comparison_corners()
+    rows = []
+    for corner in CAP_CORNERS:
+        mim = mim_capacitance(kit_mim(corners[corner].get("cap", "nom")), plan["side"],
+                              plan["units"])
+        for iin in MEASURE_IINS:
+            figures = measured[(corner, float(iin))]
+            rows.append([CONDITIONS[corner], f"{float(iin) * 1e6:g} uA",
+                         f"{figures['vsg_mv']:.0f} mV", f"{figures['support_cgg_ff']:.0f} fF",
+                         f"{figures['m3_cgg_ff']:.0f} fF", f"{figures['m4_cgg_ff']:.0f} fF",
+                         f"{mim:.0f} fF"])
+    return rows
+
+
+def area_rows(plan):
+    devices = support_devices(MEMORY_CELL.read_text().splitlines())
+    sizes = sorted({f"{device['w']:g}/{device['l']:g}" for device in devices})
+    gate_um2 = sum(device["w"] * device["l"] for device in devices)
+    footprint_um2 = sum((device["w"] + 2 * NWELL_MARGIN)
+                        * (device["l"] + 2 * device["ad"] / device["w"] + 2 * NWELL_MARGIN)
+                        for device in devices)
+    models = sorted({device["model"].removeprefix("sky130_fd_pr__") for device in devices})
+    return [["(a)", f"{len(devices)} x {', '.join(models)}, {', '.join(sizes)}",
+             f"{gate_um2:.0f} um2 of gate, about {footprint_um2:.0f} um2 drawn"],
+            ["(b)", f"{plan['units']} x {MIM_MODEL.removeprefix('sky130_fd_pr__')}, "
+                    f"{plan['side']:.2f}/{plan['side']:.2f}",
+             f"{plan['plate_um2']:.0f} um2 of plate on met3 under met4"],
+            ["(c)", "none", "0"]]
+
+
+def hold_rows(runs):
+    def cell(option, corner, hold, render):
+        run = runs.get((option, corner, float(hold)))
+        if run is None or any(name not in run.figures for name in CAP_FIGURES):
+            return "failed"
+        return render(run.figures)
+
+    rows = []
+    for corner in CAP_CORNERS:
+        for hold in CAP_HOLDS:
+            rows.append([CONDITIONS[corner], hold_label(float(hold)),
+                         *(cell(option, corner, hold,
+                                lambda figures: f"{figures['error_signed_pct']:+.3f} %")
+                           for option, _ in OPTIONS),
+                         *(cell(option, corner, hold,
+                                lambda figures: f"{figures['g_drift_uv_ms']:+.1f} uV/ms")
+                           for option, _ in OPTIONS)])
+    return rows
+
+
+def write_rst(folder, out, measured, plan, runs):
+    commit, clean = tree_state()
+    comment = provenance("cap-comparison", "scripts/cap_comparison.py", commit, clean,
+                         f"the runs in {out}")
+    letters = [label[:3] for _, label in OPTIONS]
+    tables = {
+        "capacitance": (["Condition", "Input", "Vsg", "Pair (a)", "M3", "M4", "MIM (b)"],
+                        capacitance_rows(measured, plan)),
+        "area": (["Option", "Support capacitor", "Area"], area_rows(plan)),
+        "hold": (["Condition", "Hold", *(f"Error {letter}" for letter in letters),
+                  *(f"Drift {letter}" for letter in letters)], hold_rows(runs)),
+    }
+    replace_files({folder / RST_FILES[name]: rst_text(comment, header, rows)
+                   for name, (header, rows) in tables.items()})
+
+
+# ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Support-capacitor comparison")
     parser.add_argument("--out", required=True)
     parser.add_argument("--signoff", default="signoff")
+    parser.add_argument("--rst", help="folder for the tables of the datasheet")
     args = parser.parse_args(argv)
 
     try:
         return cap_comparison(args)
-    except (RecordError, OSError, KeyError, tomllib.TOMLDecodeError) as error:
+    except (RecordError, TableError, OSError, KeyError, tomllib.TOMLDecodeError) as error:
         print(f"cap_comparison.py: {error}", file=sys.stderr)
         return 1
 

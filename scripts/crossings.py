@@ -12,6 +12,7 @@ from pathlib import Path
 
 from record_runs import (CONFIG, LIMITS, RecordError, banner, git_commit, print_table,
                          read_toml, report, simulate, toml_table)
+from record_tables import TableError, provenance, replace_files, rst_text, significant, tree_state
 
 HEADROOM_MIN = 50.0
 
@@ -62,6 +63,13 @@ CHECKS = [
     Check("channel", "switch_drivers, phase_sequencer", "channel", "5 uA and 1 uA",
           "pulse_error_na", "channel_output"),
 ]
+# Figure of each check in the datasheet's table
+LABELS = {"hold_10u": "Transfer error, 10 uA, 100 us",
+          "hold_1u":  "Absolute error, 1 uA, 100 us",
+          "track":    "Track settling to 0.5 %, 1 uA",
+          "static":   "Static supply, zero input",
+          "headroom": "Least saturation margin, 11 uA",
+          "channel":  "Channel pulse error"}
 MARGINS = [f"{device}_margin_{phase}_mv" for device in ("m2", "m2c", "m3", "m3c", "m4", "m4c")
            for phase in ("track", "read")]
 
@@ -123,7 +131,8 @@ def crossing_check(args, out, config, crossing, check, temperature):
         at["temp"] = f"{temperature:g}"
     line = {"corner": crossing.name, "blocks": check.blocks, "bench": check.bench,
             "condition": check.condition, "figure": check.figure, "value": "",
-            "limit": "", "status": "", "failed": "", "figures": {}}
+            "limit": "", "status": "", "failed": "", "figures": {}, "number": None,
+            "unit": "", "check": check.name}
     run, rows, failure = single_run(args, out / check.name, config, check.bench, crossing.name,
                                     [(name, [value]) for name, value in at.items()],
                                     check.bench in SCHEMATIC_BENCHES)
@@ -140,6 +149,7 @@ def crossing_check(args, out, config, crossing, check, temperature):
         line["figure"] = f"least margin ({detail})"
         line["value"] = f"{value:.4g} mV"
         line["limit"] = f"at least {HEADROOM_MIN:g} (review)"
+        line["number"], line["unit"] = value, "mV"
         line["status"] = "met" if value >= HEADROOM_MIN else "missed"
         return line
 
@@ -156,6 +166,7 @@ def crossing_check(args, out, config, crossing, check, temperature):
         return line
     line["value"] = f"{run.figures[check.figure]:.4g} {match.group(2)}"
     line["limit"] = match.group(3)
+    line["number"], line["unit"] = run.figures[check.figure], match.group(2)
     line["status"] = status.removesuffix(" on the schematic")
     return line
 
@@ -222,7 +233,42 @@ def crossings(args):
     for failure in failures:
         print(f"FAILED {failure}", file=stream)
     report(stream.getvalue(), out / "table.txt")
+    if args.rst:
+        commit, clean = tree_state()
+        comment = provenance("crossings", "scripts/crossings.py", commit, clean,
+                             f"the runs in {out}")
+        replace_files({args.rst: rst_text(comment, ["Figure", "Bench", "Worst", "Where",
+                                                    "Limit", "Status"], worst_rows(lines))})
     return 1 if failures else 0
+
+
+def worst_rows(lines):
+    # A check that failed at any crossing has no worst figure, so its cell
+    # says failed and names the crossings.
+    rows = []
+    for check in CHECKS:
+        mine = [line for line in lines if line["check"] == check.name]
+        failed = [line["corner"] for line in mine if line["failed"] or line["number"] is None]
+        limits = {line["limit"] for line in mine if not failed}
+        if failed or len(limits) != 1:
+            where = ", ".join(failed) if failed else "limits differ"
+            rows.append([LABELS[check.name], check.bench, "failed", where, "", "failed"])
+            continue
+
+        limit = limits.pop()
+        least = limit.startswith("at least")
+        worst = (min if least else max)(mine, key=lambda line: line["number"])
+        where = worst["corner"]
+        if check.bench == "headroom":
+            where += " " + worst["figure"].removeprefix("least margin (").rstrip(")")
+            limit = f"at least {HEADROOM_MIN:g} mV (review)"
+        else:
+            limit = f"{limit} {worst['unit']}"
+        missed = [line["corner"] for line in mine if line["status"] != "met"]
+        rows.append([LABELS[check.name], check.bench, f"{significant(worst['number'])} "
+                     f"{worst['unit']}", where, limit,
+                     f"missed at {', '.join(missed)}" if missed else "met"])
+    return rows
 
 
 # ----------------------------------------------------------------------------
@@ -232,11 +278,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Crossing runs")
     parser.add_argument("--out", required=True)
     parser.add_argument("--signoff", default="signoff")
+    parser.add_argument("--rst", help="the worst of each check as a table for the datasheet")
     args = parser.parse_args(argv)
 
     try:
         return crossings(args)
-    except (RecordError, OSError, KeyError, tomllib.TOMLDecodeError) as error:
+    except (RecordError, TableError, OSError, KeyError, tomllib.TOMLDecodeError) as error:
         print(f"crossings.py: {error}", file=sys.stderr)
         return 1
 

@@ -16,6 +16,7 @@ build/extracted/memory_core.spice: gds
 # ----------------------------------------------------------------------------
 # Deck, run and table
 # ----------------------------------------------------------------------------
+# The tables go to doc/records/leakage.rst and leakage_hold.rst.
 # The kit's spinit goes into the run folder as .spiceinit, because its
 # compatibility mode must be set before ngspice reads the models.
 leakage: $(LEAKAGE_NETLIST)
@@ -23,4 +24,4 @@ leakage: $(LEAKAGE_NETLIST)
 	cp $(PDK_ROOT)/sky130A/libs.tech/combined/spinit $(LEAKAGE_BUILD)/.spiceinit
 	$(PYTHON) scripts/leakage.py deck $(LEAKAGE_NETLIST) $(LEAKAGE_BUILD)/leakage.sp
 	cd $(LEAKAGE_BUILD) && $(NGSPICE) leakage.sp < /dev/null > leakage.log 2>&1
-	$(PYTHON) scripts/leakage.py report $(LEAKAGE_NETLIST) $(LEAKAGE_BUILD)/leakage.log
+	$(PYTHON) scripts/leakage.py report $(LEAKAGE_NETLIST) $(LEAKAGE_BUILD)/leakage.log --rst doc/records/leakage.rst --hold-rst doc/records/leakage_hold.rst

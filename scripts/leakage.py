@@ -10,6 +10,7 @@ import sys
 from pathlib import Path
 
 import model
+from record_tables import TableError, provenance, replace_files, rst_text, significant, tree_state
 
 ROOT       = Path(__file__).resolve().parents[1]
 NET        = "g"
@@ -209,7 +210,12 @@ def read_figures(log):
     return figures
 
 
-def report(netlist, log):
+def condition(temperature, gmin):
+    siemens = f"{gmin * 1e12:g} pS" if gmin >= 1e-12 else f"{gmin * 1e15:g} fS"
+    return f"{temperature} C, {siemens}"
+
+
+def report(netlist, log, rst=None, hold_rst=None):
     table = rows(devices_on_g(core_lines(netlist)))
     figures = read_figures(log)
     runs = [run for run, _, _ in RUNS]
@@ -255,6 +261,37 @@ def report(netlist, log):
     line("G at the start of the hold (V)", [f"{figure(f'g_{run}'):.4g}" for run in runs])
     line("transfer error, 10 uA, 5 ms (%)", [f"{figure(f'error_pct_{run}'):.4g}" for run in runs])
 
+    # Tables for the datasheet
+    if not rst and not hold_rst:
+        return
+    commit, clean = tree_state()
+    comment = provenance("leakage", "scripts/leakage.py report", commit, clean,
+                         f"{log} on {netlist}")
+    currents = []
+    for index, row in enumerate(table):
+        cells = (["not modelled"] * len(runs) if row["expression"] is None else
+                 [significant(figure(f"current{index}_{run}") / 1e-12) for run in runs])
+        currents.append([row["device"], row["terminal"], row["kind"], *cells])
+    currents.append(["sum of the devices", "", "", *(significant(sums[run]) for run in runs)])
+    currents.append(["CG dV(G)/dt", "", "", *(significant(cg * drift * 1e-3)
+                                              for cg, drift in zip(capacitances, drifts))])
+    temperatures = sorted({temperature for _, temperature, _ in RUNS})
+    gmins = sorted({gmin for _, _, gmin in RUNS}, reverse=True)
+    errors = {(temperature, gmin): figure(f"error_pct_{run}") for run, temperature, gmin in RUNS}
+    hold = [[f"{temperature} C", *(f"{significant(errors[(temperature, gmin)])} %"
+                                   for gmin in gmins)] for temperature in temperatures]
+
+    contents = {}
+    if rst:
+        contents[rst] = rst_text(comment, ["Device", "Terminal", "Path",
+                                           *(condition(temperature, gmin)
+                                             for _, temperature, gmin in RUNS)], currents)
+    if hold_rst:
+        contents[hold_rst] = rst_text(comment, ["Temperature",
+                                                *(f"gmin {condition(0, gmin).split(', ')[1]}"
+                                                  for gmin in gmins)], hold)
+    replace_files(contents)
+
 
 # ----------------------------------------------------------------------------
 # Command line
@@ -268,14 +305,16 @@ def main(argv=None):
     table = commands.add_parser("report", help="print the table from the ngspice log")
     table.add_argument("netlist")
     table.add_argument("log")
+    table.add_argument("--rst", help="currents into G as a table for the datasheet")
+    table.add_argument("--hold-rst", help="transfer error after the hold, as a table")
     args = parser.parse_args(argv)
 
     try:
         if args.command == "deck":
             write_deck(args.netlist, args.output)
         else:
-            report(args.netlist, args.log)
-    except LeakageError as error:
+            report(args.netlist, args.log, args.rst, args.hold_rst)
+    except (LeakageError, TableError) as error:
         print(f"leakage.py {args.command}: {error}", file=sys.stderr)
         return 1
     return 0

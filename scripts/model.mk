@@ -11,9 +11,14 @@ MODEL_TABLES  := doc/records
 # ----------------------------------------------------------------------------
 # The model bench runs at the five corners, one at a time, and each corner's
 # parameter file is kept for the sweeps. Kept out of CI.
+# The datasheet's table, doc/records/model_parameters.rst, is made from the
+# CSV even when a corner failed, which it shows as failed.
 model-parameters: gds
 	@mkdir -p $(MODEL_TABLES)
-	$(PYTHON) scripts/model_records.py parameters --signoff $(SIGNOFF) --out $(MODEL_RECORDS) --table $(MODEL_TABLES)/model_parameters
+	status=0; \
+	$(PYTHON) scripts/model_records.py parameters --signoff $(SIGNOFF) --out $(MODEL_RECORDS) --table $(MODEL_TABLES)/model_parameters || status=1; \
+	$(PYTHON) scripts/model_records.py rst --table $(MODEL_TABLES)/model_parameters --rst $(MODEL_TABLES)/model_parameters.rst || status=1; \
+	exit $$status
 
 # ----------------------------------------------------------------------------
 # Sweeps

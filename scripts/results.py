@@ -3,12 +3,18 @@
 # results.py  Results tables of a clean clone's signoff run
 # ============================================================================
 import argparse
+import csv
+import math
 import os
 import re
 import subprocess
 import sys
 import tempfile
+import tomllib
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from record_tables import significant  # noqa: E402
 
 CONFIGS     = ["memory_core", "ambient_memory"]
 TABLE       = "build/signoff/{config}/spec/table.md"
@@ -19,6 +25,14 @@ LEAD_IN     = {"memory_core": "The core's own configuration:",
                "ambient_memory": "The whole memory:"}
 SEPARATOR   = re.compile(r"^\|(?:\s*:?-+:?\s*\|)+$")
 RST_SPECIAL = re.compile(r"([\\`*|_])")
+
+VALUES      = "build/signoff/ambient_memory/spec/values.csv"
+VALUE_LINE  = ["row", "where", "value", "unit", "netlist"]
+LIMITS      = "signoff/ambient_memory.limits.toml"
+PULSE_LOG   = "build/signoff/ambient_memory/spec/overload/{corner}/post.log"
+OVERLOAD    = "overload_recovery"
+PULSES      = ["reference_error_na", "overload_error_na", "recovery_error_na"]
+HEADINGS    = ["Corner", "Before, 5 uA", "Overload, 50 uA", "First after, 5 uA"]
 
 
 class ResultsError(Exception):
@@ -75,11 +89,98 @@ def run_source(run):
 
 
 # ----------------------------------------------------------------------------
+# Overload pulses
+# ----------------------------------------------------------------------------
+def run_corners(run):
+    path = run / LIMITS
+    try:
+        with open(path, "rb") as stream:
+            corners = [corner["name"] for corner in tomllib.load(stream)["corner"]]
+    except (OSError, KeyError, TypeError, tomllib.TOMLDecodeError) as error:
+        raise ResultsError(f"{path}: no corner list ({error})") from None
+    if not corners:
+        raise ResultsError(f"{path}: no corner list")
+    return corners
+
+
+def finite(text, where):
+    try:
+        value = float(text)
+    except ValueError:
+        value = math.nan
+    if not math.isfinite(value):
+        raise ResultsError(f"{where}: {text!r} is not a finite number")
+    return value
+
+
+def recovery_values(path):
+    try:
+        with open(path, newline="") as stream:
+            lines = list(csv.reader(stream))
+    except OSError as error:
+        raise ResultsError(f"{path}: {error.strerror or error}") from None
+    if not lines or lines[0] != VALUE_LINE:
+        raise ResultsError(f"{path}: header is not {','.join(VALUE_LINE)}")
+
+    values = {}
+    for number, line in enumerate(lines[1:], start=2):
+        if len(line) != len(VALUE_LINE):
+            raise ResultsError(f"{path}: line {number} does not parse: {','.join(line)!r}")
+        row, where, value, unit, _ = line
+        if row != OVERLOAD:
+            continue
+        if unit != "nA" or where in values:
+            raise ResultsError(f"{path}: line {number}: {unit!r} where nA is expected, "
+                               f"or a second value at {where}")
+        values[where] = finite(value, f"{path}: line {number}")
+    return values
+
+
+def pulse_log(path):
+    try:
+        text = path.read_text(errors="replace")
+    except OSError as error:
+        raise ResultsError(f"{path}: {error.strerror or error}") from None
+    figures = {}
+    for line in text.splitlines():
+        name, equals, value = line.partition("=")
+        if name.strip() in PULSES:
+            if not equals or name.strip() in figures:
+                raise ResultsError(f"{path}: line does not parse, or repeats: {line!r}")
+            figures[name.strip()] = finite(value.strip(), f"{path}: {name.strip()}")
+    missing = [name for name in PULSES if name not in figures]
+    if missing:
+        raise ResultsError(f"{path}: no {', '.join(missing)}")
+    return figures
+
+
+def overload_rows(run):
+    corners = run_corners(run)
+    values = recovery_values(run / VALUES)
+    missing = [corner for corner in corners if corner not in values]
+    if missing or len(values) != len(corners):
+        raise ResultsError(f"{run / VALUES}: {OVERLOAD} at {', '.join(sorted(values))}, "
+                           f"one value at each of {', '.join(corners)} expected")
+
+    # The row's value and the pulse log of the same corner must agree, so
+    # that the three columns are known to come from one run.
+    rows = []
+    for corner in corners:
+        figures = pulse_log(run / PULSE_LOG.format(corner=corner))
+        if not math.isclose(figures["recovery_error_na"], values[corner], rel_tol=1e-3,
+                            abs_tol=1e-3):
+            raise ResultsError(f"{corner}: recovery_error_na {figures['recovery_error_na']:g} "
+                               f"in the pulse log against {values[corner]:g} in values.csv")
+        rows.append([corner, *(f"{significant(figures[name])} nA" for name in PULSES)])
+    return rows
+
+
+# ----------------------------------------------------------------------------
 # Generated text
 # ----------------------------------------------------------------------------
-def provenance(commit, clean):
+def provenance(commit, clean, source="the spec/table.md files"):
     tree = "clean tree" if clean else "tree with uncommitted changes"
-    return (f"Generated by make results (scripts/results.py) from the spec/table.md files of "
+    return (f"Generated by make results (scripts/results.py) from {source} of "
             f"a signoff run in a clone at commit {commit}, {tree}. Edits here are overwritten.")
 
 
@@ -97,9 +198,9 @@ def rst_cell(text):
     return RST_SPECIAL.sub(r"\\\1", text)
 
 
-def rst_table(rows):
-    body = [COLUMNS] + [[rst_cell(cell) for cell in row] for row in rows]
-    widths = [max(len(row[column]) for row in body) for column in range(len(COLUMNS))]
+def rst_table(rows, columns=COLUMNS):
+    body = [columns] + [[rst_cell(cell) for cell in row] for row in rows]
+    widths = [max(len(row[column]) for row in body) for column in range(len(columns))]
     rule = "  ".join("=" * width for width in widths)
 
     def line(row):
@@ -118,6 +219,11 @@ def rst(tables, commit, clean):
                   f"{run}.", "", *rst_table(rows), ""]
         first = False
     return lines
+
+
+def overload_rst(rows, commit, clean):
+    comment = provenance(commit, clean, "spec/values.csv and the overload pulse logs")
+    return "\n".join([f".. {comment}", "", *rst_table(rows, HEADINGS)]) + "\n"
 
 
 def readme_text(text, section):
@@ -151,19 +257,21 @@ def replace_files(contents):
                 os.unlink(name)
 
 
-def generate(run, readme, rst_path):
+def generate(run, readme, rst_path, overload_path):
     run = Path(run)
     tables = {config: read_table(run / TABLE.format(config=config)) for config in CONFIGS}
+    overload = overload_rows(run)
     commit, clean = run_source(run)
     try:
         old = readme.read_text()
     except OSError as error:
         raise ResultsError(f"{readme}: {error.strerror or error}") from None
     replace_files({readme: readme_text(old, markdown(tables, commit, clean)),
-                   rst_path: "\n".join(rst(tables, commit, clean)).rstrip("\n") + "\n"})
+                   rst_path: "\n".join(rst(tables, commit, clean)).rstrip("\n") + "\n",
+                   overload_path: overload_rst(overload, commit, clean)})
     state = "clean" if clean else "with uncommitted changes"
-    print(f"results: {sum(map(len, tables.values()))} rows of commit {commit} ({state}) "
-          f"into {readme} and {rst_path}")
+    print(f"results: {sum(map(len, tables.values()))} rows and {len(overload)} overload "
+          f"corners of commit {commit} ({state}) into {readme}, {rst_path} and {overload_path}")
 
 
 # ----------------------------------------------------------------------------
@@ -174,10 +282,11 @@ def main(argv=None):
     parser.add_argument("--run", required=True, help="root of the clone that ran signoff")
     parser.add_argument("--readme", default="README.md")
     parser.add_argument("--rst", default="doc/results.rst")
+    parser.add_argument("--overload", default="doc/results_overload.rst")
     args = parser.parse_args(argv)
 
     try:
-        generate(args.run, Path(args.readme), Path(args.rst))
+        generate(args.run, Path(args.readme), Path(args.rst), Path(args.overload))
     except ResultsError as error:
         print(f"results.py: {error}", file=sys.stderr)
         return 1
