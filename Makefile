@@ -52,15 +52,14 @@ signoff: rtl gds
 # Design-review runs
 # ----------------------------------------------------------------------------
 # Saturation margins in track and read, and the X3 dump current in track,
-# on the schematic at the typical, slow and skewed corners.
-# The table goes to doc/records/headroom.rst.
+# on the schematic at the typical, slow and skewed corners, tabled in
+# doc/records/headroom.rst.
 headroom:
 	$(SIGNOFF) sim $(CONFIG) headroom --schematic $(HEADROOM_RUNS) --out $(RECORDS)/headroom
 	$(PYTHON) scripts/sim_records.py headroom $(HEADROOM_RUNS) --out $(RECORDS)/headroom --rst doc/records/headroom.rst
 
 # Noise estimate from .noise on the extracted blocks: the noise sampled on
-# G and the output current noise in read.
-# The table goes to doc/records/noise.rst.
+# G and the output current noise in read, tabled in doc/records/noise.rst.
 noise: gds
 	$(SIGNOFF) sim $(CONFIG) noise $(NOISE_RUNS) --out $(RECORDS)/noise
 	$(PYTHON) scripts/sim_records.py noise $(NOISE_RUNS) --out $(RECORDS)/noise --rst doc/records/noise.rst

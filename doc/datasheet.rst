@@ -213,20 +213,13 @@ model then runs in Icarus at 10 uA and 100 us, and model.agreement_pp is
 the magnitude of the difference of the two signed errors.
 
 The following table gives the parameters and the agreement of each
-corner from ``make model-records`` at commit 665abad, which runs the
-model bench at the five corners one at a time. CG is in pF, N_UT and
+corner from ``make model-parameters`` (part of ``make model-records``),
+which runs the model bench at the five corners one at a time. The
+table's first comment names the commit. CG is in pF, N_UT and
 INJECTION_V in mV, I_SPEC in uA, COPY_SHARE in %, LEAK_G (into G) in pA,
 and the signed transfer errors of the transistors and the model in %.
 
-======  ======  ======  ======  ==========  ===========  ======  ===========  ======  =========
-Corner  CG      N_UT    I_SPEC  COPY_SHARE  INJECTION_V  LEAK_G  Transistors  Model   Agreement
-======  ======  ======  ======  ==========  ===========  ======  ===========  ======  =========
-tt      5.30    51.5    20.2    0.502       -0.251       -1.96   +0.091       +0.093  0.0016
-ss      5.57    43.0    15.9    0.998       -0.322       -1.22   +0.439       +0.443  0.0037
-ff      5.03    60.5    24.0    0.296       -0.271       -4.13   -0.146       -0.145  0.0013
-sf      5.07    60.3    22.7    1.725       -1.062       -2.99   +0.317       +0.329  0.0119
-fs      5.03    60.6    24.2    0.537       -0.284       -3.20   +0.101       +0.102  0.0007
-======  ======  ======  ======  ==========  ===========  ======  ===========  ======  =========
+.. include:: records/model_parameters.rst
 
 The split of the step into COPY_SHARE and INJECTION_V is a two-point
 fit, not a measured charge. INJECTION_V comes out negative at every
@@ -275,17 +268,10 @@ The overload bench lights three 1 uA LED pulses over 5, 50 and 5 uA of
 ambient. The ambient steps with 1 us edges once read has fallen, as in
 the pattern bench. The following table gives the error of each pulse
 (reference_error_na, overload_error_na and recovery_error_na) from the CI
-run of commit 12cad34, on the extracted blocks.
+run on the extracted blocks, as ``make results`` writes it. The table's
+first comment names the commit.
 
-======  ===============  ================  ===================
-Corner  Before, 5 uA     Overload, 50 uA   First after, 5 uA
-======  ===============  ================  ===================
-tt      4.6 nA           762 nA            3.0 nA
-ss      18.4 nA          2025 nA           16.8 nA
-ff      8.1 nA           170 nA            9.6 nA
-sf      9.2 nA           3928 nA           7.7 nA
-fs      4.5 nA           701 nA            3.0 nA
-======  ===============  ================  ===================
+.. include:: results_overload.rst
 
 At every corner the first pulse after the overload is within 1.6 nA of
 the pulse before it, so the channel recovers in one cycle. The project's
@@ -309,19 +295,11 @@ the support_cap bench (the hold bench's fixture with the track phase
 held). It is 1380 fF at Vsg = 1.12 V. The AC gate current of a replica
 device biased at the same Vsg gives 694.5 fF a device, within 1 % of the
 probe. The following table gives the capacitance on G at the three
-conditions of the comparison. The MIM column follows the kit's capacitor
+conditions of the comparison from ``make cap-comparison``, and its first
+comment names the commit. The MIM column follows the kit's capacitor
 corner, which is low at ff.
 
-=========  =====  =======  ========  =======  =======  =======
-Condition  Input  Vsg      Pair (a)  M3       M4       MIM (b)
-=========  =====  =======  ========  =======  =======  =======
-tt, 27 C   1 uA   980 mV   1030 fF   1539 fF  1538 fF  1380 fF
-tt, 27 C   10 uA  1118 mV  1380 fF   2014 fF  2013 fF  1380 fF
-tt, 85 C   1 uA   868 mV   964 fF    1452 fF  1452 fF  1380 fF
-tt, 85 C   10 uA  1026 mV  1312 fF   1924 fF  1923 fF  1380 fF
-ff, 85 C   1 uA   858 mV   963 fF    1451 fF  1450 fF  1220 fF
-ff, 85 C   10 uA  1016 mV  1311 fF   1917 fF  1916 fF  1220 fF
-=========  =====  =======  ========  =======  =======  =======
+.. include:: records/cap_capacitance.rst
 
 The MIM is one device of w = l = 26.12 um. The kit's model gives it
 2.0 fF/um2 of plate, with 0.15 um added to w and l for the edge, so it
@@ -333,15 +311,10 @@ quarter of any VDD step into Vsg. The top plate (c0, capm) is on G and
 the bottom plate (c1, met3) on VDD, so the bottom plate's own
 capacitance to the substrate loads the supply and not G.
 
-The options take the following area.
+The following table gives the area of each option from ``make
+cap-comparison``. Its first comment names the commit.
 
-======  ===============================  ===========================================
-Option  Support capacitor                Area
-======  ===============================  ===========================================
-(a)     two pfet_01v8, 30/4              240 um2 of gate, about 300 um2 drawn
-(b)     one cap_mim_m3_1, 26.12/26.12    682 um2 of plate on met3 under met4
-(c)     none                             0
-======  ===============================  ===========================================
+.. include:: records/cap_area.rst
 
 The drawn estimate of (a) counts the diffusion with its 0.29 um source
 and drain and a 0.18 um n-well enclosure, without taps. The MIM of (b)
@@ -349,22 +322,11 @@ can be placed over M3, M4 or other devices, as long as its edges do not
 straddle diffusion, poly, li, met1 or an n-well edge.
 
 The following table gives the signed transfer error (error_signed_pct,
-whose magnitude is hold.error_pct) and the leakage into G as the bench
-reports it (g_leak_pa), at 10 uA.
+whose magnitude is hold.error_pct) and the drift rate of G as the bench
+reports it (g_drift_uv_ms), at 10 uA, from ``make cap-comparison``. Its
+first comment names the commit.
 
-=========  ======  =========  =========  =========  ========  ========  ========
-Condition  Hold    Error (a)  Error (b)  Error (c)  Leak (a)  Leak (b)  Leak (c)
-=========  ======  =========  =========  =========  ========  ========  ========
-tt, 27 C   100 us  +0.076 %   +0.076 %   +0.074 %   -2.44 pA  -2.44 pA  -3.26 pA
-tt, 27 C   1 ms    -0.404 %   -0.405 %   -0.570 %   -2.60 pA  -2.61 pA  -3.48 pA
-tt, 27 C   5 ms    -2.556 %   -2.562 %   -3.460 %   -2.60 pA  -2.61 pA  -3.48 pA
-tt, 85 C   100 us  -0.007 %   -0.007 %   -0.025 %   -4.49 pA  -4.44 pA  -6.01 pA
-tt, 85 C   1 ms    -0.761 %   -0.752 %   -1.033 %   -4.65 pA  -4.60 pA  -6.22 pA
-tt, 85 C   5 ms    -4.151 %   -4.106 %   -5.588 %   -4.64 pA  -4.59 pA  -6.20 pA
-ff, 85 C   100 us  -0.124 %   -0.126 %   -0.159 %   -5.40 pA  -5.50 pA  -7.24 pA
-ff, 85 C   1 ms    -1.009 %   -1.029 %   -1.346 %   -5.45 pA  -5.56 pA  -7.29 pA
-ff, 85 C   5 ms    -5.004 %   -5.107 %   -6.726 %   -5.43 pA  -5.54 pA  -7.26 pA
-=========  ======  =========  =========  =========  ========  ========  ========
+.. include:: records/cap_comparison.rst
 
 The bench converts the drift of G into g_leak_pa with CG = 7 pF. The
 probes give about 5.4 pF on G with a support capacitor and 4.0 pF
@@ -401,20 +363,12 @@ once at each crossing of the specification's ranges: slow and cold (ss,
 1.62 V, -20 C, high R and C), fast and hot at low supply (ff, 1.62 V,
 85 C, low R and C), and passives against transistors (ss devices with low
 R and C, ff devices with high R and C). The following table gives the
-worst figure over the four crossings from ``make crossings`` at commit
-c642b36, on the extracted blocks except for the headroom bench, which
-runs on the schematic. The design notes (note 13) give each crossing.
+worst figure over the four crossings from ``make crossings``, on the
+extracted blocks except for the headroom bench, which runs on the
+schematic. The table's first comment names the commit. The design notes
+(note 13) give each crossing.
 
-==============================  ========  ===========  =================
-Figure                          Bench     Worst        Limit
-==============================  ========  ===========  =================
-Transfer error, 10 uA, 100 us   hold      0.439 %      at most 2 %
-Absolute error, 1 uA, 100 us    hold      3.93 nA      at most 40 nA
-Track settling to 0.5 %, 1 uA   track     12 us        at most 20 us
-Channel pulse error             channel   18.4 nA      at most 100 nA
-Least saturation margin, 11 uA  headroom  94.7 mV      at least 50 mV
-Static supply, zero input       static    90.6 nA      at most 100 nA
-==============================  ========  ===========  =================
+.. include:: records/crossings.rst
 
 Every row is met at every crossing.
 
@@ -439,33 +393,17 @@ again after the bias change of design note 16, which touches no device
 on G. These long holds are records, and no row judges them. Section 5
 gives the model's transfer error against hold time up to 10 ms at every
 corner. The following table gives the
-currents in pA, with the extracted device names in parentheses. Currents
-out of G are negative.
+currents in pA from ``make leakage``, by extracted device name, terminal
+and path (junction or channel), and the table's first comment names the
+commit. The last row is CG at the track point times the drift of G.
+Currents out of G are negative.
 
-==============================  ================  ==========  ==========  ==========  ==========
-Device                          Terminal          27 C, 1 pS  85 C, 1 pS  27 C, 1 fS  85 C, 1 fS
-==============================  ================  ==========  ==========  ==========  ==========
-Track switch (x7)               drain, junction   -0.681      -0.952      -0.0011     -0.181
-Track switch (x7)               drain, channel    <0.001      <0.001      <0.001      <0.001
-Dummy, shared diffusion (x33)   drain, junction   -0.682      -1.043      -0.0013     -0.272
-Dummy, own diffusion (x33)      source, junction  -0.683      -1.796      -0.0030     -1.024
-Dummy (x33)                     drain, channel    <0.001      -0.015      <0.001      -0.015
-Dummy (x33)                     source, channel   <0.001      0.015       <0.001      0.015
-M3, M4, support capacitor       gate              not         not         not         not
-                                                  modelled    modelled    modelled    modelled
-Sum of the devices                                -2.05       -3.79       -0.0054     -1.48
-7 pF times dV(G)/dt                               -2.56       -4.96       0.004       -1.93
-==============================  ================  ==========  ==========  ==========  ==========
+.. include:: records/leakage.rst
 
 The following table gives the transfer error after the 5 ms hold at
-10 uA from the same run.
+10 uA from the same run of ``make leakage``, with the same first comment.
 
-===========  ==========  ==========
-Temperature  gmin 1 pS   gmin 1 fS
-===========  ==========  ==========
-27 C         2.47 %      0.16 %
-85 C         4.45 %      1.67 %
-===========  ==========  ==========
+.. include:: records/leakage_hold.rst
 
 G touches two drawn n+ diffusions, the one that the switch and its dummy
 share (0.29 um2) and the dummy's own (0.13 um2). Magic extracts the shared
@@ -495,25 +433,13 @@ out, because it is nearly the same at the sample and in the LED window
 that follows within a millisecond. The second run holds the read phase,
 with G held at its tracked value through a noiseless 1 Tohm source, and
 gives the current noise that reaches OUT during the LED pulse. The
-following table gives both from ``make noise`` at commit 3e2d6b7, on the
-extracted blocks. G is the sampled noise on G (uV rms) and Held the
-error of one held sample (nA rms). The next four columns give the OUT
-current noise density in read (pA/rtHz), and Total the OUT current noise
-from 10 Hz to 1 MHz (nA rms).
+following table gives both from ``make noise``, on the extracted blocks,
+and its first comment names the commit. G is the sampled noise on G
+(uV rms) and Held the error of one held sample (nA rms). The next four
+columns give the OUT current noise density in read (pA/rtHz), and Total
+the OUT current noise from 10 Hz to 1 MHz (nA rms).
 
-======  =====  ====  =====  ======  =====  ======  =======  =====
-Corner  Input  G     Held   100 Hz  1 kHz  10 kHz  100 kHz  Total
-======  =====  ====  =====  ======  =====  ======  =======  =====
-tt      1 uA   62.7  1.10   20.1    9.8    7.4     2.7      2.0
-tt      5 uA   64.5  5.23   28.0    12.5   8.4     3.1      2.4
-tt      10 uA  68.1  9.75   41.2    17.2   10.1    3.8      3.0
-ss      1 uA   55.9  1.15   17.5    8.0    5.8     2.3      1.7
-ss      5 uA   57.9  5.41   28.8    12.0   7.0     2.9      2.2
-ss      10 uA  61.6  10.00  45.8    18.3   9.2     3.7      3.0
-ff      1 uA   68.7  1.07   22.9    11.9   9.5     3.3      2.5
-ff      5 uA   71.1  5.02   29.1    14.1   10.4    3.7      2.8
-ff      10 uA  74.8  9.43   39.8    17.9   11.8    4.3      3.3
-======  =====  ====  =====  ======  =====  ======  =======  =====
+.. include:: records/noise.rst
 
 The sampled noise on G is 56 to 75 uV rms, about twice the kT/C of CG
 (28 uV for 5.3 pF), because the noise of M2, M3 and the switch reaches G

@@ -96,18 +96,20 @@ its routed result is timed at the slow and fast Liberty corners, with:
     make flow
 
 The records that are too long for CI are make targets, each printing its
-table:
+table. Each writes the tables that the datasheet includes as generated
+reStructuredText, whose first comment names the target, the program, the
+commit and whether the tree was clean:
 
-| Target | Record |
-|---|---|
-| `make cap-comparison` | support pfet pair against an equal cap_mim_m3_1 and against none, schematic |
-| `make crossings` | each block's shortest bench at the crossings of the ranges |
-| `make leakage` | each device's current into G and the 5 ms hold, extracted core |
-| `make headroom` | saturation margins and the X3 dump current in track, schematic |
-| `make layout-png` | doc/memory_core_layout.png from the GDS |
-| `make noise` | noise estimate from .noise, sampled on G in track and at OUT in read, extracted blocks |
-| `make channel-plot` | doc/channel_waveform.png from a channel run at tt |
-| `make model-records` | the model bench at the five corners, then the model's transfer error against held current and hold time, tables and plots in doc/records/ |
+| Target | Record | Generated table |
+|---|---|---|
+| `make cap-comparison` | support pfet pair against an equal cap_mim_m3_1 and against none, schematic | doc/records/cap_capacitance.rst, cap_area.rst, cap_comparison.rst |
+| `make crossings` | each block's shortest bench at the crossings of the ranges | doc/records/crossings.rst |
+| `make leakage` | each device's current into G and the 5 ms hold, extracted core | doc/records/leakage.rst, leakage_hold.rst |
+| `make headroom` | saturation margins and the X3 dump current in track, schematic | doc/records/headroom.rst |
+| `make layout-png` | doc/memory_core_layout.png from the GDS | |
+| `make noise` | noise estimate from .noise, sampled on G in track and at OUT in read, extracted blocks | doc/records/noise.rst |
+| `make channel-plot` | doc/channel_waveform.png from a channel run at tt | |
+| `make model-records` | the model bench at the five corners, then the model's transfer error against held current and hold time, tables and plots in doc/records/ | doc/records/model_parameters.rst |
 
 The plots of `make model-records` and `make channel-plot` need matplotlib,
 which CI does not install, because no check uses them.
@@ -121,7 +123,7 @@ which CI does not install, because no check uses them.
 | rtl/ | phase_sequencer.sv and its make rules |
 | flow/ | the sequencer's ORFS configuration, its SDC and the run script |
 | benches/ | ngspice benches (hold, track, channel, pattern, overload, static, headroom, noise, support_cap) and their includes |
-| scripts/ | the model bench (model.py), the measurement program (measure.py), and the record and plot programs with their make rules |
+| scripts/ | the model bench (model.py), the measurement program (measure.py), the record and plot programs with their make rules, the writers of the generated tables (results.py for the CI run, sim_records.py for the noise and headroom runs, record_tables.py shared by the rest) |
 | signoff/ | both sign-off configurations, the copied limits and the open items |
 | model/ | the real-number model of the memory and its hold testbench |
 | tests/ | measurement tests, the Icarus test, the co-simulation deck and planted faults |
