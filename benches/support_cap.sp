@@ -17,7 +17,7 @@ VREAD  READ_S 0 0
 * included, as a check on the cgg probes.
 EREP   GREP_S 0 xdut.xcore.g 0 1
 VREP   GREP_S GREP dc 0 ac 1
-XREP   VDD GREP VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=4 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XREP   VDD GREP VDD VDD sky130_fd_pr__pfet_01v8 w=17 l=7 ad=4.93 as=4.93 pd=34.58 ps=34.58
 
 .control
 op
@@ -26,13 +26,13 @@ print vsg_mv
 
 * Device probes
 * Each needs the schematic, since extraction renumbers devices.
-let cs1_cgg_ff = 1e15 * @m.xdut.xcore.xmemory.xcs1.msky130_fd_pr__pfet_01v8[cgg]
-let cs2_cgg_ff = 1e15 * @m.xdut.xcore.xmemory.xcs2.msky130_fd_pr__pfet_01v8[cgg]
+let cs1_cgg_ff = 1e15 * @m.xdut.xcore.xmemory.xcs_1.msky130_fd_pr__pfet_01v8[cgg]
+let cs2_cgg_ff = 1e15 * @m.xdut.xcore.xmemory.xcs_2.msky130_fd_pr__pfet_01v8[cgg]
 let support_cgg_ff = cs1_cgg_ff + cs2_cgg_ff
 print cs1_cgg_ff cs2_cgg_ff support_cgg_ff
 
-let m3_cgg_ff = 1e15 * (@m.xdut.xcore.xmemory.xm3a.msky130_fd_pr__pfet_01v8[cgg] + @m.xdut.xcore.xmemory.xm3b.msky130_fd_pr__pfet_01v8[cgg] + @m.xdut.xcore.xmemory.xm3c.msky130_fd_pr__pfet_01v8[cgg] + @m.xdut.xcore.xmemory.xm3d.msky130_fd_pr__pfet_01v8[cgg])
-let m4_cgg_ff = 1e15 * (@m.xdut.xcore.xoutput.xm4a.msky130_fd_pr__pfet_01v8[cgg] + @m.xdut.xcore.xoutput.xm4b.msky130_fd_pr__pfet_01v8[cgg] + @m.xdut.xcore.xoutput.xm4c.msky130_fd_pr__pfet_01v8[cgg] + @m.xdut.xcore.xoutput.xm4d.msky130_fd_pr__pfet_01v8[cgg])
+let m3_cgg_ff = 1e15 * (@m.xdut.xcore.xmemory.xm3_1.msky130_fd_pr__pfet_01v8[cgg] + @m.xdut.xcore.xmemory.xm3_2.msky130_fd_pr__pfet_01v8[cgg] + @m.xdut.xcore.xmemory.xm3_3.msky130_fd_pr__pfet_01v8[cgg] + @m.xdut.xcore.xmemory.xm3_4.msky130_fd_pr__pfet_01v8[cgg])
+let m4_cgg_ff = 1e15 * (@m.xdut.xcore.xoutput.xm4_1.msky130_fd_pr__pfet_01v8[cgg] + @m.xdut.xcore.xoutput.xm4_2.msky130_fd_pr__pfet_01v8[cgg] + @m.xdut.xcore.xoutput.xm4_3.msky130_fd_pr__pfet_01v8[cgg] + @m.xdut.xcore.xoutput.xm4_4.msky130_fd_pr__pfet_01v8[cgg])
 print m3_cgg_ff m4_cgg_ff
 
 * Replica check

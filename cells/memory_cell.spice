@@ -4,30 +4,32 @@
 .subckt memory_cell G X3 DUMP VCASP TRACK TRACK_B READ VDD VSS
 
 * Memory transistor
-* Four repeated 28/4 units (448 um2) near Vov = 0.1 V. Units are separate
+* Four repeated 49/7 units (1372 um2) near Vov = 0.1 V, the area that
+* brings the held-current spread near 0.35 % at 10 uA. Units are separate
 * instances so that each draws its own threshold in mismatch runs.
-XM3A  S3 G VDD VDD sky130_fd_pr__pfet_01v8 w=28 l=4 ad=8.12 as=8.12 pd=56.58 ps=56.58
-XM3B  S3 G VDD VDD sky130_fd_pr__pfet_01v8 w=28 l=4 ad=8.12 as=8.12 pd=56.58 ps=56.58
-XM3C  S3 G VDD VDD sky130_fd_pr__pfet_01v8 w=28 l=4 ad=8.12 as=8.12 pd=56.58 ps=56.58
-XM3D  S3 G VDD VDD sky130_fd_pr__pfet_01v8 w=28 l=4 ad=8.12 as=8.12 pd=56.58 ps=56.58
+XM3_1  S3 G VDD VDD sky130_fd_pr__pfet_01v8 w=49 l=7 ad=14.21 as=14.21 pd=98.58 ps=98.58
+XM3_2  S3 G VDD VDD sky130_fd_pr__pfet_01v8 w=49 l=7 ad=14.21 as=14.21 pd=98.58 ps=98.58
+XM3_3  S3 G VDD VDD sky130_fd_pr__pfet_01v8 w=49 l=7 ad=14.21 as=14.21 pd=98.58 ps=98.58
+XM3_4  S3 G VDD VDD sky130_fd_pr__pfet_01v8 w=49 l=7 ad=14.21 as=14.21 pd=98.58 ps=98.58
 
 * Cascode
 * Low threshold so that VCASP stays above 0.3 V at 1.62 V and -20 C.
-XM3K  X3 VCASP S3 VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM3C_1 X3 VCASP S3 VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * Support capacitor
 * Same device and length as M3, so it sits at the Vsg of a device of its
-* own threshold and stays inverted whenever M3 conducts.
-XCS1  VDD G VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=4 ad=8.7 as=8.7 pd=60.58 ps=60.58
-XCS2  VDD G VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=4 ad=8.7 as=8.7 pd=60.58 ps=60.58
+* own threshold and stays inverted whenever M3 conducts. Two 17/7 units
+* keep about the 240 um2 that it had at a length of 4 um.
+XCS_1  VDD G VDD VDD sky130_fd_pr__pfet_01v8 w=17 l=7 ad=4.93 as=4.93 pd=34.58 ps=34.58
+XCS_2  VDD G VDD VDD sky130_fd_pr__pfet_01v8 w=17 l=7 ad=4.93 as=4.93 pd=34.58 ps=34.58
 
 * Track switch and dummy
 * The half-size dummy, shorted on G and driven by TRACK_B, takes back the
 * channel charge that the switch leaves on G at the sampling edge.
-XST   X3 TRACK G VSS   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSD   G TRACK_B G VSS  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XST    X3 TRACK G VSS   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSD    G TRACK_B G VSS  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * Dump switch of X3
 * Closes with READ so that M3 keeps conducting, into DUMP, while M4 reads.
-XSX   X3 READ DUMP VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSX    X3 READ DUMP VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends memory_cell

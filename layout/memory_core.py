@@ -11,6 +11,10 @@ start("memory_core")
 # ----------------------------------------------------------------------------
 # Floor plan
 # ----------------------------------------------------------------------------
+UNIT_W   = 49                # M3 and M4 units
+UNIT_L   = 7
+CS_W     = 17                # support capacitor units, at M3's length
+MAIN_L   = 2                 # M1 and M2 units, 20 um wide
 GAP      = 0.7               # between islands, so that implants stay 0.38 apart
 MAIN_Y   = 1.6               # M1 and M2
 CASC_Y   = MAIN_Y + 22.1     # M1C and M2C
@@ -18,26 +22,34 @@ CASC_T   = CASC_Y + 20
 TRACK_Y  = CASC_T + 3.8      # track switch, with M3C and M4C beside it
 CASP_Y   = TRACK_Y + 0.25
 PMOS_Y   = CASC_T + 6.3      # M3 and M4 array, support capacitor
-PMOS_T   = PMOS_Y + 28
-ARRAY_X  = lefts([5.0] + [9.5] * 5 + [5.0], [GAP] + [1.0] * 4 + [GAP])
-EDGE     = ARRAY_X[-1] + 5.0
+PMOS_T   = PMOS_Y + UNIT_W
+CS_SPAN  = 1.0 + UNIT_L
+PAIR     = 1.5 + 2 * UNIT_L
+ARRAY_X  = lefts([CS_SPAN] + [PAIR] * 5 + [CS_SPAN], [GAP] + [1.0] * 4 + [GAP])
+EDGE     = ARRAY_X[-1] + CS_SPAN
+MAIN_X   = lefts([1.5 + 2 * MAIN_L] * 5, GAP)
+MAIN_TAP = -MAIN_X[0] + 0.65 # p-tap columns beside the mirror rows
+CASC_TAP = 6.6               # and beside the cascode row, for latch-up
 SIDE_TAP = EDGE + 0.475      # n-tap columns beside the array
 NWELL_X  = EDGE + 0.86
 LEFT     = -NWELL_X
 RIGHT    = NWELL_X + 0.5     # VDD drop to the switch well
 X3_X     = -0.8
-SWITCH_X = 10.0
+SWITCH_X = 19.0
 SWITCH_Y = 31.0
-DIODE_X  = 18.0
+DIODE_X  = 27.0
+TAP_END  = DIODE_X + 4.5
 
 # ----------------------------------------------------------------------------
-# M1 and M2, A B B A with end dummies
+# M1 and M2, A B B A B A A B with end dummies
 # ----------------------------------------------------------------------------
-x = lefts([3.5] * 3, GAP)
+x = MAIN_X
 main = [
-    mos(Frame(x[0], MAIN_Y), 20, 1, ["VSS", "VSS", "N1"], ["low"] * 2, "n", dummies=[0]),
-    mos(Frame(x[1], MAIN_Y), 20, 1, ["N2", "VSS", "N2"], ["low"] * 2, "n"),
-    mos(Frame(x[2], MAIN_Y), 20, 1, ["N1", "VSS", "VSS"], ["low"] * 2, "n", dummies=[1]),
+    mos(Frame(x[0], MAIN_Y), 20, MAIN_L, ["VSS", "VSS", "N1"], ["low"] * 2, "n", dummies=[0]),
+    mos(Frame(x[1], MAIN_Y), 20, MAIN_L, ["N2", "VSS", "N2"], ["low"] * 2, "n"),
+    mos(Frame(x[2], MAIN_Y), 20, MAIN_L, ["N1", "VSS", "N2"], ["low"] * 2, "n"),
+    mos(Frame(x[3], MAIN_Y), 20, MAIN_L, ["N1", "VSS", "N1"], ["low"] * 2, "n"),
+    mos(Frame(x[4], MAIN_Y), 20, MAIN_L, ["N2", "VSS", "VSS"], ["low"] * 2, "n", dummies=[1]),
 ]
 main_nets = merged(main)
 in_gate = main[0][1][1]
@@ -84,21 +96,21 @@ box("li", -0.165, y + 0.165, 0.64, y + 0.335)
 box("mcon", -0.085, y + 0.165, 0.085, y + 0.335)
 
 # ----------------------------------------------------------------------------
-# M3 and M4, A B B A / B A A B, dummies and support capacitor
+# M3 and M4, A B B A B A A B, dummies and support capacitor
 # ----------------------------------------------------------------------------
 x = ARRAY_X
 array = [
-    mos(Frame(x[0], PMOS_Y), 30, 4, ["VDD", "VDD"], ["low"], "p"),
-    mos(Frame(x[1], PMOS_Y), 28, 4, ["VDD", "VDD", "S3"], ["low"] * 2, "p", dummies=[0]),
-    mos(Frame(x[2], PMOS_Y), 28, 4, ["S4", "VDD", "S4"], ["low"] * 2, "p"),
-    mos(Frame(x[3], PMOS_Y), 28, 4, ["S3", "VDD", "S4"], ["low"] * 2, "p"),
-    mos(Frame(x[4], PMOS_Y), 28, 4, ["S3", "VDD", "S3"], ["low"] * 2, "p"),
-    mos(Frame(x[5], PMOS_Y), 28, 4, ["S4", "VDD", "VDD"], ["low"] * 2, "p", dummies=[1]),
-    mos(Frame(x[6], PMOS_Y), 30, 4, ["VDD", "VDD"], ["low"], "p"),
+    mos(Frame(x[0], PMOS_Y), CS_W, UNIT_L, ["VDD", "VDD"], ["low"], "p"),
+    mos(Frame(x[1], PMOS_Y), UNIT_W, UNIT_L, ["VDD", "VDD", "S3"], ["low"] * 2, "p", dummies=[0]),
+    mos(Frame(x[2], PMOS_Y), UNIT_W, UNIT_L, ["S4", "VDD", "S4"], ["low"] * 2, "p"),
+    mos(Frame(x[3], PMOS_Y), UNIT_W, UNIT_L, ["S3", "VDD", "S4"], ["low"] * 2, "p"),
+    mos(Frame(x[4], PMOS_Y), UNIT_W, UNIT_L, ["S3", "VDD", "S3"], ["low"] * 2, "p"),
+    mos(Frame(x[5], PMOS_Y), UNIT_W, UNIT_L, ["S4", "VDD", "VDD"], ["low"] * 2, "p", dummies=[1]),
+    mos(Frame(x[6], PMOS_Y), CS_W, UNIT_L, ["VDD", "VDD"], ["low"], "p"),
 ]
 array_nets = merged(array)
 array_taps = [round(x[i] - 0.5, 3) for i in range(2, 6)]
-g_first, g_last = x[0] + 0.5, x[6] + 4.5
+g_first, g_last = x[0] + 0.5, x[6] + 0.5 + UNIT_L
 
 # ----------------------------------------------------------------------------
 # M3C and M4C, mirrored about the axis
@@ -143,27 +155,30 @@ tap(-SIDE_TAP - 0.205, PMOS_T + 2.27, SIDE_TAP + 0.205, PMOS_T + 2.68, "n")
 for side in (-1, 1):
     tap(side * (SIDE_TAP - 0.205), PMOS_Y, side * (SIDE_TAP + 0.205), PMOS_T + 1.8, "n")
     box("nsdm", side * (SIDE_TAP - 0.33), PMOS_T + 1.675, side * (SIDE_TAP + 0.33), PMOS_T + 2.805)
-    vline("met1", side * SIDE_TAP, PMOS_T + 1.5, PMOS_T + 2.5)
-    tap(side * 6.395, MAIN_Y - 0.3, side * 6.805, CASC_T + 0.2, "p")
+    vline("met1", side * SIDE_TAP, PMOS_T + 1.0, PMOS_T + 2.5)
+    tap(side * (MAIN_TAP - 0.205), MAIN_Y - 0.3, side * (MAIN_TAP + 0.205), CASC_T + 0.2, "p")
+    tap(side * (CASC_TAP - 0.205), CASC_Y - 0.3, side * (CASC_TAP + 0.205), CASC_T + 0.2, "p")
 for x in array_taps:
     tap(x - 0.205, PMOS_Y, x + 0.205, PMOS_T, "n")
 tap(SWITCH_X - 0.58, SWITCH_Y + 2.8, SWITCH_X - 0.17, SWITCH_Y + 6.8, "n")
-tap(-7.0, 0.2, 22.5, 0.61, "p")
-tap(-7.0, CASC_T + 0.9, 22.5, CASC_T + 1.31, "p")
+tap(-MAIN_TAP - 0.4, 0.2, TAP_END, 0.61, "p")
+tap(-MAIN_TAP - 0.4, CASC_T + 0.9, TAP_END, CASC_T + 1.31, "p")
 tap(SWITCH_X - 0.4, SWITCH_Y - 2.8, SWITCH_X + 5.2, SWITCH_Y - 2.39, "p")
 
 # ----------------------------------------------------------------------------
 # VSS
 # ----------------------------------------------------------------------------
 VSS_Y = MAIN_Y + 10
-for x in (-6.6, 6.6):
+for x in (-MAIN_TAP, MAIN_TAP):
     vline("met1", x, 0.3, CASC_T + 1.2)
     via1(x, VSS_Y)
+for x in (-CASC_TAP, CASC_TAP):
+    vline("met1", x, CASC_Y, CASC_T + 1.2)
 for x in (main_nets["VSS"][0], main_nets["VSS"][-1]):
     vline("met1", x, 0.3, MAIN_Y + 1.0)
 for x in main_nets["VSS"]:
     via1(x, VSS_Y)
-hline("met2", VSS_Y, -6.6, 6.6)
+hline("met2", VSS_Y, -MAIN_TAP, MAIN_TAP)
 for x in (casc_nets["VSS"][0], casc_nets["VSS"][-1]) + tuple(diode[0]["VSS"]):
     vline("met1", x, CASC_T - 1.0, CASC_T + 1.2)
 
@@ -176,7 +191,7 @@ hline("met2", SWITCH_VSS, SWITCH_X + 2.0, diode[0]["VSS"][-1])
 # ----------------------------------------------------------------------------
 # VDD
 # ----------------------------------------------------------------------------
-VDD_Y = PMOS_Y + 14
+VDD_Y = PMOS_Y + CS_W / 2
 SWITCH_VDD = SWITCH_Y + 5.9
 for x in array_nets["VDD"] + array_taps + [-SIDE_TAP, SIDE_TAP]:
     via1(x, VDD_Y)
@@ -191,15 +206,16 @@ hline("met2", SWITCH_VDD, SWITCH_X - 0.375, RIGHT)
 # IN and VCASN
 # ----------------------------------------------------------------------------
 IN_Y = CASC_Y + 6
-box("met1", in_gate - 0.5, MAIN_Y - 0.45, main[2][1][0] + 0.5, MAIN_Y - 0.22)
+IN_X = -7.5
+box("met1", in_gate - 0.5, MAIN_Y - 0.45, main[-1][1][0] + 0.5, MAIN_Y - 0.22)
 via1(in_gate, MAIN_Y - 0.335)
-hline("met2", MAIN_Y - 0.335, LEFT, in_gate)
-via2(-7.5, MAIN_Y - 0.335)
-vline("met3", -7.5, MAIN_Y - 0.335, IN_Y, 0.4)
-via2(-7.5, IN_Y)
+hline("met2", MAIN_Y - 0.335, LEFT, IN_X)
+via2(IN_X, MAIN_Y - 0.335)
+vline("met3", IN_X, MAIN_Y - 0.335, IN_Y, 0.4)
+via2(IN_X, IN_Y)
 for x in casc_nets["IN"]:
     via1(x, IN_Y)
-hline("met2", IN_Y, -7.5, casc_nets["IN"][-1])
+hline("met2", IN_Y, IN_X, casc_nets["IN"][-1])
 
 box("met1", vcasn_gate - 0.25, CASC_T + 0.22, casc[3][1][0] + 0.25, CASC_T + 0.45)
 via1(vcasn_gate, CASC_T + 0.335)
@@ -216,7 +232,11 @@ for net, level in (("N1", N1_Y), ("N2", N2_Y)):
         via1(x, level)
     for x in casc_nets[net]:
         vline("met1", x, level - 0.16, CASC_Y + 1.0)
-        via1(x, level)
+        near = [place for place in main_nets[net] if abs(place - x) < 0.5]
+        if near:
+            box("met1", min(x, *near) - 0.16, level - 0.16, max(x, *near) + 0.16, level + 0.16)
+        else:
+            via1(x, level)
     places = main_nets[net] + casc_nets[net]
     hline("met2", level, min(places), max(places))
 
@@ -295,14 +315,14 @@ vline("met3", X3_DROP, X3_LINE, CASC_T + 1.1, 0.4)
 via2(X3_DROP, X3_LINE)
 for x in switch_n[0]["X3"]:
     via1(x, X3_LINE)
-hline("met2", X3_LINE, switch["X3"][0], X3_DROP)
+hline("met2", X3_LINE, X3_DROP, max(switch["X3"]))
 
 via1(Y_DROP, CASP_Y + 0.25)
 via2(Y_DROP, CASP_Y + 0.25)
 vline("met3", Y_DROP, Y_LINE, CASP_Y + 0.25, 0.4)
 via2(Y_DROP, Y_LINE)
 via1(switch["Y"][0], Y_LINE)
-hline("met2", Y_LINE, switch["Y"][0], Y_DROP)
+hline("met2", Y_LINE, Y_DROP, switch["Y"][0])
 
 via1(casc_nets["D2"][0], D2_LINE)
 via1(switch["D2"][0], D2_LINE)
@@ -320,7 +340,7 @@ hline("met2", DUMP_LINE, switch["DUMP"][0], diode[0]["DUMP"][-1])
 # ----------------------------------------------------------------------------
 # The NMOS strip's heads face down and the PMOS strip's face up. Each side
 # has its own pair of lines, joined by met3 running down to the cell's edge.
-read_x, read_b_x = 16.0, 16.8
+read_x, read_b_x = SWITCH_X + 6.0, SWITCH_X + 6.8
 gates_n, gates_p = switch_n[1], switch_p[1]
 head_n, head_p = SWITCH_Y - 0.22, SWITCH_Y + 6.8 + 0.22
 lines = (
