@@ -309,3 +309,20 @@ strips left the right-hand VSS column of the decoupling device XCN
 unconnected. The pitch is now 1.3 um, the PMOS row is spaced 0.65 um
 diffusion to diffusion, and both VSS columns of XCN are strapped to the
 top taps. DRC and LVS then pass for all three cells.
+
+N Resized core failed its first DRC and LVS
+===========================================
+
+The first drawing of the resized core (M1 and M2 in eight 20/2 units,
+M3 and M4 in eight 49/7 units) failed ``signoff run
+signoff/memory_core.toml --only drc,lvs``. LVS counted 10 nfet_01v8
+groups against 6, because the IN gate strap still ended at the third
+strip of the old mirror row and left the gates of the added units open.
+DRC found the main and cascode N1 vias 0.3 um apart (via.2, 0.17 um),
+the side n-tap metal of the taller array 0.07 um from the VDD strap at
+its top corners (met1.2), and the cascode row more than 15 um from any
+p-tap once the tap columns moved out beside the wider mirror row (LU.2).
+The strap now reaches the last strip, a cascode column next to a main
+column of its own net joins it in metal 1 without a second via, the
+strap overlaps the tap metal, and a p-tap column was added on each side
+of the cascode row. DRC and LVS then pass for all three cells.
