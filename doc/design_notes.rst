@@ -326,3 +326,18 @@ The strap now reaches the last strip, a cascode column next to a main
 column of its own net joins it in metal 1 without a second via, the
 strap overlaps the tap metal, and a p-tap column was added on each side
 of the cascode row. DRC and LVS then pass for all three cells.
+
+N Channel missed its three-sigma row before the resizing
+========================================================
+
+With M3 and M4 at four 28/4 units each and M1 and M2 at two 20/1 units
+each, the channel bench on 30 mismatch seeds at tt (``signoff sim
+signoff/ambient_memory.toml channel --corner tt --samples 30``,
+extracted blocks) gave a signed pulse error of 5.0 nA mean and 40.5 nA
+sigma, 126.6 nA at three sigma against 100 nA. Nearly all of the
+spread came from M3 and M4 (33.8 nA of the 33.4 nA on the schematic)
+and 14.0 nA from M1 and M2. M3 and M4 now have four 49/7 units each
+(three times the area at the same W/L, so Vov and gm/Id are unchanged)
+and M1 and M2 four 20/2 units each (four times the area). The same run
+on the redrawn core gives 6.7 nA mean and 16.8 nA sigma, 57.0 nA at
+three sigma.
