@@ -379,3 +379,35 @@ of 0.6 uA would add about 12 %. The target is left open for the plan's
 owner. The runs were ``signoff sim signoff/ambient_memory.toml noise
 --corner tt`` with ``--at iin=5e-6``, then with ``--at keep=0`` at
 ``iin=5e-6`` and at ``iin=6.49e-6``.
+
+N Resized core failed its first DRC and LVS
+===========================================
+
+The first drawing of the resized core (M1 and M2 in eight 20/2 units,
+M3 and M4 in eight 49/7 units) failed ``signoff run
+signoff/memory_core.toml --only drc,lvs``. LVS counted 10 nfet_01v8
+groups against 6, because the IN gate strap still ended at the third
+strip of the old mirror row and left the gates of the added units open.
+DRC found the main and cascode N1 vias 0.3 um apart (via.2, 0.17 um),
+the side n-tap metal of the taller array 0.07 um from the VDD strap at
+its top corners (met1.2), and the cascode row more than 15 um from any
+p-tap once the tap columns moved out beside the wider mirror row (LU.2).
+The strap now reaches the last strip, a cascode column next to a main
+column of its own net joins it in metal 1 without a second via, the
+strap overlaps the tap metal, and a p-tap column was added on each side
+of the cascode row. DRC and LVS then pass for all three cells.
+
+N Channel missed its three-sigma row before the resizing
+========================================================
+
+With M3 and M4 at four 28/4 units each and M1 and M2 at two 20/1 units
+each, the channel bench on 30 mismatch seeds at tt (``signoff sim
+signoff/ambient_memory.toml channel --corner tt --samples 30``,
+extracted blocks) gave a signed pulse error of 5.0 nA mean and 40.5 nA
+sigma, 126.6 nA at three sigma against 100 nA. Nearly all of the
+spread came from M3 and M4 (33.8 nA of the 33.4 nA on the schematic)
+and 14.0 nA from M1 and M2. M3 and M4 now have four 49/7 units each
+(three times the area at the same W/L, so Vov and gm/Id are unchanged)
+and M1 and M2 four 20/2 units each (four times the area). The same run
+on the redrawn core gives 6.7 nA mean and 16.8 nA sigma, 57.0 nA at
+three sigma.
