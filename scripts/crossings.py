@@ -62,14 +62,23 @@ CHECKS = [
     Check("headroom", "cascode_bias", "headroom", "11 uA", "least_margin_mv"),
     Check("channel", "switch_drivers, phase_sequencer", "channel", "5 uA and 1 uA",
           "pulse_error_na", "channel_output"),
+    Check("channel_dark", "cascode_bias, phase_sequencer", "channel_dark",
+          "darkness against 5 uA", "charge_error_pct", "channel_dark"),
+    Check("channel_darkstep", "cascode_bias, phase_sequencer", "channel_darkstep",
+          "5 uA to darkness", "step_error_na", "channel_darkstep"),
+    Check("keepalive_change", "cascode_bias, switch_drivers", "keepalive_change",
+          "1 uA, low to high and back", "pulse_error_na", "keepalive_change"),
 ]
 # Figure of each check in the datasheet's table
-LABELS = {"hold_10u": "Transfer error, 10 uA, 100 us",
-          "hold_1u":  "Absolute error, 1 uA, 100 us",
-          "track":    "Track settling to 0.5 %, 1 uA",
-          "static":   "Static supply, zero input",
-          "headroom": "Least saturation margin, 11 uA",
-          "channel":  "Channel pulse error"}
+LABELS = {"hold_10u":         "Transfer error, 10 uA, 100 us",
+          "hold_1u":          "Absolute error, 1 uA, 100 us",
+          "track":            "Track settling to 0.5 %, 1 uA",
+          "static":           "Static supply, zero input",
+          "headroom":         "Least saturation margin, 11 uA",
+          "channel":          "Channel pulse error",
+          "channel_dark":     "Pulse charge in darkness against 5 uA",
+          "channel_darkstep": "Pulse after the ambient falls to darkness",
+          "keepalive_change": "Pulses after a keep-alive change"}
 MARGINS = [f"{device}_margin_{phase}_mv" for device in ("m2", "m2c", "m3", "m3c", "m4", "m4c")
            for phase in ("track", "read")]
 

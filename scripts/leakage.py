@@ -15,6 +15,7 @@ from record_tables import TableError, provenance, replace_files, rst_text, signi
 ROOT       = Path(__file__).resolve().parents[1]
 NET        = "g"
 CORE       = "memory_core"
+BLOCKS     = ("cascode_bias", "switch_drivers")
 TERMINALS  = ("drain", "gate", "source", "body")
 DEVICE     = re.compile(r"sky130_fd_pr__[np]fet_01v8(_lvt|_hvt)?", re.IGNORECASE)
 FIGURE     = re.compile(r"^(\w+)\s*=\s*(\S+)")
@@ -51,6 +52,25 @@ def core_lines(path):
             if words and words[0].lower() == ".ends":
                 return lines
     raise LeakageError(f"{path}: no complete .subckt {CORE}")
+
+
+def block_files(paths):
+    found = {}
+    for path in paths:
+        try:
+            text = Path(path).read_text()
+        except OSError as error:
+            raise LeakageError(f"{path}: {error.strerror or error}") from None
+        for line in text.splitlines():
+            words = line.split()
+            if words[:2] and words[0].lower() == ".subckt" and words[1].lower() in BLOCKS:
+                if words[1].lower() in found:
+                    raise LeakageError(f"{path}: a second .subckt {words[1]}")
+                found[words[1].lower()] = Path(path).resolve()
+    missing = [block for block in BLOCKS if block not in found]
+    if missing:
+        raise LeakageError(f"no .subckt {', '.join(missing)} in {', '.join(map(str, paths))}")
+    return sorted(set(found.values()))
 
 
 def devices_on_g(lines):
@@ -155,8 +175,9 @@ def measures(table, groups, wiring, run, temperature, gmin):
     return lines
 
 
-def write_deck(netlist, output):
+def write_deck(netlist, blocks, output):
     core = core_lines(netlist)
+    includes = block_files(blocks)
     table = rows(devices_on_g(core))
     try:
         statements = model.core_statements("\n".join(core), netlist)
@@ -172,10 +193,10 @@ def write_deck(netlist, output):
 
     saves = sorted({name for row in table for name in row["probes"]})
     deck = [
-        f"* leakage: currents into G and the 5 ms hold of 10 uA, {Path(netlist).name}",
+        f"* leakage: currents into G and the 5 ms hold of 10 uA, "
+        f"{', '.join(path.name for path in [Path(netlist), *includes])}",
         f".lib {kit} tt",
-        f".include {ROOT / 'cells/cascode_bias.spice'}",
-        f".include {ROOT / 'cells/switch_drivers.spice'}",
+        *(f".include {path}" for path in includes),
         *core,
         *without_includes("cells/ambient_memory.spice"),
         *without_includes("benches/fixture.inc"),
@@ -215,8 +236,9 @@ def condition(temperature, gmin):
     return f"{temperature} C, {siemens}"
 
 
-def report(netlist, log, rst=None, hold_rst=None):
+def report(netlist, blocks, log, rst=None, hold_rst=None):
     table = rows(devices_on_g(core_lines(netlist)))
+    block_files(blocks)
     figures = read_figures(log)
     runs = [run for run, _, _ in RUNS]
 
@@ -241,7 +263,7 @@ def report(netlist, log, rst=None, hold_rst=None):
             sums[run] += value
         body.append((label, [f"{value:.4g}" for value in values]))
 
-    print(f"Currents into G (pA) on {netlist}")
+    print(f"Currents into G (pA) on {netlist} with {', '.join(map(str, blocks))}")
     line("", [f"{temperature} C" for _, temperature, _ in RUNS])
     line("gmin (S)", [f"{gmin:g}" for _, _, gmin in RUNS])
     line(f"{'device':<24}{'terminal':<10}current", [])
@@ -266,7 +288,7 @@ def report(netlist, log, rst=None, hold_rst=None):
         return
     commit, clean = tree_state()
     comment = provenance("leakage", "scripts/leakage.py report", commit, clean,
-                         f"{log} on {netlist}")
+                         f"{log} on {', '.join(map(str, [netlist, *blocks]))}")
     currents = []
     for index, row in enumerate(table):
         cells = (["not modelled"] * len(runs) if row["expression"] is None else
@@ -302,18 +324,22 @@ def main(argv=None):
     deck = commands.add_parser("deck", help="write the ngspice deck")
     deck.add_argument("netlist")
     deck.add_argument("output")
+    deck.add_argument("--blocks", nargs="+", required=True,
+                      help="netlists of cascode_bias and switch_drivers")
     table = commands.add_parser("report", help="print the table from the ngspice log")
     table.add_argument("netlist")
     table.add_argument("log")
+    table.add_argument("--blocks", nargs="+", required=True,
+                       help="netlists of cascode_bias and switch_drivers, as in the deck")
     table.add_argument("--rst", help="currents into G as a table for the datasheet")
     table.add_argument("--hold-rst", help="transfer error after the hold, as a table")
     args = parser.parse_args(argv)
 
     try:
         if args.command == "deck":
-            write_deck(args.netlist, args.output)
+            write_deck(args.netlist, args.blocks, args.output)
         else:
-            report(args.netlist, args.log, args.rst, args.hold_rst)
+            report(args.netlist, args.blocks, args.log, args.rst, args.hold_rst)
     except (LeakageError, TableError) as error:
         print(f"leakage.py {args.command}: {error}", file=sys.stderr)
         return 1

@@ -14,16 +14,19 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import crossings  # noqa: E402
 
 TABLE = """\
-==============================  ========  =======  ===================  =======================  ======
-Figure                          Bench     Worst    Where                Limit                    Status
-==============================  ========  =======  ===================  =======================  ======
-Transfer error, 10 uA, 100 us   hold      0.439 %  ss                   at most 2 %              met
-Absolute error, 1 uA, 100 us    hold      3.93 nA  ss                   at most 40 nA            met
-Track settling to 0.5 %, 1 uA   track     12.0 us  ss                   at most 20 us            met
-Static supply, zero input       static    90.6 nA  ff\\_lowvdd           at most 100 nA           met
-Least saturation margin, 11 uA  headroom  94.7 mV  ss m2\\_margin\\_read  at least 50 mV (review)  met
-Channel pulse error             channel   18.4 nA  ss                   at most 100 nA           met
-==============================  ========  =======  ===================  =======================  ======
+=========================================  =================  =======  ===================  =======================  ======
+Figure                                     Bench              Worst    Where                Limit                    Status
+=========================================  =================  =======  ===================  =======================  ======
+Transfer error, 10 uA, 100 us              hold               0.439 %  ss                   at most 2 %              met
+Absolute error, 1 uA, 100 us               hold               3.93 nA  ss                   at most 40 nA            met
+Track settling to 0.5 %, 1 uA              track              12.0 us  ss                   at most 20 us            met
+Static supply, zero input                  static             90.6 nA  ff\\_lowvdd           at most 100 nA           met
+Least saturation margin, 11 uA             headroom           94.7 mV  ss m2\\_margin\\_read  at least 50 mV (review)  met
+Channel pulse error                        channel            18.4 nA  ss                   at most 100 nA           met
+Pulse charge in darkness against 5 uA      channel\\_dark      0.610 %  ss\\_lowrc            at most 1 %              met
+Pulse after the ambient falls to darkness  channel\\_darkstep  33.9 nA  ff\\_highrc           at most 100 nA           met
+Pulses after a keep-alive change           keepalive\\_change  30.2 nA  ff\\_lowvdd           at most 100 nA           met
+=========================================  =================  =======  ===================  =======================  ======
 """
 
 
@@ -65,6 +68,30 @@ def test_missed_crossing_is_named(tmp_path, monkeypatch):
     assert code == 0
     assert cells(rst, "Track settling")[2:] == ["12.0 us", "ss", "at most 20 us",
                                                 "missed at ff\\_highrc"]
+
+
+def test_dark_rows_take_their_own_limits(tmp_path, monkeypatch):
+    text = (CASES / "crossings.log").read_text().replace(
+        "row channel_dark, met: 0.42 % (at most 1) at ss",
+        "row channel_dark, missed: 1.42 % (at most 1) at ss").replace(
+        "channel_dark ss: charge_error_pct=0.42,", "channel_dark ss: charge_error_pct=1.42,")
+    code, rst = record(tmp_path, monkeypatch, text)
+    assert code == 0
+    assert cells(rst, "Pulse charge in darkness")[2:] == ["1.42 %", "ss", "at most 1 %",
+                                                          "missed at ss"]
+    assert cells(rst, "Pulses after a keep-alive")[2:] == ["30.2 nA", "ff\\_lowvdd",
+                                                           "at most 100 nA", "met"]
+
+
+@pytest.mark.parametrize("damage", ["no step figure", "no row verdict"])
+def test_dark_step_without_figure_or_verdict_fails(tmp_path, monkeypatch, damage):
+    text = (CASES / "crossings.log").read_text()
+    text = {"no step figure": text.replace("step_error_na=20.5", "rise_error_na=20.5"),
+            "no row verdict": text.replace(
+                "row channel_darkstep, met: 20.5 nA (at most 100) at ss_lowrc\n", "")}[damage]
+    code, rst = record(tmp_path, monkeypatch, text)
+    assert code != 0
+    assert cells(rst, "Pulse after the ambient")[2:] == ["failed", "ss\\_lowrc", "failed"]
 
 
 @pytest.mark.parametrize("damage", ["garbled line", "missing run", "missing figure"])

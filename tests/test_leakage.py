@@ -31,10 +31,39 @@ Rw0 g g__1 2.1
 """
 
 
+BIAS = """\
+* cascode_bias, extracted
+.subckt cascode_bias IBIAS VCASN VCASP IN KEEP_B VDD VSS
+X0 VDD VCASP VCASP VDD sky130_fd_pr__pfet_01v8 ad=2 pd=9 as=2 ps=9 w=4 l=4
+.ends
+"""
+
+DRIVERS = """\
+* switch_drivers, extracted
+.subckt switch_drivers TRACK READ KEEP TRACK_S TRACK_B READ_S READ_B KEEP_S KEEP_B VDD VSS
+X0 TRACK_B TRACK VSS VSS sky130_fd_pr__nfet_01v8 ad=0.1 pd=1 as=0.1 ps=1 w=0.42 l=0.15
+.ends
+"""
+
+# Support pair, M3 behind its cascode and the track switch, and M4
+DECK_CORE = CORE.replace("X0 VDD G S3 VDD", "X0 S3 G VDD VDD").replace(
+    "Cw0", "X4 VDD G VDD VDD sky130_fd_pr__pfet_01v8 ad=15 pd=61 as=15 ps=61 w=30 l=7\n"
+           "X5 S4 G VDD VDD sky130_fd_pr__pfet_01v8 ad=7 pd=28.5 as=14 ps=57 w=49 l=7\n"
+           "X6 S3 VCASP x3 VDD sky130_fd_pr__pfet_01v8 ad=10 pd=41 as=10 ps=41 w=20 l=0.5\n"
+           "Cw0")
+
+
 def core_file(tmp_path, text=CORE):
     path = tmp_path / "memory_core.spice"
     path.write_text(text)
     return path
+
+
+def block_files(tmp_path, bias=BIAS, drivers=DRIVERS):
+    paths = [tmp_path / "cascode_bias.spice", tmp_path / "switch_drivers.spice"]
+    for path, text in zip(paths, (bias, drivers)):
+        path.write_text(text)
+    return paths
 
 
 def log_file(tmp_path, currents, edit=lambda line: line):
@@ -86,7 +115,7 @@ def test_report_sums_the_devices(tmp_path, capsys):
     table = leakage.rows(leakage.devices_on_g(leakage.core_lines(path)))
     log = log_file(tmp_path, {1: -0.7, 2: -0.001, 3: -0.6, 4: 0.002, 5: -0.5, 6: -0.002})
 
-    code, out, _ = run(capsys, "report", path, log)
+    code, out, _ = run(capsys, "report", path, log, "--blocks", *block_files(tmp_path))
     assert code == 0
     assert len(table) == 7
     assert out.count("not modelled") == len(leakage.RUNS)
@@ -98,6 +127,56 @@ def test_report_sums_the_devices(tmp_path, capsys):
     assert slope[0].split()[2:] == ["-2"] * len(leakage.RUNS)
     balance = [line for line in out.splitlines() if line.startswith("CG that balances")]
     assert balance[0].split()[-len(leakage.RUNS):] == ["4.5"] * len(leakage.RUNS)
+
+
+# ----------------------------------------------------------------------------
+# Bias and drivers in the deck
+# ----------------------------------------------------------------------------
+def kit_root(tmp_path, monkeypatch):
+    kit = tmp_path / "pdk" / "sky130A/libs.tech/combined/sky130.lib.spice"
+    kit.parent.mkdir(parents=True)
+    kit.write_text("* kit\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+
+
+def test_deck_includes_the_given_blocks(tmp_path, capsys, monkeypatch):
+    kit_root(tmp_path, monkeypatch)
+    bias, drivers = block_files(tmp_path)
+    deck = tmp_path / "leakage.sp"
+    code, _, err = run(capsys, "deck", core_file(tmp_path, DECK_CORE), deck,
+                       "--blocks", drivers, bias)
+    assert code == 0, err
+    lines = deck.read_text().splitlines()
+    includes = [line.split()[1] for line in lines if line.lower().startswith(".include")]
+    assert includes == [str(bias.resolve()), str(drivers.resolve())]
+    assert "cascode_bias.spice, switch_drivers.spice" in lines[0]
+    assert not [line for line in lines if "cells/" in line]
+
+
+@pytest.mark.parametrize("damage", ["missing bias", "no drivers", "drivers twice", "absent file"])
+def test_deck_block_failures(tmp_path, capsys, monkeypatch, damage):
+    kit_root(tmp_path, monkeypatch)
+    bias, drivers = block_files(tmp_path)
+    copy = tmp_path / "copy.spice"
+    copy.write_text(DRIVERS)
+    blocks = {"missing bias": [drivers],
+              "no drivers": [bias],
+              "drivers twice": [bias, drivers, copy],
+              "absent file": [bias, tmp_path / "absent.spice"]}[damage]
+    deck = tmp_path / "leakage.sp"
+    code, _, err = run(capsys, "deck", core_file(tmp_path, DECK_CORE), deck, "--blocks", *blocks)
+    assert code != 0
+    assert err.strip()
+    assert not deck.exists()
+
+
+def test_report_needs_the_blocks(tmp_path, capsys):
+    path = core_file(tmp_path)
+    log = log_file(tmp_path, dict.fromkeys(range(1, 7), -0.1))
+    bias, _ = block_files(tmp_path)
+    code, out, err = run(capsys, "report", path, log, "--blocks", bias)
+    assert code != 0
+    assert "switch_drivers" in err
 
 
 # ----------------------------------------------------------------------------
@@ -122,7 +201,8 @@ def test_deck_failures(tmp_path, capsys, damage):
     path = core_file(tmp_path, text)
     if damage == "missing file":
         path = tmp_path / "absent.spice"
-    code, out, err = run(capsys, "deck", path, tmp_path / "leakage.sp")
+    code, out, err = run(capsys, "deck", path, tmp_path / "leakage.sp",
+                         "--blocks", *block_files(tmp_path))
     assert code != 0
     assert err.strip()
     assert not (tmp_path / "leakage.sp").exists()
@@ -140,7 +220,7 @@ def test_report_failures(tmp_path, capsys, damage):
         log = log_file(tmp_path, currents, lambda line: line.replace("-400.0", "nan"))
     else:
         log = log_file(tmp_path, currents, lambda line: "" if line.startswith("cg_pf_t27 ") else line)
-    code, out, err = run(capsys, "report", path, log)
+    code, out, err = run(capsys, "report", path, log, "--blocks", *block_files(tmp_path))
     assert code != 0
     assert err.strip()
 
@@ -183,7 +263,8 @@ def test_report_tables(tmp_path, capsys):
                                       for run, value in ERRORS.items()
                                       if line == f"error_pct_{run} = 2.5"), line))
     rst, hold = tmp_path / "leakage.rst", tmp_path / "leakage_hold.rst"
-    code, _, _ = run(capsys, "report", path, log, "--rst", rst, "--hold-rst", hold)
+    code, _, _ = run(capsys, "report", path, log, "--blocks", *block_files(tmp_path),
+                     "--rst", rst, "--hold-rst", hold)
     assert code == 0
     first = rst.read_text().splitlines()[0]
     assert first.startswith(".. Generated by make leakage (scripts/leakage.py report) from ")
@@ -205,7 +286,8 @@ def test_report_tables_fail_whole(tmp_path, capsys, damage):
         log.unlink()
     rst, hold = tmp_path / "leakage.rst", tmp_path / "leakage_hold.rst"
     rst.write_text("old table\n")
-    code, _, err = run(capsys, "report", path, log, "--rst", rst, "--hold-rst", hold)
+    code, _, err = run(capsys, "report", path, log, "--blocks", *block_files(tmp_path),
+                       "--rst", rst, "--hold-rst", hold)
     assert code != 0 and err.strip()
     assert rst.read_text() == "old table\n"
     assert not hold.exists()
