@@ -411,3 +411,20 @@ and 14.0 nA from M1 and M2. M3 and M4 now have four 49/7 units each
 and M1 and M2 four 20/2 units each (four times the area). The same run
 on the redrawn core gives 6.7 nA mean and 16.8 nA sigma, 57.0 nA at
 three sigma.
+
+N Read-phase hold point of G missed at ff
+=========================================
+
+``make noise`` at commit e05eafb (extracted blocks) put G in read 355,
+423 and 468 mV above its tracked value at ff and 1, 5 and 10 uA
+(read_g_error_mv), against at most 0.05 mV at tt and ss. M4 is then
+nearly off, and its gm from G to OUT reads 0.08 to 0.11 uS against 38 to
+140 uS for M3. A copy of the ff, 5 uA run deck in build/ with the hold
+points printed gave G at 0.097, 0.120, 0.163 and 0.378 V for VHOLD at
+g_track (0.987 V) plus 0, 0.5, 1 and 2 V. At ff and 85 C the current
+that pulls G down is far from linear in V(G), so the bench's two-point
+secant asks for 14.5 V on VHOLD and G lands at 1.41 V. The read-phase
+figures at ff in doc/records/noise.rst (the four densities, the total,
+and the PPG-band figures of the log) are therefore taken at a false
+operating point, while the sampled noise on G in track is not affected.
+The fix of the bench is left open.
