@@ -12,10 +12,14 @@ VREAD  READ_S 0 0
 
 * Hold of G for the read phase
 * ngspice's .noise runs about a DC point, where a floating G has no
-* voltage. A noiseless 1 Tohm source holds G at its tracked value, which
-* puts the pole of G below 0.1 Hz.
+* voltage. In read a source holds G at its tracked value through a
+* 1e12 H inductor, a short at DC, so the junction leakage on G can't pull
+* it off, and with CG it resonates near 0.04 Hz, below the PPG band. A
+* resistor in its place drops the leakage, which is volts through 1 Tohm
+* at ff and 85 C. RHOLD opens the branch in track.
 VHOLD  HOLD 0 0
-RHOLD  HOLD xdut.xcore.g 1e12 noisy=0
+RHOLD  HOLD HOLD_L 1e15 noisy=0
+LHOLD  HOLD_L xdut.xcore.g 1e12
 
 .csparam iin={iin}
 
@@ -39,7 +43,6 @@ print gm_us
 * The switch freezes the whole band of G at the sampling edge. Below
 * 1 kHz, the noise of M2 and M3 is nearly the same at the sample and in
 * the LED window 1 ms later, so it is left out of the sampled figure.
-alter VHOLD dc = $g_track
 noise v(xdut.xcore.g) IPD dec 20 1k 10g
 let g_noise_uv = 1e6 * onoise_total
 let held_noise_na = 1e-3 * $gm_us * g_noise_uv
@@ -61,30 +64,21 @@ alter VREAD dc = $vdd
 alter RNEXT noisy = 0
 
 * Hold point of G in read
-* ngspice's gmin across the junctions on G outweighs the 1 Tohm, so with
-* VHOLD at g_track, G settles hundreds of mV low. G follows VHOLD
-* linearly, so two points give the VHOLD that puts G at g_track.
-op
-set g_low = "$&v(xdut.xcore.g)"
-alter VHOLD dc = $g_track + 1
-op
-set g_high = "$&v(xdut.xcore.g)"
-let hold_v = $g_track + ($g_track - $g_low) / ($g_high - $g_low)
-set hold_v = "$&hold_v"
-alter VHOLD dc = $hold_v
+alter VHOLD dc = $g_track
+alter RHOLD resistance = 1
 op
 set g_read = "$&v(xdut.xcore.g)"
 set out_current = "$&i(VNEXT)"
 let read_g_error_mv = 1e3 * ($g_read - $g_track)
 print read_g_error_mv
 
-* gm of M4 from G to OUT, with G about 2 mV lower
-alter VHOLD dc = $hold_v - 2m / ($g_high - $g_low)
+* gm of M4 from G to OUT, with G 2 mV lower
+alter VHOLD dc = $g_track - 2m
 op
 let m4_gm_us = 1e6 * abs(i(VNEXT) - $out_current) / abs(v(xdut.xcore.g) - $g_read)
 set m4_gm_us = "$&m4_gm_us"
 print m4_gm_us
-alter VHOLD dc = $hold_v
+alter VHOLD dc = $g_track
 op
 noise v(OUT) IPD dec 1 100 100k
 setplot previous

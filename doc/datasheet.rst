@@ -19,13 +19,16 @@ LED is lit. In read, M2 is steered to OUT, where it sinks a copy of the
 whole photocurrent, while M4 sources the held ambient copy into the same
 node. M3 and M4 conduct in every phase, each into the DUMP diode when it
 is not in use, so their drains never move and the floating gate loses no
-charge to a device in triode.
+charge to a device in triode. A keep-alive current from the bias block
+flows into IN beside the photocurrent, so that M1 stays fast in
+darkness. The logic input KEEP selects about 1 uA or 6 nA of it (section
+3), and the memory takes it up with the ambient.
 
 The following sketch shows the signal path.
 
 ::
 
-   VPD -- photodiode (20 pF) --+-- IN <-- keep-alive (6 nA)
+   VPD -- photodiode (20 pF) --+-- IN <-- keep-alive (about 1 uA or 6 nA)
                                |
    input_mirror:  M1C, M1 as a cascoded diode on IN
                   M2 -- M2C -- D2 --[write]--> X3
@@ -35,8 +38,28 @@ The following sketch shows the signal path.
                   support pfet_01v8: gate on G, source, drain, well on VDD
    output_stage:  VDD -- M4 (G) -- M4C -- Y --[read]---> OUT --> next stage
                                           Y --[write]--> DUMP
-   cascode_bias:  IBIAS --> VCASN, VCASP, keep-alive
-   switch_drivers: inverters from TRACK and READ
+   cascode_bias:  IBIAS --> VCASN, VCASP, keep-alive (KEEP_B)
+   switch_drivers: inverters from TRACK, READ and KEEP
+
+Each device of the sketch is built from repeated units, each its own
+instance with its own mismatch draw, named X<device>_<n> (XM3_1 to
+XM3_4 for M3). A cascode takes the name of its device with C (M3C, with
+units XM3C_<n>). The following table gives the devices of the signal
+path.
+
+==============  ==========================  ===================================
+Device          Units                       Type
+==============  ==========================  ===================================
+M1, M2          four 20/2 each              nfet_01v8
+M1C, M2C        two 20/0.5 each             nfet_01v8
+M3, M4          four 49/7 each              pfet_01v8
+M3C, M4C        one 20/0.5 each             pfet_01v8_lvt
+Support (XCS)   two 17/7                    pfet_01v8
+Track switch    1/0.15 and a 0.5/0.15 dummy nfet_01v8
+Write, read     2/0.15 and 4/0.35           nfet_01v8_lvt and pfet_01v8_lvt
+Dumps, DUMP     2/0.15 and four 20/0.35     nfet_01v8_lvt
+Keep-alive      XKH 1/3, XKS 1/1, XPK 4/8   pfet_01v8_lvt, pfet_01v8
+==============  ==========================  ===================================
 
 2 Ports
 =======
@@ -53,6 +76,7 @@ OUT        output     to the next stage input near 0.9 V, open outside read
 IBIAS      input      50 nA reference current into the pin
 TRACK      input      track phase, 1.8 V logic, active high
 READ       input      read phase, 1.8 V logic, active high
+KEEP       input      keep-alive setting, 1.8 V logic: high about 1 uA, low 6 nA
 =========  =========  ==========================================================
 
 The sequencer ``phase_sequencer`` has the following ports.
@@ -101,6 +125,31 @@ flip-flop, a fraction of a nanosecond.
 The hold time of every figure is counted from the sampling edge, where
 the track switch drive crosses VDD/2.
 
+The keep-alive setting is chosen by the level of KEEP. High is the
+default and serves darkness, the usual state of a PPG sensor under skin
+contact. M1 then carries about 1 uA with no photocurrent, so the input
+node's time constant, CPD n UT over the current, stays under a
+microsecond, and a pulse's charge reaches OUT within the read window
+whatever the ambient. Low leaves the 6 nA of the first design, for use
+under an ambient of about 1 uA or more, where the photocurrent keeps the
+input fast by itself and the supply is about 4 uA lower. The static
+current of section 4 is given in the low setting. Every other figure of
+this datasheet is taken in the high setting.
+
+The keep-alive source XKH (pfet_01v8_lvt, 1/3) is mirrored from the
+VCASP diode in strong inversion, and its supply side is switched by XKS,
+so its gate stays on VCASP in both settings and a change of setting
+moves VCASP by about 5 mV only. In the low setting the switched branch
+carries a few picoamperes. The source gives 0.75 uA at sf, 1.30 uA at
+ss, 1.48 uA at tt, 1.53 uA at fs and 1.58 uA at ff (operating points of
+the schematic at zero photocurrent, design notes). The keep-alive flows
+in M1 to M4 with the photocurrent, so it is sampled and subtracted with
+the ambient, and the range of IN (0 to 11 uA) is photocurrent on top of
+it. KEEP should be changed while the LED is off, after read has fallen.
+The next sample then takes up the new keep-alive, and the first pulse
+after the change is held to the channel row's limit (row
+keepalive_change, section 4).
+
 The sequencer's self-checking bench (tests/rtl/phase_sequencer_tb.sv)
 drives the real-number model of section 5 with a 1 uA LED pulse over an
 ambient that steps through 1, 5, 2, 4, 11 and 0.1 uA. It checks that
@@ -139,47 +188,126 @@ nominal extraction.
 4 Electrical characteristics
 ============================
 
-The following table gives the worst figure of each row over its corners
-from the CI run of commit 12cad34 (``signoff run`` on
-signoff/memory_core.toml and signoff/ambient_memory.toml, both ending in
-SIGNOFF PASS). The source column says what each figure is simulated on.
-Extracted means the core, the cascode bias and the switch drivers, each
-drawn and extracted by Magic with capacitance only. The sign-off tool
-labels these netlists "configured" in the values file of
-ambient_memory.
+The figures of this section come from the CI run whose commit the
+included table names (``signoff run`` on signoff/memory_core.toml and
+signoff/ambient_memory.toml on a clean clone). The analog rows are
+simulated on the extracted blocks, which are the core, the cascode bias
+and the switch drivers, each drawn and extracted by Magic with
+capacitance only. The sign-off tool labels these netlists "configured"
+in the values file of ambient_memory. The following table gives what
+each row is simulated on and by which bench.
 
-==============================  ===========================  ==========  ==========  ==================  ========
-Figure                          Condition                    Worst       Limit       Source              Bench
-==============================  ===========================  ==========  ==========  ==================  ========
-Transfer error                  10 uA, 100 us, five corners  0.44 %      2 %         extracted           hold
-Absolute error                  1 uA, 100 us, 85 C, ss, ff   3.9 nA      40 nA       extracted           hold
-Transfer-error sigma            10 uA, tt, 30 seeds          0.66 %      1.0 %       extracted           hold
-Track settling to 0.5 %         1 uA, ss                     8 us        20 us       extracted           track
-Channel pulse error             5 uA + 1 uA, five corners    18.4 nA     100 nA      extracted, RTL      channel
-Pattern pulse error             1, 5, 2, 4 uA, tt            4.2 nA      100 nA      extracted, RTL      pattern
-Supply current                  10 uA, tt                    20.1 uA     60 uA       extracted           hold
-Pulse error after overload      50 uA, then 5 uA             16.8 nA     100 nA      extracted, RTL      overload
-Model against transistors       10 uA, 100 us, five corners  0.012 pp    0.5 pp      model, extracted    model
-Sequencer failed checks         702 checks, 88 LED windows   0           0           RTL, model          sequencer
-Unknown outputs after reset     three resets                 0           0           RTL, model          sequencer
-Sequencer slack, slow corner    setup and hold, 5 % derate   0.55 ns     at least 0  routed sky130hd     flow
-Sequencer slack, fast corner    setup and hold, 5 % derate   0.099 ns    at least 0  routed sky130hd     flow
-DRC violations, unrouted nets   routed sequencer             0           0           routed sky130hd     flow
-Transfer error (stretch)        10 uA, 1 ms, 85 C            1.07 %      2 %         extracted           hold
-Static current (stretch)        zero input, tt               88.2 nA     100 nA      extracted           static
-==============================  ===========================  ==========  ==========  ==================  ========
+==============================  ===========================  ==================  ================
+Row                             Condition                    Source              Bench
+==============================  ===========================  ==================  ================
+transfer_error                  10 uA, 100 us, five corners  extracted           hold
+absolute_error                  1 uA, 100 us, 85 C, ss, ff   extracted           hold
+transfer_sigma                  10 uA, tt, 30 seeds          extracted           hold
+track_settling                  1 uA, ss                     extracted           track
+channel_output                  5 uA + 1 uA, five corners    extracted, RTL      channel
+channel_pattern                 1, 5, 2, 4 uA, tt            extracted, RTL      pattern
+supply_current                  10 uA, tt                    extracted           hold
+model_agreement                 10 uA, 100 us, five corners  model, extracted    model
+sequencer_failures, _unknowns   Icarus bench                 RTL, model          sequencer
+flow_slack_slow, _fast          5 % derate                   routed sky130hd     flow
+flow_violations                 routed sequencer             routed sky130hd     flow
+transfer_error_1ms (stretch)    10 uA, 1 ms, 85 C            extracted           hold
+static_current (stretch)        zero input, tt, low setting  extracted           static
+overload_recovery               50 uA, then 5 uA             extracted, RTL      overload
+channel_dark                    0 and 5 uA, five corners     extracted, RTL      channel_dark
+channel_darkstep                5 uA to 0, five corners      extracted, RTL      channel_darkstep
+keepalive_change                1 uA, five corners           extracted, RTL      keepalive_change
+channel_three_sigma             5 uA + 1 uA, tt, 30 seeds    extracted, RTL      channel
+==============================  ===========================  ==================  ================
+
+The following tables are generated by ``make results`` from that run.
 
 .. include:: results.rst
 
-The sigma of 30 seeds is 0.66 %, against 0.48 % in the CI run of commit
-078f7f9. The circuit of the core did not change between them. The bias
-change of design note 16 added nine devices ahead of the core in the
-netlist, which changes every seed's draws of the core's devices (design
-notes, note 17).
+4.1 Input in darkness
+---------------------
+
+Three rows hold the channel to its job in darkness, all in the high
+keep-alive setting. channel_dark lights 1 uA pulses with led_en high for
+16 ticks (an LED window of about 11.5 us) in darkness and at 5 uA of
+ambient. The pulse charge is the charge of OUT over the read window less
+that of an equal window without a pulse at the same ambient, and the
+figure is the magnitude of Q(0) / Q(5) - 1 in %. The seeded shot noise
+is left out of this bench, because the runs with and without a pulse are
+cycles of one transient and the noise would not cancel between them.
+channel_darkstep lets the ambient fall from 5 uA to darkness between two
+cycles and takes the error of the next pulse by the channel row's
+definition, so a slow tail sampled as ambient would show there.
+keepalive_change changes KEEP from low to high and back in the LED-off
+windows at 1 uA of ambient, the least at which the low setting serves,
+and takes the worse error of the first pulse after each change.
+
+With the 6 nA of the first design, a pulse from darkness lost 17 % of
+its charge in a 15.5 us window and left up to 175 nA on OUT when read
+fell (review D1, extracted channel at tt). With the planted fault
+keep_select_inverted, which leaves the keep-alive low in the high
+setting, channel_dark reads 22.5 % at tt (design review, section 3).
+
+4.2 Mismatch of the channel
+---------------------------
+
+channel_three_sigma runs the channel bench on 30 fixed mismatch seeds at
+tt and judges the signed pulse error at its mean plus or minus three
+sigma. The held ambient spreads with M3 and M4, and the pulse gain with
+M1 and M2. A run with the mismatch of all other devices turned off
+(their threshold-mismatch multiplier set to 1e12 in a scratch copy of
+the schematic at commit 88be581, 30 seeds at tt) gave the following
+split of the first design's spread.
+
+=====================================  ======================  ==========================
+Mismatch left on                       Transfer sigma, 10 uA   Channel sigma, 5 uA
+=====================================  ======================  ==========================
+every device                           0.587 %                 33.4 nA
+M3 and M4                              0.587 %                 33.8 nA
+M1 and M2                              0.0025 %                14.0 nA
+every other device                     0.0079 %                0.83 nA
+=====================================  ======================  ==========================
+
+M3 and M4 were then tripled in area at the same W/L (four 49/7 units in
+place of four 28/4), which keeps Vov and gm/Id, and M1 and M2 were
+quadrupled (four 20/2 units in place of two 20/1). The following table
+gives what the resizing changed, from ``signoff sim`` runs of the model,
+hold and track benches on the extracted blocks, before at commit 88be581
+and after at commit e01b707 (the resized core, before the keep-alive
+input was added). CG is the model bench's measure at its operating
+point in track at 5 and 11 uA.
+
+=============================================  ================  ================
+Figure                                         Before            After
+=============================================  ================  ================
+Gate area of M3 and M4                         896 um2           2744 um2
+Gate area of M1 and M2                         80 um2            320 um2
+Gate area of the support capacitor             240 um2           238 um2
+Drawn area of memory_core                      5306 um2          10351 um2
+CG at tt, 5 and 11 uA                          5.08, 5.52 pF     12.88, 13.99 pF
+Track settling to 0.5 %, ss, 1 uA              8.0 us            10.0 us
+Drift of G over 100 us, tt, 85 C, 10 uA        -69.2 uV          -29.4 uV
+Drift of G over 100 us, ff, 85 C, 10 uA        -77.4 uV          -32.4 uV
+transfer_sigma                                 0.657 %           0.267 %
+channel_three_sigma                            126.6 nA          57.0 nA
+=============================================  ================  ================
+
+The keep-alive raises the held current of the channel bench from 5 uA
+to about 6.5 uA at tt, and the held spread with it, so the sign-off
+figure of channel_three_sigma in the table above is higher than the
+57.0 nA of the resized core alone. The mismatch draws also follow the
+netlist order (design notes, note 17), so any added device moves every
+seed's draws. The row is judged at tt. ``signoff sim`` of the channel
+bench with 30 seeds at the other corners, at commit a760e0a, gave
+58.3 nA at ff, 72.2 nA at sf, 73.1 nA at fs and 106.3 nA at ss, where the
+systematic error of the channel is largest. Those runs are records and
+gate nothing.
 
 The track bench also steps from a held 10 uA to 11 uA, where the loop
-is least damped. The overshoot of that step is 0.0018 % at ss in the
-same CI run. No row judges it. Section 10 gives the noise estimate.
+is least damped, and prints the overshoot of that step and of the
+steps to 1 uA (overshoot_to11u_pct and overshoot_pct). ``signoff sim``
+of the track bench at ss, at commit a760e0a, gives 0.77 % and 0.19 %.
+No row judges them. Section 10 gives the noise estimate.
 
 5 Real-number model
 ===================
@@ -486,15 +614,15 @@ table gives the arrangement of the core.
 ================  ==================================================================
 Group             Arrangement
 ================  ==================================================================
-M3, M4            eight 28/4 units in one row, A B B A B A A B with one shorted
+M3, M4            eight 49/7 units in one row, A B B A B A A B with one shorted
                   dummy at each end, in one n-well at VDD
-Support pair      XCS1 and XCS2 (30/4) at the two ends of the same row
+Support pair      XCS_1 and XCS_2 (17/7) at the two ends of the same row
 M3C, M4C          lengthwise under the row, mirrored about its axis
 G                 one 2.2 um strap on the axis, down to the track switch
 Track switch      the switch and its half-size dummy share their G-side
                   diffusion, so G touches two n+ diffusions
-M1, M2            four 20/1 units A B B A with end dummies, M1C and M2C above
-                  them in the same order
+M1, M2            eight 20/2 units A B B A B A A B with end dummies, M1C and
+                  M2C above them, p-tap columns beside both rows
 Switches, DUMP    at the lower right, away from G, with READ and READ_B on
                   met3 outside the mirror rows
 ================  ==================================================================
@@ -513,7 +641,7 @@ support capacitor cut the transfer error after 5 ms from 26.26 % to
 Item                       Published cell               This design, and why
 =========================  ===========================  ===========================================
 Supply, process            3.3 V, 0.35 um               1.62 to 1.98 V, SKY130 1.8 V devices
-Headroom                   M3/M4 mirror, no cascodes    four repeated 28/4 pfet_01v8 units near
+Headroom                   M3/M4 mirror, no cascodes    four repeated 49/7 pfet_01v8 units near
                                                         Vov = 0.1 V, since pfet_01v8 has a
                                                         threshold up to 1.14 V and G sits near
                                                         0.4 V at ss, -20 C; M2 and M2C in weak
@@ -539,7 +667,10 @@ Signal switches            single devices               lvt transmission gates f
                                                         lvt NMOS dump switches, since regular
                                                         devices at 0.9 V and 1.62 V sit in the
                                                         dead zone
-Input                      current source               photodiode with 20 pF, and a 6 nA
-                                                        keep-alive current so that IN does not
-                                                        collapse in darkness
+Input                      current source               photodiode with 20 pF, and a keep-alive
+                                                        current of about 1 uA (or 6 nA, by the KEEP
+                                                        input) so that IN stays fast in darkness
+Matching                   not stated                   M3 and M4 of 196 um2 a unit and M1 and M2
+                                                        of 40 um2, for a channel within 100 nA at
+                                                        three sigma of mismatch (section 4.2)
 =========================  ===========================  ===========================================

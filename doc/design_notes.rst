@@ -375,10 +375,14 @@ the same total current as 5 uA plus the 1.49 uA keep-alive at tt, gives
 6.65 nA rms. The held noise is the sampled noise on G (about 65 uV rms)
 times gm of M3, and gm follows the held current, so any keep-alive adds
 its share of the held current to the noise. Even the least keep-alive
-of 0.6 uA would add about 12 %. The target is left open for the plan's
-owner. The runs were ``signoff sim signoff/ambient_memory.toml noise
+of 0.6 uA would add about 12 %. The runs were ``signoff sim signoff/ambient_memory.toml noise
 --corner tt`` with ``--at iin=5e-6``, then with ``--at keep=0`` at
-``iin=5e-6`` and at ``iin=6.49e-6``.
+``iin=5e-6`` and at ``iin=6.49e-6``, on the core before its resizing.
+The resized core (note N, the channel at three sigma) nearly triples CG,
+which lowers the sampled noise on G from about 65 to 41 uV rms. The
+same run on it, in the high setting, gives 4.18 nA rms at tt and 5 uA,
+within the target (``make noise``, datasheet section 10), so the
+target is met by the resizing and not by a smaller keep-alive.
 
 N Resized core failed its first DRC and LVS
 ===========================================
@@ -427,4 +431,10 @@ secant asks for 14.5 V on VHOLD and G lands at 1.41 V. The read-phase
 figures at ff in doc/records/noise.rst (the four densities, the total,
 and the PPG-band figures of the log) are therefore taken at a false
 operating point, while the sampled noise on G in track is not affected.
-The fix of the bench is left open.
+The source now holds G through a 1e12 H inductor, which is a short at
+DC, so G sits exactly at its tracked value whatever the leakage, and
+which resonates with CG near 0.04 Hz, below the PPG band. A 1 ohm
+resistor in series is raised to 1e15 ohm in track to open the branch.
+``signoff sim`` of the noise bench at 5 uA then gives read_g_error_mv
+of 0 and gm of M4 of 101.7 uS at tt and 89.6 uS at ff, against 100.8 and
+88.8 uS for M3, and the tt figures are those of the previous bench.

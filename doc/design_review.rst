@@ -110,7 +110,8 @@ The following table lists the findings and their results.
      - Mismatch budget assumed one draw per device
      - tt, 10 uA, 30 seeds with m = 4: 1.04 % against 1.0 %
      - breaks a row
-     - M3 and M4 are four repeated 28/4 instances, no m anywhere
+     - M3 and M4 are four repeated instances each (28/4 in the first
+       cut, 49/7 since D3), no m anywhere
      - transfer_sigma row, 30 fixed seeds
      - Met. Sigma 0.51 %.
    * - R10
@@ -243,7 +244,142 @@ their results on the drawn blocks.
        margin is 94.7 mV (headroom bench at 1 and 11 uA, design notes,
        note 16).
 
-3 Planted faults
+3 Review of the signed-off channel
+==================================
+
+The signed-off design was read at its landing, with its netlists, its
+layout and extraction, and extra runs of the extracted channel with the
+sequencer in the loop. Every row was met. The following table lists the
+faults that no row saw, with their results on the design as it stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 18 22 8 22 25 25
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Result
+   * - D1
+     - The input is starved in darkness
+     - extracted channel at tt, darkness, 6 nA of keep-alive: a 1 uA
+       pulse loses 17 % of its charge in a 15.5 us LED window, OUT
+       carries 145 to 175 nA when read falls
+     - breaks a real user's use
+     - a keep-alive of about 1 uA (XKH, 1/3 pfet_01v8_lvt from VCASP,
+       switched on its supply side by XKS), selected by the new input
+       KEEP; the 6 nA stays as the low setting
+     - rows channel_dark, channel_darkstep and keepalive_change at every
+       corner; planted fault keep_select_inverted
+     - @@D1@@
+   * - D2
+     - The channel figure cannot see D1
+     - channel and pattern benches: 100 us LED windows at 1 uA or more
+       of ambient, the tail and the charge are invisible
+     - coverage
+     - the rows of D1, on the charge of the whole read window and on the
+       pulse after the ambient falls to darkness
+     - as D1
+     - @@D2@@
+   * - D3
+     - Mismatch is judged as a sigma alone, not on the channel
+     - tt, 5 uA, 30 seeds: 126.6 nA at three sigma against 100 nA
+       (extracted, before the resizing)
+     - yield
+     - the spread split by simulation (M3 and M4 give nearly all of the
+       held spread, M1 and M2 a 14 nA gain term), then M3 and M4 at four
+       49/7 units and M1 and M2 at four 20/2 units, core redrawn
+     - row channel_three_sigma, 30 seeds at tt; every existing row on
+       the extracted blocks
+     - @@D3@@
+   * - D4
+     - The README's main command fails on a fresh clone
+     - ``make channel`` on a fresh clone stops for want of the bias GDS
+     - breaks a new user's first step
+     - ``make channel`` builds the RTL and the GDS it needs
+     - .ci/run runs ``make channel`` on the clean checkout before any
+       other build step
+     - @@D4@@
+   * - D5
+     - Records predate the last design change, and CG is taken as 7 pF
+     - the leakage record took the bias and drivers from their schematics,
+       and g_leak_pa read about 25 % high
+     - stale figures
+     - the hold bench prints the drift of G as a rate, the leakage record
+       and the model take CG from their own operating point, the leakage
+       record simulates the extracted bias and drivers, and every record
+       writes a generated table that names its commit
+     - every record's make target (datasheet, sections 5 to 11)
+     - @@D5@@
+   * - D6
+     - Noise in the PPG band is not estimated
+     - M3's flicker noise frozen in each sample and M4's in read reach
+       OUT uncancelled
+     - figure missing
+     - the noise bench integrates the OUT noise from 0.5 to 10 Hz in
+       track and in read, stated as an estimate from .noise
+     - ``make noise``
+     - @@D6@@
+
+4 Review of the plan for darkness, yield and the pair
+=====================================================
+
+The plan for the input in darkness, the mismatch yield and the
+pseudo-differential pair was reviewed by hand against the requirement.
+The following table lists the findings that bear on the channel. The
+finding on the pair's figures is taken up with the pair, which is not
+built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 18 22 8 22 25 25
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Result
+   * - P1
+     - An active input cannot be stable, accurate and frugal at once
+     - a 5 mV input needs a loop gain near 40, and with 20 pF on IN a
+       stable loop at 11 uA needs about 39 uA of bias
+     - breaks targets
+     - no active input; the keep-alive raised near 1 uA instead
+     - row channel_dark at every corner
+     - @@P1@@
+   * - P2
+     - An active input's noise is captured in every held sample
+     - 100 nA of amplifier bias: about 16 nA rms a held sample at 5 uA
+     - breaks a real user's use
+     - as P1; the keep-alive adds only the noise of its own current
+     - ``make noise``, held noise at 5 uA within 10 % of 5.2 nA rms
+     - @@P2@@
+   * - P3
+     - The pulse-charge target failed for a reason outside the input
+     - held-ambient error of 18 nA over a 19 us read window: 2.1 % of the
+       pulse
+     - figure defined wrongly
+     - the pulse charge is the charge over the read window less that of
+       an equal window without a pulse at the same ambient, compared at
+       0 and 5 uA
+     - row channel_dark; known-answer tests of the charge measurement
+       (tests/test_measure.py)
+     - @@P3@@
+   * - P4
+     - The plan's yield sizing left out the M1/M2 gain spread
+     - M3 and M4 sized alone: 114 nA of systematic error plus three sigma
+     - breaks its own goal
+     - M1 and M2 enlarged four times as well, and the split of the
+       spread found by simulation first
+     - row channel_three_sigma
+     - as D3
+
+5 Planted faults
 ================
 
 Each planted fault is a patch in tests/faults/ that signoff applies to a
@@ -293,7 +429,7 @@ on 5.3 pF. No row can catch that slip, so the dead M4 unit was planted in
 its place. It moves the step that the model takes by a quarter of the
 current, which the transistors' error follows (R10).
 
-4 Runs
+6 Runs
 ======
 
 The results of sections 2 and 3 come from the CI run of commit 12cad34

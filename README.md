@@ -11,7 +11,7 @@ doc/datasheet.rst.
 ## Block diagram
 
 ```
- VPD -- photodiode (20 pF) --+-- IN <-- keep-alive (cascode_bias)
+ VPD -- photodiode (20 pF) --+-- IN <-- keep-alive, about 1 uA or 6 nA by KEEP
                              |
  input_mirror:  M1C, M1 cascoded diode;  M2 -- M2C -- D2 --[write]--> X3
                                                       D2 --[read]---> OUT
@@ -19,8 +19,8 @@ doc/datasheet.rst.
                 support pfet_01v8 on G, source, drain and well on VDD
  output_stage:  VDD -- M4 (G) -- M4C -- Y --[read]--> OUT --> next stage (0.9 V)
                                          Y --[write]--> DUMP (diode)
- cascode_bias:  IBIAS (50 nA) --> VCASN, VCASP, keep-alive (6 nA)
- switch_drivers: inverters from TRACK and READ
+ cascode_bias:  IBIAS (50 nA) --> VCASN, VCASP, keep-alive (switched by KEEP_B)
+ switch_drivers: inverters from TRACK, READ and KEEP
  phase_sequencer (rtl/): clk, rst_n, led_en --> track, read, led_on
 ```
 
@@ -122,9 +122,9 @@ which CI does not install, because no check uses them.
 | layout/ | the klayout.db scripts of the drawn core, bias and drivers, their drawing primitives (shapes.py), and the make rules |
 | rtl/ | phase_sequencer.sv and its make rules |
 | flow/ | the sequencer's ORFS configuration, its SDC and the run script |
-| benches/ | ngspice benches (hold, track, channel, pattern, overload, static, headroom, noise, support_cap) and their includes |
+| benches/ | ngspice benches (hold, track, channel, pattern, overload, channel_dark, channel_darkstep, keepalive_change, static, headroom, noise, support_cap) and their includes |
 | scripts/ | the model bench (model.py), the measurement program (measure.py), the record and plot programs with their make rules, the writers of the generated tables (results.py for the CI run, sim_records.py for the noise and headroom runs, record_tables.py shared by the rest) |
-| signoff/ | both sign-off configurations, the copied limits and the open items |
+| signoff/ | both sign-off configurations, the copied limits (with those of the two macros, which no configuration includes yet) and the open items |
 | model/ | the real-number model of the memory and its hold testbench |
-| tests/ | measurement tests, the Icarus test, the co-simulation deck and planted faults |
+| tests/ | tests of the measurement, record and results programs, the Icarus test, the co-simulation deck, planted faults (faults/) and the project's own small inputs (cases/) |
 | doc/ | datasheet, design review results, design notes, the layout picture, the channel waveform and the generated model records (records/) |
