@@ -350,16 +350,14 @@ and the signed transfer errors of the transistors and the model in %.
 .. include:: records/model_parameters.rst
 
 The split of the step into COPY_SHARE and INJECTION_V is a two-point
-fit, not a measured charge. INJECTION_V comes out negative at every
-corner and is largest in magnitude at sf, where COPY_SHARE is largest
-too. Their sum
-holds at 5 to 11 uA, where it is fitted.
+fit, not a measured charge, and only their sum is checked, at 5 to
+11 uA where it is fitted. INJECTION_V comes out negative at every corner
+and is largest in magnitude at sf, where COPY_SHARE is largest too.
 
 The planted circuit fault m4_unit_on_vdd leaves one of the four M4 units
-dead. ``signoff sim`` of the model bench at tt, on a copy of commit
-c642b36 with the fault's patch, gives a transistor error of 25.04 % and a
-model error of 25.04 %, against 0.091 % and 0.093 % without it (the
-table above), so the fault moves both by the same 24.95 points.
+dead, which moves the step that the model takes by a quarter of the
+current, and the transistors' error with it. The sign-off run catches
+it on transfer_error at every corner (design review, section 5).
 
 The following plots give the model's transfer error against hold time
 at 10 uA and against held current after 100 us, at each corner's
@@ -373,15 +371,13 @@ doc/records/.
    :width: 70 %
 
 Below 5 uA the model extrapolates its step and takes the leakage into G
-at 10 uA. At tt the hold bench on the extracted blocks (``signoff sim``
-at commit c642b36) gives -0.354 %, -0.081 % and
-+0.032 % at 0.1, 1 and 5 uA, against -0.051 %, -0.031 % and +0.039 % from
-the model, so below 1 uA the model reads the error up to 0.30 points low.
-The leakage out of G grows with V(G), which is highest at the lowest
-current (0.95 V at 0.1 uA against 0.68 V at 10 uA), because most of it is
-ngspice's gmin across the junctions on G (section 9). The model keeps
-one leakage current, so its records below 1 uA are optimistic by that
-much.
+at 10 uA. The leakage out of G grows with V(G), which is highest at the
+lowest current, because most of it is ngspice's gmin across the
+junctions on G (section 9). The model keeps one leakage current, so
+below 1 uA its records read the error low. The first design's hold
+bench gave -0.354 % at tt and 0.1 uA against -0.051 % from the model
+(``signoff sim`` at commit c642b36), and this was not rerun on the
+resized core.
 
 6 Input range and overload
 ==========================
@@ -401,37 +397,36 @@ first comment names the commit.
 
 .. include:: results_overload.rst
 
-At every corner the first pulse after the overload is within 1.6 nA of
-the pulse before it, so the channel recovers in one cycle. The project's
+The first pulse after the overload is close to the pulse before it at
+every corner, so the channel recovers in one cycle. The project's
 own row overload_recovery holds that pulse to the 100 nA of the channel
 row at every corner. The overloaded pulse itself is not specified.
 
 7 Support capacitor
 ===================
 
-The support capacitor on G is a pair of pfet_01v8 devices of 30/4 (XCS1,
-XCS2), with source, drain and well on VDD. It was compared in the hold
-bench with a sky130_fd_pr__cap_mim_m3_1 of equal capacitance in its
-place, and with no support capacitor. Every figure in this section comes
-from ``make cap-comparison`` at commit d945797, on the schematic, through
+The support capacitor on G is a pair of pfet_01v8 devices of 17/7
+(XCS_1, XCS_2), at M3's length, with source, drain and well on VDD. It
+was compared in the hold bench with a sky130_fd_pr__cap_mim_m3_1 of
+equal capacitance in its place, and with no support capacitor. Every
+figure in this section comes from ``make cap-comparison``, whose tables
+name their commit, on the schematic, through
 the generated configurations ambient_memory-support_designed,
 ambient_memory-support_mim and ambient_memory-support_none.
 
 The equal value is the pair's gate capacitance in track at tt and 10 uA,
-read as cgg of XCS1 and XCS2 from device probes at the operating point of
-the support_cap bench (the hold bench's fixture with the track phase
-held). It is 1380 fF at Vsg = 1.12 V. The AC gate current of a replica
-device biased at the same Vsg gives 694.5 fF a device, within 1 % of the
-probe. The following table gives the capacitance on G at the three
+read as cgg of XCS_1 and XCS_2 from device probes at the operating
+point of the support_cap bench (the hold bench's fixture with the track
+phase held), given in the first table below. The following table gives the capacitance on G at the three
 conditions of the comparison from ``make cap-comparison``, and its first
 comment names the commit. The MIM column follows the kit's capacitor
 corner, which is low at ff.
 
 .. include:: records/cap_capacitance.rst
 
-The MIM is one device of w = l = 26.12 um. The kit's model gives it
-2.0 fF/um2 of plate, with 0.15 um added to w and l for the edge, so it
-has 1380 fF at nominal. That model has no separate perimeter term (the
+The MIM is one square device sized to that value (the area table gives
+its side). The kit's model gives it 2.0 fF/um2 of plate, with 0.15 um
+added to w and l for the edge. That model has no separate perimeter term (the
 0.19 fF/um of the kit's linear R and C file would add 1.5 %). The MIM is
 placed between G and VDD, because the held quantity is the Vsg of M3 and
 M4, whose sources are on VDD. Referred to VSS, the MIM would pass about a
@@ -456,32 +451,24 @@ first comment names the commit.
 
 .. include:: records/cap_comparison.rst
 
-The bench converts the drift of G into g_leak_pa with CG = 7 pF. The
-probes give about 5.4 pF on G with a support capacitor and 4.0 pF
-without, so the true leakage is the same in all three options, about
-2.0 pA at tt, 27 C, 3.4 pA at tt, 85 C and 4.0 pA at ff, 85 C.
+The drift is a voltage rate, with no capacitance assumed. With a
+support capacitor the drift is about a tenth smaller than without,
+which is the share of the pair in the capacitance on G. The pair and the
+MIM hold within a few hundredths of a percentage point of each other
+everywhere, as their capacitances are close. The pair sits at M3's own
+Vsg, so its capacitance rises with the stored current and falls when
+hot, while the MIM follows the kit's capacitor corner and is low at ff.
 
-The pair and the MIM hold within 0.11 percentage points of each other
-everywhere, as their capacitances are within 8 % of each other. At tt,
-85 C the MIM holds slightly better (4.11 % against 4.15 % after 5 ms),
-because the pair's capacitance falls to 1312 fF as Vsg falls when hot.
-At ff, 85 C the pair holds better (5.00 % against 5.11 %), because the
-MIM is at the kit's low capacitance there. The pair sits at M3's own
-Vsg, so its capacitance rises with the stored current, from 1030 fF at 1
-uA to 1380 fF at 10 uA at tt.
-
-Over no support capacitor, the pair cuts the error after 5 ms from
-3.46 % to 2.56 % at tt, 27 C and from 6.73 % to 5.00 % at ff, 85 C. The
-factor of 1.34 to 1.35 is the ratio of the capacitance on G with and
-without it. The published cell gained a factor of 5.4 (26.26 % to
-4.88 % after 5 ms, section 12). The gain is smaller here because M3 and
-M4, four 28/4 units each for matching, already hold 4.0 pF on G.
-
-At the binding 100 us hold every option is within 0.2 %, and at the 1 ms
-stretch hold every option meets 2 % (1.35 % without support at ff, 85
-C). The sequencer ends the read phase after about 1000 ticks, so with
-the 1 MHz clock a hold never reaches 5 ms. The pair is kept, because it
-gives the MIM's hold in 240 um2 of gate against 682 um2 of plate.
+The published cell gained a factor of 5.4 from its support capacitor
+(26.26 % to 4.88 % after 5 ms, section 12). The gain is far smaller
+here, because M3 and M4, four 49/7 units each for matching, already put
+about 12 pF on G against the pair's 1.4 pF. At the binding 100 us hold
+and at the 1 ms stretch hold every option is well within 2 %. The
+sequencer ends the read phase after about 1000 ticks, so with the 1 MHz
+clock a hold never reaches 5 ms. The pair is kept, because it is the
+technique of this IP, it holds as well as the MIM in about a third of
+its area, and it adds capacitance where the droop is worst, at the
+highest stored current.
 
 8 Crossings
 ===========
@@ -498,7 +485,8 @@ schematic. The table's first comment names the commit. The design notes
 
 .. include:: records/crossings.rst
 
-Every row is met at every crossing.
+The table's last column gives each figure's status at its worst
+crossing.
 
 9 Long holds and leakage
 ========================
@@ -513,12 +501,10 @@ once with the default gmin and once with gmin at 1 fS, which leaves the
 diode current of the model.
 
 ``make leakage`` runs the hold bench at 10 uA with a 5 ms hold at tt,
-27 C and 85 C, on the netlist that ``signoff extract
-signoff/memory_core.toml memory_core`` writes at commit d945797, with
-the bias and drivers from their schematics, which were not drawn then. It
-averages each device's current into G over the hold. It was not run
-again after the bias change of design note 16, which touches no device
-on G. These long holds are records, and no row judges them. Section 5
+27 C and 85 C, on the netlists that ``signoff extract`` writes for the
+core, the bias and the drivers. It averages each device's current into
+G over the hold, and takes CG from the operating point in track. These
+long holds are records, and no row judges them. Section 5
 gives the model's transfer error against hold time up to 10 ms at every
 corner. The following table gives the
 currents in pA from ``make leakage``, by extracted device name, terminal
@@ -538,11 +524,11 @@ share (0.29 um2) and the dummy's own (0.13 um2). Magic extracts the shared
 one as a drain of each device and gives the dummy's source the whole
 junction of G again, so the netlist carries 0.71 um2 on three terminals,
 each with its own gmin. The simulated droop is therefore larger than the
-drawn junctions give, on the safe side. At 85 C with gmin at 1 fS the
-dummy's own terminal carries 1.02 pA of the 1.48 pA that the diodes
-draw. The device currents balance the drift of G for a CG of 5.3 to 5.6
-pF, so the 7 pF that the hold bench takes for g_leak_pa reads the
-leakage about 25 % high.
+drawn junctions give, on the safe side. The device currents balance CG
+times the drift of G in every run but the one at 27 C with gmin at 1 fS,
+where both are a few femtoamperes and within the solver's noise. The
+larger CG of the resized core, about 14 pF, more than halves the droop
+of the first design for the same leakage.
 
 10 Noise
 ========
@@ -559,22 +545,39 @@ the sampling edge, and gm of M3 (from two operating points 1 % apart)
 turns it into the rms error of one held sample. Noise below 1 kHz is left
 out, because it is nearly the same at the sample and in the LED window
 that follows within a millisecond. The second run holds the read phase,
-with G held at its tracked value through a noiseless 1 Tohm source, and
-gives the current noise that reaches OUT during the LED pulse. The
-following table gives both from ``make noise``, on the extracted blocks,
-and its first comment names the commit. G is the sampled noise on G
-(uV rms) and Held the error of one held sample (nA rms). The next four
-columns give the OUT current noise density in read (pA/rtHz), and Total
-the OUT current noise from 10 Hz to 1 MHz (nA rms).
+with G held at its tracked value by a source through a 1e12 H inductor,
+a short at DC that resonates with CG near 0.04 Hz, and gives the current
+noise that reaches OUT during the LED pulse.
+
+Below 1 kHz, and in the PPG band of 0.5 to 10 Hz above all, the noise
+is not cancelled by the sample and subtract. The flicker noise of M3 and
+M2 frozen on G at each sample reaches OUT through gm of M4, and the
+noise of M4 and M2 in read reaches OUT directly. The bench integrates
+the noise on G over 0.5 to 10 Hz in track, multiplies it by gm of M4,
+integrates the OUT noise over the same band in read, and sums the two as
+uncorrelated. The input mirror's low-frequency noise enters both phases
+and in the circuit largely cancels, so the sum is an upper estimate.
+
+The following table gives these figures from ``make noise``, on the
+extracted blocks in the high keep-alive setting, and its first comment
+names the commit. G is the sampled noise on G (uV rms) and Held the
+error of one held sample (nA rms). The next four columns give the OUT
+current noise density in read (pA/rtHz), and Total the OUT current noise
+from 10 Hz to 1 MHz (nA rms). Band G is the noise on G from 0.5 to 10 Hz
+(uV rms), and Band the OUT current noise in the PPG band (pA rms).
 
 .. include:: records/noise.rst
 
-The sampled noise on G is 56 to 75 uV rms, about twice the kT/C of CG
-(28 uV for 5.3 pF), because the noise of M2, M3 and the switch reaches G
-through the track loop. It costs about 0.1 % of the held current at every
-current, one sigma of a single sample, well within the channel's 100 nA.
-The read-phase noise is dominated by flicker noise below 10 kHz. Both
-figures are estimates, and no row judges them.
+The sampled noise on G is close to twice the kT/C of CG, because the
+noise of M2, M3 and the switch reaches G through the track loop. With
+the resized core CG is near 14 pF, which brings the held noise at 5 uA
+in the high setting below the 5.2 nA rms of the first design with the
+low one, although the keep-alive raises the held current to about
+6.5 uA (design notes). The held error is about 0.1 % of the held
+current at every current, one sigma of a single sample, well within the
+channel's 100 nA. The read-phase noise is dominated by flicker noise
+below 10 kHz, and the PPG band's noise at 5 uA is under a thousandth of
+the 1 uA pulse. All figures are estimates, and no row judges them.
 
 11 Layout
 =========

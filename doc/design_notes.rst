@@ -310,8 +310,8 @@ unconnected. The pitch is now 1.3 um, the PMOS row is spaced 0.65 um
 diffusion to diffusion, and both VSS columns of XCN are strapped to the
 top taps. DRC and LVS then pass for all three cells.
 
-N Read-phase noise at a false operating point of G
-==================================================
+19 Read-phase noise at a false operating point of G
+===================================================
 
 The read phase of benches/noise.sp held G at its tracked value through a
 noiseless 1 Tohm source. ngspice's gmin across the junctions on G is of
@@ -328,8 +328,8 @@ iin=5e-6``), the OUT current noise density in read rose from 28.0 to
 read-phase noise from 10 Hz to 1 MHz from 2.39 to 3.74 nA rms. The
 sampled noise on G in track did not change (held_noise_na 5.23 nA).
 
-N Switched keep-alive short at sf
-=================================
+20 Switched keep-alive short at sf
+==================================
 
 The first switched keep-alive source, a 1/4 pfet_01v8_lvt with its gate
 on VCASP, gave 0.57 uA at sf (1.62 V, 85 C) against the 0.6 uA below
@@ -340,8 +340,8 @@ photocurrent, from a scratch deck outside the project. The source is now
 fs and 1.58 uA at ff by the same runs. The switch XKS drops at most 30 mV,
 and in the low setting the branch carries 1.4 to 2.1 pA at tt, sf and ff.
 
-N Keep-alive switch head under the least metal area
-===================================================
+21 Keep-alive switch head under the least metal area
+====================================================
 
 The first drawing of XKS and XKH failed ``signoff run
 signoff/memory_core.toml --only drc,lvs`` on cascode_bias (m1.6 in
@@ -350,8 +350,8 @@ KLayout, met1.6 in Magic), because the met1 on the contact head of the
 that head, which also carries the KEEP_B label, clears the rule, and DRC
 and LVS then pass for all three cells.
 
-N Sequencer lost after a reset of the channel deck
-==================================================
+22 Sequencer lost after a reset of the channel deck
+===================================================
 
 The first channel_dark bench ran its pulsed and blank cases as four runs
 of one deck, with ``alterparam`` and ``reset`` between them. After each
@@ -364,10 +364,10 @@ two pulsed cycles in darkness and then the same at 5 uA, with the pulse
 switched per cycle by a source of its own. The seeded shot noise is
 left out of this bench, since it would not cancel between cycles.
 
-N Held noise above its target in the high setting
-=================================================
+23 Held noise above its target before the resizing
+==================================================
 
-The noise bench on the extracted blocks at tt and 5 uA gives a held
+The noise bench on the extracted blocks at tt and 5 uA gave a held
 noise of 6.64 nA rms in the high setting, 27 % above the 5.23 nA of the
 low setting, against the 10 % allowed for the darkness input. The excess
 is not the noise of the keep-alive source. The low setting at 6.49 uA,
@@ -378,14 +378,14 @@ its share of the held current to the noise. Even the least keep-alive
 of 0.6 uA would add about 12 %. The runs were ``signoff sim signoff/ambient_memory.toml noise
 --corner tt`` with ``--at iin=5e-6``, then with ``--at keep=0`` at
 ``iin=5e-6`` and at ``iin=6.49e-6``, on the core before its resizing.
-The resized core (note N, the channel at three sigma) nearly triples CG,
+The resized core (note 25) nearly triples CG,
 which lowers the sampled noise on G from about 65 to 41 uV rms. The
 same run on it, in the high setting, gives 4.18 nA rms at tt and 5 uA,
 within the target (``make noise``, datasheet section 10), so the
 target is met by the resizing and not by a smaller keep-alive.
 
-N Resized core failed its first DRC and LVS
-===========================================
+24 Resized core failed its first DRC and LVS
+============================================
 
 The first drawing of the resized core (M1 and M2 in eight 20/2 units,
 M3 and M4 in eight 49/7 units) failed ``signoff run
@@ -401,8 +401,8 @@ column of its own net joins it in metal 1 without a second via, the
 strap overlaps the tap metal, and a p-tap column was added on each side
 of the cascode row. DRC and LVS then pass for all three cells.
 
-N Channel missed its three-sigma row before the resizing
-========================================================
+25 Channel missed its three-sigma row before the resizing
+=========================================================
 
 With M3 and M4 at four 28/4 units each and M1 and M2 at two 20/1 units
 each, the channel bench on 30 mismatch seeds at tt (``signoff sim
@@ -416,8 +416,8 @@ and M1 and M2 four 20/2 units each (four times the area). The same run
 on the redrawn core gives 6.7 nA mean and 16.8 nA sigma, 57.0 nA at
 three sigma.
 
-N Read-phase hold point of G missed at ff
-=========================================
+26 Read-phase hold point of G missed at ff
+==========================================
 
 ``make noise`` at commit e05eafb (extracted blocks) put G in read 355,
 423 and 468 mV above its tracked value at ff and 1, 5 and 10 uA

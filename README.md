@@ -104,7 +104,7 @@ commit and whether the tree was clean:
 |---|---|---|
 | `make cap-comparison` | support pfet pair against an equal cap_mim_m3_1 and against none, schematic | doc/records/cap_capacitance.rst, cap_area.rst, cap_comparison.rst |
 | `make crossings` | each block's shortest bench at the crossings of the ranges | doc/records/crossings.rst |
-| `make leakage` | each device's current into G and the 5 ms hold, extracted core | doc/records/leakage.rst, leakage_hold.rst |
+| `make leakage` | each device's current into G and the 5 ms hold, extracted core, bias and drivers | doc/records/leakage.rst, leakage_hold.rst |
 | `make headroom` | saturation margins and the X3 dump current in track, schematic | doc/records/headroom.rst |
 | `make layout-png` | doc/memory_core_layout.png from the GDS | |
 | `make noise` | noise estimate from .noise, sampled on G in track and at OUT in read, extracted blocks | doc/records/noise.rst |
