@@ -13,6 +13,8 @@ import tempfile
 import tomllib
 from pathlib import Path
 
+from record_tables import TableError, rst_table
+
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from record_tables import significant  # noqa: E402
 
@@ -24,7 +26,6 @@ END         = "<!-- results: end -->"
 LEAD_IN     = {"memory_core": "The core's own configuration:",
                "ambient_memory": "The whole memory:"}
 SEPARATOR   = re.compile(r"^\|(?:\s*:?-+:?\s*\|)+$")
-RST_SPECIAL = re.compile(r"([\\`*|_])")
 
 VALUES      = "build/signoff/ambient_memory/spec/values.csv"
 VALUE_LINE  = ["row", "where", "value", "unit", "netlist"]
@@ -194,21 +195,6 @@ def markdown(tables, commit, clean):
     return lines
 
 
-def rst_cell(text):
-    return RST_SPECIAL.sub(r"\\\1", text)
-
-
-def rst_table(rows, columns=COLUMNS):
-    body = [columns] + [[rst_cell(cell) for cell in row] for row in rows]
-    widths = [max(len(row[column]) for row in body) for column in range(len(columns))]
-    rule = "  ".join("=" * width for width in widths)
-
-    def line(row):
-        return "  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip()
-
-    return [rule, line(body[0]), rule, *(line(row) for row in body[1:]), rule]
-
-
 def rst(tables, commit, clean):
     tree = "a clean tree" if clean else "a tree with uncommitted changes"
     lines = [f".. {provenance(commit, clean)}", ""]
@@ -216,14 +202,14 @@ def rst(tables, commit, clean):
     for config, rows in tables.items():
         run = f"the signoff run of commit {commit} ({tree})" if first else "the same run"
         lines += [f"The following table gives spec/table.md of signoff/{config}.toml from "
-                  f"{run}.", "", *rst_table(rows), ""]
+                  f"{run}.", "", *rst_table(COLUMNS, rows), ""]
         first = False
     return lines
 
 
 def overload_rst(rows, commit, clean):
     comment = provenance(commit, clean, "spec/values.csv and the overload pulse logs")
-    return "\n".join([f".. {comment}", "", *rst_table(rows, HEADINGS)]) + "\n"
+    return "\n".join([f".. {comment}", "", *rst_table(HEADINGS, rows)]) + "\n"
 
 
 def readme_text(text, section):
@@ -287,7 +273,7 @@ def main(argv=None):
 
     try:
         generate(args.run, Path(args.readme), Path(args.rst), Path(args.overload))
-    except ResultsError as error:
+    except (ResultsError, TableError) as error:
         print(f"results.py: {error}", file=sys.stderr)
         return 1
     return 0
