@@ -47,19 +47,19 @@ XM3_4 for M3). A cascode takes the name of its device with C (M3C, with
 units XM3C_<n>). The following table gives the devices of the signal
 path.
 
-==============  ==========================  ===================================
-Device          Units                       Type
-==============  ==========================  ===================================
-M1, M2          four 20/2 each              nfet_01v8
-M1C, M2C        two 20/0.5 each             nfet_01v8
-M3, M4          four 49/7 each              pfet_01v8
-M3C, M4C        one 20/0.5 each             pfet_01v8_lvt
-Support (XCS)   two 17/7                    pfet_01v8
-Track switch    1/0.15 and a 0.5/0.15 dummy nfet_01v8
-Write, read     2/0.15 and 4/0.35           nfet_01v8_lvt and pfet_01v8_lvt
-Dumps, DUMP     2/0.15 and four 20/0.35     nfet_01v8_lvt
-Keep-alive      XKH 1/3, XKS 1/1, XPK 4/8   pfet_01v8_lvt, pfet_01v8
-==============  ==========================  ===================================
+===============  =============================  =================================
+Device           Units                          Type
+===============  =============================  =================================
+M1, M2           four 20/2 each                 nfet_01v8
+M1C, M2C         two 20/0.5 each                nfet_01v8
+M3, M4           four 49/7 each                 pfet_01v8
+M3C, M4C         one 20/0.5 each                pfet_01v8_lvt
+Support (XCS)    two 17/7                       pfet_01v8
+Track switch     1/0.15 and a 0.5/0.15 dummy    nfet_01v8
+Write, read      2/0.15 and 4/0.35              nfet_01v8_lvt and pfet_01v8_lvt
+Dumps, DUMP      2/0.15 and four 20/0.35        nfet_01v8_lvt
+Keep-alive       XKH 1/3, XKS 1/1, XPK 4/8      pfet_01v8_lvt, pfet_01v8
+===============  =============================  =================================
 
 2 Ports
 =======
@@ -159,7 +159,7 @@ of led_en for 1, 2 or 3 ticks (or less than a tick) inside an LED window
 ends the pulse, that the model's output in every full LED window is
 within 100 nA of the 1 uA pulse, and that no output is unknown after a
 reset at power-up, in an LED window and in track. In the CI run of
-commit 12cad34 it passes 702 checks over 88 full LED windows, with no
+commit b87f36c it passes 702 checks over 88 full LED windows, with no
 failure and no unknown output.
 
 The sequencer is taken through the stock OpenROAD flow of sky130hd
@@ -167,23 +167,13 @@ The sequencer is taken through the stock OpenROAD flow of sky130hd
 led_on at 5 ns pin to pin, bounds each asynchronous input to one period
 before the first synchroniser stage, and derates cell and net delays by
 5 % (0.95 early, 1.05 late). The routed result is timed one Liberty
-corner at a time with the flow's extracted parasitics. The following
-table gives the flow's figures from the CI run of commit 12cad34.
-
-===============================  =======================  ==========  ==========
-Figure                           Corner                   Value       Limit
-===============================  =======================  ==========  ==========
-Worst setup and hold slack       ss, 100 C, 1.60 V        0.555 ns    at least 0
-Worst setup and hold slack       ff, -40 C, 1.95 V        0.099 ns    at least 0
-DRC violations, unrouted nets    routed layout            0           0
-===============================  =======================  ==========  ==========
-
-The worst slack at both corners is a hold slack. The worst setup slack
-is 3.39 ns at the slow corner and 4.28 ns at the fast one (the flow's
-timing logs of the same run).
-The kit's Liberty corners are not the project's ss and ff corners of
-supply and temperature, and the parasitics are the flow's single
-nominal extraction.
+corner at a time with the flow's extracted parasitics. Its worst slack
+and its violations are rows of section 4. At both corners the worst
+slack is a hold slack. The worst setup slack is 3.39 ns at the slow
+corner and 4.28 ns at the fast one, from the flow's timing logs of the
+CI run of commit b87f36c. The kit's Liberty corners are not the
+project's ss and ff corners of supply and temperature, and the
+parasitics are the flow's single nominal extraction.
 
 4 Electrical characteristics
 ============================
@@ -244,9 +234,10 @@ and takes the worse error of the first pulse after each change.
 
 With the 6 nA of the first design, a pulse from darkness lost 17 % of
 its charge in a 15.5 us window and left up to 175 nA on OUT when read
-fell (review D1, extracted channel at tt). With the planted fault
-keep_select_inverted, which leaves the keep-alive low in the high
-setting, channel_dark reads 22.5 % at tt (design review, section 3).
+fell (design review, finding D1, extracted channel at tt). With the
+planted fault keep_select_inverted, which leaves the keep-alive low in
+the high setting, channel_dark reads 18.9 to 29.7 % over the five
+corners in the CI run of commit b87f36c (design review, section 5).
 
 4.2 Mismatch of the channel
 ---------------------------
@@ -488,6 +479,15 @@ schematic. The table's first comment names the commit. The design notes
 The table's last column gives each figure's status at its worst
 crossing.
 
+The following table gives the saturation margin Vds - Vdsat (mV) of the
+first unit of each device in track or read, whichever is less, with G
+(V) in track and the X3 dump current in track (nA), from ``make
+headroom`` on the schematic. The runs are in the high keep-alive
+setting, so each input current is the photocurrent on top of the
+keep-alive of section 3. The table's first comment names the commit.
+
+.. include:: records/headroom.rst
+
 9 Long holds and leakage
 ========================
 
@@ -587,25 +587,27 @@ drawn as one leaf cell by layout/memory_core.py. The cascode bias and the
 switch drivers are drawn as leaf cells of their own, by
 layout/cascode_bias.py and layout/switch_drivers.py, to be placed beside
 the core. ``make gds`` writes the three cells to build/gds/. The
-following table gives each cell from the CI run of commit 12cad34
+following table gives each cell from the CI run of commit b87f36c
 (``signoff run signoff/memory_core.toml``), which finds no DRC violation
-in the kit's KLayout deck or in Magic's full rules. Parasitics are
-extracted as capacitance only.
+in the kit's KLayout deck or in Magic's full rules, and matches each
+cell's schematic by LVS. Parasitics are extracted as capacitance only.
 
-==============  ===============  ==========  ========================  ==============
-Cell            Size             Area        LVS                       Wiring
-==============  ===============  ==========  ========================  ==============
-memory_core     65.6 x 80.9 um   5306 um2    34 devices, 10 ports      450 fF
-cascode_bias    48.7 x 21.4 um   1042 um2    20 devices, 6 ports       107 fF
-switch_drivers  5.8 x 4.2 um     24 um2      8 devices, 8 ports        5.5 fF
-==============  ===============  ==========  ========================  ==============
+================  ==================  ===========  ======================  ========
+Cell              Size                Area         LVS                     Wiring
+================  ==================  ===========  ======================  ========
+memory_core       101.6 x 101.9 um    10351 um2    38 devices, 10 ports    926 fF
+cascode_bias      48.7 x 21.4 um      1042 um2     22 devices, 7 ports     109 fF
+switch_drivers    8.6 x 4.2 um        36 um2       12 devices, 11 ports    8.2 fF
+================  ==================  ===========  ======================  ========
 
 The core also holds 6 shorted dummies, which LVS drops. In cascode_bias
 the VCASN stack lies along the bottom, with a row of VSS taps above it
 to keep IBIAS off VCASN, and the VCASP sink, twelve 0.42/15 devices in
 series, is folded into five strips above the taps, joined at their left
 ends on met1 and at their right ends on met2. XRF is one straight strip
-of high-resistance poly. The drawn core
+of high-resistance poly. The keep-alive source XKH and its switch XKS
+are placed above XPK, and the KEEP inverters beside those of TRACK and
+READ in switch_drivers. The drawn core
 is shown below.
 
 .. image:: memory_core_layout.png

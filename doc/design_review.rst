@@ -11,7 +11,9 @@ that the design now carries, and the run that covers it. A result names
 the run that gave it. The results of R1 to R12 come from the first cut,
 on the schematic with estimated wire loads, unless a later run is named.
 Section 2 gives the findings of the review of the first cut, whose
-results come from the drawn and extracted blocks.
+results come from the drawn and extracted blocks, and sections 3 and 4
+those of the signed-off channel and of the plan for darkness and yield,
+whose results come from the design as it stands.
 
 The following table lists the findings and their results.
 
@@ -36,7 +38,9 @@ The following table lists the findings and their results.
      - ``make headroom`` (ss, sf, fs at 1, 5 and 11 uA)
      - Met. G is 0.41 V at ss, 11 uA. The least margin Vds - Vdsat is
        87 mV (M2), 217 mV (M2C), 122 mV (M3), 236 mV (M3C), 108 mV (M4)
-       and 129 mV (M4C), each at least 50 mV.
+       and 129 mV (M4C), each at least 50 mV. With the keep-alive and the
+       resized core the least is 90.8 mV (M2) at ss and 11 uA on top of
+       the keep-alive (``make headroom`` at commit 1bc6016).
    * - R2
      - Dump switch of X3 driven by the wrong phase
      - any corner in track: G tied to DUMP, half the input stored
@@ -274,7 +278,10 @@ faults that no row saw, with their results on the design as it stands.
        KEEP; the 6 nA stays as the low setting
      - rows channel_dark, channel_darkstep and keepalive_change at every
        corner; planted fault keep_select_inverted
-     - @@D1@@
+     - Met. channel_dark at most 0.38 % (sf), channel_darkstep at most
+       5.3 nA (ss) and keepalive_change at most 9.4 nA (ss) at the five
+       corners (CI run of commit b87f36c). The planted fault is caught
+       with 18.9 to 29.7 % on channel_dark.
    * - D2
      - The channel figure cannot see D1
      - channel and pattern benches: 100 us LED windows at 1 uA or more
@@ -283,7 +290,7 @@ faults that no row saw, with their results on the design as it stands.
      - the rows of D1, on the charge of the whole read window and on the
        pulse after the ambient falls to darkness
      - as D1
-     - @@D2@@
+     - Met, as D1.
    * - D3
      - Mismatch is judged as a sigma alone, not on the channel
      - tt, 5 uA, 30 seeds: 126.6 nA at three sigma against 100 nA
@@ -294,7 +301,12 @@ faults that no row saw, with their results on the design as it stands.
        49/7 units and M1 and M2 at four 20/2 units, core redrawn
      - row channel_three_sigma, 30 seeds at tt; every existing row on
        the extracted blocks
-     - @@D3@@
+     - Met. 80.6 nA at tt, mean plus three sigma of 30 seeds
+       (CI run of commit b87f36c), against 126.6 nA before the resizing.
+       transfer_sigma 0.33 %, and every other row met on the extracted
+       blocks (datasheet, section 4). The same 30 seeds at ss give
+       106.3 nA (``signoff sim`` at commit a760e0a), which no row
+       judges.
    * - D4
      - The README's main command fails on a fresh clone
      - ``make channel`` on a fresh clone stops for want of the bias GDS
@@ -302,7 +314,8 @@ faults that no row saw, with their results on the design as it stands.
      - ``make channel`` builds the RTL and the GDS it needs
      - .ci/run runs ``make channel`` on the clean checkout before any
        other build step
-     - @@D4@@
+     - Met. ``make channel`` ran first in the CI run of commit b87f36c
+       on a clean clone with an empty HOME and printed both pulses.
    * - D5
      - Records predate the last design change, and CG is taken as 7 pF
      - the leakage record took the bias and drivers from their schematics,
@@ -313,7 +326,10 @@ faults that no row saw, with their results on the design as it stands.
        record simulates the extracted bias and drivers, and every record
        writes a generated table that names its commit
      - every record's make target (datasheet, sections 5 to 11)
-     - @@D5@@
+     - Met. Every record rerun on the design as it stands, each table
+       naming its commit (commits 1bc6016 to 1ce2cd9). CG is 13.1 to
+       14.3 pF from the model bench's operating points; no 7 pF is
+       left.
    * - D6
      - Noise in the PPG band is not estimated
      - M3's flicker noise frozen in each sample and M4's in read reach
@@ -322,7 +338,9 @@ faults that no row saw, with their results on the design as it stands.
      - the noise bench integrates the OUT noise from 0.5 to 10 Hz in
        track and in read, stated as an estimate from .noise
      - ``make noise``
-     - @@D6@@
+     - Estimated. 741 pA rms in 0.5 to 10 Hz at tt and 5 uA, 693 to
+       781 pA at ss and ff, an upper estimate (``make noise`` at commit
+       1ce2cd9).
 
 4 Review of the plan for darkness, yield and the pair
 =====================================================
@@ -351,14 +369,17 @@ built yet.
      - breaks targets
      - no active input; the keep-alive raised near 1 uA instead
      - row channel_dark at every corner
-     - @@P1@@
+     - Met, as D1.
    * - P2
      - An active input's noise is captured in every held sample
      - 100 nA of amplifier bias: about 16 nA rms a held sample at 5 uA
      - breaks a real user's use
      - as P1; the keep-alive adds only the noise of its own current
      - ``make noise``, held noise at 5 uA within 10 % of 5.2 nA rms
-     - @@P2@@
+     - Met. Held noise 4.18 nA rms at tt and 5 uA in the high
+       setting, against 5.2 nA rms of the first design (``make noise`` at
+       commit 1ce2cd9). Before the resizing it was 6.64 nA (design notes,
+       note 23).
    * - P3
      - The pulse-charge target failed for a reason outside the input
      - held-ambient error of 18 nA over a 19 us read window: 2.1 % of the
@@ -369,7 +390,8 @@ built yet.
        0 and 5 uA
      - row channel_dark; known-answer tests of the charge measurement
        (tests/test_measure.py)
-     - @@P3@@
+     - Met. The charge measure's tests pass, and channel_dark is met at
+       every corner (as D1).
    * - P4
      - The plan's yield sizing left out the M1/M2 gain spread
      - M3 and M4 sized alone: 114 nA of systematic error plus three sigma
@@ -384,7 +406,7 @@ built yet.
 
 Each planted fault is a patch in tests/faults/ that signoff applies to a
 copy of the project, whose row must then fail. The following table lists
-them with the figure that caught each in the CI run of commit 12cad34.
+them with the figure that caught each in the CI run of commit b87f36c.
 
 .. list-table::
    :header-rows: 1
@@ -400,24 +422,32 @@ them with the figure that caught each in the CI run of commit 12cad34.
        schematic and the layout
      - circuit
      - channel_pattern
-     - caught, 29715 nA at tt
+     - caught, 26000 nA at tt
    * - m4_unit_on_vdd
      - one M4 unit strapped to VDD with the end dummy, in the schematic
        and the layout, so the held copy falls by a quarter
      - circuit, moves the model's step
      - transfer_error
-     - caught, 24.9 to 25.3 % at the five corners
+     - caught, 27.0 to 28.9 % at the five corners
    * - m4_drain_on_m3
      - one M4 unit's drain drawn onto S3 in the layout alone
      - layout
      - LVS of memory_core
-     - caught, XM3A 140 um and XM4A 84 um of width in the layout
+     - caught, XM3_1 245 um and XM4_1 147 um of width in the layout,
+       196 um each in the schematic
    * - led_on_from_register
      - led_on taken from the enable register alone, without the armed
        flag and the pin
      - logic
      - sequencer_failures
      - caught, 143 failed checks
+   * - keep_select_inverted
+     - the bias switched by the wrong phase of KEEP in the drivers, in the
+       schematic and the layout, so the keep-alive is off in the high
+       setting
+     - circuit, darkness input
+     - channel_dark
+     - caught, 18.9 to 29.7 % at the five corners
 
 The circuit fault that moves the model was first sought where the
 architecture suggests it, in the track-switch dummy driven by the wrong
@@ -432,7 +462,11 @@ current, which the transistors' error follows (R10).
 6 Runs
 ======
 
-The results of sections 2 and 3 come from the CI run of commit 12cad34
+The results of sections 3 to 5 come from the CI run of commit b87f36c on
+a clean clone with an empty HOME (.ci/run, 221 s on 8 cores, both
+configurations SIGNOFF PASS, five planted faults caught), and from the
+records and ``signoff sim`` runs that each names. The results of
+section 2 come from the CI run of commit 12cad34
 on a clean clone (``signoff run`` on signoff/memory_core.toml and
 signoff/ambient_memory.toml, which simulate the core, the cascode bias
 and the switch drivers extracted by Magic, run the model bench, the
