@@ -5,15 +5,13 @@
 import argparse
 import csv
 import math
-import os
 import re
 import subprocess
 import sys
-import tempfile
 import tomllib
 from pathlib import Path
 
-from record_tables import TableError, rst_table
+from record_tables import TableError, replace_files, rst_table
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from record_tables import significant  # noqa: E402
@@ -225,24 +223,6 @@ def readme_text(text, section):
 # ----------------------------------------------------------------------------
 # Writing
 # ----------------------------------------------------------------------------
-def replace_files(contents):
-    # Every file is written to a temporary name first, so that a failure
-    # leaves the old files whole.
-    staged = []
-    try:
-        for path, text in contents.items():
-            handle, name = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.")
-            with os.fdopen(handle, "w") as stream:
-                stream.write(text)
-            staged.append((name, path))
-        for name, path in staged:
-            os.replace(name, path)
-    finally:
-        for name, _ in staged:
-            if os.path.exists(name):
-                os.unlink(name)
-
-
 def generate(run, readme, rst_path, overload_path):
     run = Path(run)
     tables = {config: read_table(run / TABLE.format(config=config)) for config in CONFIGS}
