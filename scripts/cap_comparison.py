@@ -219,28 +219,29 @@ def hold_label(seconds):
     return f"{seconds * 1e6:.0f} us" if seconds < 1e-3 else f"{seconds * 1e3:.0f} ms"
 
 
-def cap_report(measured, plan, runs, configs):
-    stream = StringIO()
-    devices = support_devices(MEMORY_CELL.read_text().splitlines())
+def support_area(devices):
+    # Gate area, and the drawn estimate with source, drain and n-well margin
     gate_um2 = sum(device["w"] * device["l"] for device in devices)
     footprint_um2 = sum((device["w"] + 2 * NWELL_MARGIN)
                         * (device["l"] + 2 * device["ad"] / device["w"] + 2 * NWELL_MARGIN)
                         for device in devices)
+    return gate_um2, footprint_um2
+
+
+def cap_report(measured, plan, runs, configs):
+    stream = StringIO()
+    devices = support_devices(MEMORY_CELL.read_text().splitlines())
+    gate_um2, footprint_um2 = support_area(devices)
     corners = comparison_corners()
     sized = measured[("tt", float(CAP_IIN))]
 
     print("\nSupport capacitor, hold bench, schematic", file=stream)
     print("Gate capacitance on G in track (cgg probes; the MIM from the kit's "
           "parameters of each corner)", file=stream)
-    rows = []
-    for corner in CAP_CORNERS:
-        kit = kit_mim(corners[corner].get("cap", "nom"))
-        for iin in MEASURE_IINS:
-            figures = measured[(corner, float(iin))]
-            rows.append([CONDITIONS[corner], f"{float(iin) * 1e6:g} uA",
-                         f"{figures['vsg_mv']:.0f}", f"{figures['support_cgg_ff']:.0f}",
-                         f"{figures['m3_cgg_ff']:.0f}", f"{figures['m4_cgg_ff']:.0f}",
-                         f"{mim_capacitance(kit, plan['side'], plan['units']):.0f}"])
+    rows = [[CONDITIONS[corner], f"{float(iin) * 1e6:g} uA",
+             f"{figures['vsg_mv']:.0f}", f"{figures['support_cgg_ff']:.0f}",
+             f"{figures['m3_cgg_ff']:.0f}", f"{figures['m4_cgg_ff']:.0f}", f"{mim:.0f}"]
+            for corner, iin, figures, mim in capacitance_points(measured, plan, corners)]
     print_table(["Condition", "Input", "Vsg mV", "Pair fF", "M3 fF", "M4 fF", "MIM fF"], rows,
                 stream)
     print(f"\nThe MIM is sized from the pair's cgg at tt, 10 uA: "
@@ -260,10 +261,7 @@ def cap_report(measured, plan, runs, configs):
     print(file=stream)
 
     def cell(option, corner, hold, render):
-        run = runs.get((option, corner, float(hold)))
-        if run is None or any(name not in run.figures for name in CAP_FIGURES):
-            return "failed"
-        return render(run.figures)
+        return hold_cell(runs, option, corner, hold, render)
 
     tables = [("Transfer error, error_signed_pct (%), 10 uA",
                lambda figures: f"{figures['error_signed_pct']:+.3f}"),
@@ -291,28 +289,34 @@ RST_FILES = {"capacitance": "cap_capacitance.rst", "area": "cap_area.rst",
              "hold": "cap_comparison.rst"}
 
 
-def capacitance_rows(measured, plan):
-    corners = comparison_corners()
-    rows = []
+def capacitance_points(measured, plan, corners):
+    # Each condition's measured figures with the MIM at its corner's capacitance
     for corner in CAP_CORNERS:
         mim = mim_capacitance(kit_mim(corners[corner].get("cap", "nom")), plan["side"],
                               plan["units"])
         for iin in MEASURE_IINS:
-            figures = measured[(corner, float(iin))]
-            rows.append([CONDITIONS[corner], f"{float(iin) * 1e6:g} uA",
-                         f"{figures['vsg_mv']:.0f} mV", f"{figures['support_cgg_ff']:.0f} fF",
-                         f"{figures['m3_cgg_ff']:.0f} fF", f"{figures['m4_cgg_ff']:.0f} fF",
-                         f"{mim:.0f} fF"])
-    return rows
+            yield corner, iin, measured[(corner, float(iin))], mim
+
+
+def hold_cell(runs, option, corner, hold, render):
+    run = runs.get((option, corner, float(hold)))
+    if run is None or any(name not in run.figures for name in CAP_FIGURES):
+        return "failed"
+    return render(run.figures)
+
+
+def capacitance_rows(measured, plan):
+    return [[CONDITIONS[corner], f"{float(iin) * 1e6:g} uA",
+             f"{figures['vsg_mv']:.0f} mV", f"{figures['support_cgg_ff']:.0f} fF",
+             f"{figures['m3_cgg_ff']:.0f} fF", f"{figures['m4_cgg_ff']:.0f} fF", f"{mim:.0f} fF"]
+            for corner, iin, figures, mim in capacitance_points(measured, plan,
+                                                                comparison_corners())]
 
 
 def area_rows(plan):
     devices = support_devices(MEMORY_CELL.read_text().splitlines())
     sizes = sorted({f"{device['w']:g}/{device['l']:g}" for device in devices})
-    gate_um2 = sum(device["w"] * device["l"] for device in devices)
-    footprint_um2 = sum((device["w"] + 2 * NWELL_MARGIN)
-                        * (device["l"] + 2 * device["ad"] / device["w"] + 2 * NWELL_MARGIN)
-                        for device in devices)
+    gate_um2, footprint_um2 = support_area(devices)
     models = sorted({device["model"].removeprefix("sky130_fd_pr__") for device in devices})
     return [["(a)", f"{len(devices)} x {', '.join(models)}, {', '.join(sizes)}",
              f"{gate_um2:.0f} um2 of gate, about {footprint_um2:.0f} um2 drawn"],
@@ -324,10 +328,7 @@ def area_rows(plan):
 
 def hold_rows(runs):
     def cell(option, corner, hold, render):
-        run = runs.get((option, corner, float(hold)))
-        if run is None or any(name not in run.figures for name in CAP_FIGURES):
-            return "failed"
-        return render(run.figures)
+        return hold_cell(runs, option, corner, hold, render)
 
     rows = []
     for corner in CAP_CORNERS:
