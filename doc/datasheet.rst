@@ -675,7 +675,7 @@ Signal switches            single devices               lvt transmission gates f
 Input                      current source               photodiode with 20 pF, and a keep-alive
                                                         current of about 1 uA (or 6 nA, by the KEEP
                                                         input) so that IN stays fast in darkness
-Matching                   not stated                   M3 and M4 of 196 um2 a unit and M1 and M2
+Matching                   not stated                   M3 and M4 of 343 um2 a unit and M1 and M2
                                                         of 40 um2, for a channel within 100 nA at
                                                         three sigma of mismatch (section 4.2)
 =========================  ===========================  ===========================================

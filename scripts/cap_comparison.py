@@ -11,9 +11,9 @@ import tomllib
 from io import StringIO
 from pathlib import Path
 
-from record_runs import (CONFIG, LIMITS, RecordError, banner, expect_runs, git_commit,
+from record_runs import (CONFIG, LIMITS, RecordError, banner, expect_runs,
                          main_benches, print_table, read_toml, report, simulate, toml_table)
-from record_tables import TableError, provenance, replace_files, rst_text, tree_state
+from record_tables import TableError, provenance, replace_files, rst_text, stamp, tree_state
 
 MEMORY_CELL = Path("cells/memory_cell.spice")
 CORE_BLOCKS = ["input_mirror", "memory_cell", "output_stage"]
@@ -278,7 +278,7 @@ def cap_report(measured, plan, runs, configs):
         print(file=stream)
 
     print(f"hold.error_pct is the magnitude of error_signed_pct. {len(runs)} hold runs and "
-          f"{len(measured)} measuring runs, schematic, {git_commit()}", file=stream)
+          f"{len(measured)} measuring runs, schematic, {stamp(*tree_state())}", file=stream)
     return stream.getvalue()
 
 

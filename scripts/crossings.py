@@ -10,9 +10,10 @@ from dataclasses import dataclass, field
 from io import StringIO
 from pathlib import Path
 
-from record_runs import (CONFIG, LIMITS, RecordError, banner, git_commit, print_table,
+from record_runs import (CONFIG, LIMITS, RecordError, banner, print_table,
                          read_toml, report, simulate, toml_table)
-from record_tables import TableError, provenance, replace_files, rst_text, significant, tree_state
+from record_tables import (TableError, provenance, replace_files, rst_text, significant, stamp,
+                           tree_state)
 
 HEADROOM_MIN = 50.0
 
@@ -208,7 +209,7 @@ def crossings(args):
             items[corner] = run.figures
 
     stream = StringIO()
-    print(f"\nCrossings, {config.name}, {git_commit()}: extracted core, but "
+    print(f"\nCrossings, {config.name}, {stamp(*tree_state())}: extracted core, but "
           f"{' and '.join(SCHEMATIC_BENCHES)} on the schematic", file=stream)
     for crossing in CROSSINGS:
         corner = crossing.corner or {"process": "as locked"}

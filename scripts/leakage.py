@@ -9,15 +9,12 @@ import re
 import sys
 from pathlib import Path
 
-import model
+import netlists
+from netlists import NetlistError, on_net, probe
 from record_tables import TableError, provenance, replace_files, rst_text, significant, tree_state
 
-ROOT       = Path(__file__).resolve().parents[1]
-NET        = "g"
-CORE       = "memory_core"
 BLOCKS     = ("cascode_bias", "switch_drivers")
 TERMINALS  = ("drain", "gate", "source", "body")
-DEVICE     = re.compile(r"sky130_fd_pr__[np]fet_01v8(_lvt|_hvt)?", re.IGNORECASE)
 FIGURE     = re.compile(r"^(\w+)\s*=\s*(\S+)")
 IIN        = 10e-6
 THOLD      = 5e-3
@@ -36,24 +33,6 @@ class LeakageError(Exception):
 # ----------------------------------------------------------------------------
 # Netlist
 # ----------------------------------------------------------------------------
-def core_lines(path):
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise LeakageError(f"{path}: {error.strerror or error}") from None
-
-    lines, inside = [], False
-    for line in text.splitlines():
-        words = line.split()
-        if words[:2] and words[0].lower() == ".subckt" and words[1].lower() == CORE:
-            inside = True
-        if inside:
-            lines.append(line)
-            if words and words[0].lower() == ".ends":
-                return lines
-    raise LeakageError(f"{path}: no complete .subckt {CORE}")
-
-
 def block_files(paths):
     found = {}
     for path in paths:
@@ -74,20 +53,13 @@ def block_files(paths):
 
 
 def devices_on_g(lines):
-    statements = []
-    for line in lines:
-        if line.startswith("+") and statements:
-            statements[-1] += " " + line[1:]
-        elif line.strip() and not line.lstrip().startswith("*"):
-            statements.append(line)
-
     devices = []
-    for statement in statements:
+    for statement in netlists.statements(lines):
         words = [word for word in statement.split() if "=" not in word]
         kind = words[0][0].lower()
-        if kind in ".cr" or not any(on_net(word) for word in words[1:]):
+        if kind in "cr" or not any(on_net(word) for word in words[1:]):
             continue
-        if kind != "x" or not DEVICE.fullmatch(words[-1]):
+        if kind != "x" or not netlists.MOS.fullmatch(words[-1]):
             raise LeakageError(f"{words[0]} on G is not a 1.8 V MOS")
         model = words[-1]
         nodes = [node.lower() for node in words[1:-1]]
@@ -102,16 +74,6 @@ def devices_on_g(lines):
     if not devices:
         raise LeakageError("no MOS has a terminal on G")
     return devices
-
-
-def on_net(node):
-    # Pieces of G from an extraction with resistance are named G__1, G__2
-    node = node.lower()
-    return node == NET or node.startswith(NET + "__")
-
-
-def probe(device, parameter):
-    return f"@m.xdut.xcore.{device['name']}.m{device['model']}[{parameter}]"
 
 
 def rows(devices):
@@ -137,34 +99,16 @@ def rows(devices):
 # ----------------------------------------------------------------------------
 # Deck
 # ----------------------------------------------------------------------------
-def without_includes(path, stop=None):
-    lines = []
-    for line in (ROOT / path).read_text().splitlines():
-        if stop and line.strip().lower() == stop:
-            break
-        if not line.lower().startswith(".include"):
-            lines.append(line)
-    return lines
-
-
 def measures(table, groups, wiring, run, temperature, gmin):
     # CG at the track point of this run, measured as the model bench does
     lines = [
         f"option temp={temperature} gmin={gmin}",
-        *model.operating_point(groups),
+        *netlists.operating_point(groups),
         f"let cg_pf_{run} = 1e12 * (g_cgg + {wiring:.6e})",
         f"print cg_pf_{run}",
-        "run",
-        "let half_vdd = const.vdd / 2",
-        "meas tran edge when v(xdut.track_s)=$&half_vdd fall=1",
-        "let to_t = edge + thold",
-        "let from_t = to_t - 2u",
-        "let settled_t = edge + 5u",
-        "meas tran iout_mean avg i(VNEXT) from=$&from_t to=$&to_t",
-        f"let error_pct_{run} = abs(100 * iout_mean / iin)",
-        f"meas tran g_{run} find v(xdut.xcore.g) at=$&settled_t",
-        "meas tran g_end find v(xdut.xcore.g) at=$&to_t",
-        f"let g_drift_uv_ms_{run} = 1e3 * (g_end - g_{run}) / (to_t - settled_t)",
+        *netlists.hold_measures(f"_{run}"),
+        f"let error_pct_{run} = abs(error_signed_pct_{run})",
+        f"let g_drift_uv_ms_{run} = 1e3 * g_rate_{run}",
         f"print error_pct_{run} g_drift_uv_ms_{run}",
     ]
     for index, row in enumerate(table):
@@ -176,15 +120,11 @@ def measures(table, groups, wiring, run, temperature, gmin):
 
 
 def write_deck(netlist, blocks, output):
-    core = core_lines(netlist)
+    core = netlists.read_core(netlist)
     includes = block_files(blocks)
     table = rows(devices_on_g(core))
-    try:
-        statements = model.core_statements("\n".join(core), netlist)
-        groups = model.classify(statements)
-        wiring = model.wiring_capacitance(statements)
-    except model.ModelError as error:
-        raise LeakageError(str(error)) from None
+    groups = netlists.classify(netlists.statements(core))
+    wiring = netlists.wiring_capacitance(netlists.statements(core))
     if not os.environ.get("PDK_ROOT"):
         raise LeakageError("PDK_ROOT is not set")
     kit = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/sky130.lib.spice"
@@ -198,9 +138,7 @@ def write_deck(netlist, blocks, output):
         f".lib {kit} tt",
         *(f".include {path}" for path in includes),
         *core,
-        *without_includes("cells/ambient_memory.spice"),
-        *without_includes("benches/fixture.inc"),
-        *without_includes("benches/hold.sp", stop=".control"),
+        *netlists.hold_circuit(),
         ".control",
         "set num_threads=1",
         "save i(VNEXT) v(xdut.track_s) v(xdut.xcore.g)",
@@ -208,7 +146,7 @@ def write_deck(netlist, blocks, output):
     ]
     for run, temperature, gmin in RUNS:
         deck += measures(table, groups, wiring, run, temperature, gmin)
-    deck += [".endc", *model.parameter_lines({"iin": IIN, "thold": THOLD}), ".end"]
+    deck += [".endc", *netlists.parameter_lines({"iin": IIN, "thold": THOLD}), ".end"]
     Path(output).write_text("\n".join(deck) + "\n")
 
 
@@ -237,7 +175,7 @@ def condition(temperature, gmin):
 
 
 def report(netlist, blocks, log, rst=None, hold_rst=None):
-    table = rows(devices_on_g(core_lines(netlist)))
+    table = rows(devices_on_g(netlists.read_core(netlist)))
     block_files(blocks)
     figures = read_figures(log)
     runs = [run for run, _, _ in RUNS]
@@ -280,7 +218,7 @@ def report(netlist, blocks, log, rst=None, hold_rst=None):
     line("CG that balances the sum (pF)",
          [f"{sums[run] / (drift * 1e-3):.3g}" if sums[run] * drift > 0 else "-"
           for run, drift in zip(runs, drifts)])
-    line("G at the start of the hold (V)", [f"{figure(f'g_{run}'):.4g}" for run in runs])
+    line("G at the start of the hold (V)", [f"{figure(f'g_start_{run}'):.4g}" for run in runs])
     line("transfer error, 10 uA, 5 ms (%)", [f"{figure(f'error_pct_{run}'):.4g}" for run in runs])
 
     # Tables for the datasheet
@@ -340,7 +278,7 @@ def main(argv=None):
             write_deck(args.netlist, args.blocks, args.output)
         else:
             report(args.netlist, args.blocks, args.log, args.rst, args.hold_rst)
-    except (LeakageError, TableError) as error:
+    except (LeakageError, NetlistError, TableError) as error:
         print(f"leakage.py {args.command}: {error}", file=sys.stderr)
         return 1
     return 0

@@ -9,16 +9,11 @@ import subprocess
 import sys
 from pathlib import Path
 
+from netlists import (WINDOW, NetlistError, classify, hold_circuit, hold_measures,
+                      operating_point, parameter_lines, read_core, read_figures, run_ngspice,
+                      spice_number, statements, wiring_capacitance)
+
 ROOT            = Path(__file__).resolve().parents[1]
-CORE            = "memory_core"
-NET             = "g"
-SUPPLY          = "vdd"
-MOS             = re.compile(r"sky130_fd_pr__([np])fet_01v8(_lvt|_hvt)?", re.IGNORECASE)
-FIGURE          = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
-NUMBER          = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?$",
-                             re.IGNORECASE)
-SCALE           = {None: 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
-                   "k": 1e3, "meg": 1e6, "g": 1e9}
 PARAMETER_FILE  = "model_parameters.txt"
 MODEL_SOURCES   = ("model/memory_model.sv", "model/memory_model_hold_tb.sv")
 MODEL_TOP       = "memory_model_hold_tb"
@@ -31,213 +26,24 @@ STEP_HOLD       = 10e-6
 DRIFT_CURRENT   = 10e-6
 DRIFT_HOLD      = 1e-3
 REFERENCE       = (10e-6, 100e-6)
-WINDOW          = 2e-6
-SETTLED         = 5e-6
 
 # Model parameters, in the order of the model's parameter list
 PARAMETERS      = ("CG_F", "N_UT_V", "I_SPEC_A", "COPY_SHARE", "INJECTION_V", "LEAK_G_A")
 
 
-class ModelError(Exception):
+class ModelError(NetlistError):
     pass
 
 
 # ----------------------------------------------------------------------------
-# Numbers and logs
+# Deck
 # ----------------------------------------------------------------------------
-def spice_number(text):
-    match = NUMBER.match(text.strip())
-    if not match:
-        raise ModelError(f"{text!r} is not a number")
-    value = float(match.group(1)) * SCALE[match.group(2) and match.group(2).lower()]
-    if not math.isfinite(value):
-        raise ModelError(f"{text!r} is not finite")
-    return value
-
-
-def read_figures(text, names, source):
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match and match.group(1).lower() in names:
-            name = match.group(1).lower()
-            try:
-                value = spice_number(match.group(2))
-            except ModelError:
-                raise ModelError(f"{source}: {name} does not parse: {line.strip()!r}") from None
-            if name in figures:
-                raise ModelError(f"{source}: {name} is printed twice")
-            figures[name] = value
-    missing = [name for name in names if name not in figures]
-    if missing:
-        raise ModelError(f"{source}: no value for {', '.join(missing)}")
-    return figures
-
-
-def ngspice_errors(text):
-    return [line.strip() for line in text.splitlines()
-            if re.match(r"^\s*(error|fatal)\b", line, re.IGNORECASE)]
-
-
-# ----------------------------------------------------------------------------
-# Extracted core
-# ----------------------------------------------------------------------------
-def core_statements(text, source):
-    statements, inside = [], False
-    for line in text.splitlines():
-        words = line.split()
-        if not inside:
-            inside = words[:2] and words[0].lower() == ".subckt" and words[1].lower() == CORE
-            continue
-        if words and words[0].lower() == ".ends":
-            return statements
-        if line.startswith("+") and statements:
-            statements[-1] += " " + line[1:]
-        elif words and not words[0].startswith("*"):
-            statements.append(line)
-    raise ModelError(f"{source}: no complete .subckt {CORE}")
-
-
-def on_net(node):
-    # Pieces of G from an extraction with resistance are named g__1, g__2
-    node = node.lower()
-    return node == NET or node.startswith(NET + "__")
-
-
-def devices(statements):
-    found = []
-    for statement in statements:
-        words = [word for word in statement.split() if "=" not in word]
-        if words[0][0].lower() != "x" or not MOS.fullmatch(words[-1]):
-            continue
-        if len(words) != 6:
-            raise ModelError(f"{words[0]} has {len(words) - 2} nodes, a MOS has 4")
-        drain, gate, source, body = (node.lower() for node in words[1:5])
-        found.append({"name": words[0].lower(), "model": words[-1].lower(),
-                      "kind": MOS.fullmatch(words[-1]).group(1).lower(),
-                      "drain": drain, "gate": gate, "source": source, "body": body})
-    return found
-
-
-def classify(statements):
-    # M3 is told from M4 by its path to the track switch: its drain is the
-    # source of the cascode whose drain is the switch's far side.
-    mos = devices(statements)
-    on_gate = [device for device in mos if on_net(device["gate"])]
-    switches = [device for device in mos if device["kind"] == "n" and not on_net(device["gate"])
-                and on_net(device["drain"]) != on_net(device["source"])]
-    far_sides = {device["source"] if on_net(device["drain"]) else device["drain"]
-                 for device in switches}
-    cascode_sources = set()
-    for device in mos:
-        if device["kind"] == "p" and not on_net(device["gate"]):
-            ends = {device["drain"], device["source"]}
-            if ends & far_sides:
-                cascode_sources |= ends - far_sides
-
-    groups = {"m3": [], "m4": [], "support": []}
-    for device in on_gate:
-        ends = {device["drain"], device["source"]}
-        if device["kind"] != "p" or SUPPLY not in ends:
-            raise ModelError(f"{device['name']} has its gate on G and is not a PMOS on {SUPPLY}")
-        if ends == {SUPPLY}:
-            groups["support"].append(device)
-        elif ends & cascode_sources:
-            groups["m3"].append(device)
-        else:
-            groups["m4"].append(device)
-    for group, members in groups.items():
-        if not members:
-            raise ModelError(f"no {group} device found on G")
-    return groups
-
-
-def wiring_capacitance(statements):
-    total = 0.0
-    for statement in statements:
-        words = statement.split()
-        if words[0][0].lower() != "c" or len(words) < 4:
-            continue
-        ends = [on_net(node) for node in words[1:3]]
-        if any(ends) and not all(ends):
-            total += spice_number(words[3])
-    return total
-
-
-def probe(device, parameter):
-    return f"@m.xdut.xcore.{device['name']}.m{device['model']}[{parameter}]"
-
-
-def sum_of(members, parameter):
-    return " + ".join(probe(device, parameter) for device in members)
-
-
-# ----------------------------------------------------------------------------
-# Decks
-# ----------------------------------------------------------------------------
-def project_lines(path, start=None, stop=None):
-    lines, inside = [], start is None
-    for line in (ROOT / path).read_text().splitlines():
-        words = line.split()
-        if start and words[:2] and words[0].lower() == ".subckt" and words[1].lower() == start:
-            inside = True
-        if inside and not line.lower().startswith(".include"):
-            if stop and line.strip().lower() == stop:
-                break
-            lines.append(line)
-        if start and inside and words and words[0].lower() == ".ends":
-            break
-    if not lines:
-        raise ModelError(f"{path}: nothing read")
-    return lines
-
-
-def hold_stimulus():
-    return project_lines("benches/hold.sp", stop=".control")[1:]
-
-
-def parameter_lines(values):
-    # As in signoff's run decks, the values follow the deck, so that they
-    # override its own .param lines and reach its .csparam copies.
-    return [f".param {name}={value:g}" for name, value in values.items()]
-
-
-def operating_point(groups):
-    everything = groups["m3"] + groups["m4"] + groups["support"]
-    return [
-        "op",
-        f"let m3_gm = {sum_of(groups['m3'], 'gm')}",
-        f"let m3_id = abs({sum_of(groups['m3'], 'id')})",
-        f"let g_cgg = {sum_of(everything, 'cgg')}",
-        "print m3_gm m3_id g_cgg",
-    ]
-
-
-def hold_measures():
-    return [
-        "run",
-        "let half_vdd = const.vdd / 2",
-        "meas tran edge when v(xdut.track_s)=$&half_vdd fall=1",
-        "let to_t = edge + thold",
-        f"let from_t = to_t - {WINDOW:g}",
-        f"let settled_t = edge + {SETTLED:g}",
-        "meas tran iout_mean avg i(VNEXT) from=$&from_t to=$&to_t",
-        "let error_signed_pct = -100 * iout_mean / iin",
-        "meas tran g_start find v(xdut.xcore.g) at=$&settled_t",
-        "meas tran g_end find v(xdut.xcore.g) at=$&to_t",
-        "let g_rate = (g_end - g_start) / (to_t - settled_t)",
-        "print error_signed_pct g_rate",
-    ]
-
-
 def write_deck(path, title, header, netlist, vdd, iin, thold, groups=None):
     deck = [
         f"* {title}",
         f".include {header}",
         f".include {netlist}",
-        *project_lines("cells/ambient_memory.spice", start="ambient_memory"),
-        *project_lines("benches/fixture.inc"),
-        *hold_stimulus(),
+        *hold_circuit(),
         ".control",
         "set num_threads=1",
         "save i(VNEXT) v(xdut.track_s) v(xdut.xcore.g)",
@@ -248,20 +54,6 @@ def write_deck(path, title, header, netlist, vdd, iin, thold, groups=None):
         ".end",
     ]
     Path(path).write_text("\n".join(deck) + "\n")
-
-
-def run_ngspice(folder, name, names):
-    deck, log = f"{name}.sp", folder / f"{name}.log"
-    with open(log, "w") as handle:
-        status = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdin=subprocess.DEVNULL,
-                                stdout=handle, stderr=subprocess.STDOUT).returncode
-    text = log.read_text(errors="replace")
-    if status != 0:
-        raise ModelError(f"{log}: ngspice exited with {status}")
-    errors = ngspice_errors(text)
-    if errors:
-        raise ModelError(f"{log}: {errors[0]}")
-    return read_figures(text, names, log)
 
 
 # ----------------------------------------------------------------------------
@@ -399,12 +191,9 @@ def bench():
     folder = Path(environment("SIGNOFF_DIR"))
     header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
     corner, vdd = environment("SIGNOFF_CORNER"), spice_number(environment("SIGNOFF_VDD"))
-    try:
-        statements = core_statements(Path(netlist).read_text(), netlist)
-    except OSError as error:
-        raise ModelError(f"{netlist}: {error.strerror or error}") from None
-    groups = classify(statements)
-    wiring = wiring_capacitance(statements)
+    core = statements(read_core(netlist))
+    groups = classify(core)
+    wiring = wiring_capacitance(core)
 
     # Transistor runs
     hold_names = ["error_signed_pct", "g_rate", "g_start"]
@@ -457,7 +246,7 @@ def bench():
 def main():
     try:
         bench()
-    except ModelError as error:
+    except NetlistError as error:
         print(f"model.py: {error}", file=sys.stderr)
         return 1
     return 0

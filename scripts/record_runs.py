@@ -157,18 +157,6 @@ def main_benches(names):
     return [benches[name] for name in names]
 
 
-def git_commit():
-    try:
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
-                                text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--", "cells", "benches",
-                                "signoff"], capture_output=True, text=True,
-                               check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return "unknown commit"
-    return f"commit {commit}" + (" with uncommitted changes" if dirty else "")
-
-
 def print_table(headings, rows, stream):
     widths = [max(len(str(cell)) for cell in column) for column in zip(headings, *rows)]
     rule = "  ".join("-" * width for width in widths)

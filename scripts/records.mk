@@ -1,9 +1,18 @@
 # ============================================================================
-# records.mk  Support-capacitor comparison and crossing runs
+# records.mk  Records too long for CI, and the results tables
 # ============================================================================
-RECORDS := build/records
+RECORDS         := build/records
+HEADROOM_RUNS   := --corner tt,ss,sf,fs --at iin=1e-6,5e-6,10e-6,11e-6
+NOISE_RUNS      := --corner tt,ss,ff --at iin=1e-6,5e-6,10e-6
+EXTRACTED       := $(DRAWN:%=build/extracted/%.spice)
+LEAKAGE_BUILD   := build/leakage
+LEAKAGE_NETLIST ?= build/extracted/memory_core.spice
+LEAKAGE_BLOCKS  ?= build/extracted/cascode_bias.spice build/extracted/switch_drivers.spice
+MODEL_RECORDS   := build/records/model
+MODEL_TABLES    := doc/records
 
-.PHONY: cap-comparison crossings
+.PHONY: cap-comparison crossings leakage headroom noise channel-plot results
+.PHONY: model-records model-parameters model-current model-hold model-plots
 
 # ----------------------------------------------------------------------------
 # Support capacitor
@@ -25,3 +34,102 @@ cap-comparison: gds
 crossings: rtl gds
 	rm -rf $(RECORDS)/crossings
 	$(PYTHON) scripts/crossings.py --signoff $(SIGNOFF) --out $(RECORDS)/crossings --rst doc/records/crossings.rst
+
+# ----------------------------------------------------------------------------
+# Extracted blocks
+# ----------------------------------------------------------------------------
+$(EXTRACTED): build/extracted/%.spice: gds
+	$(SIGNOFF) extract signoff/memory_core.toml $*
+
+# ----------------------------------------------------------------------------
+# Leakage into G
+# ----------------------------------------------------------------------------
+# The tables go to doc/records/leakage.rst and leakage_hold.rst.
+# The kit's spinit goes into the run folder as .spiceinit, because its
+# compatibility mode must be set before ngspice reads the models.
+leakage: $(LEAKAGE_NETLIST) $(LEAKAGE_BLOCKS)
+	@mkdir -p $(LEAKAGE_BUILD)
+	cp $(PDK_ROOT)/sky130A/libs.tech/combined/spinit $(LEAKAGE_BUILD)/.spiceinit
+	$(PYTHON) scripts/leakage.py deck $(LEAKAGE_NETLIST) $(LEAKAGE_BUILD)/leakage.sp --blocks $(LEAKAGE_BLOCKS)
+	cd $(LEAKAGE_BUILD) && $(NGSPICE) leakage.sp < /dev/null > leakage.log 2>&1
+	$(PYTHON) scripts/leakage.py report $(LEAKAGE_NETLIST) $(LEAKAGE_BUILD)/leakage.log --blocks $(LEAKAGE_BLOCKS) --rst doc/records/leakage.rst --hold-rst doc/records/leakage_hold.rst
+
+# ----------------------------------------------------------------------------
+# Design-review runs
+# ----------------------------------------------------------------------------
+# Saturation margins in track and read, and the X3 dump current in track,
+# on the schematic at the typical, slow and skewed corners, tabled in
+# doc/records/headroom.rst.
+headroom:
+	$(SIGNOFF) sim $(CONFIG) headroom --schematic $(HEADROOM_RUNS) --out $(RECORDS)/headroom
+	$(PYTHON) scripts/sim_records.py headroom $(HEADROOM_RUNS) --out $(RECORDS)/headroom --rst doc/records/headroom.rst
+
+# Noise estimate from .noise on the extracted blocks: the noise sampled on
+# G and the output current noise in read, tabled in doc/records/noise.rst.
+noise: gds
+	$(SIGNOFF) sim $(CONFIG) noise $(NOISE_RUNS) --out $(RECORDS)/noise
+	$(PYTHON) scripts/sim_records.py noise $(NOISE_RUNS) --out $(RECORDS)/noise --rst doc/records/noise.rst
+
+# ----------------------------------------------------------------------------
+# Channel waveform
+# ----------------------------------------------------------------------------
+# Waveform of the two pulses at tt for the datasheet. matplotlib is needed
+# here alone.
+channel-plot: rtl gds
+	$(SIGNOFF) sim $(CONFIG) channel --corner tt
+	$(PYTHON) scripts/channel_plot.py --vdd 1.8 --png doc/channel_waveform.png build/signoff/ambient_memory.sim.channel/spec/channel/tt/pulse.dat
+
+# ----------------------------------------------------------------------------
+# Model parameters
+# ----------------------------------------------------------------------------
+# The model bench runs at the five corners, one at a time, and each corner's
+# parameter file is kept for the sweeps. Kept out of CI.
+# The datasheet's table, doc/records/model_parameters.rst, is made from the
+# CSV even when a corner failed, which it shows as failed.
+model-parameters: gds
+	@mkdir -p $(MODEL_TABLES)
+	status=0; \
+	$(PYTHON) scripts/model_records.py parameters --signoff $(SIGNOFF) --out $(MODEL_RECORDS) --table $(MODEL_TABLES)/model_parameters || status=1; \
+	$(PYTHON) scripts/model_records.py rst --table $(MODEL_TABLES)/model_parameters --rst $(MODEL_TABLES)/model_parameters.rst || status=1; \
+	exit $$status
+
+# ----------------------------------------------------------------------------
+# Model sweeps
+# ----------------------------------------------------------------------------
+# Both run the model in Icarus on the parameter files of model-parameters. A
+# corner without one is recorded as failed.
+model-current:
+	@mkdir -p $(MODEL_TABLES)
+	$(PYTHON) scripts/model_records.py current --out $(MODEL_RECORDS) --table $(MODEL_TABLES)/model_current
+
+model-hold:
+	@mkdir -p $(MODEL_TABLES)
+	$(PYTHON) scripts/model_records.py hold --out $(MODEL_RECORDS) --table $(MODEL_TABLES)/model_hold
+
+# ----------------------------------------------------------------------------
+# Model plots
+# ----------------------------------------------------------------------------
+# matplotlib is needed here alone.
+model-plots:
+	$(PYTHON) scripts/model_records.py plot --table $(MODEL_TABLES)/model_current --png $(MODEL_TABLES)/model_current.png
+	$(PYTHON) scripts/model_records.py plot --table $(MODEL_TABLES)/model_hold --png $(MODEL_TABLES)/model_hold.png
+
+# ----------------------------------------------------------------------------
+# All model records
+# ----------------------------------------------------------------------------
+# Every step runs, and the target fails afterwards if any did.
+model-records:
+	status=0; \
+	for target in model-parameters model-current model-hold model-plots; do \
+		$(MAKE) --no-print-directory $$target || status=1; \
+	done; exit $$status
+
+# ----------------------------------------------------------------------------
+# Results tables
+# ----------------------------------------------------------------------------
+# RUN is the root of a clone in which make signoff has run. The README's
+# section between its markers, doc/results.rst and the overload table in
+# doc/results_overload.rst are rewritten from it.
+results:
+	@test -n "$(RUN)" || { echo "usage: make results RUN=<root of a clone that ran make signoff>" >&2; exit 1; }
+	$(PYTHON) scripts/results.py --run $(RUN) --readme README.md --rst doc/results.rst --overload doc/results_overload.rst

@@ -8,11 +8,10 @@ from pathlib import Path
 
 import pytest
 
+import cap_comparison
+
 ROOT  = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "records"
-sys.path.insert(0, str(ROOT / "scripts"))
-
-import cap_comparison  # noqa: E402
 
 
 @pytest.fixture
@@ -23,7 +22,6 @@ def case(tmp_path, monkeypatch):
         shutil.copy(CASES / f"parameters_cap_{corner}.spice", kit)
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "kit"))
     monkeypatch.setattr(cap_comparison, "MEMORY_CELL", CASES / "memory_cell.spice")
-    monkeypatch.chdir(ROOT)
     (tmp_path / "records").mkdir()
     return tmp_path
 

@@ -2,16 +2,15 @@
 # test_crossings_table.py  Worst of each check at the crossings
 # ============================================================================
 import re
-import sys
 from pathlib import Path
 
 import pytest
 
+import crossings
+
 ROOT  = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "records"
-sys.path.insert(0, str(ROOT / "scripts"))
 
-import crossings  # noqa: E402
 
 TABLE = """\
 =========================================  =================  =======  ===================  =======================  ======
@@ -35,7 +34,6 @@ def record(tmp_path, monkeypatch, case_text=None):
     if case_text is not None:
         case = tmp_path / "case.log"
         case.write_text(case_text)
-    monkeypatch.chdir(ROOT)
     monkeypatch.setenv("FAKE_SIGNOFF_CASE", str(case))
     rst = tmp_path / "crossings.rst"
     code = crossings.main(["--signoff", str(CASES / "fake_signoff.py"),

@@ -1,21 +1,16 @@
 # ============================================================================
 # test_leakage.py  Devices on G and failures of scripts/leakage.py
 # ============================================================================
-import importlib.util
 import sys
 from pathlib import Path
 
 import pytest
 
+import leakage
+import netlists
+
 ROOT    = Path(__file__).resolve().parents[1]
-LEAKAGE = ROOT / "scripts" / "leakage.py"
 
-# leakage.py imports model.py from its own folder
-sys.path.insert(0, str(ROOT / "scripts"))
-
-spec = importlib.util.spec_from_file_location("leakage", LEAKAGE)
-leakage = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(leakage)
 
 CORE = """\
 * memory_core, flat
@@ -71,7 +66,7 @@ def log_file(tmp_path, currents, edit=lambda line: line):
     for name, _, _ in leakage.RUNS:
         lines += [f"error_pct_{name} = 2.5", f"g_drift_uv_ms_{name} = -400.0",
                   f"cg_pf_{name} = 5.0",
-                  f"g_{name}             =  6.8e-01"]
+                  f"g_start_{name}       =  6.8e-01"]
         lines += [f"current{index}_{name}     =  {value * 1e-12:e} from= 1e-05 to= 5e-03"
                   for index, value in currents.items()]
     path = tmp_path / "leakage.log"
@@ -89,14 +84,14 @@ def run(capsys, *argv):
 # Devices and their rows
 # ----------------------------------------------------------------------------
 def test_devices_on_g(tmp_path):
-    devices = leakage.devices_on_g(leakage.core_lines(core_file(tmp_path)))
+    devices = leakage.devices_on_g(netlists.read_core(core_file(tmp_path)))
     assert [(device["name"], device["on_g"]) for device in devices] == [
         ("x0", ["gate"]), ("x1", ["drain"]), ("x2", ["drain", "source"])]
     assert devices[1]["model"] == "sky130_fd_pr__nfet_01v8"
 
 
 def test_rows_count_into_g(tmp_path):
-    table = leakage.rows(leakage.devices_on_g(leakage.core_lines(core_file(tmp_path))))
+    table = leakage.rows(leakage.devices_on_g(netlists.read_core(core_file(tmp_path))))
     kinds = [(row["device"], row["terminal"], row["kind"]) for row in table]
     assert kinds == [("x0", "gate", "gate"),
                      ("x1", "drain", "junction"), ("x1", "drain", "channel"),
@@ -112,7 +107,7 @@ def test_rows_count_into_g(tmp_path):
 
 def test_report_sums_the_devices(tmp_path, capsys):
     path = core_file(tmp_path)
-    table = leakage.rows(leakage.devices_on_g(leakage.core_lines(path)))
+    table = leakage.rows(leakage.devices_on_g(netlists.read_core(path)))
     log = log_file(tmp_path, {1: -0.7, 2: -0.001, 3: -0.6, 4: 0.002, 5: -0.5, 6: -0.002})
 
     code, out, _ = run(capsys, "report", path, log, "--blocks", *block_files(tmp_path))

@@ -1,7 +1,6 @@
 # ============================================================================
 # test_measure.py  Known answers and failures of scripts/measure.py
 # ============================================================================
-import importlib.util
 import math
 import subprocess
 import sys
@@ -10,16 +9,13 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+import measure
+
 ROOT    = Path(__file__).resolve().parents[1]
-MEASURE = ROOT / "scripts" / "measure.py"
 US      = 1e-6
 NS      = 1e-9
 UA      = 1e-6
 NA      = 1e-9
-
-spec = importlib.util.spec_from_file_location("measure", MEASURE)
-measure = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(measure)
 
 
 # ----------------------------------------------------------------------------

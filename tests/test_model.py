@@ -2,20 +2,19 @@
 # test_model.py  Known answers and failures of scripts/model.py
 # ============================================================================
 import argparse
-import importlib.util
 import math
 from pathlib import Path
 
 import pytest
 
+import model
+import netlists
+import model_records as records
+
 ROOT  = Path(__file__).resolve().parents[1]
-MODEL = ROOT / "scripts" / "model.py"
 UA    = 1e-6
 PF    = 1e-12
 
-spec = importlib.util.spec_from_file_location("model", MODEL)
-model = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(model)
 
 # Extracted core, cut down
 # Device names and the order of terminals follow a Magic extraction.
@@ -42,7 +41,7 @@ Cw12 VCASN VSS 2.07288e-14
 
 
 def statements(text=CORE):
-    return model.core_statements(text, "core.spice")
+    return netlists.core_statements(text, "core.spice")
 
 
 def ekv_points(n_ut, i_spec, currents):
@@ -53,7 +52,7 @@ def ekv_points(n_ut, i_spec, currents):
 # Extracted core
 # ----------------------------------------------------------------------------
 def test_devices_on_g_are_sorted_into_m3_m4_and_support():
-    groups = model.classify(statements())
+    groups = netlists.classify(statements())
     names = {group: sorted(device["name"] for device in members)
              for group, members in groups.items()}
     assert names == {"m3": ["x21", "x6"], "m4": ["x13", "x3"], "support": ["x5"]}
@@ -61,29 +60,29 @@ def test_devices_on_g_are_sorted_into_m3_m4_and_support():
 
 def test_wiring_capacitance_on_g():
     expected = 6.093e-17 + 3.98255e-14 + 11.4464e-15
-    assert model.wiring_capacitance(statements()) == pytest.approx(expected, rel=1e-12)
+    assert netlists.wiring_capacitance(statements()) == pytest.approx(expected, rel=1e-12)
 
 
 def test_probe_names_the_inner_device():
-    device = model.classify(statements())["m3"][0]
-    assert model.probe(device, "gm") == "@m.xdut.xcore.x6.msky130_fd_pr__pfet_01v8[gm]"
+    device = netlists.classify(statements())["m3"][0]
+    assert netlists.probe(device, "gm") == "@m.xdut.xcore.x6.msky130_fd_pr__pfet_01v8[gm]"
 
 
 def test_core_without_the_track_switch_fails():
     text = "\n".join(line for line in CORE.splitlines() if not line.startswith(("X7 ", "+")))
-    with pytest.raises(model.ModelError, match="no m3 device"):
-        model.classify(statements(text))
+    with pytest.raises(netlists.NetlistError, match="no m3 device"):
+        netlists.classify(statements(text))
 
 
 def test_nmos_gate_on_g_fails():
     text = CORE.replace(".ends", "X40 VSS g dump VSS sky130_fd_pr__nfet_01v8 w=1 l=1\n.ends")
-    with pytest.raises(model.ModelError, match="x40"):
-        model.classify(statements(text))
+    with pytest.raises(netlists.NetlistError, match="x40"):
+        netlists.classify(statements(text))
 
 
 def test_missing_core_fails():
-    with pytest.raises(model.ModelError, match="no complete .subckt memory_core"):
-        model.core_statements(CORE.replace(".ends memory_core", ""), "core.spice")
+    with pytest.raises(netlists.NetlistError, match="no complete .subckt memory_core"):
+        netlists.core_statements(CORE.replace(".ends memory_core", ""), "core.spice")
 
 
 # ----------------------------------------------------------------------------
@@ -156,25 +155,25 @@ error_signed_pct = 9.4844780000e-02
 
 
 def test_log_figures_are_read():
-    figures = model.read_figures(LOG, ["m3_gm", "iout_mean", "error_signed_pct"], "run.log")
+    figures = netlists.read_figures(LOG, ["m3_gm", "iout_mean", "error_signed_pct"], "run.log")
     assert figures == {"m3_gm": 8.1165984337e-05, "iout_mean": -4.742239e-09,
                        "error_signed_pct": 9.4844780000e-02}
 
 
 def test_missing_log_figure_fails():
-    with pytest.raises(model.ModelError, match="no value for g_rate"):
-        model.read_figures(LOG, ["m3_gm", "g_rate"], "run.log")
+    with pytest.raises(netlists.NetlistError, match="no value for g_rate"):
+        netlists.read_figures(LOG, ["m3_gm", "g_rate"], "run.log")
 
 
 def test_garbled_log_figure_fails():
-    with pytest.raises(model.ModelError, match="does not parse"):
-        model.read_figures(LOG.replace("9.4844780000e-02", "nan"), ["error_signed_pct"], "run.log")
+    with pytest.raises(netlists.NetlistError, match="does not parse"):
+        netlists.read_figures(LOG.replace("9.4844780000e-02", "nan"), ["error_signed_pct"], "run.log")
 
 
 def test_ngspice_error_lines_are_found():
-    assert model.ngspice_errors(LOG + "Error: no such vector edge\n") == [
+    assert netlists.ngspice_errors(LOG + "Error: no such vector edge\n") == [
         "Error: no such vector edge"]
-    assert model.ngspice_errors(LOG) == []
+    assert netlists.ngspice_errors(LOG) == []
 
 
 def test_parameter_file_round_trip(tmp_path):
@@ -188,7 +187,7 @@ def test_parameter_file_without_leakage_fails(tmp_path):
     model.write_parameters(tmp_path / "parameters.txt", parameters, "tt")
     text = (tmp_path / "parameters.txt").read_text()
     (tmp_path / "parameters.txt").write_text(text.replace("LEAK_G_A", "LEAK_G"))
-    with pytest.raises(model.ModelError, match="leak_g_a"):
+    with pytest.raises(netlists.NetlistError, match="leak_g_a"):
         model.read_parameters(tmp_path / "parameters.txt")
 
 
@@ -237,9 +236,6 @@ def test_model_run_with_a_too_short_hold_fails(tmp_path):
 # ----------------------------------------------------------------------------
 # Records
 # ----------------------------------------------------------------------------
-spec = importlib.util.spec_from_file_location("model_records", ROOT / "scripts" / "model_records.py")
-records = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(records)
 
 
 def test_sweep_without_parameters_records_every_point_as_failed(tmp_path):

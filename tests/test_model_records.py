@@ -1,19 +1,16 @@
 # ============================================================================
 # test_model_records.py  Parameter table of scripts/model_records.py
 # ============================================================================
-import importlib.util
 import shutil
 from pathlib import Path
 
 import pytest
 
+import model_records
+
 ROOT  = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "records"
 
-spec = importlib.util.spec_from_file_location("model_records",
-                                              ROOT / "scripts" / "model_records.py")
-model_records = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(model_records)
 
 TABLE = """\
 ======  ======  ======  =======  ===========  ============  =======  ===========  ======  =========  ======

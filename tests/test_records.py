@@ -7,12 +7,12 @@ from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "scripts"))
+import cap_comparison
+import crossings
+import record_runs
 
-import cap_comparison  # noqa: E402
-import crossings       # noqa: E402
-import record_runs     # noqa: E402
+ROOT = Path(__file__).resolve().parents[1]
+
 
 LOG = """\
 hold tt iin=1e-05 thold=0.0001: edge=3.0001e-05, error_pct=0.091094, error_signed_pct=-0.091094
@@ -146,7 +146,6 @@ def test_no_out_folder(program):
 
 @pytest.mark.parametrize("program", [cap_comparison, crossings])
 def test_missing_signoff_fails(program, tmp_path, monkeypatch, capsys):
-    monkeypatch.chdir(ROOT)
     code = program.main(["--out", str(tmp_path / "out"), "--signoff",
                          str(tmp_path / "absent")])
     assert code != 0

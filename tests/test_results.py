@@ -1,7 +1,6 @@
 # ============================================================================
 # test_results.py  Known answers and failures of scripts/results.py
 # ============================================================================
-import importlib.util
 import shutil
 import subprocess
 import sys
@@ -9,13 +8,11 @@ from pathlib import Path
 
 import pytest
 
+import results
+
 ROOT  = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "results"
-sys.path.insert(0, str(ROOT / "scripts"))
 
-spec = importlib.util.spec_from_file_location("results", ROOT / "scripts" / "results.py")
-results = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(results)
 
 CORE_RST = """\
 ==================================================  =========  =======  ====  =========================  ========  ========  ======

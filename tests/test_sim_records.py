@@ -7,11 +7,11 @@ from pathlib import Path
 
 import pytest
 
+import sim_records
+
 ROOT  = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "records"
-sys.path.insert(0, str(ROOT / "scripts"))
 
-import sim_records  # noqa: E402
 
 NOISE_TABLE = """\
 ======  =====  ====  ====  ======  =====  ======  =======  =====  ======  ====

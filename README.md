@@ -83,8 +83,10 @@ The whole memory:
 The project needs `signoff`, the sign-off tool installed on this machine,
 together with ngspice 45, Icarus Verilog, Magic, netgen, KLayout with its
 Python module (`$PYTHON_EXE`), OpenROAD-flow-scripts under `$FLOW_HOME`
-(with Yosys and OpenROAD) and the SKY130 kit under `$PDK_ROOT`. Only a
-run whose last line is SIGNOFF PASS is signed off. A run that ends in
+(with Yosys and OpenROAD) and the SKY130 kit under `$PDK_ROOT`, and
+Python 3.11 with numpy and pytest for its own programs and their tests
+(.ci/run installs both). Only a run whose last line is SIGNOFF PASS is
+signed off. A run that ends in
 SIGNOFF OPEN has failed only on items listed in signoff/pending.
 
 The main job runs the whole channel at the typical corner, with the
@@ -133,7 +135,7 @@ which CI does not install, because no check uses them.
 | rtl/ | phase_sequencer.sv and its make rules |
 | flow/ | the sequencer's ORFS configuration, its SDC and the run script |
 | benches/ | ngspice benches (hold, track, channel, pattern, overload, channel_dark, channel_darkstep, keepalive_change, static, headroom, noise, support_cap) and their includes |
-| scripts/ | the model bench (model.py), the measurement program (measure.py), the record and plot programs with their make rules, the writers of the generated tables (results.py for the CI run, sim_records.py for the noise and headroom runs, record_tables.py shared by the rest) |
+| scripts/ | the model bench (model.py), the measurement program (measure.py), the reading of the core netlist and the hold decks shared by the model and leakage programs (netlists.py), the record and plot programs with their make rules in one include (records.mk), the writers of the generated tables (results.py for the CI run, sim_records.py for the noise and headroom runs, record_tables.py shared by the rest, with the one commit and tree stamp of every generated file) |
 | signoff/ | both sign-off configurations, the copied limits (with those of the two macros, which no configuration includes yet) and the open items |
 | model/ | the real-number model of the memory and its hold testbench |
 | tests/ | tests of the measurement, record and results programs, the Icarus test, the co-simulation deck, planted faults (faults/) and the project's own small inputs (cases/) |
