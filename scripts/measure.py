@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ============================================================================
-# measure.py  Pulse, charge, residue, settling and overshoot figures
+# measure.py  Pulse, charge, settling, overshoot and loop figures
 # ============================================================================
 import argparse
 import math
@@ -28,7 +28,7 @@ class MeasureError(Exception):
 # ----------------------------------------------------------------------------
 # Records
 # ----------------------------------------------------------------------------
-def read_record(path, names):
+def read_record(path, names, scale="time"):
     path = Path(path)
     try:
         lines = path.read_text(errors="replace").splitlines()
@@ -38,7 +38,7 @@ def read_record(path, names):
         raise MeasureError("empty file")
 
     header = lines[0].split()
-    wanted = ["time", *names]
+    wanted = [scale, *names]
     missing = [name for name in wanted if name not in header]
     if missing:
         raise MeasureError(f"no column {', '.join(missing)} in header {header}")
@@ -64,8 +64,8 @@ def read_record(path, names):
         raise MeasureError("fewer than two samples")
     data = np.array(rows)
     record = {name: data[:, header.index(name)] for name in wanted}
-    if np.any(np.diff(record["time"]) < 0) or record["time"][-1] <= record["time"][0]:
-        raise MeasureError("time does not increase")
+    if np.any(np.diff(record[scale]) < 0) or record[scale][-1] <= record[scale][0]:
+        raise MeasureError(f"{scale} does not increase")
     return record
 
 
@@ -309,6 +309,65 @@ def overshoot_figures(paths, vdd):
 
 
 # ----------------------------------------------------------------------------
+# Loop gain
+# ----------------------------------------------------------------------------
+def return_ratio(voltage_path, current_path):
+    # Tian's method from the two injections of one probe. The voltage run
+    # gives Tv = -v(return)/v(forward). The current run injects 1 A into
+    # the return side, and the probe carries i_f into the forward side, so
+    # Ti = -(i_f - 1)/i_f. T = (Tv Ti - 1)/(Tv + Ti + 2).
+    voltage = read_record(voltage_path, ["return_re", "return_im", "forward_re", "forward_im"],
+                          scale="frequency")
+    current = read_record(current_path, ["probe_re", "probe_im"], scale="frequency")
+    frequency = voltage["frequency"]
+    if len(frequency) != len(current["frequency"]) or \
+            not np.allclose(frequency, current["frequency"], rtol=1e-9):
+        raise MeasureError("the two injections are not on one frequency grid")
+
+    returned = voltage["return_re"] + 1j * voltage["return_im"]
+    forward = voltage["forward_re"] + 1j * voltage["forward_im"]
+    probe = current["probe_re"] + 1j * current["probe_im"]
+    if np.any(forward == 0) or np.any(probe == 0):
+        raise MeasureError("a zero forward voltage or probe current")
+    voltage_ratio = -returned / forward
+    current_ratio = -(probe - 1) / probe
+    denominator = voltage_ratio + current_ratio + 2
+    if np.any(denominator == 0):
+        raise MeasureError("Tv + Ti + 2 is zero")
+    return frequency, (voltage_ratio * current_ratio - 1) / denominator
+
+
+def loop_figures(voltage_path, current_path):
+    frequency, ratio = return_ratio(voltage_path, current_path)
+    if not frequency[0] > 0:
+        raise MeasureError("frequencies must be positive")
+    gain_db = 20 * np.log10(np.abs(ratio))
+    phase = np.degrees(np.unwrap(np.angle(ratio)))
+
+    # Negative feedback has a positive return ratio at low frequency.
+    if not -90 < phase[0] < 90:
+        raise MeasureError(f"the return ratio starts at {phase[0]:.1f} degrees, "
+                           "which is not negative feedback")
+    if not gain_db[0] > 0:
+        raise MeasureError(f"the loop gain starts at {gain_db[0]:.2f} dB, below unity")
+
+    # Every crossing of unity gain, in log frequency, worst margin taken
+    margins, crossovers = [], []
+    for index in np.nonzero(np.diff(np.sign(gain_db)) != 0)[0]:
+        low, high = gain_db[index], gain_db[index + 1]
+        share = low / (low - high)
+        log_frequency = np.log10(frequency[index]) + share * np.log10(
+            frequency[index + 1] / frequency[index])
+        margins.append(180 + phase[index] + share * (phase[index + 1] - phase[index]))
+        crossovers.append(10 ** log_frequency)
+    if not margins:
+        raise MeasureError(f"the loop gain does not fall to unity by {frequency[-1]:g} Hz")
+    worst = int(np.argmin(margins))
+    return {"phase_margin_deg": margins[worst], "crossover_khz": crossovers[worst] / 1e3,
+            "low_frequency_gain_db": gain_db[0], "unity_crossings": len(margins)}
+
+
+# ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
 def finite(text):
@@ -362,8 +421,12 @@ def main(argv=None):
     step.add_argument("--vdd", type=finite)
     step.add_argument("files", nargs="+")
 
+    loop = commands.add_parser("loop", help="loop gain and phase margin by Tian's method")
+    loop.add_argument("voltage", help="wrdata of the voltage injection")
+    loop.add_argument("current", help="wrdata of the current injection")
+
     args = parser.parse_args(argv)
-    if args.vdd is not None and not args.vdd > 0:
+    if getattr(args, "vdd", None) is not None and not args.vdd > 0:
         parser.error("--vdd must be positive")
     if args.command == "pulse" and args.pulses < 1:
         parser.error("--pulses must be at least 1")
@@ -392,6 +455,8 @@ def main(argv=None):
             figures = charge_figures(args.file, args.vdd, args.windows, args.dark, args.ambient)
         elif args.command == "settling":
             figures = settling_figures(args.files, args.tolerance, args.level, args.vdd)
+        elif args.command == "loop":
+            figures = loop_figures(args.voltage, args.current)
         else:
             figures = overshoot_figures(args.files, args.vdd)
     except MeasureError as error:

@@ -244,7 +244,8 @@ def operating_point(groups):
 
 def hold_measures(suffix=""):
     # One transient of the hold deck, printing the signed error, G at the
-    # settled point and its drift rate in V/s, each name ending in SUFFIX
+    # settled point and its drift rate in V/s, each name ending in SUFFIX.
+    # The measure of G prints its own line, so it is not printed again.
     return [
         "run",
         "let half_vdd = const.vdd / 2",
@@ -257,5 +258,5 @@ def hold_measures(suffix=""):
         f"meas tran g_start{suffix} find v(xdut.xcore.g) at=$&settled_t",
         "meas tran g_end find v(xdut.xcore.g) at=$&to_t",
         f"let g_rate{suffix} = (g_end - g_start{suffix}) / (to_t - settled_t)",
-        f"print error_signed_pct{suffix} g_start{suffix} g_rate{suffix}",
+        f"print error_signed_pct{suffix} g_rate{suffix}",
     ]
