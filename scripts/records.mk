@@ -11,7 +11,7 @@ LEAKAGE_BLOCKS  ?= build/extracted/cascode_bias.spice build/extracted/switch_dri
 MODEL_RECORDS   := build/records/model
 MODEL_TABLES    := doc/records
 
-.PHONY: cap-comparison crossings leakage headroom noise channel-plot results
+.PHONY: cap-comparison crossings leakage headroom noise channel-plot loop-plot results
 .PHONY: model-records model-parameters model-current model-hold model-plots
 
 # ----------------------------------------------------------------------------
@@ -78,6 +78,15 @@ noise: gds
 channel-plot: rtl gds
 	$(SIGNOFF) sim $(CONFIG) channel --corner tt
 	$(PYTHON) scripts/channel_plot.py --vdd 1.8 --png doc/channel_waveform.png build/signoff/ambient_memory.sim.channel/spec/channel/tt/pulse.dat
+
+# ----------------------------------------------------------------------------
+# Loop gain
+# ----------------------------------------------------------------------------
+# Return ratio of the track loop at ss and 11 uA, where the crossover is
+# highest. matplotlib is needed here alone.
+loop-plot: gds
+	$(SIGNOFF) sim $(CONFIG) loop --corner ss --at iin=11e-6 --out $(RECORDS)/loop
+	$(PYTHON) scripts/loop_plot.py --title "ss, 11 uA" --png doc/loop_gain.png $(RECORDS)/loop/spec/loop/ss_iin_1.1e-05/loop_voltage.dat $(RECORDS)/loop/spec/loop/ss_iin_1.1e-05/loop_current.dat
 
 # ----------------------------------------------------------------------------
 # Model parameters
