@@ -48,6 +48,15 @@ let g_noise_uv = 1e6 * onoise_total
 let held_noise_na = 1e-3 * $gm_us * g_noise_uv
 print g_noise_uv held_noise_na
 
+* Held noise folded into the PPG band
+* Each LED window subtracts one held sample, so at 100 samples a second
+* the white held noise spreads over 0 to 50 Hz, and 9.5 Hz of that falls
+* in 0.5 to 10 Hz. Beside it, the photodiode's own shot noise at iin in
+* the same band.
+let held_band_noise_pa = 1e3 * held_noise_na * sqrt(9.5 / 50)
+let shot_band_pa = 1e12 * sqrt(2 * 1.602e-19 * $iin * 9.5)
+print held_band_noise_pa shot_band_pa
+
 * Noise on G in the PPG band
 * Each sample freezes the noise of G, so its low-frequency part goes from
 * sample to sample into the held current.

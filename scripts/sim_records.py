@@ -16,7 +16,7 @@ DEVICES = [("m2", "M2"), ("m2c", "M2C"), ("m3", "M3"), ("m3c", "M3C"), ("m4", "M
 
 NOISE_FIGURES    = ["g_noise_uv", "held_noise_na", "out_100hz_pa", "out_1khz_pa",
                     "out_10khz_pa", "out_100khz_pa", "out_noise_na", "g_band_noise_uv",
-                    "band_noise_pa"]
+                    "band_noise_pa", "held_band_noise_pa", "shot_band_pa"]
 HEADROOM_FIGURES = [f"{device}_margin_{phase}_mv" for device, _ in DEVICES
                     for phase in ("track", "read")] + ["x3_dump_track_na", "g_track"]
 
@@ -111,7 +111,7 @@ def microamps(where):
 
 
 NOISE_HEADER = ["Corner", "Input", "G", "Held", "100 Hz", "1 kHz", "10 kHz", "100 kHz",
-                "Total", "Band G", "Band"]
+                "Total", "Band G", "Band", "Held band", "Shot band"]
 
 
 def noise_rows(runs):
