@@ -7,9 +7,11 @@ module phase_sequencer (
     input  logic clk,
     input  logic rst_n,
     input  logic led_en,
+    input  logic keep_req,
     output logic track,
     output logic read,
-    output logic led_on
+    output logic led_on,
+    output logic keep
 );
 
     localparam int TRACK_TICKS_MIN = 25;
@@ -46,6 +48,19 @@ module phase_sequencer (
         else          led_sync <= {led_sync[0], led_en};
 
     assign led_request = led_sync[1];
+
+    // keep_req synchroniser
+    // Cleared by rst_n itself, unlike led_sync, so that it has sampled
+    // keep_req twice by the release of reset_n, where keep takes the
+    // request. It clears to 1, the setting that keep holds in reset.
+    logic [1:0] keep_sync;
+    logic       keep_request;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) keep_sync <= 2'b11;
+        else        keep_sync <= {keep_sync[0], keep_req};
+
+    assign keep_request = keep_sync[1];
 
     // Arming register
     // armed is cleared by led_en low without a clock, so a fall of the pin
@@ -158,6 +173,20 @@ module phase_sequencer (
             else if (ticks != '1)
                 ticks <= ticks + 1'b1;
         end
+
+    // Keep-alive setting
+    // keep moves only with the rise of track, so a change of keep-alive
+    // current is sampled in full by the next sample and never falls in hold
+    // or read. ticks is zero only up to the first edge after reset. No
+    // request touches ticks or the state, so the LED windows are those of
+    // a steady keep_req.
+    logic keep_load;
+
+    assign keep_load = (state_next == TRACK && state != TRACK) || ticks == '0;
+
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n)       keep <= 1'b1;
+        else if (keep_load) keep <= keep_request;
 
     // Outputs
     // led_on is gated by the raw pin, so the LED goes off with led_en even

@@ -8,6 +8,7 @@ module phase_sequencer_tb;
     localparam int TRACK_TICKS_MIN = 25;
     localparam int LED_TICKS_MAX   = 1000;
     localparam int HALF_PERIOD     = 500;
+    localparam int PERIOD          = 2 * HALF_PERIOD;
     localparam int TIMEOUT_TICKS   = 1200;
 
     // led_en is changed at a falling clock edge, so it reaches the state
@@ -32,16 +33,31 @@ module phase_sequencer_tb;
     localparam real FULL_WINDOW_NS   = 4000.0;
     localparam int  FULL_WINDOWS_MIN = 30;
 
+    // Keep-alive current into IN in each setting
+    localparam real KEEP_HIGH_A = 1.0e-6;
+    localparam real KEEP_LOW_A  = 6.0e-9;
+
+    // reset_n is released two edges after rst_n, and keep takes keep_req
+    // at the next edge. keep_req reaches keep at the second edge after a
+    // change, so a change closer than this to an edge may go either way.
+    localparam int RELEASE_TICKS      = 3;
+    localparam int KEEP_SYNC_NS       = 2 * PERIOD;
+    localparam int KEEP_UNCERTAIN_NS  = 20;
+    localparam int IDLE_TICKS         = 40;
+
     // Random led_en timing
-    localparam int RANDOM_SEED   = 20250;
-    localparam int RANDOM_CYCLES = 80;
+    localparam int RANDOM_SEED      = 20250;
+    localparam int RANDOM_CYCLES    = 80;
+    localparam int KEEP_RANDOM_SEED = 4711;
 
     logic clk    = 1'b0;
     logic rst_n  = 1'b1;
     logic led_en = 1'b0;
+    logic keep_req = 1'b1;
     logic track;
     logic read;
     logic led_on;
+    logic keep;
 
     real  ambient_a = 1.0e-6;
     real  led_a     = 0.0;
@@ -63,6 +79,20 @@ module phase_sequencer_tb;
     int   read_dark_ticks = 0;
     integer random_state  = RANDOM_SEED;
 
+    // Keep requests
+    realtime clock_edge_ns      = -1.0;
+    realtime track_rise_ns      = -1.0;
+    realtime release_edge_ns    = -1.0;
+    realtime request_ns         = -1.0e9;
+    realtime request_before_ns  = -1.0e9;
+    int      release_edges      = 0;
+    int      keep_changes       = 0;
+    int      requests_in_state[5];
+    logic    keep_chatter       = 1'b0;
+    integer  keep_random_state  = KEEP_RANDOM_SEED;
+    logic [2:0] trace[$];
+    logic [2:0] reference_trace[$];
+
     // LED windows
     logic window_open     = 1'b0;
     logic window_cut      = 1'b0;
@@ -75,13 +105,19 @@ module phase_sequencer_tb;
     // LED-off times, in ticks, of the short-low cases
     int   low_cases[7]    = '{1, 2, 3, 4, 24, 25, 40};
 
+    // LED-off times and request leads, in ticks, of the keep cases
+    int   keep_low_cases[4]  = '{2, 4, 24, 40};
+    int   keep_lead_cases[3] = '{1, 10, 24};
+
     phase_sequencer dut (
-        .clk    (clk),
-        .rst_n  (rst_n),
-        .led_en (led_en),
-        .track  (track),
-        .read   (read),
-        .led_on (led_on)
+        .clk      (clk),
+        .rst_n    (rst_n),
+        .led_en   (led_en),
+        .keep_req (keep_req),
+        .track    (track),
+        .read     (read),
+        .led_on   (led_on),
+        .keep     (keep)
     );
 
     memory_model memory (
@@ -101,18 +137,22 @@ module phase_sequencer_tb;
     // ------------------------------------------------------------------------
     // Photodiode current
     // ------------------------------------------------------------------------
-    // The ambient moves to the next level each time track rises, and the LED
-    // current follows led_on with 1 us ramps. iin and the iout samples are
-    // updated at the middle of each model step, away from the model's own
-    // updates.
+    // The ambient moves to the next level each time track rises, the LED
+    // current follows led_on with 1 us ramps, and the keep-alive current
+    // follows keep. iin and the iout samples are updated at the middle of
+    // each model step, away from the model's own updates.
     always @(posedge track)
         if (reset_asserted) begin
             ambient_index = (ambient_index + 1) % AMBIENT_LEVELS;
             ambient_a     = ambient_levels_a[ambient_index];
         end
 
+    function automatic real keep_alive_a();
+        return (keep === 1'b0) ? KEEP_LOW_A : KEEP_HIGH_A;
+    endfunction
+
     initial begin
-        iin = ambient_a + led_a;
+        iin = ambient_a + led_a + keep_alive_a();
         #(STEP_NS / 2);
         forever begin
             if (window_open) window_samples_a.push_back(iout);
@@ -121,7 +161,7 @@ module phase_sequencer_tb;
                 led_a = (led_a + LED_STEP_A < LED_CURRENT_A) ? led_a + LED_STEP_A : LED_CURRENT_A;
             else
                 led_a = (led_a - LED_STEP_A > 0.0) ? led_a - LED_STEP_A : 0.0;
-            iin = ambient_a + led_a;
+            iin = ambient_a + led_a + keep_alive_a();
 
             #(STEP_NS);
         end
@@ -191,11 +231,11 @@ module phase_sequencer_tb;
 
     // Icarus 13 returns 1 from $isunknown for some concatenations of known
     // bits, so the reduction XOR is used instead.
-    always @(track or read or led_on or posedge clk)
-        if (reset_asserted && (^{track, read, led_on}) === 1'bx) begin
+    always @(track or read or led_on or keep or posedge clk)
+        if (reset_asserted && (^{track, read, led_on, keep}) === 1'bx) begin
             unknown_outputs++;
-            record(1'b0, $sformatf("unknown output after reset, track read led_on = %b",
-                                   {track, read, led_on}));
+            record(1'b0, $sformatf("unknown output after reset, track read led_on keep = %b",
+                                   {track, read, led_on, keep}));
         end
 
     // led_on falls with led_en, clock or no clock, and stays low until the
@@ -221,6 +261,65 @@ module phase_sequencer_tb;
         end else begin
             read_dark_ticks = 0;
         end
+
+    // keep moves only at the edge that raises track, at the release of
+    // reset, and to 1 when reset is asserted. Both outputs change in one
+    // time step, so the check waits 1 ps for the other.
+    always @(posedge clk) begin
+        clock_edge_ns = $realtime;
+        if (rst_n === 1'b1) begin
+            release_edges++;
+            if (release_edges == RELEASE_TICKS) begin
+                release_edge_ns = $realtime;
+                #0.001 check_keep_taken("the release of reset");
+            end
+        end
+    end
+
+    always @(negedge rst_n) release_edges = 0;
+
+    always @(posedge track) begin
+        track_rise_ns = $realtime;
+        if (reset_asserted && rst_n === 1'b1)
+            #0.001 check_keep_taken("a rise of track");
+    end
+
+    always @(keep_req) begin
+        request_before_ns = request_ns;
+        request_ns        = $realtime;
+    end
+
+    always @(keep)
+        if (reset_asserted) begin
+            realtime changed_ns;
+
+            changed_ns = $realtime;
+            keep_changes++;
+            #0.001;
+            if (rst_n === 1'b0)
+                record(keep === 1'b1, $sformatf("keep went to %b in reset", keep));
+            else if (changed_ns != release_edge_ns)
+                record(changed_ns == track_rise_ns && changed_ns == clock_edge_ns,
+                       $sformatf("keep changed to %b at %t, where track did not rise",
+                                 keep, changed_ns));
+        end
+
+    // keep must hold keep_req where the last change of keep_req is older
+    // than the synchroniser, and its earlier value where it is younger.
+    task automatic check_keep_taken(input string where);
+        realtime age_ns        = $realtime - request_ns;
+        realtime age_before_ns = $realtime - request_before_ns;
+
+        if (age_ns > KEEP_SYNC_NS + KEEP_UNCERTAIN_NS)
+            record(keep === keep_req,
+                   $sformatf("keep = %b at %s, keep_req = %b for %0.1f us",
+                             keep, where, keep_req, age_ns / 1000.0));
+        else if (age_ns < KEEP_SYNC_NS - KEEP_UNCERTAIN_NS
+                 && age_before_ns > KEEP_SYNC_NS + KEEP_UNCERTAIN_NS)
+            record(keep === !keep_req,
+                   $sformatf("keep = %b at %s, %0.1f us after keep_req changed to %b",
+                             keep, where, age_ns / 1000.0, keep_req));
+    endtask
 
     // Mean of iout over the second half of each full LED window
     always @(negedge rst_n) window_cut = 1'b1;
@@ -431,12 +530,158 @@ module phase_sequencer_tb;
     endtask
 
     // ------------------------------------------------------------------------
+    // Keep requests
+    // ------------------------------------------------------------------------
+    function automatic int state_index(input logic [2:0] state);
+        case (state)
+            dut.TRACK: return 0;
+            dut.HOLD:  return 1;
+            dut.READ:  return 2;
+            dut.TAIL:  return 3;
+            dut.GUARD: return 4;
+            default:   return -1;
+        endcase
+    endfunction
+
+    function automatic string state_name(input int index);
+        string names[5] = '{"TRACK", "HOLD", "READ", "TAIL", "GUARD"};
+        return names[index];
+    endfunction
+
+    // led_en high for high_ticks and low for low_ticks, cycles times, from
+    // track settled and back to it, with the phases recorded at every tick.
+    // keep_req is toggled at request_tick (none at 0), and then every
+    // toggle_ticks until the last cycle ends, where toggle_ticks is set.
+    task automatic run_led_cycles(input int cycles, input int high_ticks, input int low_ticks,
+                                  input int request_tick, input int toggle_ticks = 0);
+        int cycle_ticks = high_ticks + low_ticks;
+        int led_ticks   = cycles * cycle_ticks;
+        int index;
+
+        trace.delete();
+        for (int k = 0; k < led_ticks + IDLE_TICKS; k++) begin
+            if (k < led_ticks)
+                led_en = (k % cycle_ticks) < high_ticks;
+
+            if (request_tick > 0 && (k == request_tick
+                    || (toggle_ticks > 0 && k > request_tick && k < led_ticks
+                        && (k - request_tick) % toggle_ticks == 0))) begin
+                keep_req = !keep_req;
+                index    = state_index(dut.state);
+                if (index >= 0) requests_in_state[index]++;
+            end
+
+            @(negedge clk);
+            trace.push_back({track, read, led_on});
+        end
+    endtask
+
+    // The phases with keep requests must be those of a steady keep_req,
+    // tick by tick, so no LED window is moved, shortened or dropped. The
+    // steady run is made once for each led_en timing.
+    string reference_timing = "";
+
+    task automatic check_keep_cycles(input int cycles, input int high_ticks, input int low_ticks,
+                                     input int request_tick, input int toggle_ticks,
+                                     input string what);
+        string timing  = $sformatf("%0d x %0d/%0d", cycles, high_ticks, low_ticks);
+        int    windows = 0;
+        int    differs = -1;
+
+        if (timing != reference_timing) begin
+            run_led_cycles(cycles, high_ticks, low_ticks, 0);
+            reference_trace  = trace;
+            reference_timing = timing;
+
+            // Icarus takes no bit of a queue element, so whole entries are compared.
+            for (int k = 1; k < reference_trace.size(); k++)
+                if ((reference_trace[k] & 3'b001) && !(reference_trace[k - 1] & 3'b001))
+                    windows++;
+            record(windows == cycles,
+                   $sformatf("%s: %0d LED windows with a steady keep_req, expected %0d",
+                             what, windows, cycles));
+        end
+
+        run_led_cycles(cycles, high_ticks, low_ticks, request_tick, toggle_ticks);
+
+        foreach (trace[k])
+            if (differs < 0 && trace[k] !== reference_trace[k]) differs = k;
+        record(differs < 0,
+               $sformatf("%s: phases differ from those of a steady keep_req from tick %0d",
+                         what, differs));
+        if (toggle_ticks == 0)
+            record(keep === keep_req,
+                   $sformatf("%s: keep = %b after the next rise of track, keep_req = %b",
+                             what, keep, keep_req));
+    endtask
+
+    // Bring keep to start, assert rst_n, set keep_req to request in reset
+    // and release it. keep must be 1 from the assertion, with no clock edge,
+    // to the release of reset_n, and then take request. With late set,
+    // keep_req is inverted one tick after the release of rst_n, too late
+    // for reset_n, and the change must wait for the next rise of track.
+    task automatic check_keep_reset(input logic start, input logic request, input bit late,
+                                    input string what);
+        int edges_before;
+
+        if (keep !== start) begin
+            keep_req = start;
+            run_led_cycles(1, 16, IDLE_TICKS, 0);
+        end
+        record(keep === start, $sformatf("%s: keep = %b before reset", what, keep));
+
+        #100 rst_n = 1'b0;
+        edges_before = clock_edges;
+        #10 record(keep === 1'b1 && clock_edges == edges_before,
+                   $sformatf("%s: keep = %b at the assertion", what, keep));
+        keep_req = request;
+
+        repeat (3) begin
+            wait_ticks(1);
+            record(keep === 1'b1, $sformatf("%s: keep = %b in reset", what, keep));
+        end
+        rst_n = 1'b1;
+
+        for (int k = 1; k < RELEASE_TICKS; k++) begin
+            wait_ticks(1);
+            if (late && k == 1) keep_req = !request;
+            record(keep === 1'b1, $sformatf("%s: keep = %b before the release of reset_n",
+                                            what, keep));
+        end
+        wait_ticks(1);
+        record(keep === request, $sformatf("%s: keep = %b at the release of reset_n", what, keep));
+
+        wait_ticks(IDLE_TICKS);
+        record(keep === request, $sformatf("%s: keep = %b in track after reset", what, keep));
+        if (late) begin
+            run_led_cycles(1, 16, IDLE_TICKS, 0);
+            record(keep === keep_req,
+                   $sformatf("%s: keep = %b after the first cycle after reset", what, keep));
+        end
+    endtask
+
+    // Random keep requests, while keep_chatter is set
+    function automatic int keep_random_ns();
+        int value;
+        value = $random(keep_random_state);
+        if (value < 0) value = -value;
+        return 300 + value % 30000;
+    endfunction
+
+    always begin
+        wait (keep_chatter === 1'b1);
+        #(keep_random_ns());
+        if (keep_chatter === 1'b1) keep_req = !keep_req;
+    end
+
+    // ------------------------------------------------------------------------
     // Result
     // ------------------------------------------------------------------------
     task automatic report_result();
         $display("failures = %0d", failed);
         $display("unknown_outputs = %0d", unknown_outputs);
         $display("LED windows judged: %0d", windows_checked);
+        $display("keep changes seen: %0d", keep_changes);
         $display("sequencer_test: %0d passed, %0d failed", passed, failed);
     endtask
 
@@ -449,6 +694,7 @@ module phase_sequencer_tb;
         int    on_ticks;
         int    edges_before;
         int    samples_before;
+        logic  keep_before;
 
         $timeformat(-6, 3, " us", 0);
 
@@ -464,6 +710,7 @@ module phase_sequencer_tb;
         rst_n = 1'b1;
         wait_ticks(40);
         expect_outputs(3'b100, "idle after reset");
+        record(keep === 1'b1, "keep high after reset");
 
         // Normal tick table
         check_rise("normal pulse");
@@ -600,8 +847,82 @@ module phase_sequencer_tb;
         check_fall(0, "first pulse after a reset in track");
         wait_ticks(40);
 
-        // Random led_en timing
+        // Keep requests before led_en rises
+        // With the LED off for 2 and 4 ticks the requests fall in the window
+        // before, and with 24 and 40 ticks mostly in track.
+        wait_ticks(IDLE_TICKS);
+        foreach (keep_low_cases[i])
+            foreach (keep_lead_cases[j])
+                check_keep_cycles(2, 40, keep_low_cases[i], 40 + keep_low_cases[i] - keep_lead_cases[j], 0,
+                                  $sformatf("keep_req changed %0d ticks before led_en rises, LED off %0d ticks",
+                                            keep_lead_cases[j], keep_low_cases[i]));
+
+        // A keep request at every tick of two LED cycles
+        for (int k = 1; k <= 2 * 16 + 30; k++)
+            check_keep_cycles(2, 16, 30, k, 0,
+                              $sformatf("keep_req changed at tick %0d of two LED cycles", k));
+        foreach (requests_in_state[i])
+            record(requests_in_state[i] > 0,
+                   $sformatf("no keep request in %s", state_name(i)));
+
+        // Chattering keep requests
+        check_keep_cycles(4, 16, 40, 1, 10, "keep_req toggled every 10 ticks");
+        check_keep_cycles(4, 16, 40, 1, 1, "keep_req toggled every tick");
+        check_keep_cycles(3, 40, 4, 1, 10, "keep_req toggled every 10 ticks, LED off 4 ticks");
+
+        // Keep across reset
+        check_keep_reset(1'b0, 1'b0, 0, "reset with keep low, keep_req low");
+        check_keep_reset(1'b0, 1'b1, 0, "reset with keep low, keep_req raised in reset");
+        check_keep_reset(1'b1, 1'b0, 0, "reset with keep high, keep_req dropped in reset");
+        check_keep_reset(1'b0, 1'b0, 1, "reset with keep_req raised after the release");
+        check_keep_reset(1'b0, 1'b1, 1, "reset with keep_req dropped after the release");
+
+        // Keep request pending at a reset with the LED on
+        keep_req = 1'b1;
+        check_rise("pulse with a keep request before reset");
+        wait_ticks(5);
+        keep_req = 1'b0;
+        wait_ticks(5);
+        check_reset("reset with the LED on and a keep request");
+        record(keep === 1'b0, "keep request taken at the release of reset with the LED on");
+        check_sample(0, "first pulse after a reset with a keep request");
+        wait_ticks(5);
+        check_fall(0, "first pulse after a reset with a keep request");
+        wait_ticks(IDLE_TICKS);
+
+        // Keep requests with the clock stopped
+        // A request in READ is taken at the next rise of track, and one in
+        // track waits for the cycle after, without moving its sample.
+        check_rise("pulse with a keep request and the clock stopped");
+        wait_ticks(5);
+        #1 clock_running = 1'b0;
+        edges_before = clock_edges;
+        keep_before  = keep;
+        #1000 keep_req = !keep_req;
+        #2000 led_en = 1'b0;
+        #2000 record(keep === keep_before && clock_edges == edges_before,
+                     "clock stopped in READ, keep steady after a keep request");
+        clock_running = 1'b1;
+        check_track_returns(READ_DARK_TICKS_MAX + 2, "clock restarted after a keep request in READ");
+        #1 record(keep === keep_req, "keep request in READ with the clock stopped, taken as track rose");
+        wait_ticks(IDLE_TICKS);
+
+        #1 clock_running = 1'b0;
+        keep_before = keep;
+        #1000 keep_req = !keep_req;
+        #2000 clock_running = 1'b1;
+        wait_ticks(IDLE_TICKS);
+        record(keep === keep_before, "keep request in track with the clock stopped, not taken in track");
+        check_rise("pulse after a keep request in track with the clock stopped");
+        wait_ticks(16);
+        check_fall(0, "pulse after a keep request in track with the clock stopped");
+        record(keep === keep_req, "keep request in track with the clock stopped, taken in the next cycle");
+        wait_ticks(IDLE_TICKS);
+
+        // Random led_en timing and keep requests
+        keep_chatter = 1'b1;
         random_cycles(RANDOM_CYCLES);
+        keep_chatter = 1'b0;
         led_en = 1'b0;
         wait_ticks(40);
         expect_outputs(3'b100, "random led_en timing, back to track");
@@ -626,7 +947,7 @@ module phase_sequencer_tb;
 
     // Watchdog
     initial begin
-        #40ms;
+        #100ms;
         record(1'b0, "watchdog expired");
         report_result();
         $finish_and_return(1);
