@@ -5,23 +5,23 @@
 * take an expression but not a node voltage. The vdd pin is left unconnected
 * inside.
 
-.subckt sequencer_rtl clk rst_n led_en track read led_on vdd
+.subckt sequencer_rtl clk rst_n led_en keep_req track read led_on keep vdd
 
 * Input thresholds
-ainputs [clk rst_n led_en] [clk_d rst_n_d led_en_d] sequencer_inputs
+ainputs [clk rst_n led_en keep_req] [clk_d rst_n_d led_en_d keep_req_d] sequencer_inputs
 .model sequencer_inputs adc_bridge (in_low={vdd/2} in_high={vdd/2}
 +                                   rise_delay=100p fall_delay=100p)
 
 * Sequencer RTL
 * The sign-off tool replaces $ROOT and links the .vvp into the run folder,
 * because ngspice lowers the case of the sim_args path.
-alogic [clk_d rst_n_d led_en_d] [track_d read_d led_on_d] sequencer_logic
+alogic [clk_d rst_n_d led_en_d keep_req_d] [track_d read_d led_on_d keep_d] sequencer_logic
 .model sequencer_logic d_cosim (simulation="ivlng"
 +                               sim_args=["$ROOT/build/rtl/phase_sequencer.vvp"]
 +                               delay=1n)
 
 * Output drivers
-aoutputs [track_d read_d led_on_d] [track read led_on] sequencer_outputs
+aoutputs [track_d read_d led_on_d keep_d] [track read led_on keep] sequencer_outputs
 .model sequencer_outputs dac_bridge (out_low=0 out_high={vdd} out_undef={vdd/2}
 +                                    input_load=1f t_rise=1n t_fall=1n)
 

@@ -20,20 +20,20 @@ set_clock_uncertainty -hold  0.10 [get_clocks clk]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 set_load 0.020 [all_outputs]
 
-# Phase outputs, a fifth of the period left to the receiver
-set_output_delay -clock clk -max 20.0 [get_ports {track read}]
-set_output_delay -clock clk -min  0.0 [get_ports {track read}]
+# Phase and keep-alive outputs, a fifth of the period left to the receiver
+set_output_delay -clock clk -max 20.0 [get_ports {track read keep}]
+set_output_delay -clock clk -min  0.0 [get_ports {track read keep}]
 
 # ----------------------------------------------------------------------------
 # Asynchronous inputs
 # ----------------------------------------------------------------------------
-# rst_n and led_en are asynchronous to clk and each enters a two-flop
-# synchroniser. The zero input delay only anchors them to clk. Each is
-# bounded to one period, so that a change reaches the first stage by the
-# next edge, and its hold checks are false.
-set_input_delay -clock clk 0.0 [get_ports {rst_n led_en}]
-set_max_delay $period -ignore_clock_latency -from [get_ports {rst_n led_en}]
-set_false_path -hold -from [get_ports {rst_n led_en}]
+# rst_n, led_en and keep_req are asynchronous to clk and each enters a
+# two-flop synchroniser. The zero input delay only anchors them to clk.
+# Each is bounded to one period, so that a change reaches the first stage
+# by the next edge, and its hold checks are false.
+set_input_delay -clock clk 0.0 [get_ports {rst_n led_en keep_req}]
+set_max_delay $period -ignore_clock_latency -from [get_ports {rst_n led_en keep_req}]
+set_false_path -hold -from [get_ports {rst_n led_en keep_req}]
 
 # ----------------------------------------------------------------------------
 # LED enable

@@ -62,5 +62,5 @@ cosim-rtl: $(RTL_BUILD)/phase_sequencer.vvp
 	sed 's|$$ROOT/build/rtl/||' benches/sequencer_rtl.inc > $(COSIM_BUILD)/sequencer_rtl.inc
 	sed 's|\.\./\.\./benches/||' tests/cosim/sequencer_cosim.sp > $(COSIM_BUILD)/sequencer_cosim.sp
 	cd $(COSIM_BUILD) && $(NGSPICE) sequencer_cosim.sp < /dev/null > sequencer_cosim.log 2>&1; \
-	status=$$?; grep -E '^(track_fall|read_rise|led_on_rise) *=' sequencer_cosim.log; \
-	test $$status -eq 0 && test $$(grep -cE '^(track_fall|read_rise|led_on_rise) *=' sequencer_cosim.log) -eq 3
+	status=$$?; grep -E '^(track_fall|read_rise|led_on_rise|keep_fall|keep_rise|track_rise) *=' sequencer_cosim.log; \
+	test $$status -eq 0 && test $$(grep -cE '^(track_fall|read_rise|led_on_rise|keep_fall|keep_rise|track_rise) *=' sequencer_cosim.log) -eq 6
