@@ -13,7 +13,13 @@ VRST   RST_S 0 pwl(0 0 2.2u 0 2.205u {vdd})
 RRST   RST_S RST_N 1k
 RLED   LED_EN_S LED_EN 1k
 
-XSEQ CLK RST_N LED_EN TRACK_S READ_S LED_ON VDD sequencer_rtl
+* Keep-alive request through 1 kohm
+* High unless a bench sets keep=0. The sequencer's keep output drives
+* KEEP_S, so KEEP changes only as track rises.
+VKEEPREQ KEEP_REQ_S 0 {keep*vdd}
+RKEEPREQ KEEP_REQ_S KEEP_REQ 1k
+
+XSEQ CLK RST_N LED_EN KEEP_REQ TRACK_S READ_S LED_ON KEEP_S VDD sequencer_rtl
 
 * LED driver with 1 us edges
 ALED   LED_ON LED slew_led

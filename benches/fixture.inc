@@ -31,9 +31,9 @@ RTRACK TRACK_S TRACK 1k
 RREAD  READ_S READ 1k
 
 * Keep-alive setting through 1 kohm
-* High unless a bench sets keep=0.
+* High unless a bench sets keep=0. The block benches drive KEEP_S from a
+* source and the channel benches from the sequencer's keep output.
 .param keep=1
-VKEEP  KEEP_S 0 {keep*vdd}
 RKEEP  KEEP_S KEEP 1k
 
 XDUT VDD 0 IN OUT IBIAS TRACK READ KEEP ambient_memory

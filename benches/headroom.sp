@@ -10,6 +10,7 @@
 IPD    VPD IN {iin}
 VTRACK TRACK_S 0 pwl(0 {vdd} {tsample} {vdd} {tsample+1n} 0)
 VREAD  READ_S 0 pwl(0 0 {tsample+1u} 0 {tsample+1u+1n} {vdd})
+VKEEP  KEEP_S 0 {keep*vdd}
 
 .tran 10n 42u 0 200n
 

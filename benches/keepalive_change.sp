@@ -19,20 +19,22 @@ VLEDEN LED_EN_S 0 pwl(0 0 40u 0 40.005u {vdd} 140u {vdd} 140.005u 0
 .control
 set wr_singlescale
 set wr_vecnames
-save i(VNEXT) v(LED_ON) v(READ_S) v(KEEP) v(xdut.vcasp) v(xdut.vcasn)
+save i(VNEXT) v(LED_ON) v(READ_S) v(KEEP_REQ) v(KEEP) v(xdut.vcasp) v(xdut.vcasn)
 
 * Setting changes
-* KEEP goes high and then low once read has fallen after the first and
-* second pulses, as a user would change it between cycles. The fixture's
-* source holds a level alone, so its waveform is replaced here.
-alter @VKEEP[pwl] = [ 0 0 150u 0 150.001u $&keep_level 290u $&keep_level 290.001u 0 ]
+* keep_req goes high and then low 1 us after the first and second LED
+* windows end, as a user would change it between cycles. That is ahead of
+* the rise of track that takes it, 5.5 us after led_en falls. The source
+* in channel.inc holds a level alone, so its waveform is replaced here.
+alter @VKEEPREQ[pwl] = [ 0 0 141u 0 141.005u $&keep_level 281u $&keep_level 281.005u 0 ]
 run
 let led_on = v(LED_ON)
 let read = v(READ_S)
 let iout = -i(VNEXT)
+let keep_req = v(KEEP_REQ)
 let keep = v(KEEP)
 let vcasp = v(xdut.vcasp)
 let vcasn = v(xdut.vcasn)
-wrdata pulse.dat led_on read iout keep vcasp vcasn
+wrdata pulse.dat led_on read iout keep_req keep vcasp vcasn
 .endc
 .end

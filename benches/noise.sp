@@ -9,6 +9,7 @@
 IPD    VPD IN dc {iin} ac 1
 VTRACK TRACK_S 0 {vdd}
 VREAD  READ_S 0 0
+VKEEP  KEEP_S 0 {keep*vdd}
 
 * Hold of G for the read phase
 * ngspice's .noise runs about a DC point, where a floating G has no

@@ -18,6 +18,7 @@
 IPD    VPD IN 1p
 VTRACK TRACK_S 0 pwl(0 {vdd} {tsample} {vdd} {tsample+1n} 0 {tsample+thold+1u} 0 {tsample+thold+1u+1n} {vdd})
 VREAD  READ_S 0 pwl(0 0 {tsample+1u} 0 {tsample+1u+1n} {vdd} {tsample+thold} {vdd} {tsample+thold+1n} 0)
+VKEEP  KEEP_S 0 {keep*vdd}
 
 .tran 10n {tsample+thold+2u} 0 200n
 

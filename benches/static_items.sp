@@ -13,6 +13,7 @@
 IPD    VPD IN 1p
 VTRACK TRACK_S 0 {vdd}
 VREAD  READ_S 0 0
+VKEEP  KEEP_S 0 {keep*vdd}
 
 .control
 op

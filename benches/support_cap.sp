@@ -10,6 +10,7 @@
 IPD    VPD IN {iin}
 VTRACK TRACK_S 0 {vdd}
 VREAD  READ_S 0 0
+VKEEP  KEEP_S 0 {keep*vdd}
 
 * Replica of one support device
 * Its gate follows G through a unity VCVS with a 1 V AC source in series,

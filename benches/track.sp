@@ -18,6 +18,7 @@ VTRACK TRACK_S 0 pwl(0 {vdd} {tpreset} {vdd} {tpreset+1n} 0 {tstep} 0 {tstep+1n}
 VREAD  READ_S 0 pwl(0 0 {tpreset+1u} 0 {tpreset+1u+1n} {vdd} {tstep-1u} {vdd} {tstep-1u+1n} 0
 +                   {tstep+twindow+1u} 0 {tstep+twindow+1u+1n} {vdd}
 +                   {tstep+twindow+1u+tread} {vdd} {tstep+twindow+1u+tread+1n} 0)
+VKEEP  KEEP_S 0 {keep*vdd}
 
 .tran 10n {tstep+100u+tread+4u} 0 100n
 
