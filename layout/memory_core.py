@@ -11,9 +11,8 @@ start("memory_core")
 # ----------------------------------------------------------------------------
 # Floor plan
 # ----------------------------------------------------------------------------
-UNIT_W   = 49                # M3 and M4 units
+UNIT_W   = 49                # M3, M4 and support units
 UNIT_L   = 7
-CS_W     = 17                # support capacitor units, at M3's length
 MAIN_L   = 2                 # M1 and M2 units, 20 um wide
 GAP      = 0.7               # between islands, so that implants stay 0.38 apart
 MAIN_Y   = 1.6               # M1 and M2
@@ -23,10 +22,9 @@ TRACK_Y  = CASC_T + 3.8      # track switch, with M3C and M4C beside it
 CASP_Y   = TRACK_Y + 0.25
 PMOS_Y   = CASC_T + 6.3      # M3 and M4 array, support capacitor
 PMOS_T   = PMOS_Y + UNIT_W
-CS_SPAN  = 1.0 + UNIT_L
 PAIR     = 1.5 + 2 * UNIT_L
-ARRAY_X  = lefts([CS_SPAN] + [PAIR] * 5 + [CS_SPAN], [GAP] + [1.0] * 4 + [GAP])
-EDGE     = ARRAY_X[-1] + CS_SPAN
+ARRAY_X  = lefts([PAIR] * 8, 1.0)
+EDGE     = ARRAY_X[-1] + PAIR
 MAIN_X   = lefts([1.5 + 2 * MAIN_L] * 5, GAP)
 MAIN_TAP = -MAIN_X[0] + 0.65 # p-tap columns beside the mirror rows
 CASC_TAP = 6.6               # p-tap columns beside the cascode row
@@ -96,21 +94,27 @@ box("li", -0.165, y + 0.165, 0.64, y + 0.335)
 box("mcon", -0.085, y + 0.165, 0.085, y + 0.335)
 
 # ----------------------------------------------------------------------------
-# M3 and M4, A B B A B A A B, dummies and support capacitor
+# M3 and M4, A B B A B A A B, between the support units
 # ----------------------------------------------------------------------------
+# Two support pairs at each end are the array's end dummies, so every M3
+# and M4 unit has a unit of its own size beside it. Their gates carry G
+# and all else is VDD, so the G bus at the row's foot ends under quiet
+# diffusion rather than beside a switched line.
 x = ARRAY_X
+support = ["VDD", "VDD", "VDD"]
 array = [
-    mos(Frame(x[0], PMOS_Y), CS_W, UNIT_L, ["VDD", "VDD"], ["low"], "p"),
-    mos(Frame(x[1], PMOS_Y), UNIT_W, UNIT_L, ["VDD", "VDD", "S3"], ["low"] * 2, "p", dummies=[0]),
-    mos(Frame(x[2], PMOS_Y), UNIT_W, UNIT_L, ["S4", "VDD", "S4"], ["low"] * 2, "p"),
-    mos(Frame(x[3], PMOS_Y), UNIT_W, UNIT_L, ["S3", "VDD", "S4"], ["low"] * 2, "p"),
-    mos(Frame(x[4], PMOS_Y), UNIT_W, UNIT_L, ["S3", "VDD", "S3"], ["low"] * 2, "p"),
-    mos(Frame(x[5], PMOS_Y), UNIT_W, UNIT_L, ["S4", "VDD", "VDD"], ["low"] * 2, "p", dummies=[1]),
-    mos(Frame(x[6], PMOS_Y), CS_W, UNIT_L, ["VDD", "VDD"], ["low"], "p"),
+    mos(Frame(x[0], PMOS_Y), UNIT_W, UNIT_L, support, ["low"] * 2, "p"),
+    mos(Frame(x[1], PMOS_Y), UNIT_W, UNIT_L, support, ["low"] * 2, "p"),
+    mos(Frame(x[2], PMOS_Y), UNIT_W, UNIT_L, ["S3", "VDD", "S4"], ["low"] * 2, "p"),
+    mos(Frame(x[3], PMOS_Y), UNIT_W, UNIT_L, ["S4", "VDD", "S3"], ["low"] * 2, "p"),
+    mos(Frame(x[4], PMOS_Y), UNIT_W, UNIT_L, ["S4", "VDD", "S3"], ["low"] * 2, "p"),
+    mos(Frame(x[5], PMOS_Y), UNIT_W, UNIT_L, ["S3", "VDD", "S4"], ["low"] * 2, "p"),
+    mos(Frame(x[6], PMOS_Y), UNIT_W, UNIT_L, support, ["low"] * 2, "p"),
+    mos(Frame(x[7], PMOS_Y), UNIT_W, UNIT_L, support, ["low"] * 2, "p"),
 ]
 array_nets = merged(array)
-array_taps = [round(x[i] - 0.5, 3) for i in range(2, 6)]
-g_first, g_last = x[0] + 0.5, x[6] + 0.5 + UNIT_L
+array_taps = [round(x[i] - 0.5, 3) for i in range(1, 8)]
+g_first, g_last = x[0] + 0.5, x[7] + PAIR - 0.5
 
 # ----------------------------------------------------------------------------
 # M3C and M4C, mirrored about the axis
@@ -191,7 +195,7 @@ hline("met2", SWITCH_VSS, SWITCH_X + 2.0, diode[0]["VSS"][-1])
 # ----------------------------------------------------------------------------
 # VDD
 # ----------------------------------------------------------------------------
-VDD_Y = PMOS_Y + CS_W / 2
+VDD_Y = PMOS_Y + 8.5
 SWITCH_VDD = SWITCH_Y + 5.9
 for x in array_nets["VDD"] + array_taps + [-SIDE_TAP, SIDE_TAP]:
     via1(x, VDD_Y)
@@ -253,7 +257,7 @@ box("met1", -0.13, TRACK_Y + 0.105, 0.13, PMOS_Y - 0.22)
 # over a VDD column, where no gate lies beneath.
 S3_Y = PMOS_Y + 1.0
 S4_Y = PMOS_Y + 1.8
-s3_drop = array[2][0]["VDD"][0]
+s3_drop = array[3][0]["VDD"][0]
 s4_drop = array[4][0]["VDD"][0]
 for net, level in (("S3", S3_Y), ("S4", S4_Y)):
     for x in array_nets[net]:
