@@ -18,10 +18,11 @@ XM3C_1 X3 VCASP S3 VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=4
 
 * Support capacitor
 * Same device and length as M3, so it sits at the Vsg of a device of its
-* own threshold and stays inverted whenever M3 conducts. Eight 49/7 units
-* (2744 um2) give about 15 pF at 5 uA, more than half of CG, which brings
-* the sampled noise on G near 3 nA rms. They repeat the M3 unit because
-* they are also the array's end dummies.
+* own threshold and stays inverted whenever M3 conducts. Twelve 49/7 units
+* (4116 um2) give about 23 pF at 5 uA, two thirds of CG. Part of the
+* sampled noise on G does not fall with CG, so the noise needs this much
+* to come near 2.9 nA rms at 5 uA, and half of CG would leave 3.15 nA. The
+* units repeat the M3 unit because they are also the array's end dummies.
 XCS_1  VDD G VDD VDD sky130_fd_pr__pfet_01v8 w=49 l=7 ad=14.21 as=14.21 pd=98.58 ps=98.58
 XCS_2  VDD G VDD VDD sky130_fd_pr__pfet_01v8 w=49 l=7 ad=14.21 as=14.21 pd=98.58 ps=98.58
 XCS_3  VDD G VDD VDD sky130_fd_pr__pfet_01v8 w=49 l=7 ad=14.21 as=14.21 pd=98.58 ps=98.58
@@ -30,6 +31,10 @@ XCS_5  VDD G VDD VDD sky130_fd_pr__pfet_01v8 w=49 l=7 ad=14.21 as=14.21 pd=98.58
 XCS_6  VDD G VDD VDD sky130_fd_pr__pfet_01v8 w=49 l=7 ad=14.21 as=14.21 pd=98.58 ps=98.58
 XCS_7  VDD G VDD VDD sky130_fd_pr__pfet_01v8 w=49 l=7 ad=14.21 as=14.21 pd=98.58 ps=98.58
 XCS_8  VDD G VDD VDD sky130_fd_pr__pfet_01v8 w=49 l=7 ad=14.21 as=14.21 pd=98.58 ps=98.58
+XCS_9  VDD G VDD VDD sky130_fd_pr__pfet_01v8 w=49 l=7 ad=14.21 as=14.21 pd=98.58 ps=98.58
+XCS_10 VDD G VDD VDD sky130_fd_pr__pfet_01v8 w=49 l=7 ad=14.21 as=14.21 pd=98.58 ps=98.58
+XCS_11 VDD G VDD VDD sky130_fd_pr__pfet_01v8 w=49 l=7 ad=14.21 as=14.21 pd=98.58 ps=98.58
+XCS_12 VDD G VDD VDD sky130_fd_pr__pfet_01v8 w=49 l=7 ad=14.21 as=14.21 pd=98.58 ps=98.58
 
 * Track switch and dummy
 * The half-size dummy, shorted on G and driven by TRACK_B, takes back the

@@ -23,7 +23,7 @@ CASP_Y   = TRACK_Y + 0.25
 PMOS_Y   = CASC_T + 6.3      # M3 and M4 array, support capacitor
 PMOS_T   = PMOS_Y + UNIT_W
 PAIR     = 1.5 + 2 * UNIT_L
-ARRAY_X  = lefts([PAIR] * 8, 1.0)
+ARRAY_X  = lefts([PAIR] * 10, 1.0)
 EDGE     = ARRAY_X[-1] + PAIR
 MAIN_X   = lefts([1.5 + 2 * MAIN_L] * 5, GAP)
 MAIN_TAP = -MAIN_X[0] + 0.65 # p-tap columns beside the mirror rows
@@ -96,25 +96,22 @@ box("mcon", -0.085, y + 0.165, 0.085, y + 0.335)
 # ----------------------------------------------------------------------------
 # M3 and M4, A B B A B A A B, between the support units
 # ----------------------------------------------------------------------------
-# Two support pairs at each end are the array's end dummies, so every M3
-# and M4 unit has a unit of its own size beside it. Their gates carry G
-# and all else is VDD, so the G bus at the row's foot ends under quiet
-# diffusion rather than beside a switched line.
+# Three support pairs at each end are the array's end dummies, so every
+# M3 and M4 unit has a unit of its own size beside it. Their gates are G
+# and all else is VDD, so G meets only VDD at the row's ends.
 x = ARRAY_X
 support = ["VDD", "VDD", "VDD"]
 array = [
-    mos(Frame(x[0], PMOS_Y), UNIT_W, UNIT_L, support, ["low"] * 2, "p"),
-    mos(Frame(x[1], PMOS_Y), UNIT_W, UNIT_L, support, ["low"] * 2, "p"),
-    mos(Frame(x[2], PMOS_Y), UNIT_W, UNIT_L, ["S3", "VDD", "S4"], ["low"] * 2, "p"),
-    mos(Frame(x[3], PMOS_Y), UNIT_W, UNIT_L, ["S4", "VDD", "S3"], ["low"] * 2, "p"),
+    *[mos(Frame(x[i], PMOS_Y), UNIT_W, UNIT_L, support, ["low"] * 2, "p") for i in range(3)],
+    mos(Frame(x[3], PMOS_Y), UNIT_W, UNIT_L, ["S3", "VDD", "S4"], ["low"] * 2, "p"),
     mos(Frame(x[4], PMOS_Y), UNIT_W, UNIT_L, ["S4", "VDD", "S3"], ["low"] * 2, "p"),
-    mos(Frame(x[5], PMOS_Y), UNIT_W, UNIT_L, ["S3", "VDD", "S4"], ["low"] * 2, "p"),
-    mos(Frame(x[6], PMOS_Y), UNIT_W, UNIT_L, support, ["low"] * 2, "p"),
-    mos(Frame(x[7], PMOS_Y), UNIT_W, UNIT_L, support, ["low"] * 2, "p"),
+    mos(Frame(x[5], PMOS_Y), UNIT_W, UNIT_L, ["S4", "VDD", "S3"], ["low"] * 2, "p"),
+    mos(Frame(x[6], PMOS_Y), UNIT_W, UNIT_L, ["S3", "VDD", "S4"], ["low"] * 2, "p"),
+    *[mos(Frame(x[i], PMOS_Y), UNIT_W, UNIT_L, support, ["low"] * 2, "p") for i in range(7, 10)],
 ]
 array_nets = merged(array)
-array_taps = [round(x[i] - 0.5, 3) for i in range(1, 8)]
-g_first, g_last = x[0] + 0.5, x[7] + PAIR - 0.5
+array_taps = [round(x[i] - 0.5, 3) for i in range(1, 10)]
+g_first, g_last = x[0] + 0.5, x[9] + PAIR - 0.5
 
 # ----------------------------------------------------------------------------
 # M3C and M4C, mirrored about the axis
@@ -257,8 +254,8 @@ box("met1", -0.13, TRACK_Y + 0.105, 0.13, PMOS_Y - 0.22)
 # over a VDD column, where no gate lies beneath.
 S3_Y = PMOS_Y + 1.0
 S4_Y = PMOS_Y + 1.8
-s3_drop = array[3][0]["VDD"][0]
-s4_drop = array[4][0]["VDD"][0]
+s3_drop = array[4][0]["VDD"][0]
+s4_drop = array[5][0]["VDD"][0]
 for net, level in (("S3", S3_Y), ("S4", S4_Y)):
     for x in array_nets[net]:
         via1(x, level)
