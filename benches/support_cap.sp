@@ -1,6 +1,6 @@
 * support_cap: gate capacitance on G at the track point, on the schematic
 * ============================================================================
-* support_cap.sp  Gate capacitance of the support pair, M3 and M4 in track
+* support_cap.sp  Gate capacitance of the support units, M3 and M4 in track
 * ============================================================================
 .include fixture.inc
 
@@ -17,7 +17,7 @@ VREAD  READ_S 0 0
 * included, as a check on the cgg probes.
 EREP   GREP_S 0 xdut.xcore.g 0 1
 VREP   GREP_S GREP dc 0 ac 1
-XREP   VDD GREP VDD VDD sky130_fd_pr__pfet_01v8 w=17 l=7 ad=4.93 as=4.93 pd=34.58 ps=34.58
+XREP   VDD GREP VDD VDD sky130_fd_pr__pfet_01v8 w=49 l=7 ad=14.21 as=14.21 pd=98.58 ps=98.58
 
 .control
 op
@@ -28,7 +28,7 @@ print vsg_mv
 * Each needs the schematic, since extraction renumbers devices.
 let cs1_cgg_ff = 1e15 * @m.xdut.xcore.xmemory.xcs_1.msky130_fd_pr__pfet_01v8[cgg]
 let cs2_cgg_ff = 1e15 * @m.xdut.xcore.xmemory.xcs_2.msky130_fd_pr__pfet_01v8[cgg]
-let support_cgg_ff = cs1_cgg_ff + cs2_cgg_ff
+let support_cgg_ff = 1e15 * (@m.xdut.xcore.xmemory.xcs_1.msky130_fd_pr__pfet_01v8[cgg] + @m.xdut.xcore.xmemory.xcs_2.msky130_fd_pr__pfet_01v8[cgg] + @m.xdut.xcore.xmemory.xcs_3.msky130_fd_pr__pfet_01v8[cgg] + @m.xdut.xcore.xmemory.xcs_4.msky130_fd_pr__pfet_01v8[cgg] + @m.xdut.xcore.xmemory.xcs_5.msky130_fd_pr__pfet_01v8[cgg] + @m.xdut.xcore.xmemory.xcs_6.msky130_fd_pr__pfet_01v8[cgg] + @m.xdut.xcore.xmemory.xcs_7.msky130_fd_pr__pfet_01v8[cgg] + @m.xdut.xcore.xmemory.xcs_8.msky130_fd_pr__pfet_01v8[cgg] + @m.xdut.xcore.xmemory.xcs_9.msky130_fd_pr__pfet_01v8[cgg] + @m.xdut.xcore.xmemory.xcs_10.msky130_fd_pr__pfet_01v8[cgg] + @m.xdut.xcore.xmemory.xcs_11.msky130_fd_pr__pfet_01v8[cgg] + @m.xdut.xcore.xmemory.xcs_12.msky130_fd_pr__pfet_01v8[cgg])
 print cs1_cgg_ff cs2_cgg_ff support_cgg_ff
 
 let m3_cgg_ff = 1e15 * (@m.xdut.xcore.xmemory.xm3_1.msky130_fd_pr__pfet_01v8[cgg] + @m.xdut.xcore.xmemory.xm3_2.msky130_fd_pr__pfet_01v8[cgg] + @m.xdut.xcore.xmemory.xm3_3.msky130_fd_pr__pfet_01v8[cgg] + @m.xdut.xcore.xmemory.xm3_4.msky130_fd_pr__pfet_01v8[cgg])
