@@ -69,6 +69,10 @@ CHECKS = [
           "5 uA to darkness", "step_error_na", "channel_darkstep"),
     Check("keepalive_change", "cascode_bias, switch_drivers", "keepalive_change",
           "1 uA, low to high and back", "pulse_error_na", "keepalive_change"),
+    Check("keepalive_midread", "cascode_bias, phase_sequencer", "keepalive_midread",
+          "1 uA, requests in read", "pulse_error_na", "keepalive_midread"),
+    Check("loop", CORE, "loop", "11 uA", "phase_margin_deg", "track_loop_margin",
+          {"iin": "11e-6"}),
 ]
 # Figure of each check in the datasheet's table
 LABELS = {"hold_10u":         "Transfer error, 10 uA, 100 us",
@@ -79,7 +83,9 @@ LABELS = {"hold_10u":         "Transfer error, 10 uA, 100 us",
           "channel":          "Channel pulse error",
           "channel_dark":     "Pulse charge in darkness against 5 uA",
           "channel_darkstep": "Pulse after the ambient falls to darkness",
-          "keepalive_change": "Pulses after a keep-alive change"}
+          "keepalive_change": "Pulses after a keep-alive change",
+          "keepalive_midread": "Pulses around keep-alive requests in read",
+          "loop":             "Track loop phase margin, 11 uA"}
 MARGINS = [f"{device}_margin_{phase}_mv" for device in ("m2", "m2c", "m3", "m3c", "m4", "m4c")
            for phase in ("track", "read")]
 

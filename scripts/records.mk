@@ -28,7 +28,7 @@ cap-comparison: gds
 # ----------------------------------------------------------------------------
 # Crossings
 # ----------------------------------------------------------------------------
-# Four corners x nine runs, one at a time, each a separate signoff run so
+# Four corners x eleven runs, one at a time, each a separate signoff run so
 # that its row verdict belongs to that run alone. Kept out of CI. The worst
 # of each check goes to doc/records/crossings.rst, with failed runs as failed.
 crossings: rtl gds

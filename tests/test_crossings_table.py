@@ -13,19 +13,21 @@ CASES = ROOT / "tests" / "cases" / "records"
 
 
 TABLE = """\
-=========================================  =================  =======  ===================  =======================  ======
-Figure                                     Bench              Worst    Where                Limit                    Status
-=========================================  =================  =======  ===================  =======================  ======
-Transfer error, 10 uA, 100 us              hold               0.439 %  ss                   at most 2 %              met
-Absolute error, 1 uA, 100 us               hold               3.93 nA  ss                   at most 40 nA            met
-Track settling to 0.5 %, 1 uA              track              12.0 us  ss                   at most 20 us            met
-Static supply, zero input                  static             90.6 nA  ff\\_lowvdd           at most 100 nA           met
-Least saturation margin, 11 uA             headroom           94.7 mV  ss m2\\_margin\\_read  at least 50 mV (review)  met
-Channel pulse error                        channel            18.4 nA  ss                   at most 100 nA           met
-Pulse charge in darkness against 5 uA      channel\\_dark      0.610 %  ss\\_lowrc            at most 1 %              met
-Pulse after the ambient falls to darkness  channel\\_darkstep  33.9 nA  ff\\_highrc           at most 100 nA           met
-Pulses after a keep-alive change           keepalive\\_change  30.2 nA  ff\\_lowvdd           at most 100 nA           met
-=========================================  =================  =======  ===================  =======================  ======
+=========================================  ==================  ========  ===================  =======================  ======
+Figure                                     Bench               Worst     Where                Limit                    Status
+=========================================  ==================  ========  ===================  =======================  ======
+Transfer error, 10 uA, 100 us              hold                0.439 %   ss                   at most 2 %              met
+Absolute error, 1 uA, 100 us               hold                3.93 nA   ss                   at most 40 nA            met
+Track settling to 0.5 %, 1 uA              track               12.0 us   ss                   at most 20 us            met
+Static supply, zero input                  static              90.6 nA   ff\\_lowvdd           at most 100 nA           met
+Least saturation margin, 11 uA             headroom            94.7 mV   ss m2\\_margin\\_read  at least 50 mV (review)  met
+Channel pulse error                        channel             18.4 nA   ss                   at most 100 nA           met
+Pulse charge in darkness against 5 uA      channel\\_dark       0.610 %   ss\\_lowrc            at most 1 %              met
+Pulse after the ambient falls to darkness  channel\\_darkstep   33.9 nA   ff\\_highrc           at most 100 nA           met
+Pulses after a keep-alive change           keepalive\\_change   30.2 nA   ff\\_lowvdd           at most 100 nA           met
+Pulses around keep-alive requests in read  keepalive\\_midread  15.3 nA   ff\\_lowvdd           at most 100 nA           met
+Track loop phase margin, 11 uA             loop                79.6 deg  ss\\_lowrc            at least 60 deg          met
+=========================================  ==================  ========  ===================  =======================  ======
 """
 
 
