@@ -6,7 +6,10 @@
 .include memory_core.spice
 
 .subckt ambient_memory VDD VSS IN OUT IBIAS TRACK READ KEEP
+* The core is placed first because mismatch draws follow the netlist
+* order, so a change of the bias or drivers leaves the core's draws as
+* they are.
+XCORE    IN OUT VCASN VCASP TRACK_S TRACK_B READ_S READ_B VDD VSS memory_core
 XBIAS    IBIAS VCASN VCASP IN KEEP_B VDD VSS cascode_bias
 XDRIVERS TRACK READ KEEP TRACK_S TRACK_B READ_S READ_B KEEP_S KEEP_B VDD VSS switch_drivers
-XCORE    IN OUT VCASN VCASP TRACK_S TRACK_B READ_S READ_B VDD VSS memory_core
 .ends ambient_memory
