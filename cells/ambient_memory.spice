@@ -11,5 +11,5 @@
 * they are.
 XCORE    IN OUT VCASN VCASP TRACK_S TRACK_B READ_S READ_B VDD VSS memory_core
 XBIAS    IBIAS VCASN VCASP IN KEEP_B VDD VSS cascode_bias
-XDRIVERS TRACK READ KEEP TRACK_S TRACK_B READ_S READ_B KEEP_S KEEP_B VDD VSS switch_drivers
+XDRIVERS TRACK READ KEEP TRACK_S TRACK_B READ_S READ_B KEEP_B VDD VSS switch_drivers
 .ends ambient_memory

@@ -1,7 +1,7 @@
 * ============================================================================
 * switch_drivers.spice  Inverter drivers for the phase switches
 * ============================================================================
-.subckt switch_drivers TRACK READ KEEP TRACK_S TRACK_B READ_S READ_B KEEP_S KEEP_B VDD VSS
+.subckt switch_drivers TRACK READ KEEP TRACK_S TRACK_B READ_S READ_B KEEP_B VDD VSS
 
 * The PMOS are 0.35 um long because a 0.15 um device that is off leaks
 * 26 to 52 nA at ff and 85 C. Half the outputs are low at any time.
@@ -19,9 +19,8 @@ XRS_N READ_S READ_B VSS VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 XRS_P READ_S READ_B VDD VDD   sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Keep-alive setting
+* The bias's supply switch takes the complement alone.
 XKB_N KEEP_B KEEP VSS VSS     sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XKB_P KEEP_B KEEP VDD VDD     sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XKS_N KEEP_S KEEP_B VSS VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XKS_P KEEP_S KEEP_B VDD VDD   sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends switch_drivers
