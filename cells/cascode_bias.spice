@@ -72,26 +72,22 @@ XNK17 NK16 VCASN VSS VSS    sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1
 XKD   KL KL VDD VDD       sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Keep line decoupling
-* About 11 pF keeps the line's noise under 0.5 nA rms in a sample held
+* About 10.5 pF keeps the line's noise under 0.5 nA rms in a sample held
 * at 5 uA. The line sits at the weak-inversion Vsg of a regular device,
 * where a regular MOS capacitor gives a third of its oxide capacitance,
 * so the capacitors are low-threshold devices.
-XCK1  VDD KL VDD VDD      sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCK2  VDD KL VDD VDD      sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCK3  VDD KL VDD VDD      sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCK4  VDD KL VDD VDD      sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCK5  VDD KL VDD VDD      sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCK6  VDD KL VDD VDD      sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCK7  VDD KL VDD VDD      sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCK8  VDD KL VDD VDD      sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCK9  VDD KL VDD VDD      sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCK10 VDD KL VDD VDD      sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCK11 VDD KL VDD VDD      sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCK12 VDD KL VDD VDD      sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCK13 VDD KL VDD VDD      sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCK14 VDD KL VDD VDD      sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCK15 VDD KL VDD VDD      sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCK16 VDD KL VDD VDD      sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCK1  VDD KL VDD VDD      sky130_fd_pr__pfet_01v8_lvt w=10 l=12.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCK2  VDD KL VDD VDD      sky130_fd_pr__pfet_01v8_lvt w=10 l=12.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCK3  VDD KL VDD VDD      sky130_fd_pr__pfet_01v8_lvt w=10 l=12.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCK4  VDD KL VDD VDD      sky130_fd_pr__pfet_01v8_lvt w=10 l=12.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCK5  VDD KL VDD VDD      sky130_fd_pr__pfet_01v8_lvt w=10 l=12.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCK6  VDD KL VDD VDD      sky130_fd_pr__pfet_01v8_lvt w=10 l=12.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCK7  VDD KL VDD VDD      sky130_fd_pr__pfet_01v8_lvt w=10 l=12.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCK8  VDD KL VDD VDD      sky130_fd_pr__pfet_01v8_lvt w=10 l=12.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCK9  VDD KL VDD VDD      sky130_fd_pr__pfet_01v8_lvt w=10 l=12.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCK10 VDD KL VDD VDD      sky130_fd_pr__pfet_01v8_lvt w=10 l=12.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCK11 VDD KL VDD VDD      sky130_fd_pr__pfet_01v8_lvt w=10 l=12.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCK12 VDD KL VDD VDD      sky130_fd_pr__pfet_01v8_lvt w=10 l=12.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * Keep-alive switch
 * XKS switches the sources' supply side, so the keep line stays biased

@@ -16,10 +16,19 @@ SINK_Y   = SPLIT_Y + 0.9     # XNC and XND1 to XND11, five strips
 SINK_P   = 1.3               # pitch of the sink strips
 SINK_T   = SINK_Y + 4 * SINK_P
 RES_Y    = SINK_T + 1.3      # XRF, 0.88 um off the sink's n+ (rpm.3, rpm.6, nsd.5a)
-ROW_Y    = RES_Y + 1.6       # decoupling, VCASP diode and keep-alive source
-SWITCH_Y = ROW_Y + 5.5       # XKH and XKS, above XPK
+ROW_Y    = RES_Y + 1.6       # decoupling, VCASP diode and low keep-alive
 ROW_T    = ROW_Y + 10
 TAP_Y    = ROW_T + 0.55      # top taps, centre line
+KTAP_Y   = TAP_Y + 1.1       # VSS taps under the keep line sink
+KSINK_Y  = KTAP_Y + 0.9      # XNK1 to XNK17, six strips
+KWELL_Y  = KSINK_Y + 5 * SINK_P + 0.87
+KNTAP_Y  = KWELL_Y + 0.5     # VDD taps, bottom of the keep well
+KD_Y     = KNTAP_Y + 1.0     # XKD and XKS
+SOURCE_Y = KD_Y + 4.0        # XKH1 to XKH100, five strips
+SOURCE_P = 1.8
+SOURCE_T = SOURCE_Y + 4 * SOURCE_P
+CAP_Y    = SOURCE_T + 2.6    # XCK1 to XCK12, three strips
+CAP_P    = 11.55
 RES_X    = -0.8
 RES_L    = 30
 RES_W    = 0.35
@@ -32,8 +41,12 @@ PA_X     = 0.0
 PK_X     = 5.65
 CP_X     = 15.3
 CN_X     = 36.0
-KH_X     = 6.5
-KS_X     = 11.15
+KS_X     = 5.0
+KL_X     = -1.2              # keep line, met1
+KSUP_X   = -2.2              # KS, met2
+KIN_X    = 51.5              # IN up the keep well, met2
+KVDD_X   = 53.0              # VDD up the keep well, met1
+KCASN_X  = 48.3              # VCASN up to the keep line sink, met1
 
 # ----------------------------------------------------------------------------
 # VCASN stack and VCASP sink, side by side
@@ -115,21 +128,6 @@ box("met1", PA_X + 0.12, ROW_Y - 0.45, decap_p[1][0] + 4.85, ROW_Y - 0.22)
 box("met1", PA_X + 0.12, ROW_Y - 0.45, PA_X + 0.38, ROW_Y + 0.5)
 
 # ----------------------------------------------------------------------------
-# Switched keep-alive XKH and XKS
-# ----------------------------------------------------------------------------
-# Both strips sit above XPK with their heads low, 0.65 um apart, so that
-# KS is one short met1 strap between them.
-source = mos(Frame(KH_X, SWITCH_Y), 1, 3, ["IN", "KS"], ["low"], "p", lvt=True)
-switch = mos(Frame(KS_X, SWITCH_Y), 1, 1, ["KS", "VDD"], ["low"], "p")
-head_y = SWITCH_Y - 0.335
-hline("met1", SWITCH_Y + 0.5, source[0]["KS"][0], switch[0]["KS"][0])
-
-# The head of the 1 um gate alone is under the least met1 area, so KEEP_B
-# gets a 0.6 um pad on it.
-keep_b_x = switch[1][0]
-hline("met1", head_y, keep_b_x - 0.3, keep_b_x + 0.3, 0.23)
-
-# ----------------------------------------------------------------------------
 # Decoupling XCN
 # ----------------------------------------------------------------------------
 decap_n = mos(Frame(CN_X, ROW_Y), 10, 10, ["VSS", "VSS"], ["low"], "n")
@@ -156,9 +154,8 @@ for x in decap_n[0]["VSS"]:
 # ----------------------------------------------------------------------------
 # VDD
 # ----------------------------------------------------------------------------
-for x, bottom in ((diode[0]["VDD"][0], ROW_Y + 4), (keep[0]["VDD"][0], ROW_Y + 4),
-                  (switch[0]["VDD"][0], SWITCH_Y + 1)):
-    vline("met1", x, bottom, TAP_Y)
+for x in (diode[0]["VDD"][0], keep[0]["VDD"][0]):
+    vline("met1", x, ROW_Y + 4, TAP_Y)
 for x in decap_p[0]["VDD"]:
     vline("met1", x, ROW_T, TAP_Y)
 
@@ -177,14 +174,123 @@ vline("met2", vcasp_x, SINK_Y + 0.21, ROW_Y - 0.335, 0.32)
 
 in_x = keep[0]["IN"][0]
 via1(in_x, ROW_Y + 0.5)
-vline("met2", in_x, ROW_Y + 0.5, TAP_Y + 0.3, 0.32)
-via1(in_x, SWITCH_Y + 0.5)
-hline("met1", SWITCH_Y + 0.5, in_x, source[0]["IN"][0])
+vline("met2", in_x, ROW_Y + 0.5, TAP_Y + 0.66, 0.32)
 
-vcasp_up_x = source[1][0]
-via1(vcasp_up_x, ROW_Y - 0.335)
-via1(vcasp_up_x, head_y)
-vline("met2", vcasp_up_x, ROW_Y - 0.335, head_y, 0.32)
+# ----------------------------------------------------------------------------
+# Keep line sink
+# ----------------------------------------------------------------------------
+# Seventeen devices folded into six strips from VSS at the bottom to KL at
+# the top left, one short strip and five of three. Left ends are joined on
+# met1 and right ends on met2, as in the VCASP sink, and the gate bars
+# reach VCASN on the right edge.
+keep_chain = ["VSS"] + [f"NK{i}" for i in range(16, 0, -1)] + ["KL"]
+keep_folds = [keep_chain[0:3], keep_chain[2:6][::-1], keep_chain[5:9],
+              keep_chain[8:12][::-1], keep_chain[11:15], keep_chain[14:18][::-1]]
+keep_sink = []
+for k, terminals in enumerate(keep_folds):
+    y = KSINK_Y + k * SINK_P
+    x = 0 if len(terminals) == 4 else 15.5
+    strip = mos(Frame(x, y), 0.42, 15, terminals, ["low"] * (len(terminals) - 1), "n")
+    keep_sink.append(strip)
+    box("met1", x + 0.65, y - 0.45, KCASN_X + 0.13, y - 0.22)
+
+for k in range(len(keep_folds) - 1):
+    low, high = KSINK_Y + k * SINK_P + 0.21, KSINK_Y + (k + 1) * SINK_P + 0.21
+    shared = set(keep_folds[k]) & set(keep_folds[k + 1])
+    x = keep_sink[k][0][shared.pop()][0]
+    if x < 1:
+        vline("met1", x, low, high)
+    else:
+        via1(x, low)
+        via1(x, high)
+        vline("met2", x, low, high, 0.32)
+
+tap(0, KTAP_Y - 0.205, END, KTAP_Y + 0.205, "p")
+vline("met1", keep_sink[0][0]["VSS"][0], KTAP_Y, KSINK_Y + 0.1)
+vline("met1", VSS_X, TAP_Y, KTAP_Y + 0.115)
+hline("met1", KTAP_Y, END - 0.5, VSS_X + 0.13, 0.23)
+
+# VCASN is taken from the XCN bar over VSS on met2.
+via1(CN_X + 0.8, ROW_Y - 0.335)
+via1(KCASN_X, ROW_Y - 0.335)
+hline("met2", ROW_Y - 0.335, CN_X + 0.8, KCASN_X, 0.32)
+vline("met1", KCASN_X, ROW_Y - 0.335, KSINK_Y + 5 * SINK_P - 0.22)
+
+kl_y = KSINK_Y + 5 * SINK_P
+box("met1", KL_X - 0.13, kl_y + 0.05, 0.38, kl_y + 0.31)
+
+# ----------------------------------------------------------------------------
+# Keep well: line diode XKD and switch XKS
+# ----------------------------------------------------------------------------
+# The diode's drain is strapped to its gate bar, which runs on to the keep
+# line on the left. XKS is four 2.5 um fingers with KEEP_B on their heads
+# above, and its KS columns go left on met2 under the sources.
+line_diode = mos(Frame(0, KD_Y), 0.42, 2, ["KL", "VDD"], ["low"], "p")
+box("met1", KL_X - 0.13, KD_Y - 0.45, 2.2, KD_Y - 0.22)
+box("met1", 0.12, KD_Y - 0.45, 0.38, KD_Y + 0.3)
+vline("met1", line_diode[0]["VDD"][0], KNTAP_Y, KD_Y + 0.1)
+
+switch = mos(Frame(KS_X, KD_Y), 2.5, 0.35, ["VDD", "KS", "VDD", "KS", "VDD"], ["high"] * 4, "p")
+keep_b_y = KD_Y + 2.5 + 0.335
+keep_b_x = (switch[1][0] + switch[1][-1]) / 2
+hline("met1", keep_b_y, switch[1][0] - 0.145, switch[1][-1] + 0.145, 0.23)
+for x in switch[0]["VDD"]:
+    vline("met1", x, KNTAP_Y, KD_Y + 0.1)
+ks_y = KD_Y + 1.25
+for x in switch[0]["KS"]:
+    via1(x, ks_y)
+hline("met2", ks_y, KSUP_X - 0.16, switch[0]["KS"][-1] + 0.16, 0.32)
+
+# ----------------------------------------------------------------------------
+# Keep well: sources XKH1 to XKH100
+# ----------------------------------------------------------------------------
+# Twenty gates a strip between alternate KS and IN columns, with KL bars
+# below, IN joined on met1 and KS on met2 above each strip.
+for k in range(5):
+    y = SOURCE_Y + k * SOURCE_P
+    strip = mos(Frame(0, y), 0.42, 2, ["KS", "IN"] * 10 + ["KS"], ["low"] * 20, "p")
+    box("met1", KL_X - 0.13, y - 0.45, strip[1][-1] + 0.9, y - 0.22)
+    for x in strip[0]["IN"]:
+        vline("met1", x, y + 0.3, y + 0.93)
+    box("met1", strip[0]["IN"][0] - 0.13, y + 0.7, KIN_X + 0.16, y + 0.93)
+    via1(KIN_X, y + 0.815)
+    for x in strip[0]["KS"]:
+        via1(x, y + 0.21)
+        vline("met2", x, y + 0.21, y + 1.4, 0.32)
+    box("met2", KSUP_X - 0.16, y + 1.1, strip[0]["KS"][-1] + 0.16, y + 1.4)
+
+vline("met2", KSUP_X, ks_y, SOURCE_T + 1.4, 0.32)
+
+# IN comes up from XPK on met2, past the sink's right edge.
+hline("met2", TAP_Y + 0.5, in_x - 0.16, KIN_X + 0.16, 0.32)
+vline("met2", KIN_X, TAP_Y + 0.5, SOURCE_T + 0.815 + 0.16, 0.32)
+
+# ----------------------------------------------------------------------------
+# Keep well: decoupling XCK1 to XCK12
+# ----------------------------------------------------------------------------
+for k in range(3):
+    y = CAP_Y + k * CAP_P
+    decap_k = mos(Frame(0, y), 10, 12.5, ["VDD"] * 5, ["low"] * 4, "p", lvt=True)
+    box("met1", KL_X - 0.13, y - 0.45, decap_k[1][-1] + 4.85, y - 0.22)
+    for x in decap_k[0]["VDD"]:
+        vline("met1", x, y + 10, y + 10.55)
+    tap(0, y + 10.55 - 0.205, KVDD_X + 0.2, y + 10.55 + 0.205, "n")
+
+KTOP_Y = CAP_Y + 2 * CAP_P + 10.55
+vline("met1", KL_X, kl_y + 0.05, CAP_Y + 2 * CAP_P - 0.22)
+
+# ----------------------------------------------------------------------------
+# Keep well: taps and VDD
+# ----------------------------------------------------------------------------
+box("nwell", -0.5, KWELL_Y, KVDD_X + 0.5, KTOP_Y + 0.385)
+tap(0, KNTAP_Y - 0.205, KVDD_X + 0.2, KNTAP_Y + 0.205, "n")
+tap(0, SOURCE_T + 1.6 - 0.205, KVDD_X + 0.2, SOURCE_T + 1.6 + 0.205, "n")
+vline("met1", KVDD_X, KNTAP_Y, KTOP_Y)
+
+# VDD reaches the keep well from the top taps of the bias on met2.
+via1(0.3, TAP_Y)
+via1(0.3, KNTAP_Y)
+vline("met2", 0.3, TAP_Y, KNTAP_Y, 0.32)
 
 # ----------------------------------------------------------------------------
 # Labels
@@ -193,8 +299,9 @@ port("IBIAS",   "met1", IBIAS_X - 0.13, STACK_Y + 0.5, IBIAS_X + 0.13, STACK_Y +
 port("VCASN",   "met1", CN_X - 2.0, ROW_Y - 0.45, CN_X - 1.4, ROW_Y - 0.22)
 port("VCASP",   "met2", vcasp_x - 0.16, SINK_Y + 0.6, vcasp_x + 0.16, SINK_Y + 1.2)
 port("IN",      "met2", in_x - 0.16, TAP_Y - 0.3, in_x + 0.16, TAP_Y + 0.3)
-port("KEEP_B",  "met1", keep_b_x - 0.3, head_y - 0.115, keep_b_x + 0.3, head_y + 0.115)
-label("KS", "met1", (source[0]["KS"][0] + switch[0]["KS"][0]) / 2, SWITCH_Y + 0.5)
+port("KEEP_B",  "met1", keep_b_x - 0.3, keep_b_y - 0.115, keep_b_x + 0.3, keep_b_y + 0.115)
+label("KS", "met2", KS_X - 1.0, KD_Y + 1.25)
+label("KL", "met1", KL_X, KD_Y + 1.0)
 port("VDD",     "met1", PA_X, TAP_Y - 0.115, PA_X + 0.6, TAP_Y + 0.115)
 port("VSS",     "met1", 0.3, SPLIT_Y - 0.115, 0.9, SPLIT_Y + 0.115)
 
