@@ -245,7 +245,10 @@ hline("met2", ks_y, KSUP_X - 0.16, switch[0]["KS"][-1] + 0.16, 0.32)
 # Keep well: sources XKH1 to XKH100
 # ----------------------------------------------------------------------------
 # Twenty gates a strip between alternate KS and IN columns, with KL bars
-# below, IN joined on met1 and KS on met2 above each strip.
+# below and IN and KS joined above each strip. The KS bus lies over the IN
+# bus, away from the next strip's KL bar, because KS steps by about 0.4 V
+# at a change of setting and every femtofarad to KL adds to the line's
+# step.
 for k in range(5):
     y = SOURCE_Y + k * SOURCE_P
     strip = mos(Frame(0, y), 0.42, 2, ["KS", "IN"] * 10 + ["KS"], ["low"] * 20, "p")
@@ -256,10 +259,10 @@ for k in range(5):
     via1(KIN_X, y + 0.815)
     for x in strip[0]["KS"]:
         via1(x, y + 0.21)
-        vline("met2", x, y + 0.21, y + 1.4, 0.32)
-    box("met2", KSUP_X - 0.16, y + 1.1, strip[0]["KS"][-1] + 0.16, y + 1.4)
+        vline("met2", x, y + 0.21, y + 0.96, 0.32)
+    box("met2", KSUP_X - 0.16, y + 0.66, strip[0]["KS"][-1] + 0.16, y + 0.96)
 
-vline("met2", KSUP_X, ks_y, SOURCE_T + 1.4, 0.32)
+vline("met2", KSUP_X, ks_y, SOURCE_T + 0.96, 0.32)
 
 # IN comes up from XPK on met2, past the sink's right edge.
 hline("met2", TAP_Y + 0.5, in_x - 0.16, KIN_X + 0.16, 0.32)
