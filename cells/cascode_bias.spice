@@ -68,14 +68,17 @@ XNK16 NK15 VCASN NK16 VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1
 XNK17 NK16 VCASN VSS VSS    sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Keep line diode
-* One unit of the high keep-alive sources, in weak inversion.
+* One unit of the high keep-alive sources, so that they carry a hundred
+* times the sink's current. Its 0.84 um2 of gate puts the threshold
+* mismatch at about 10 % of the keep-alive (one sigma, estimated).
 XKD   KL KL VDD VDD       sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Keep line decoupling
 * About 10.5 pF keeps the line's noise under 0.5 nA rms in a sample held
 * at 5 uA. The line sits at the weak-inversion Vsg of a regular device,
 * where a regular MOS capacitor gives a third of its oxide capacitance,
-* so the capacitors are low-threshold devices.
+* so the capacitors are low-threshold devices, twelve 10/12.5 units that
+* fill the width of the sources in the drawn cell.
 XCK1  VDD KL VDD VDD      sky130_fd_pr__pfet_01v8_lvt w=10 l=12.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XCK2  VDD KL VDD VDD      sky130_fd_pr__pfet_01v8_lvt w=10 l=12.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XCK3  VDD KL VDD VDD      sky130_fd_pr__pfet_01v8_lvt w=10 l=12.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -97,10 +100,11 @@ XCK12 VDD KL VDD VDD      sky130_fd_pr__pfet_01v8_lvt w=10 l=12.5 ad=2.9 as=2.9 
 XKS   KS KEEP_B VDD VDD   sky130_fd_pr__pfet_01v8 w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * High keep-alive sources
-* A hundred units of the line diode give about 0.9 uA into IN. At 2 um
-* long the current moves by under 3 % over the IN range, and the 84 um2
-* of gate, small against the decoupling, steps the line by about 3 mV
-* when the sources turn on.
+* A hundred units of the line diode give 0.90 to 0.97 uA into IN. At 2 um
+* long the current moves by under 1 % over the IN range, and the 84 um2
+* of gate, small against the decoupling, steps the line by about 3.5 mV
+* when the sources turn on, which recovers with a time constant near
+* 60 us.
 XKH1   IN KL KS VDD    sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XKH2   IN KL KS VDD    sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XKH3   IN KL KS VDD    sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
