@@ -10,6 +10,7 @@
 IPD    VPD IN dc 0
 VTRACK TRACK_S 0 {vdd}
 VREAD  READ_S 0 0
+VKEEP  KEEP_S 0 {keep*vdd}
 
 * Hold of IN
 * The sources' current depends on their drain, so it is taken at the

@@ -13,6 +13,7 @@
 IPD    VPD IN {iin}
 VTRACK TRACK_S 0 0
 VREAD  READ_S 0 0
+VKEEP  KEEP_S 0 {keep*vdd}
 
 * Replica of the track switch, gate at the track level
 XREPLICA xdut.xcore.x3 VDD RETURN 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15

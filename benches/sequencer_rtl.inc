@@ -15,14 +15,18 @@ ainputs [clk rst_n led_en keep_req] [clk_d rst_n_d led_en_d keep_req_d] sequence
 * Sequencer RTL
 * The sign-off tool replaces $ROOT and links the .vvp into the run folder,
 * because ngspice lowers the case of the sim_args path.
-alogic [clk_d rst_n_d led_en_d keep_req_d] [track_d read_d led_on_d keep_d] sequencer_logic
+alogic [clk_d rst_n_d led_en_d keep_req_d] [track_d read_d led_on_d keep_n_d] sequencer_logic
 .model sequencer_logic d_cosim (simulation="ivlng"
 +                               sim_args=["$ROOT/build/rtl/phase_sequencer.vvp"]
 +                               delay=1n)
 
 * Output drivers
-aoutputs [track_d read_d led_on_d keep_d] [track read led_on keep] sequencer_outputs
+* keep arrives inverted from the harness, and its driver swaps the levels.
+aoutputs [track_d read_d led_on_d] [track read led_on] sequencer_outputs
 .model sequencer_outputs dac_bridge (out_low=0 out_high={vdd} out_undef={vdd/2}
 +                                    input_load=1f t_rise=1n t_fall=1n)
+akeep    [keep_n_d] [keep] keep_output
+.model keep_output dac_bridge (out_low={vdd} out_high=0 out_undef={vdd/2}
++                              input_load=1f t_rise=1n t_fall=1n)
 
 .ends sequencer_rtl

@@ -20,9 +20,10 @@ SEQUENCER_TB_SOURCES := rtl/phase_sequencer.sv model/memory_model.sv tests/rtl/p
 # ----------------------------------------------------------------------------
 rtl: $(RTL_BUILD)/phase_sequencer.vvp
 
-$(RTL_BUILD)/phase_sequencer.vvp: rtl/phase_sequencer.sv
+# The d_cosim build runs the sequencer inside the benches' harness.
+$(RTL_BUILD)/phase_sequencer.vvp: rtl/phase_sequencer.sv benches/sequencer_harness.sv
 	@mkdir -p $(@D)
-	$(IVERILOG) -o $@ $<
+	$(IVERILOG) -s sequencer_harness -o $@ $^
 
 $(SEQUENCER_TB_DIR)/phase_sequencer_tb.vvp: $(SEQUENCER_TB_SOURCES)
 	@mkdir -p $(@D)
