@@ -438,3 +438,96 @@ resistor in series is raised to 1e15 ohm in track to open the branch.
 ``signoff sim`` of the noise bench at 5 uA then gives read_g_error_mv
 of 0 and gm of M4 of 101.7 uS at tt and 89.6 uS at ff, against 100.8 and
 88.8 uS for M3, and the tt figures are those of the previous bench.
+
+27 Keep-line sink above its 10 nA
+=================================
+
+The first sink of the keep-alive line was 15 devices of w=0.42 l=15 in
+series on VCASN, a fifth of the 50 nA of the three-device VCASN stack by
+count. ``signoff sim`` of the keepalive bench gave 10.3 to 10.9 nA in the
+line over the corners, over the 10 nA that the line may take. A series
+stack does not divide exactly by its count, because the top device's
+drain sits at the line and not at its own Vgs. The sink is now 17
+devices, which take 9.0 to 9.6 nA.
+
+28 Supply switch of the keep-alive sources dropped too much
+===========================================================
+
+With the 100 sources in weak inversion, the 1/1 supply switch of the
+previous keep-alive dropped about 30 mV at 1 uA, which costs a factor of
+exp(-30 mV / n UT), about 0.3, of the sources' current. XKS is now 10/0.35
+and drops at most 0.84 mV at 1.3 uA.
+
+29 Keep-alive sources kicked their line at a change of setting
+==============================================================
+
+When the supply switch closes, the sources' common source node rises by
+about 0.36 V and pulls the line up through the sources' gate capacitance.
+With the sources 4 um long the step was 7 mV on the schematic, and it
+recovers with the line's time constant of 56 to 75 us. The sources are
+now 2 um long, which halves it to 3.0 mV. The first extraction gave
+3.85 mV, because each strip's metal 2 bus of the switched node ran over
+the next strip's line bar. The bus now runs over the IN bus and the step
+is 3.6 mV extracted. The remaining step is what keepalive_change sees:
+17 to 36 nA over the corners in place of 2.9 to 9.4 nA with the sources
+on VCASP, within its 100 nA. Shorter sources would halve it again at
+1.5 times the keep-alive's mismatch, and twice the decoupling would lower
+it by about a third at the sample, so neither was taken.
+
+30 Channel's first pulse took the start of the keep-alive line
+==============================================================
+
+Once the sequencer drove KEEP, ``signoff sim signoff/ambient_memory.toml
+channel --corner ss --samples 0`` gave 42.7 nA on the first pulse and
+19.2 nA on the second, against 26.5 nA with KEEP from a fixed source.
+d_cosim holds every output at zero until Icarus reports, and Icarus sees
+no edge of rst_n at time 0, so the operating point had the low setting.
+KEEP then rose at the first clock edge and stepped the line by about
+4 mV, which was still 2 mV off when the first sample was taken at 42 us.
+A chip long out of reset is in the high setting, so the benches now run
+the sequencer inside a harness (benches/sequencer_harness.sv) that
+carries keep inverted to a bridge that inverts it back. The same run
+then gives 19.3 nA and 17.2 nA, and 7.4 nA at tt.
+
+31 Keep requests between cycles landed a cycle late
+===================================================
+
+keepalive_change changed KEEP at 150 and 290 us, once read had fallen.
+With KEEP taken from the sequencer, a request that arrives after track
+has risen waits for the next rise of track, so both changes landed a
+whole cycle late and the bench no longer judged the first pulse after
+each change. The requests now come at 141 and 281 us, in the tail of
+each cycle, and are taken at the rises of track at 145.5 and 285.5 us.
+
+32 Keep request synchroniser at the release of reset
+====================================================
+
+With the keep_req synchroniser cleared by the internal reset, it still
+held its reset value of 1 at the release, where keep takes the request,
+so a low request waited a whole cycle. The synchroniser is now cleared
+by rst_n itself, so by the release it has sampled keep_req twice. Its
+reset value of 1 can then no longer reach an output, so the bench cannot
+see it, and the value is kept for the case of a reset shorter than two
+clock edges.
+
+33 First drawings of the keep-alive line failed DRC
+===================================================
+
+The redrawn switch drivers left a met1 notch where a tap's metal ended
+inside the supply column, and the redrawn bias placed the new tap row
+0.34 um from the psdm of the row below, against 0.38 um. The taps of the
+drivers now run further right and the bias's new tap row was moved.
+``signoff run signoff/memory_core.toml --only drc,lvs`` then passes.
+
+34 Half of CG left the held noise above its target
+==================================================
+
+Eight 49/7 support units (15.2 pF, 55.6 % of 27.35 pF at 5 uA, tt) met
+the plan's sizing, but ``signoff sim signoff/ambient_memory.toml noise
+--at iin=5e-6`` gave a held noise of 3.150, 3.184 and 3.060 nA at tt, ss
+and ff, over the 3.0 nA target before the keep-alive line was counted.
+A fit of the squared noise to a + b / CG over the runs before and after
+gives a of about 2.5 nA squared that does not fall with CG, which the
+plan's kT/C scaling left out. Scratch runs with an ideal capacitor added
+on G (not in the product) showed that about 6 pF more was needed, so the
+support capacitor is twelve units, about 23 pF at 5 uA.
