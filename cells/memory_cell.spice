@@ -4,13 +4,18 @@
 .subckt memory_cell G X3 DUMP VCASP TRACK TRACK_B READ VDD VSS
 
 * Memory transistor
-* Four repeated 49/7 units (1372 um2) near Vov = 0.1 V, the area that
-* brings the held-current spread near 0.35 % at 10 uA. Units are separate
-* instances so that each draws its own threshold in mismatch runs.
+* Eight repeated 49/7 units (2744 um2) near Vov = 0.1 V. Twice the area of
+* four halves the held-current variance that M3 and M4 give the channel
+* at ss, where its mean plus three sigma was over 100 nA. Units are
+* separate instances so that each draws its own threshold.
 XM3_1  S3 G VDD VDD sky130_fd_pr__pfet_01v8 w=49 l=7 ad=14.21 as=14.21 pd=98.58 ps=98.58
 XM3_2  S3 G VDD VDD sky130_fd_pr__pfet_01v8 w=49 l=7 ad=14.21 as=14.21 pd=98.58 ps=98.58
 XM3_3  S3 G VDD VDD sky130_fd_pr__pfet_01v8 w=49 l=7 ad=14.21 as=14.21 pd=98.58 ps=98.58
 XM3_4  S3 G VDD VDD sky130_fd_pr__pfet_01v8 w=49 l=7 ad=14.21 as=14.21 pd=98.58 ps=98.58
+XM3_5  S3 G VDD VDD sky130_fd_pr__pfet_01v8 w=49 l=7 ad=14.21 as=14.21 pd=98.58 ps=98.58
+XM3_6  S3 G VDD VDD sky130_fd_pr__pfet_01v8 w=49 l=7 ad=14.21 as=14.21 pd=98.58 ps=98.58
+XM3_7  S3 G VDD VDD sky130_fd_pr__pfet_01v8 w=49 l=7 ad=14.21 as=14.21 pd=98.58 ps=98.58
+XM3_8  S3 G VDD VDD sky130_fd_pr__pfet_01v8 w=49 l=7 ad=14.21 as=14.21 pd=98.58 ps=98.58
 
 * Cascode
 * Low threshold so that VCASP stays above 0.3 V at 1.62 V and -20 C.
@@ -18,11 +23,10 @@ XM3C_1 X3 VCASP S3 VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=4
 
 * Support capacitor
 * Same device and length as M3, so it sits at the Vsg of a device of its
-* own threshold and stays inverted whenever M3 conducts. Twelve 49/7 units
-* (4116 um2) give about 23 pF at 5 uA, two thirds of CG. Part of the
-* sampled noise on G does not fall with CG, so the noise needs this much
-* to come near 2.9 nA rms at 5 uA, and half of CG would leave 3.15 nA. The
-* units repeat the M3 unit because they are also the array's end dummies.
+* own threshold and stays inverted whenever M3 conducts. Sixteen 49/7
+* units (5488 um2) keep it above half of CG at 5 uA now that M3 and M4
+* add sixteen units of gate, and they are the array's end dummies, two
+* pairs at each end of both rows.
 XCS_1  VDD G VDD VDD sky130_fd_pr__pfet_01v8 w=49 l=7 ad=14.21 as=14.21 pd=98.58 ps=98.58
 XCS_2  VDD G VDD VDD sky130_fd_pr__pfet_01v8 w=49 l=7 ad=14.21 as=14.21 pd=98.58 ps=98.58
 XCS_3  VDD G VDD VDD sky130_fd_pr__pfet_01v8 w=49 l=7 ad=14.21 as=14.21 pd=98.58 ps=98.58
@@ -35,6 +39,10 @@ XCS_9  VDD G VDD VDD sky130_fd_pr__pfet_01v8 w=49 l=7 ad=14.21 as=14.21 pd=98.58
 XCS_10 VDD G VDD VDD sky130_fd_pr__pfet_01v8 w=49 l=7 ad=14.21 as=14.21 pd=98.58 ps=98.58
 XCS_11 VDD G VDD VDD sky130_fd_pr__pfet_01v8 w=49 l=7 ad=14.21 as=14.21 pd=98.58 ps=98.58
 XCS_12 VDD G VDD VDD sky130_fd_pr__pfet_01v8 w=49 l=7 ad=14.21 as=14.21 pd=98.58 ps=98.58
+XCS_13 VDD G VDD VDD sky130_fd_pr__pfet_01v8 w=49 l=7 ad=14.21 as=14.21 pd=98.58 ps=98.58
+XCS_14 VDD G VDD VDD sky130_fd_pr__pfet_01v8 w=49 l=7 ad=14.21 as=14.21 pd=98.58 ps=98.58
+XCS_15 VDD G VDD VDD sky130_fd_pr__pfet_01v8 w=49 l=7 ad=14.21 as=14.21 pd=98.58 ps=98.58
+XCS_16 VDD G VDD VDD sky130_fd_pr__pfet_01v8 w=49 l=7 ad=14.21 as=14.21 pd=98.58 ps=98.58
 
 * Track switch and dummy
 * The half-size dummy, shorted on G and driven by TRACK_B, takes back the

@@ -4,11 +4,15 @@
 .subckt output_stage G OUT DUMP VCASP READ READ_B VDD VSS
 
 * Output transistor
-* Repeats the four M3 units, so that the pair shares Vsg and Vsd.
+* Repeats the eight M3 units, so that the pair shares Vsg and Vsd.
 XM4_1  S4 G VDD VDD sky130_fd_pr__pfet_01v8 w=49 l=7 ad=14.21 as=14.21 pd=98.58 ps=98.58
 XM4_2  S4 G VDD VDD sky130_fd_pr__pfet_01v8 w=49 l=7 ad=14.21 as=14.21 pd=98.58 ps=98.58
 XM4_3  S4 G VDD VDD sky130_fd_pr__pfet_01v8 w=49 l=7 ad=14.21 as=14.21 pd=98.58 ps=98.58
 XM4_4  S4 G VDD VDD sky130_fd_pr__pfet_01v8 w=49 l=7 ad=14.21 as=14.21 pd=98.58 ps=98.58
+XM4_5  S4 G VDD VDD sky130_fd_pr__pfet_01v8 w=49 l=7 ad=14.21 as=14.21 pd=98.58 ps=98.58
+XM4_6  S4 G VDD VDD sky130_fd_pr__pfet_01v8 w=49 l=7 ad=14.21 as=14.21 pd=98.58 ps=98.58
+XM4_7  S4 G VDD VDD sky130_fd_pr__pfet_01v8 w=49 l=7 ad=14.21 as=14.21 pd=98.58 ps=98.58
+XM4_8  S4 G VDD VDD sky130_fd_pr__pfet_01v8 w=49 l=7 ad=14.21 as=14.21 pd=98.58 ps=98.58
 
 * Cascode
 XM4C_1 Y VCASP S4 VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
