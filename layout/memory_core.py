@@ -20,10 +20,12 @@ CASC_Y   = MAIN_Y + 22.1     # M1C and M2C
 CASC_T   = CASC_Y + 20
 TRACK_Y  = CASC_T + 3.8      # track switch, with M3C and M4C beside it
 CASP_Y   = TRACK_Y + 0.25
-PMOS_Y   = CASC_T + 6.3      # M3 and M4 array, support capacitor
+PMOS_Y   = CASC_T + 6.3      # lower row of M3, M4 and support units
 PMOS_T   = PMOS_Y + UNIT_W
+UPPER_Y  = PMOS_T + 1.2      # upper row, its G bus in the gap
+UPPER_T  = UPPER_Y + UNIT_W
 PAIR     = 1.5 + 2 * UNIT_L
-ARRAY_X  = lefts([PAIR] * 10, 1.0)
+ARRAY_X  = lefts([PAIR] * 8, 1.0)
 EDGE     = ARRAY_X[-1] + PAIR
 MAIN_X   = lefts([1.5 + 2 * MAIN_L] * 5, GAP)
 MAIN_TAP = -MAIN_X[0] + 0.65 # p-tap columns beside the mirror rows
@@ -94,24 +96,27 @@ box("li", -0.165, y + 0.165, 0.64, y + 0.335)
 box("mcon", -0.085, y + 0.165, 0.085, y + 0.335)
 
 # ----------------------------------------------------------------------------
-# M3 and M4, A B B A B A A B, between the support units
+# M3 and M4, A B B A B A A B over B A A B A B B A, between the support units
 # ----------------------------------------------------------------------------
-# Three support pairs at each end are the array's end dummies, so every
-# M3 and M4 unit has a unit of its own size beside it. Their gates are G
-# and all else is VDD, so G meets only VDD at the row's ends.
+# Each strip holds one M3 and one M4 unit on a shared VDD column, and the
+# rows cross so that both devices have their centroid on the array's
+# centre. Two support pairs at each end of each row are the end dummies,
+# so every M3 and M4 unit has a unit of its own size beside it. Their
+# gates are G and all else is VDD, so G meets only VDD at the rows' ends.
 x = ARRAY_X
 support = ["VDD", "VDD", "VDD"]
-array = [
-    *[mos(Frame(x[i], PMOS_Y), UNIT_W, UNIT_L, support, ["low"] * 2, "p") for i in range(3)],
-    mos(Frame(x[3], PMOS_Y), UNIT_W, UNIT_L, ["S3", "VDD", "S4"], ["low"] * 2, "p"),
-    mos(Frame(x[4], PMOS_Y), UNIT_W, UNIT_L, ["S4", "VDD", "S3"], ["low"] * 2, "p"),
-    mos(Frame(x[5], PMOS_Y), UNIT_W, UNIT_L, ["S4", "VDD", "S3"], ["low"] * 2, "p"),
-    mos(Frame(x[6], PMOS_Y), UNIT_W, UNIT_L, ["S3", "VDD", "S4"], ["low"] * 2, "p"),
-    *[mos(Frame(x[i], PMOS_Y), UNIT_W, UNIT_L, support, ["low"] * 2, "p") for i in range(7, 10)],
-]
-array_nets = merged(array)
-array_taps = [round(x[i] - 0.5, 3) for i in range(1, 10)]
-g_first, g_last = x[0] + 0.5, x[9] + PAIR - 0.5
+orders = {PMOS_Y: [["S3", "VDD", "S4"], ["S4", "VDD", "S3"], ["S4", "VDD", "S3"], ["S3", "VDD", "S4"]],
+          UPPER_Y: [["S4", "VDD", "S3"], ["S3", "VDD", "S4"], ["S3", "VDD", "S4"], ["S4", "VDD", "S3"]]}
+rows = {}
+for row_y, order in orders.items():
+    rows[row_y] = [
+        *[mos(Frame(x[i], row_y), UNIT_W, UNIT_L, support, ["low"] * 2, "p") for i in range(2)],
+        *[mos(Frame(x[i + 2], row_y), UNIT_W, UNIT_L, nets, ["low"] * 2, "p")
+          for i, nets in enumerate(order)],
+        *[mos(Frame(x[i], row_y), UNIT_W, UNIT_L, support, ["low"] * 2, "p") for i in range(6, 8)],
+    ]
+array_taps = [round(x[i] - 0.5, 3) for i in range(1, 8)]
+g_first, g_last = x[0] + 0.5, x[7] + PAIR - 0.5
 
 # ----------------------------------------------------------------------------
 # M3C and M4C, mirrored about the axis
@@ -147,20 +152,21 @@ for x in diode[0]["DUMP"]:
 # ----------------------------------------------------------------------------
 # The array's well reaches down round M3C and M4C and leaves a notch for the
 # track switch.
-box("nwell", -NWELL_X, TRACK_Y + 1.4, NWELL_X, PMOS_T + 2.86)
+box("nwell", -NWELL_X, TRACK_Y + 1.4, NWELL_X, UPPER_T + 2.86)
 for side in (-1, 1):
     box("nwell", side * 1.42, CASP_Y - 0.18, side * 21.8, TRACK_Y + 1.4)
 box("nwell", SWITCH_X - 0.8, SWITCH_Y + 2.5, SWITCH_X + 3.45, SWITCH_Y + 7.05)
 
-tap(-SIDE_TAP - 0.205, PMOS_T + 2.27, SIDE_TAP + 0.205, PMOS_T + 2.68, "n")
+tap(-SIDE_TAP - 0.205, UPPER_T + 2.27, SIDE_TAP + 0.205, UPPER_T + 2.68, "n")
 for side in (-1, 1):
-    tap(side * (SIDE_TAP - 0.205), PMOS_Y, side * (SIDE_TAP + 0.205), PMOS_T + 1.8, "n")
-    box("nsdm", side * (SIDE_TAP - 0.33), PMOS_T + 1.675, side * (SIDE_TAP + 0.33), PMOS_T + 2.805)
-    vline("met1", side * SIDE_TAP, PMOS_T + 1.0, PMOS_T + 2.5)
+    tap(side * (SIDE_TAP - 0.205), PMOS_Y, side * (SIDE_TAP + 0.205), UPPER_T + 1.8, "n")
+    box("nsdm", side * (SIDE_TAP - 0.33), UPPER_T + 1.675, side * (SIDE_TAP + 0.33), UPPER_T + 2.805)
+    vline("met1", side * SIDE_TAP, UPPER_T + 1.0, UPPER_T + 2.5)
     tap(side * (MAIN_TAP - 0.205), MAIN_Y - 0.3, side * (MAIN_TAP + 0.205), CASC_T + 0.2, "p")
     tap(side * (CASC_TAP - 0.205), CASC_Y - 0.3, side * (CASC_TAP + 0.205), CASC_T + 0.2, "p")
-for x in array_taps:
-    tap(x - 0.205, PMOS_Y, x + 0.205, PMOS_T, "n")
+for row_y in rows:
+    for x in array_taps:
+        tap(x - 0.205, row_y, x + 0.205, row_y + UNIT_W, "n")
 tap(SWITCH_X - 0.58, SWITCH_Y + 2.8, SWITCH_X - 0.17, SWITCH_Y + 6.8, "n")
 tap(-MAIN_TAP - 0.4, 0.2, TAP_END, 0.61, "p")
 tap(-MAIN_TAP - 0.4, CASC_T + 0.9, TAP_END, CASC_T + 1.31, "p")
@@ -194,9 +200,11 @@ hline("met2", SWITCH_VSS, SWITCH_X + 2.0, diode[0]["VSS"][-1])
 # ----------------------------------------------------------------------------
 VDD_Y = PMOS_Y + 8.5
 SWITCH_VDD = SWITCH_Y + 5.9
-for x in array_nets["VDD"] + array_taps + [-SIDE_TAP, SIDE_TAP]:
-    via1(x, VDD_Y)
+for row_y, strips in rows.items():
+    for x in merged(strips)["VDD"] + array_taps + [-SIDE_TAP, SIDE_TAP]:
+        via1(x, row_y + 8.5)
 hline("met2", VDD_Y, -SIDE_TAP, RIGHT)
+hline("met2", UPPER_Y + 8.5, -SIDE_TAP, SIDE_TAP)
 via2(RIGHT, VDD_Y)
 vline("met3", RIGHT, SWITCH_VDD, VDD_Y, 0.4)
 via2(RIGHT, SWITCH_VDD)
@@ -244,27 +252,37 @@ for net, level in (("N1", N1_Y), ("N2", N2_Y)):
 # ----------------------------------------------------------------------------
 # G
 # ----------------------------------------------------------------------------
-box("met1", g_first, PMOS_Y - 0.45, g_last, PMOS_Y - 0.22)
+# Each row's bus runs along its gate heads, and the strap between them
+# rises on the axis over the centre tap column.
+for row_y in rows:
+    box("met1", g_first, row_y - 0.45, g_last, row_y - 0.22)
+    via1(0, row_y - 0.335)
+    via2(0, row_y - 0.335)
+vline("met3", 0, PMOS_Y - 0.335, UPPER_Y - 0.335, 0.4)
 box("met1", -0.13, TRACK_Y + 0.105, 0.13, PMOS_Y - 0.22)
 
 # ----------------------------------------------------------------------------
 # S3 and S4
 # ----------------------------------------------------------------------------
-# Both buses cross the array's foot, and one drop each crosses the G bus
-# over a VDD column, where no gate lies beneath.
+# Both buses cross each row's foot, and one drop each crosses the G bus
+# over a VDD column of a centre strip, where no gate lies beneath. The
+# rows' buses are joined in met3 over the same two columns.
 S3_Y = PMOS_Y + 1.0
 S4_Y = PMOS_Y + 1.8
-s3_drop = array[4][0]["VDD"][0]
-s4_drop = array[5][0]["VDD"][0]
-for net, level in (("S3", S3_Y), ("S4", S4_Y)):
-    for x in array_nets[net]:
-        via1(x, level)
-    places = array_nets[net] + [s3_drop if net == "S3" else s4_drop]
-    hline("met2", level, min(places), max(places))
+s3_drop = rows[PMOS_Y][3][0]["VDD"][0]
+s4_drop = rows[PMOS_Y][4][0]["VDD"][0]
+for row_y, strips in rows.items():
+    row_nets = merged(strips)
+    for net, level, drop in (("S3", row_y + 1.0, s3_drop), ("S4", row_y + 1.8, s4_drop)):
+        for x in row_nets[net]:
+            via1(x, level)
+        places = row_nets[net] + [drop]
+        hline("met2", level, min(places), max(places))
+        via2(drop, level)
 vline("met2", s3_drop, CASP_Y + 1.25, S3_Y, 0.32)
 via1(s3_drop, CASP_Y + 1.25)
-via2(s4_drop, S4_Y)
-vline("met3", s4_drop, CASP_Y + 1.25, S4_Y, 0.4)
+vline("met3", s3_drop, S3_Y, UPPER_Y + 1.0, 0.4)
+vline("met3", s4_drop, CASP_Y + 1.25, UPPER_Y + 1.8, 0.4)
 via1(s4_drop, CASP_Y + 1.25)
 via2(s4_drop, CASP_Y + 1.25)
 
