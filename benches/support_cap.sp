@@ -29,11 +29,18 @@ print vsg_mv
 * Each needs the schematic, since extraction renumbers devices.
 let cs1_cgg_ff = 1e15 * @m.xdut.xcore.xmemory.xcs_1.msky130_fd_pr__pfet_01v8[cgg]
 let cs2_cgg_ff = 1e15 * @m.xdut.xcore.xmemory.xcs_2.msky130_fd_pr__pfet_01v8[cgg]
-let support_cgg_ff = 1e15 * (@m.xdut.xcore.xmemory.xcs_1.msky130_fd_pr__pfet_01v8[cgg] + @m.xdut.xcore.xmemory.xcs_2.msky130_fd_pr__pfet_01v8[cgg] + @m.xdut.xcore.xmemory.xcs_3.msky130_fd_pr__pfet_01v8[cgg] + @m.xdut.xcore.xmemory.xcs_4.msky130_fd_pr__pfet_01v8[cgg] + @m.xdut.xcore.xmemory.xcs_5.msky130_fd_pr__pfet_01v8[cgg] + @m.xdut.xcore.xmemory.xcs_6.msky130_fd_pr__pfet_01v8[cgg] + @m.xdut.xcore.xmemory.xcs_7.msky130_fd_pr__pfet_01v8[cgg] + @m.xdut.xcore.xmemory.xcs_8.msky130_fd_pr__pfet_01v8[cgg] + @m.xdut.xcore.xmemory.xcs_9.msky130_fd_pr__pfet_01v8[cgg] + @m.xdut.xcore.xmemory.xcs_10.msky130_fd_pr__pfet_01v8[cgg] + @m.xdut.xcore.xmemory.xcs_11.msky130_fd_pr__pfet_01v8[cgg] + @m.xdut.xcore.xmemory.xcs_12.msky130_fd_pr__pfet_01v8[cgg])
+let support_cgg_ff = 0
+foreach unit 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
+  let support_cgg_ff = support_cgg_ff + 1e15 * @m.xdut.xcore.xmemory.xcs_{$unit}.msky130_fd_pr__pfet_01v8[cgg]
+end
 print cs1_cgg_ff cs2_cgg_ff support_cgg_ff
 
-let m3_cgg_ff = 1e15 * (@m.xdut.xcore.xmemory.xm3_1.msky130_fd_pr__pfet_01v8[cgg] + @m.xdut.xcore.xmemory.xm3_2.msky130_fd_pr__pfet_01v8[cgg] + @m.xdut.xcore.xmemory.xm3_3.msky130_fd_pr__pfet_01v8[cgg] + @m.xdut.xcore.xmemory.xm3_4.msky130_fd_pr__pfet_01v8[cgg])
-let m4_cgg_ff = 1e15 * (@m.xdut.xcore.xoutput.xm4_1.msky130_fd_pr__pfet_01v8[cgg] + @m.xdut.xcore.xoutput.xm4_2.msky130_fd_pr__pfet_01v8[cgg] + @m.xdut.xcore.xoutput.xm4_3.msky130_fd_pr__pfet_01v8[cgg] + @m.xdut.xcore.xoutput.xm4_4.msky130_fd_pr__pfet_01v8[cgg])
+let m3_cgg_ff = 0
+let m4_cgg_ff = 0
+foreach unit 1 2 3 4 5 6 7 8
+  let m3_cgg_ff = m3_cgg_ff + 1e15 * @m.xdut.xcore.xmemory.xm3_{$unit}.msky130_fd_pr__pfet_01v8[cgg]
+  let m4_cgg_ff = m4_cgg_ff + 1e15 * @m.xdut.xcore.xoutput.xm4_{$unit}.msky130_fd_pr__pfet_01v8[cgg]
+end
 print m3_cgg_ff m4_cgg_ff
 
 * Replica check
