@@ -4,10 +4,10 @@
 .subckt memory_cell G X3 DUMP VCASP TRACK TRACK_B READ VDD VSS
 
 * Memory transistor
-* Eight repeated 49/7 units (2744 um2) near Vov = 0.1 V. Twice the area of
-* four halves the held-current variance that M3 and M4 give the channel
-* at ss, where its mean plus three sigma was over 100 nA. Units are
-* separate instances so that each draws its own threshold.
+* Eight repeated 49/7 units (2744 um2), gm/Id near 16 at 10 uA. With four
+* units the channel's pulse error at ss spread by 33 nA sigma over 30
+* seeds, 121 nA at three sigma, and eight bring it to 26 nA and 95 nA.
+* Units are separate instances so that each draws its own threshold.
 XM3_1  S3 G VDD VDD sky130_fd_pr__pfet_01v8 w=49 l=7 ad=14.21 as=14.21 pd=98.58 ps=98.58
 XM3_2  S3 G VDD VDD sky130_fd_pr__pfet_01v8 w=49 l=7 ad=14.21 as=14.21 pd=98.58 ps=98.58
 XM3_3  S3 G VDD VDD sky130_fd_pr__pfet_01v8 w=49 l=7 ad=14.21 as=14.21 pd=98.58 ps=98.58
@@ -24,9 +24,10 @@ XM3C_1 X3 VCASP S3 VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=4
 * Support capacitor
 * Same device and length as M3, so it sits at the Vsg of a device of its
 * own threshold and stays inverted whenever M3 conducts. Sixteen 49/7
-* units (5488 um2) keep it above half of CG at 5 uA now that M3 and M4
-* add sixteen units of gate, and they are the array's end dummies, two
-* pairs at each end of both rows.
+* units (5488 um2) give 28 of the 47 pF on G at 5 uA and tt (59 %), so the
+* support stays above half of CG with M3 and M4 doubled, and the held
+* noise at 5 uA stays near 2.6 nA rms. The units are also the array's end
+* dummies, two pairs at each end of both rows.
 XCS_1  VDD G VDD VDD sky130_fd_pr__pfet_01v8 w=49 l=7 ad=14.21 as=14.21 pd=98.58 ps=98.58
 XCS_2  VDD G VDD VDD sky130_fd_pr__pfet_01v8 w=49 l=7 ad=14.21 as=14.21 pd=98.58 ps=98.58
 XCS_3  VDD G VDD VDD sky130_fd_pr__pfet_01v8 w=49 l=7 ad=14.21 as=14.21 pd=98.58 ps=98.58
