@@ -24,10 +24,15 @@ let supply_na = -1e9 * i(VDD)
 let vcasn_na = 1e9 * @m.xdut.xbias.xna.msky130_fd_pr__nfet_01v8[id]
 let vcasp_na = 1e9 * @m.xdut.xbias.xpa.msky130_fd_pr__pfet_01v8[id]
 let keep_alive_na = 1e9 * @m.xdut.xbias.xpk.msky130_fd_pr__pfet_01v8[id]
-let m3_na = 1e9 * (@m.xdut.xcore.xmemory.xm3_1.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xcore.xmemory.xm3_2.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xcore.xmemory.xm3_3.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xcore.xmemory.xm3_4.msky130_fd_pr__pfet_01v8[id])
-let m4_na = 1e9 * (@m.xdut.xcore.xoutput.xm4_1.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xcore.xoutput.xm4_2.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xcore.xoutput.xm4_3.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xcore.xoutput.xm4_4.msky130_fd_pr__pfet_01v8[id])
+let keep_line_na = 1e9 * @m.xdut.xbias.xnk1.msky130_fd_pr__nfet_01v8[id]
+let m3_na = 0
+let m4_na = 0
+foreach unit 1 2 3 4 5 6 7 8
+  let m3_na = m3_na + 1e9 * @m.xdut.xcore.xmemory.xm3_{$unit}.msky130_fd_pr__pfet_01v8[id]
+  let m4_na = m4_na + 1e9 * @m.xdut.xcore.xoutput.xm4_{$unit}.msky130_fd_pr__pfet_01v8[id]
+end
 let drivers_na = 1e9 * (@m.xdut.xdrivers.xtb_p.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xdrivers.xts_p.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xdrivers.xrb_p.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xdrivers.xrs_p.msky130_fd_pr__pfet_01v8[id])
-let rest_na = supply_na - vcasn_na - vcasp_na - keep_alive_na - m3_na - m4_na - drivers_na
-print supply_na vcasn_na vcasp_na keep_alive_na m3_na m4_na drivers_na rest_na
+let rest_na = supply_na - vcasn_na - vcasp_na - keep_alive_na - keep_line_na - m3_na - m4_na - drivers_na
+print supply_na vcasn_na vcasp_na keep_alive_na keep_line_na m3_na m4_na drivers_na rest_na
 .endc
 .end

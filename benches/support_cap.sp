@@ -27,13 +27,11 @@ print vsg_mv
 
 * Device probes
 * Each needs the schematic, since extraction renumbers devices.
-let cs1_cgg_ff = 1e15 * @m.xdut.xcore.xmemory.xcs_1.msky130_fd_pr__pfet_01v8[cgg]
-let cs2_cgg_ff = 1e15 * @m.xdut.xcore.xmemory.xcs_2.msky130_fd_pr__pfet_01v8[cgg]
 let support_cgg_ff = 0
 foreach unit 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
   let support_cgg_ff = support_cgg_ff + 1e15 * @m.xdut.xcore.xmemory.xcs_{$unit}.msky130_fd_pr__pfet_01v8[cgg]
 end
-print cs1_cgg_ff cs2_cgg_ff support_cgg_ff
+print support_cgg_ff
 
 let m3_cgg_ff = 0
 let m4_cgg_ff = 0

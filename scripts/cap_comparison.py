@@ -96,7 +96,7 @@ def variant_netlists(out, plan):
     # The top plate (c0, capm) goes on G and the bottom plate (c1, met3) on
     # VDD, so the bottom plate's own load to the substrate stays off G.
     mim = ["* Support capacitor",
-           f"* {MIM_MODEL} of the pair's gate capacitance, top plate on G",
+           f"* {MIM_MODEL} of the support units' gate capacitance, top plate on G",
            *[f"XCM{unit}  G VDD {MIM_MODEL} w={plan['side']:.2f} l={plan['side']:.2f}"
              for unit in range(1, plan["units"] + 1)]]
     after = last + 1
@@ -150,11 +150,11 @@ def option_config(out, option, benches, schematic=None):
 # ----------------------------------------------------------------------------
 # Support capacitor: comparison
 # ----------------------------------------------------------------------------
-OPTIONS = [("designed", "(a) support pfet_01v8 pair"),
+OPTIONS = [("designed", "(a) support pfet_01v8 units"),
            ("mim", f"(b) {MIM_MODEL}, G to VDD"),
            ("none", "(c) no support capacitor")]
 CAP_FIGURES     = ["error_pct", "error_signed_pct", "g_drift_uv_ms", "g_start", "g_end"]
-MEASURE_FIGURES = ["vsg_mv", "cs1_cgg_ff", "cs2_cgg_ff", "support_cgg_ff", "m3_cgg_ff",
+MEASURE_FIGURES = ["vsg_mv", "support_cgg_ff", "m3_cgg_ff",
                    "m4_cgg_ff", "replica_ac_ff"]
 CONDITIONS      = {"tt": "tt, 27 C", "tt_85c": "tt, 85 C", "ff": "ff, 85 C"}
 
@@ -242,10 +242,10 @@ def cap_report(measured, plan, runs, configs):
              f"{figures['vsg_mv']:.0f}", f"{figures['support_cgg_ff']:.0f}",
              f"{figures['m3_cgg_ff']:.0f}", f"{figures['m4_cgg_ff']:.0f}", f"{mim:.0f}"]
             for corner, iin, figures, mim in capacitance_points(measured, plan, corners)]
-    print_table(["Condition", "Input", "Vsg mV", "Pair fF", "M3 fF", "M4 fF", "MIM fF"], rows,
+    print_table(["Condition", "Input", "Vsg mV", "Support fF", "M3 fF", "M4 fF", "MIM fF"], rows,
                 stream)
-    print(f"\nThe MIM is sized from the pair's cgg at tt, 10 uA: "
-          f"{sized['cs1_cgg_ff']:.1f} + {sized['cs2_cgg_ff']:.1f} fF. "
+    print(f"\nThe MIM is sized from the support units' cgg at tt, 10 uA: "
+          f"{sized['support_cgg_ff']:.1f} fF. "
           f"The replica's AC gate current gives {sized['replica_ac_ff']:.1f} fF a device.",
           file=stream)
     print(f"MIM: {plan['units']} x {MIM_MODEL} w={plan['side']:.2f} l={plan['side']:.2f}, "

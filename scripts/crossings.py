@@ -90,8 +90,8 @@ MARGINS = [f"{device}_margin_{phase}_mv" for device in ("m2", "m2c", "m3", "m3c"
            for phase in ("track", "read")]
 
 
-ITEMS = ["supply_na", "vcasn_na", "vcasp_na", "keep_alive_na", "m3_na", "m4_na", "drivers_na",
-         "rest_na"]
+ITEMS = ["supply_na", "vcasn_na", "vcasp_na", "keep_alive_na", "keep_line_na", "m3_na", "m4_na",
+         "drivers_na", "rest_na"]
 HEADROOM_DETAIL = ["m3_margin_track_mv", "m4_margin_read_mv", "read_switch_drop_mv",
                    "x3_dump_track_na", "g_track", "dump_read"]
 
@@ -235,8 +235,8 @@ def crossings(args):
                 stream)
 
     print("\nZero-input supply by branch, track operating point (nA)", file=stream)
-    print_table(["Corner", "Supply", "VCASN", "VCASP", "Keep-alive", "M3", "M4", "Drivers",
-                 "Rest"],
+    print_table(["Corner", "Supply", "VCASN", "VCASP", "Keep-alive", "Keep line", "M3", "M4",
+                 "Drivers", "Rest"],
                 [[corner, *(f"{figures[name]:.1f}" for name in ITEMS)]
                  for corner, figures in items.items()], stream)
 
