@@ -22,8 +22,9 @@ class TableError(Exception):
 # Source of a record
 # ----------------------------------------------------------------------------
 def tree_state(root=ROOT):
-    # The generated tables themselves are left out of the check, so that a
-    # table not yet committed does not mark the next record as dirty.
+    # The generated tables and pictures themselves are left out of the
+    # check, so that one not yet committed does not mark the next record as
+    # dirty.
     def git(*arguments):
         result = subprocess.run(["git", "-C", str(root), *arguments], capture_output=True,
                                 text=True)
@@ -35,7 +36,8 @@ def tree_state(root=ROOT):
     if not Path(root).is_dir():
         raise TableError(f"{root}: no such folder")
     commit = git("rev-parse", "--short", "HEAD").strip()
-    clean = not git("status", "--porcelain", "--", ".", ":!doc/records").strip()
+    clean = not git("status", "--porcelain", "--", ".", ":!doc/records",
+                    ":!doc/*.png").strip()
     return commit, clean
 
 
