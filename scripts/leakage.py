@@ -7,6 +7,7 @@ import math
 import os
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 import netlists
@@ -18,6 +19,7 @@ TERMINALS  = ("drain", "gate", "source", "body")
 FIGURE     = re.compile(r"^(\w+)\s*=\s*(\S+)")
 IIN        = 10e-6
 THOLD      = 5e-3
+LIMITS     = netlists.ROOT / "signoff/ambient_memory.limits.toml"
 
 # Runs of the hold, each at a temperature and a gmin
 # ngspice puts gmin across every junction, so at 27 C the junction current
@@ -119,7 +121,20 @@ def measures(table, groups, wiring, run, temperature, gmin):
     return lines
 
 
-def write_deck(netlist, blocks, output):
+def corner_supply(corner):
+    # The supply of a locked corner, so that each record runs at it
+    try:
+        with open(LIMITS, "rb") as stream:
+            corners = {entry["name"]: entry for entry in tomllib.load(stream)["corner"]}
+    except (OSError, KeyError, TypeError, tomllib.TOMLDecodeError) as error:
+        raise LeakageError(f"{LIMITS}: no corner list ({error})") from None
+    if corner not in corners:
+        raise LeakageError(f"{LIMITS}: no corner {corner}")
+    return corners[corner]["process"], float(corners[corner]["vdd"])
+
+
+def write_deck(netlist, blocks, output, corner="tt"):
+    process, vdd = corner_supply(corner)
     core = netlists.read_core(netlist)
     includes = block_files(blocks)
     table = rows(devices_on_g(core))
@@ -133,9 +148,9 @@ def write_deck(netlist, blocks, output):
 
     saves = sorted({name for row in table for name in row["probes"]})
     deck = [
-        f"* leakage: currents into G and the 5 ms hold of 10 uA, "
+        f"* leakage: currents into G and the 5 ms hold of 10 uA at {corner}, "
         f"{', '.join(path.name for path in [Path(netlist), *includes])}",
-        f".lib {kit} tt",
+        f".lib {kit} {process}",
         *(f".include {path}" for path in includes),
         *core,
         *netlists.hold_circuit(),
@@ -146,7 +161,7 @@ def write_deck(netlist, blocks, output):
     ]
     for run, temperature, gmin in RUNS:
         deck += measures(table, groups, wiring, run, temperature, gmin)
-    deck += [".endc", *netlists.parameter_lines({"iin": IIN, "thold": THOLD}), ".end"]
+    deck += [".endc", *netlists.parameter_lines({"vdd": vdd, "iin": IIN, "thold": THOLD}), ".end"]
     Path(output).write_text("\n".join(deck) + "\n")
 
 
@@ -264,6 +279,7 @@ def main(argv=None):
     deck.add_argument("output")
     deck.add_argument("--blocks", nargs="+", required=True,
                       help="netlists of cascode_bias and switch_drivers")
+    deck.add_argument("--corner", default="tt", help="a locked corner's process and supply")
     table = commands.add_parser("report", help="print the table from the ngspice log")
     table.add_argument("netlist")
     table.add_argument("log")
@@ -275,7 +291,7 @@ def main(argv=None):
 
     try:
         if args.command == "deck":
-            write_deck(args.netlist, args.blocks, args.output)
+            write_deck(args.netlist, args.blocks, args.output, args.corner)
         else:
             report(args.netlist, args.blocks, args.log, args.rst, args.hold_rst)
     except (LeakageError, NetlistError, TableError) as error:

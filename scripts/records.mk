@@ -8,6 +8,7 @@ EXTRACTED       := $(DRAWN:%=build/extracted/%.spice)
 LEAKAGE_BUILD   := build/leakage
 LEAKAGE_NETLIST ?= build/extracted/memory_core.spice
 LEAKAGE_BLOCKS  ?= build/extracted/cascode_bias.spice build/extracted/switch_drivers.spice
+LEAKAGE_CORNERS := tt ff
 MODEL_RECORDS   := build/records/model
 MODEL_TABLES    := doc/records
 
@@ -44,15 +45,19 @@ $(EXTRACTED): build/extracted/%.spice: gds
 # ----------------------------------------------------------------------------
 # Leakage into G
 # ----------------------------------------------------------------------------
-# The tables go to doc/records/leakage.rst and leakage_hold.rst.
-# The kit's spinit goes into the run folder as .spiceinit, because its
-# compatibility mode must be set before ngspice reads the models.
+# One deck a corner, tt and ff, each with its tables in
+# doc/records/leakage_<corner>.rst and leakage_hold_<corner>.rst. The kit's
+# spinit goes into the run folder as .spiceinit, because its compatibility
+# mode must be set before ngspice reads the models. Both corners run, and
+# the target fails afterwards if either did.
 leakage: $(LEAKAGE_NETLIST) $(LEAKAGE_BLOCKS)
 	@mkdir -p $(LEAKAGE_BUILD)
 	cp $(PDK_ROOT)/sky130A/libs.tech/combined/spinit $(LEAKAGE_BUILD)/.spiceinit
-	$(PYTHON) scripts/leakage.py deck $(LEAKAGE_NETLIST) $(LEAKAGE_BUILD)/leakage.sp --blocks $(LEAKAGE_BLOCKS)
-	cd $(LEAKAGE_BUILD) && $(NGSPICE) leakage.sp < /dev/null > leakage.log 2>&1
-	$(PYTHON) scripts/leakage.py report $(LEAKAGE_NETLIST) $(LEAKAGE_BUILD)/leakage.log --blocks $(LEAKAGE_BLOCKS) --rst doc/records/leakage.rst --hold-rst doc/records/leakage_hold.rst
+	status=0; for corner in $(LEAKAGE_CORNERS); do \
+		$(PYTHON) scripts/leakage.py deck $(LEAKAGE_NETLIST) $(LEAKAGE_BUILD)/leakage_$$corner.sp --corner $$corner --blocks $(LEAKAGE_BLOCKS) && \
+		(cd $(LEAKAGE_BUILD) && $(NGSPICE) leakage_$$corner.sp < /dev/null > leakage_$$corner.log 2>&1) && \
+		$(PYTHON) scripts/leakage.py report $(LEAKAGE_NETLIST) $(LEAKAGE_BUILD)/leakage_$$corner.log --blocks $(LEAKAGE_BLOCKS) --rst doc/records/leakage_$$corner.rst --hold-rst doc/records/leakage_hold_$$corner.rst || status=1; \
+	done; exit $$status
 
 # ----------------------------------------------------------------------------
 # Design-review runs

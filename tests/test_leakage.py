@@ -148,6 +148,30 @@ def test_deck_includes_the_given_blocks(tmp_path, capsys, monkeypatch):
     assert not [line for line in lines if "cells/" in line]
 
 
+@pytest.mark.parametrize("corner, process, vdd", [("tt", "tt", "1.8"), ("ff", "ff", "1.98"),
+                                                   ("ss", "ss", "1.62")])
+def test_deck_takes_the_corner_process_and_supply(tmp_path, capsys, monkeypatch, corner,
+                                                  process, vdd):
+    kit_root(tmp_path, monkeypatch)
+    deck = tmp_path / "leakage.sp"
+    code, _, err = run(capsys, "deck", core_file(tmp_path, DECK_CORE), deck,
+                       "--blocks", *block_files(tmp_path), "--corner", corner)
+    assert code == 0, err
+    lines = deck.read_text().splitlines()
+    assert [line.split()[-1] for line in lines if line.startswith(".lib ")] == [process]
+    assert f".param vdd={vdd}" in lines
+    assert lines.index(f".param vdd={vdd}") > lines.index(".endc")
+
+
+def test_deck_of_an_unknown_corner_fails(tmp_path, capsys, monkeypatch):
+    kit_root(tmp_path, monkeypatch)
+    deck = tmp_path / "leakage.sp"
+    code, _, err = run(capsys, "deck", core_file(tmp_path, DECK_CORE), deck,
+                       "--blocks", *block_files(tmp_path), "--corner", "slowest")
+    assert code != 0 and "no corner slowest" in err
+    assert not deck.exists()
+
+
 @pytest.mark.parametrize("damage", ["missing bias", "no drivers", "drivers twice", "absent file"])
 def test_deck_block_failures(tmp_path, capsys, monkeypatch, damage):
     kit_root(tmp_path, monkeypatch)
