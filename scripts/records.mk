@@ -144,6 +144,10 @@ model-records:
 # RUN is the root of a clone in which make signoff has run. The README's
 # section between its markers, doc/results.rst and the overload table in
 # doc/results_overload.rst are rewritten from it.
+# Every condition of the keep-alive, loop margin, held noise and three-sigma
+# rows goes to doc/results_<row>.rst.
+RESULT_CONDITIONS := keepalive_current track_loop_margin held_noise channel_three_sigma
+
 results:
 	@test -n "$(RUN)" || { echo "usage: make results RUN=<root of a clone that ran make signoff>" >&2; exit 1; }
-	$(PYTHON) scripts/results.py --run $(RUN) --readme README.md --rst doc/results.rst --overload doc/results_overload.rst
+	$(PYTHON) scripts/results.py --run $(RUN) --readme README.md --rst doc/results.rst --overload doc/results_overload.rst $(foreach row,$(RESULT_CONDITIONS),--condition $(row)=doc/results_$(row).rst)

@@ -94,7 +94,7 @@ def finite(text, where):
     return value
 
 
-def recovery_values(path):
+def value_lines(path):
     try:
         with open(path, newline="") as stream:
             lines = list(csv.reader(stream))
@@ -102,12 +102,38 @@ def recovery_values(path):
         raise ResultsError(f"{path}: {error.strerror or error}") from None
     if not lines or lines[0] != VALUE_LINE:
         raise ResultsError(f"{path}: header is not {','.join(VALUE_LINE)}")
-
-    values = {}
     for number, line in enumerate(lines[1:], start=2):
         if len(line) != len(VALUE_LINE):
             raise ResultsError(f"{path}: line {number} does not parse: {','.join(line)!r}")
-        row, where, value, unit, _ = line
+        yield number, line
+
+
+def condition_rows(path, row):
+    # Every condition of one row in the order of the run, a 3sigma row's two
+    # bounds in one cell
+    conditions = {}
+    for number, (name, where, value, unit, _) in value_lines(path):
+        if name != row:
+            continue
+        number_value = finite(value, f"{path}: line {number}")
+        units = conditions.setdefault(where, (unit, []))
+        if units[0] != unit:
+            raise ResultsError(f"{path}: line {number}: unit {unit!r} after {units[0]!r}")
+        units[1].append(number_value)
+    if not conditions:
+        raise ResultsError(f"{path}: no value of row {row}")
+    rows = []
+    for where, (unit, values) in conditions.items():
+        if len(values) > 2:
+            raise ResultsError(f"{path}: {len(values)} values of {row} at {where}")
+        text = " to ".join(significant(value) for value in sorted(values))
+        rows.append([where, f"{text} {unit}".strip()])
+    return rows
+
+
+def recovery_values(path):
+    values = {}
+    for number, (row, where, value, unit, _) in value_lines(path):
         if row != OVERLOAD:
             continue
         if unit != "nA" or where in values:
@@ -204,10 +230,16 @@ def readme_text(text, section):
 # ----------------------------------------------------------------------------
 # Writing
 # ----------------------------------------------------------------------------
-def generate(run, readme, rst_path, overload_path):
+def condition_rst(row, rows, commit, clean):
+    comment = provenance(commit, clean, f"spec/values.csv, row {row},")
+    return "\n".join([f".. {comment}", "", *rst_table(["Condition", "Value"], rows)]) + "\n"
+
+
+def generate(run, readme, rst_path, overload_path, conditions=()):
     run = Path(run)
     tables = {config: read_table(run / TABLE.format(config=config)) for config in CONFIGS}
     overload = overload_rows(run)
+    by_row = {row: condition_rows(run / VALUES, row) for row, _ in conditions}
     commit, clean = record_tables.tree_state(run)
     try:
         old = readme.read_text()
@@ -215,7 +247,9 @@ def generate(run, readme, rst_path, overload_path):
         raise ResultsError(f"{readme}: {error.strerror or error}") from None
     replace_files({readme: readme_text(old, markdown(tables, commit, clean)),
                    rst_path: "\n".join(rst(tables, commit, clean)).rstrip("\n") + "\n",
-                   overload_path: overload_rst(overload, commit, clean)})
+                   overload_path: overload_rst(overload, commit, clean),
+                   **{path: condition_rst(row, by_row[row], commit, clean)
+                      for row, path in conditions}})
     state = "clean" if clean else "with uncommitted changes"
     print(f"results: {sum(map(len, tables.values()))} rows and {len(overload)} overload "
           f"corners of commit {commit} ({state}) into {readme}, {rst_path} and {overload_path}")
@@ -224,16 +258,26 @@ def generate(run, readme, rst_path, overload_path):
 # ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
+def condition(text):
+    row, equals, path = text.partition("=")
+    if not equals or not re.fullmatch(r"\w+", row) or not path:
+        raise argparse.ArgumentTypeError(f"{text!r} is not ROW=PATH")
+    return row, Path(path)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Results tables of a clean clone's signoff run")
     parser.add_argument("--run", required=True, help="root of the clone that ran signoff")
     parser.add_argument("--readme", default="README.md")
     parser.add_argument("--rst", default="doc/results.rst")
     parser.add_argument("--overload", default="doc/results_overload.rst")
+    parser.add_argument("--condition", type=condition, action="append", default=[],
+                        metavar="ROW=PATH", help="every condition of one row, as a table")
     args = parser.parse_args(argv)
 
     try:
-        generate(args.run, Path(args.readme), Path(args.rst), Path(args.overload))
+        generate(args.run, Path(args.readme), Path(args.rst), Path(args.overload),
+                 args.condition)
     except (ResultsError, TableError) as error:
         print(f"results.py: {error}", file=sys.stderr)
         return 1
