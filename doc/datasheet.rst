@@ -21,8 +21,9 @@ node. M3 and M4 conduct in every phase, each into the DUMP diode when it
 is not in use, so their drains never move and the floating gate loses no
 charge to a device in triode. A keep-alive current from the bias block
 flows into IN beside the photocurrent, so that M1 stays fast in
-darkness. The logic input KEEP selects about 1 uA or 6 nA of it (section
-3), and the memory takes it up with the ambient.
+darkness. The logic input KEEP, which the sequencer sets at the start of
+each track phase, selects about 1 uA or 6 nA of it (section 3), and the
+memory takes it up with the ambient.
 
 The following sketch shows the signal path.
 
@@ -38,12 +39,13 @@ The following sketch shows the signal path.
                   support pfet_01v8: gate on G, source, drain, well on VDD
    output_stage:  VDD -- M4 (G) -- M4C -- Y --[read]---> OUT --> next stage
                                           Y --[write]--> DUMP
-   cascode_bias:  IBIAS --> VCASN, VCASP, keep-alive (KEEP_B)
+   cascode_bias:  IBIAS --> VCASN, VCASP; keep line KL --> keep-alive (KEEP_B)
    switch_drivers: inverters from TRACK, READ and KEEP
+   phase_sequencer: clk, rst_n, led_en, keep_req --> track, read, led_on, keep
 
 Each device of the sketch is built from repeated units, each its own
 instance with its own mismatch draw, named X<device>_<n> (XM3_1 to
-XM3_4 for M3). A cascode takes the name of its device with C (M3C, with
+XM3_8 for M3). A cascode takes the name of its device with C (M3C, with
 units XM3C_<n>). The following table gives the devices of the signal
 path.
 
@@ -52,13 +54,16 @@ Device           Units                          Type
 ===============  =============================  =================================
 M1, M2           four 20/2 each                 nfet_01v8
 M1C, M2C         two 20/0.5 each                nfet_01v8
-M3, M4           four 49/7 each                 pfet_01v8
+M3, M4           eight 49/7 each                pfet_01v8
 M3C, M4C         one 20/0.5 each                pfet_01v8_lvt
-Support (XCS)    two 17/7                       pfet_01v8
+Support (XCS)    sixteen 49/7                   pfet_01v8
 Track switch     1/0.15 and a 0.5/0.15 dummy    nfet_01v8
 Write, read      2/0.15 and 4/0.35              nfet_01v8_lvt and pfet_01v8_lvt
 Dumps, DUMP      2/0.15 and four 20/0.35        nfet_01v8_lvt
-Keep-alive       XKH 1/3, XKS 1/1, XPK 4/8      pfet_01v8_lvt, pfet_01v8
+Keep line        XKD 0.42/2, XCK twelve 10/12.5  pfet_01v8, pfet_01v8_lvt
+Keep line sink   XNK seventeen 0.42/15 series   nfet_01v8
+Keep-alive       XKH a hundred 0.42/2, XKS      pfet_01v8
+                 10/0.35, XPK 4/8
 ===============  =============================  =================================
 
 2 Ports
@@ -76,7 +81,7 @@ OUT        output     to the next stage input near 0.9 V, open outside read
 IBIAS      input      50 nA reference current into the pin
 TRACK      input      track phase, 1.8 V logic, active high
 READ       input      read phase, 1.8 V logic, active high
-KEEP       input      keep-alive setting, 1.8 V logic: high about 1 uA, low 6 nA
+KEEP       input      keep-alive setting from the sequencer's keep: high about 1 uA, low 6 nA
 =========  =========  ==========================================================
 
 The sequencer ``phase_sequencer`` has the following ports.
@@ -90,6 +95,8 @@ led_en     input      LED request, synchronised by two flip-flops
 track      output     track phase (high after reset)
 read       output     read phase, never high together with track
 led_on     output     LED driver enable, low from any fall of led_en to the next sample
+keep_req   input      keep-alive request, synchronised by two flip-flops that reset to 1
+keep       output     keep-alive setting to KEEP (high after reset), changed only where track rises
 =========  =========  ==========================================================
 
 3 Operation and timing
@@ -99,14 +106,15 @@ The sequencer runs one state machine (TRACK, HOLD, READ, TAIL, GUARD),
 whose ticks count from the synchronised edges of led_en as the following
 table gives.
 
-====  =================================  =================================
+====  =================================  ===========================================
 Tick  After led_en rises                 After led_en falls
-====  =================================  =================================
+====  =================================  ===========================================
 0     track falls (the sampling edge)    led_on falls
 1     read rises
 2     led_on rises                       read falls
-3                                        track rises
-====  =================================  =================================
+3                                        track rises, keep takes the synchronised
+                                         keep_req
+====  =================================  ===========================================
 
 A rise of led_en is deferred until track has been high for 25 ticks, so
 the least LED-off time is 25 us at 1 MHz. led_on is forced low after 1000
@@ -125,30 +133,56 @@ flip-flop, a fraction of a nanosecond.
 The hold time of every figure is counted from the sampling edge, where
 the track switch drive crosses VDD/2.
 
-The keep-alive setting is chosen by the level of KEEP. High is the
-default and serves darkness, the usual state of a PPG sensor under skin
-contact. M1 then carries about 1 uA with no photocurrent, so the input
-node's time constant, CPD n UT over the current, stays under a
-microsecond, and a pulse's charge reaches OUT within the read window
-whatever the ambient. Low leaves the 6 nA of the first design, for use
-under an ambient of about 1 uA or more, where the photocurrent keeps the
-input fast by itself and the supply is about 4 uA lower. The static
-current of section 4 is given in the low setting. Every other figure of
-this datasheet is taken in the high setting.
+The keep-alive setting is chosen by the level of KEEP, which the
+sequencer drives from its keep output. High is the default and serves
+darkness, the usual state of a PPG sensor under skin contact. M1 then
+carries about 1 uA with no photocurrent, so the input node's time
+constant, CPD n UT over the current, stays under a microsecond, and a
+pulse's charge reaches OUT within the read window whatever the ambient.
+Low leaves the 6 nA of the first design, for use under an ambient of
+about 1 uA or more, where the photocurrent keeps the input fast by
+itself and the supply is about 4 uA lower. The static current of
+section 4 is given in the low setting. Every other figure of this
+datasheet is taken in the high setting.
 
-The keep-alive source XKH (pfet_01v8_lvt, 1/3) is mirrored from the
-VCASP diode in strong inversion, and its supply side is switched by XKS,
-so its gate stays on VCASP in both settings and a change of setting
-moves VCASP by about 5 mV only. In the low setting the switched branch
-carries a few picoamperes. The source gives 0.75 uA at sf, 1.30 uA at
-ss, 1.48 uA at tt, 1.53 uA at fs and 1.58 uA at ff (operating points of
-the schematic at zero photocurrent, design notes). The keep-alive flows
-in M1 to M4 with the photocurrent, so it is sampled and subtracted with
-the ambient, and the range of IN (0 to 11 uA) is photocurrent on top of
-it. KEEP should be changed while the LED is off, after read has fallen.
-The next sample then takes up the new keep-alive, and the first pulse
-after the change is held to the channel row's limit (row
-keepalive_change, section 4).
+The user requests a setting on keep_req, at any time. The sequencer
+synchronises it by two flip-flops and passes it to keep only on the
+tick that raises track, and at the release of reset. A request that
+arrives while track is already high waits for the next cycle, so the
+keep-alive never changes during a hold or an LED pulse, and the sample
+that follows a change takes up the new keep-alive with the ambient. A
+request neither restarts nor shortens the 25-tick wait, so it can
+neither drop nor shorten an LED window, and a request that chatters
+cannot hold track. keep is 1 after reset, and the synchroniser also
+clears to 1.
+
+The high keep-alive has a line of its own, KL, in the cascode bias. A
+sink of seventeen 0.42/15 devices in series on VCASN takes about 9 nA
+of IBIAS into the diode XKD, a pfet_01v8 of 0.42/2, and a hundred
+sources XKH of the same unit copy it into IN at a ratio of 100, in weak
+inversion. Twelve low-threshold MOS capacitors of 10/12.5 hold the line
+at about 10.5 pF, which keeps its own noise in a held sample at 5 uA
+under 0.5 nA rms. No cascode or switch gate is on the line, so the read
+and track edges do not reach it. The line stays biased in both settings,
+and the setting switches only the sources' supply side through XKS, so
+the line does not have to start again at a change. At a change the
+sources' gates step the line by about 3.6 mV, which recovers with a time
+constant of 56 to 75 us, and the first pulse after the change carries
+what is left of it at the next sample (row keepalive_change). The low
+keep-alive XPK (4/8) hangs on the VCASP diode, as in the first design.
+The keep-alive flows in M1 to M4 with the photocurrent, so it is sampled
+and subtracted with the ambient, and the range of IN (0 to 11 uA) is
+photocurrent on top of it.
+
+The keepalive bench takes the high keep-alive's current in the whole
+fixture. At 0, 1, 5 and 11 uA of photocurrent it lets IN settle, holds
+IN there, and takes the change of the holding source's current between
+the two settings, and it prints the level farthest from 1 uA. The row
+keepalive_current holds it to 0.7 to 1.3 uA at every corner at -20 and
+85 C. The following table gives every condition of that row from the CI
+run whose commit its first comment names.
+
+.. include:: results_keepalive_current.rst
 
 The sequencer's self-checking bench (tests/rtl/phase_sequencer_tb.sv)
 drives the real-number model of section 5 with a 1 uA LED pulse over an
@@ -158,22 +192,28 @@ track, that led_on falls with led_en with the clock stopped, that a low
 of led_en for 1, 2 or 3 ticks (or less than a tick) inside an LED window
 ends the pulse, that the model's output in every full LED window is
 within 100 nA of the 1 uA pulse, and that no output is unknown after a
-reset at power-up, in an LED window and in track. In the CI run of
-commit b87f36c it passes 702 checks over 88 full LED windows, with no
-failure and no unknown output.
+reset at power-up, in an LED window and in track. Its keep cases change
+keep_req 1, 10 and 24 ticks before led_en rises, at every tick of two
+LED cycles (so in every state), across resets and with the clock
+stopped, and toggle it every 10 ticks and every tick. Each case's track,
+read and led_on must match tick for tick a run with a steady keep_req,
+and keep may change only on a tick where track rises or at the release
+of reset. The model takes the keep-alive as part of its input, so a
+change in read would also fail the LED-window check. ``make test-rtl``
+at commit f0bb3c9 passes 2132 checks with no failure and no unknown
+output.
 
 The sequencer is taken through the stock OpenROAD flow of sky130hd
 (``make flow``, flow/). Its SDC times clk at 10 MHz, bounds led_en to
-led_on at 5 ns pin to pin, bounds each asynchronous input to one period
-before the first synchroniser stage, and derates cell and net delays by
-5 % (0.95 early, 1.05 late). The routed result is timed one Liberty
-corner at a time with the flow's extracted parasitics. Its worst slack
-and its violations are rows of section 4. At both corners the worst
-slack is a hold slack. The worst setup slack is 3.39 ns at the slow
-corner and 4.28 ns at the fast one, from the flow's timing logs of the
-CI run of commit b87f36c. The kit's Liberty corners are not the
-project's ss and ff corners of supply and temperature, and the
-parasitics are the flow's single nominal extraction.
+led_on at 5 ns pin to pin, bounds each asynchronous input (led_en and
+keep_req) to one period before the first synchroniser stage, constrains
+keep like track and read, and derates cell and net delays by 5 % (0.95
+early, 1.05 late). The routed result is timed one Liberty corner at a
+time with the flow's extracted parasitics. Its worst slack and its
+violations are rows of section 4. @@FLOW_SETUP@@ The kit's Liberty
+corners are not the project's ss and ff corners of supply and
+temperature, and the parasitics are the flow's single nominal
+extraction.
 
 4 Electrical characteristics
 ============================
@@ -194,6 +234,8 @@ transfer_error                  10 uA, 100 us, five corners  extracted          
 absolute_error                  1 uA, 100 us, 85 C, ss, ff   extracted           hold
 transfer_sigma                  10 uA, tt, 30 seeds          extracted           hold
 track_settling                  1 uA, ss                     extracted           track
+track_overshoot                 10 to 11 uA, five corners    extracted           track
+track_loop_margin               0, 1, 11 uA, five corners    extracted           loop
 channel_output                  5 uA + 1 uA, five corners    extracted, RTL      channel
 channel_pattern                 1, 5, 2, 4 uA, tt            extracted, RTL      pattern
 supply_current                  10 uA, tt                    extracted           hold
@@ -207,7 +249,11 @@ overload_recovery               50 uA, then 5 uA             extracted, RTL     
 channel_dark                    0 and 5 uA, five corners     extracted, RTL      channel_dark
 channel_darkstep                5 uA to 0, five corners      extracted, RTL      channel_darkstep
 keepalive_change                1 uA, five corners           extracted, RTL      keepalive_change
-channel_three_sigma             5 uA + 1 uA, tt, 30 seeds    extracted, RTL      channel
+keepalive_midread               1 uA, five corners           extracted, RTL      keepalive_midread
+keepalive_current               -20 and 85 C, five corners   extracted           keepalive
+held_noise                      5 uA, tt, ss, ff             extracted           noise
+channel_three_sigma             5 uA + 1 uA, five corners,   extracted, RTL      channel
+                                30 seeds each
 ==============================  ===========================  ==================  ================
 
 The following tables are generated by ``make results`` from that run.
@@ -228,77 +274,115 @@ cycles of one transient and the noise would not cancel between them.
 channel_darkstep lets the ambient fall from 5 uA to darkness between two
 cycles and takes the error of the next pulse by the channel row's
 definition, so a slow tail sampled as ambient would show there.
-keepalive_change changes KEEP from low to high and back in the LED-off
-windows at 1 uA of ambient, the least at which the low setting serves,
-and takes the worse error of the first pulse after each change.
+keepalive_change requests the high setting and then the low one on
+keep_req in the LED-off windows at 1 uA of ambient, the least at which
+the low setting serves, and takes the worse error of the first pulse
+after each change. keepalive_midread requests the high setting in the
+middle of one read window and the low one in the middle of the next,
+and holds those pulses and the one after to the channel row's 100 nA.
+With the planted fault keep_every_state, which loads keep from the
+synchroniser at every clock edge, the keep-alive steps under the pulse,
+and keepalive_midread reads @@KEEP_EVERY@@ over the corners in the same
+CI run (design review, section 7).
 
 With the 6 nA of the first design, a pulse from darkness lost 17 % of
 its charge in a 15.5 us window and left up to 175 nA on OUT when read
 fell (design review, finding D1, extracted channel at tt). With the
 planted fault keep_select_inverted, which leaves the keep-alive low in
-the high setting, channel_dark reads 18.9 to 29.7 % over the five
-corners in the CI run of commit b87f36c (design review, section 5).
+the high setting, channel_dark reads @@KEEP_SELECT@@ over the five
+corners in the CI run whose commit section 4 names (design review,
+section 7).
 
 4.2 Mismatch of the channel
 ---------------------------
 
 channel_three_sigma runs the channel bench on 30 fixed mismatch seeds at
-tt and judges the signed pulse error at its mean plus or minus three
-sigma. The held ambient spreads with M3 and M4, and the pulse gain with
-M1 and M2. A run with the mismatch of all other devices turned off
-(their threshold-mismatch multiplier set to 1e12 in a scratch copy of
-the schematic at commit 88be581, 30 seeds at tt) gave the following
-split of the first design's spread.
+each of the five corners and judges the signed pulse error at its mean
+plus or minus three sigma. The held ambient spreads with M3 and M4, and
+the pulse gain with M1 and M2. The following table gives every corner of
+that row from the CI run whose commit its first comment names.
 
-=====================================  ======================  ==========================
-Mismatch left on                       Transfer sigma, 10 uA   Channel sigma, 5 uA
-=====================================  ======================  ==========================
-every device                           0.587 %                 33.4 nA
-M3 and M4                              0.587 %                 33.8 nA
-M1 and M2                              0.0025 %                14.0 nA
-every other device                     0.0079 %                0.83 nA
-=====================================  ======================  ==========================
+.. include:: results_channel_three_sigma.rst
 
-M3 and M4 were then tripled in area at the same W/L (four 49/7 units in
-place of four 28/4), which keeps Vov and gm/Id, and M1 and M2 were
-quadrupled (four 20/2 units in place of two 20/1). The following table
-gives what the resizing changed, from ``signoff sim`` runs of the model,
-hold and track benches on the extracted blocks, before at commit 88be581
-and after at commit e01b707 (the resized core, before the keep-alive
-input was added). CG is the model bench's measure at its operating
-point in track at 5 and 11 uA.
+The spread is largest at ss, where gm/Id is highest and the systematic
+error of the channel is largest too. A channel run on the schematic at
+ss with 30 seeds, with the mismatch of other devices turned off (their
+threshold-mismatch multiplier set to 1e12 in scratch copies of commit
+9f46f31, the core with four 49/7 units each of M3 and M4 and twelve
+support units), gave the following split.
 
-=============================================  ================  ================
-Figure                                         Before            After
-=============================================  ================  ================
-Gate area of M3 and M4                         896 um2           2744 um2
-Gate area of M1 and M2                         80 um2            320 um2
-Gate area of the support capacitor             240 um2           238 um2
-Drawn area of memory_core                      5306 um2          10351 um2
-CG at tt, 5 and 11 uA                          5.08, 5.52 pF     12.88, 13.99 pF
-Track settling to 0.5 %, ss, 1 uA              8.0 us            10.0 us
-Drift of G over 100 us, tt, 85 C, 10 uA        -69.2 uV          -29.4 uV
-Drift of G over 100 us, ff, 85 C, 10 uA        -77.4 uV          -32.4 uV
-transfer_sigma                                 0.657 %           0.267 %
-channel_three_sigma                            126.6 nA          57.0 nA
-=============================================  ================  ================
+=====================================  ======================
+Mismatch left on                       Channel sigma, ss
+=====================================  ======================
+every device                           25.1 nA
+every device but M3 and M4             6.3 nA
+every device but M1 and M2             24.1 nA
+=====================================  ======================
 
-The keep-alive raises the held current of the channel bench from 5 uA
-to about 6.5 uA at tt, and the held spread with it, so the sign-off
-figure of channel_three_sigma in the table above is higher than the
-57.0 nA of the resized core alone. The mismatch draws also follow the
-netlist order (design notes, note 17), so any added device moves every
-seed's draws. The row is judged at tt. ``signoff sim`` of the channel
-bench with 30 seeds at the other corners, at commit a760e0a, gave
-58.3 nA at ff, 72.2 nA at sf, 73.1 nA at fs and 106.3 nA at ss, where the
-systematic error of the channel is largest. Those runs are records and
-gate nothing.
+M3 and M4 were therefore doubled, to eight 49/7 units each at the same
+W/L, which halves their threshold variance. The following table gives
+what each step of this design changed at ss, from ``signoff sim`` of the
+channel bench with 30 seeds on the extracted blocks. Each step adds or
+moves devices, which draws every seed anew (design notes, note 17), so
+the figures of two steps are not seed for seed.
+
+=========================================  =======  ========  =============
+Design at ss                               Mean     Sigma     Three sigma
+=========================================  =======  ========  =============
+M3, M4 four units, support pair (7d6581e)  25.9 nA  27.1 nA   106.3 nA
+Twelve support units (84d5683)             22.3 nA  32.9 nA   121.1 nA
+Keep-alive line added (fb88819)            29.6 nA  21.3 nA   93.5 nA
+M3, M4 eight units, sixteen support units  14.1 nA  24.4 nA   87.4 nA
+(194dc4a)
+=========================================  =======  ========  =============
+
+A 30-seed sigma is itself uncertain by about 13 %, which is why the
+steps move by more than their devices explain. On the schematic at ss,
+where the draws of the other devices stay the same, doubling M3 and M4
+lowered the sigma from 25.1 to 21.0 nA.
+
+4.3 Track loop
+--------------
+
+The track loop (M3, M3C, X3, the track switch, G) is the one feedback
+loop of the IP. The loop bench opens the real track switch, so that its
+junctions and drive stay on X3 and G, and closes the loop through a
+replica of it (1/0.15, gate at VDD) in series with a probe from X3 to G,
+both reached by the labelled nets of the extracted core. The probe is a
+0 V source in series with the loop and a current source into its X3
+side. Two .ac runs, one with 1 V from the series source and one with
+1 A from the current source, give the return ratio by Tian's method,
+T = (Tv Ti - 1) / (Tv + Ti + 2), with Tv = -v(X3 side) / v(G) from the
+first run and Ti = -(i - 1) / i from the probe current i of the second.
+At crossover the impedance into G is near 1/gm3 and that back into X3
+near 1 Mohm, so a voltage injection alone would misread the loop. The
+method is checked on a two-pole loop with a hand-worked margin (66.79
+degrees at 45.50 kHz) and on synthetic records of a loaded loop
+(tests/test_loop.py).
+
+The bench prints loop.phase_margin_deg, the crossover frequency and the
+loop gain at 10 Hz. The row track_loop_margin holds the margin to at
+least 60 degrees at 0, 1 and 11 uA (high setting) at every corner. The
+following table gives every condition of that row from the CI run whose
+commit its first comment names.
+
+.. include:: results_track_loop_margin.rst
+
+The dominant pole is that of CG, since the loop's current gm3 charges G
+through the switch, and the second is that of X3 through the switch's
+on resistance, so the margin is about 90 degrees less atan(gm3 Ron CX3 /
+CG) and rises with CG. The following plot gives the return ratio at ss
+and 11 uA, where the crossover is highest, from ``make loop-plot``.
+
+.. image:: loop_gain.png
+   :width: 70 %
 
 The track bench also steps from a held 10 uA to 11 uA, where the loop
-is least damped, and prints the overshoot of that step and of the
-steps to 1 uA (overshoot_to11u_pct and overshoot_pct). ``signoff sim``
-of the track bench at ss, at commit a760e0a, gives 0.77 % and 0.19 %.
-No row judges them. Section 10 gives the noise estimate.
+is least damped, and the row track_overshoot holds the overshoot of that
+step to 0.1 % at every corner. With the high keep-alive on the cascode
+line VCASP it was 0.77 % at ss (commit a760e0a), because every track
+edge kicked VCASP and the keep-alive passed that on into IN. Section 10
+gives the noise estimate.
 
 5 Real-number model
 ===================
@@ -345,9 +429,9 @@ fit, not a measured charge, and only their sum is checked, at 5 to
 11 uA where it is fitted. INJECTION_V comes out negative at every corner
 and is largest in magnitude at sf, where COPY_SHARE is largest too.
 
-The planted circuit fault m4_unit_on_vdd leaves one of the four M4 units
-dead, which moves the step that the model takes by a quarter of the
-current, and the transistors' error with it. The sign-off run catches
+The planted circuit fault m4_unit_on_vdd leaves one of the eight M4
+units dead, which moves the step that the model takes by an eighth of
+the current, and the transistors' error with it. The sign-off run catches
 it on transfer_error at every corner (design review, section 5).
 
 The following plots give the model's transfer error against hold time
@@ -396,33 +480,44 @@ row at every corner. The overloaded pulse itself is not specified.
 7 Support capacitor
 ===================
 
-The support capacitor on G is a pair of pfet_01v8 devices of 17/7
-(XCS_1, XCS_2), at M3's length, with source, drain and well on VDD. It
-was compared in the hold bench with a sky130_fd_pr__cap_mim_m3_1 of
-equal capacitance in its place, and with no support capacitor. Every
-figure in this section comes from ``make cap-comparison``, whose tables
-name their commit, on the schematic, through
-the generated configurations ambient_memory-support_designed,
-ambient_memory-support_mim and ambient_memory-support_none.
+The support capacitor on G is sixteen pfet_01v8 units of 49/7 (XCS_1 to
+XCS_16), at M3's length, with source, drain and well on VDD, so that it
+sits at M3's own Vsg and stays inverted whenever M3 conducts. It is
+sized from the noise of a held sample (section 10), which falls only as
+CG grows, and it is at least half of CG. The units are also the end
+dummies of the M3 and M4 array, two pairs at each end of both rows,
+where they shield G (section 11). The support_cap bench (the hold
+bench's fixture with the track phase held, cgg from device probes on
+the schematic) gives 27.6 pF of support against 10.8 pF each for M3 and
+M4 at 5 uA and tt, 56 % of the devices' capacitance on G (``signoff
+sim`` of benches/support_cap.sp at commit dccedc3). The drawn core is
+20,333 um2 (section 11), against the published cell's 54,000 um2.
 
-The equal value is the pair's gate capacitance in track at tt and 10 uA,
-read as cgg of XCS_1 and XCS_2 from device probes at the operating
-point of the support_cap bench (the hold bench's fixture with the track
-phase held), given in the first table below. The following table gives the capacitance on G at the three
-conditions of the comparison from ``make cap-comparison``, and its first
-comment names the commit. The MIM column follows the kit's capacitor
-corner, which is low at ff.
+The support units were compared in the hold bench with a
+sky130_fd_pr__cap_mim_m3_1 of equal capacitance in their place, and with
+no support capacitor. Every figure in the rest of this section comes
+from ``make cap-comparison``, whose tables name their commit, on the
+schematic, through the generated configurations
+ambient_memory-support_designed, ambient_memory-support_mim and
+ambient_memory-support_none.
+
+The equal value is the support units' gate capacitance in track at tt
+and 10 uA, read as cgg from device probes at the operating point of the
+support_cap bench. The following table gives the capacitance on G at
+the three conditions of the comparison, and its first comment names the
+commit. The MIM column follows the kit's capacitor corner, which is low
+at ff.
 
 .. include:: records/cap_capacitance.rst
 
-The MIM is one square device sized to that value (the area table gives
-its side). The kit's model gives it 2.0 fF/um2 of plate, with 0.15 um
-added to w and l for the edge. That model has no separate perimeter term (the
-0.19 fF/um of the kit's linear R and C file would add 1.5 %). The MIM is
-placed between G and VDD, because the held quantity is the Vsg of M3 and
-M4, whose sources are on VDD. Referred to VSS, the MIM would pass about a
-quarter of any VDD step into Vsg. The top plate (c0, capm) is on G and
-the bottom plate (c1, met3) on VDD, so the bottom plate's own
+The MIM is sized to that value in square devices (the area table gives
+their side). The kit's model gives it 2.0 fF/um2 of plate, with 0.15 um
+added to w and l for the edge. That model has no separate perimeter term
+(the 0.19 fF/um of the kit's linear R and C file would add a little
+more). The MIM is placed between G and VDD, because the held quantity is
+the Vsg of M3 and M4, whose sources are on VDD. Referred to VSS, the MIM
+would pass a share of any VDD step into Vsg. The top plate (c0, capm) is
+on G and the bottom plate (c1, met3) on VDD, so the bottom plate's own
 capacitance to the substrate loads the supply and not G.
 
 The following table gives the area of each option from ``make
@@ -442,24 +537,24 @@ first comment names the commit.
 
 .. include:: records/cap_comparison.rst
 
-The drift is a voltage rate, with no capacitance assumed. With a
-support capacitor the drift is about a tenth smaller than without,
-which is the share of the pair in the capacitance on G. The pair and the
-MIM hold within a few hundredths of a percentage point of each other
-everywhere, as their capacitances are close. The pair sits at M3's own
-Vsg, so its capacitance rises with the stored current and falls when
-hot, while the MIM follows the kit's capacitor corner and is low at ff.
+The drift is a voltage rate, with no capacitance assumed, so it falls
+with CG. With the support capacitor the drift is a little over half of
+that without, which is the share of the support units in the
+capacitance on G. The support units and the MIM hold within a few
+hundredths of a percentage point of each other, as their capacitances
+are close. The support units sit at M3's own Vsg, so their capacitance
+rises with the stored current and falls when hot, while the MIM follows
+the kit's capacitor corner and is low at ff.
 
 The published cell gained a factor of 5.4 from its support capacitor
-(26.26 % to 4.88 % after 5 ms, section 12). The gain is far smaller
-here, because M3 and M4, four 49/7 units each for matching, already put
-about 12 pF on G against the pair's 1.4 pF. At the binding 100 us hold
-and at the 1 ms stretch hold every option is well within 2 %. The
-sequencer ends the read phase after about 1000 ticks, so with the 1 MHz
-clock a hold never reaches 5 ms. The pair is kept, because it is the
-technique of this IP, it holds as well as the MIM in about a third of
-its area, and it adds capacitance where the droop is worst, at the
-highest stored current.
+(26.26 % to 4.88 % after 5 ms, section 12). The gain here is about a
+factor of two in the droop, because M3 and M4, eight 49/7 units each for
+matching, already put about 22 pF on G. At the binding 100 us hold and
+at the 1 ms stretch hold every option is well within 2 %. The sequencer
+ends the read phase after about 1000 ticks, so with the 1 MHz clock a
+hold never reaches 5 ms. The support units hold as well as the MIM in
+less area, add capacitance where the droop is worst, at the highest
+stored current, and serve as the array's end dummies.
 
 8 Crossings
 ===========
@@ -500,25 +595,30 @@ almost all gmin times the voltage of G. Each hold is therefore run twice,
 once with the default gmin and once with gmin at 1 fS, which leaves the
 diode current of the model.
 
-``make leakage`` runs the hold bench at 10 uA with a 5 ms hold at tt,
-27 C and 85 C, on the netlists that ``signoff extract`` writes for the
-core, the bias and the drivers. It averages each device's current into
+``make leakage`` runs the hold bench at 10 uA with a 5 ms hold at 27 C
+and 85 C, at tt (1.80 V) and at ff (1.98 V), on the netlists that
+``signoff extract`` writes for the core, the bias and the drivers. It averages each device's current into
 G over the hold, and takes CG from the operating point in track. These
 long holds are records, and no row judges them. Section 5
 gives the model's transfer error against hold time up to 10 ms at every
 corner. The following table gives the
-currents in pA from ``make leakage``, by extracted device name, terminal
-and path (junction or channel), and the table's first comment names the
-commit. The last row is CG at the track point times the drift of G.
-Currents out of G are negative.
+currents in pA at tt from ``make leakage``, by extracted device name,
+terminal and path (junction or channel), and the table's first comment
+names the commit. The last row is CG at the track point times the drift
+of G. Currents out of G are negative.
 
-.. include:: records/leakage.rst
+.. include:: records/leakage_tt.rst
 
-The following table gives the transfer error after the 5 ms hold at
-10 uA from the same run of ``make leakage``, with the same first comment.
+The following tables give the transfer error after the 5 ms hold at
+10 uA from the same run of ``make leakage``, first at tt and then at ff,
+each with its first comment.
 
-.. include:: records/leakage_hold.rst
+.. include:: records/leakage_hold_tt.rst
 
+.. include:: records/leakage_hold_ff.rst
+
+The currents at ff are in records/leakage_ff.rst. The 5 ms hold at 85 C
+stays within 2 % at tt and at ff with both values of gmin.
 G touches two drawn n+ diffusions, the one that the switch and its dummy
 share (0.29 um2) and the dummy's own (0.13 um2). Magic extracts the shared
 one as a drain of each device and gives the dummy's source the whole
@@ -526,9 +626,9 @@ junction of G again, so the netlist carries 0.71 um2 on three terminals,
 each with its own gmin. The simulated droop is therefore larger than the
 drawn junctions give, on the safe side. The device currents balance CG
 times the drift of G in every run but the one at 27 C with gmin at 1 fS,
-where both are a few femtoamperes and within the solver's noise. The
-larger CG of the resized core, about 14 pF, more than halves the droop
-of the first design for the same leakage.
+where both are a few femtoamperes and within the solver's noise. With
+CG near 47 pF at 5 uA the droop is about a ninth of the first design's
+for the same leakage.
 
 10 Noise
 ========
@@ -564,20 +664,41 @@ names the commit. G is the sampled noise on G (uV rms) and Held the
 error of one held sample (nA rms). The next four columns give the OUT
 current noise density in read (pA/rtHz), and Total the OUT current noise
 from 10 Hz to 1 MHz (nA rms). Band G is the noise on G from 0.5 to 10 Hz
-(uV rms), and Band the OUT current noise in the PPG band (pA rms).
+(uV rms), and Band the OUT current noise in the PPG band (pA rms). Held
+band is the held noise folded into the PPG band (pA rms): each LED window
+subtracts one held sample, the held error is white from sample to sample,
+and at 100 samples a second it spreads over 0 to 50 Hz, of which 9.5 Hz
+lies in 0.5 to 10 Hz. Shot band is the photodiode's own shot noise at
+the input current in that band, sqrt(2 q I 9.5 Hz) (pA rms), the floor
+that the channel is measured against.
 
 .. include:: records/noise.rst
 
+The row held_noise holds the held noise at 5 uA to 3.0 nA rms at tt, ss
+and ff. It counts every device of the extracted core, bias and drivers,
+the keep-alive line and its sources among them, whose noise reaches G
+through IN and the track loop. The line's time constant of 56 to 75 us
+puts most of its noise above the 1 kHz at which the figure starts. The
+following table gives the row's conditions from the CI run whose commit
+its first comment names.
+
+.. include:: results_held_noise.rst
+
 The sampled noise on G is close to twice the kT/C of CG, because the
-noise of M2, M3 and the switch reaches G through the track loop. With
-the resized core CG is near 14 pF, which brings the held noise at 5 uA
-in the high setting below the 5.2 nA rms of the first design with the
-low one, although the keep-alive raises the held current to about
-6.5 uA (design notes). The held error is about 0.1 % of the held
-current at every current, one sigma of a single sample, well within the
-channel's 100 nA. The read-phase noise is dominated by flicker noise
-below 10 kHz, and the PPG band's noise at 5 uA is under a thousandth of
-the 1 uA pulse. All figures are estimates, and no row judges them.
+noise of M2, M3 and the switch reaches G through the track loop, and part
+of it does not fall as CG grows (design notes, note 34). The support
+capacitor was therefore sized from the held-noise target. The held
+error is about 0.05 % of the held current, one sigma of a single sample,
+well within the channel's 100 nA.
+
+In the PPG band both parts stand far above the photodiode's shot noise.
+At 5 uA the folded held noise and the flicker noise of M3, M4 and M2
+(Band) are each hundreds of times the shot noise of the photocurrent in
+the same band, so the channel, and not the photodiode, sets the noise
+floor of a PPG reading. Band counts the flicker of the keep-alive line
+too, which flows in both phases and largely cancels in the subtraction,
+so it is an upper estimate. All figures are estimates, and only the
+held noise is a row.
 
 11 Layout
 =========
@@ -587,28 +708,26 @@ drawn as one leaf cell by layout/memory_core.py. The cascode bias and the
 switch drivers are drawn as leaf cells of their own, by
 layout/cascode_bias.py and layout/switch_drivers.py, to be placed beside
 the core. ``make gds`` writes the three cells to build/gds/. The
-following table gives each cell from the CI run of commit b87f36c
-(``signoff run signoff/memory_core.toml``), which finds no DRC violation
-in the kit's KLayout deck or in Magic's full rules, and matches each
-cell's schematic by LVS. Parasitics are extracted as capacitance only.
+following table gives each cell from the CI run whose commit section 4
+names (``signoff run signoff/memory_core.toml``), which finds no DRC
+violation in the kit's KLayout deck or in Magic's full rules, and
+matches each cell's schematic by LVS. Parasitics are extracted as
+capacitance only.
 
-================  ==================  ===========  ======================  ========
-Cell              Size                Area         LVS                     Wiring
-================  ==================  ===========  ======================  ========
-memory_core       101.6 x 101.9 um    10351 um2    38 devices, 10 ports    926 fF
-cascode_bias      48.7 x 21.4 um      1042 um2     22 devices, 7 ports     109 fF
-switch_drivers    8.6 x 4.2 um        36 um2       12 devices, 11 ports    8.2 fF
-================  ==================  ===========  ======================  ========
+@@LAYOUT_TABLE@@
 
-The core also holds 6 shorted dummies, which LVS drops. In cascode_bias
-the VCASN stack lies along the bottom, with a row of VSS taps above it
-to keep IBIAS off VCASN, and the VCASP sink, twelve 0.42/15 devices in
-series, is folded into five strips above the taps, joined at their left
-ends on met1 and at their right ends on met2. XRF is one straight strip
-of high-resistance poly. The keep-alive source XKH and its switch XKS
-are placed above XPK, and the KEEP inverters beside those of TRACK and
-READ in switch_drivers. The drawn core
-is shown below.
+In cascode_bias the VCASN stack lies along the bottom, with a row of VSS
+taps above it to keep IBIAS off VCASN, and the VCASP sink, twelve
+0.42/15 devices in series, is folded into five strips above the taps.
+XRF is one straight strip of high-resistance poly. The keep line's sink
+lies in six strips above the existing bias, with VCASN brought to them
+on met2 over VSS. An n-well of its own holds the keep line diode, the
+switch XKS, the hundred sources in five strips of twenty and the twelve
+decoupling capacitors in three strips of four. Each strip's switched
+supply bus runs over its IN bus and not over the next strip's line, so
+the drawn coupling to KL adds little to the step at a change of setting.
+KL and KS are labelled nets. The switch drivers hold one KEEP inverter
+beside those of TRACK and READ. The drawn core is shown below.
 
 .. image:: memory_core_layout.png
    :width: 60 %
@@ -619,11 +738,14 @@ table gives the arrangement of the core.
 ================  ==================================================================
 Group             Arrangement
 ================  ==================================================================
-M3, M4            eight 49/7 units in one row, A B B A B A A B with one shorted
-                  dummy at each end, in one n-well at VDD
-Support pair      XCS_1 and XCS_2 (17/7) at the two ends of the same row
-M3C, M4C          lengthwise under the row, mirrored about its axis
-G                 one 2.2 um strap on the axis, down to the track switch
+M3, M4            sixteen 49/7 units in two rows crossed about the centre,
+                  A B B A B A A B over B A A B A B B A, in one n-well at VDD
+Support units     sixteen 49/7 units (XCS), two pairs at each end of both rows,
+                  so they are the array's end dummies and shield G
+G                 a bus along each row's gate heads, joined in met3 on the axis,
+                  down to the track switch
+S3, S4            joined between the rows in met3 over the centre strips
+M3C, M4C          lengthwise under the array, mirrored about its axis
 Track switch      the switch and its half-size dummy share their G-side
                   diffusion, so G touches two n+ diffusions
 M1, M2            eight 20/2 units A B B A B A A B with end dummies, M1C and
@@ -646,7 +768,7 @@ support capacitor cut the transfer error after 5 ms from 26.26 % to
 Item                       Published cell               This design, and why
 =========================  ===========================  ===========================================
 Supply, process            3.3 V, 0.35 um               1.62 to 1.98 V, SKY130 1.8 V devices
-Headroom                   M3/M4 mirror, no cascodes    four repeated 49/7 pfet_01v8 units near
+Headroom                   M3/M4 mirror, no cascodes    eight repeated 49/7 pfet_01v8 units near
                                                         Vov = 0.1 V, since pfet_01v8 has a
                                                         threshold up to 1.14 V and G sits near
                                                         0.4 V at ss, -20 C; M2 and M2C in weak
@@ -664,18 +786,21 @@ Injected charge            not compensated              1/0.15 track switch with
                                                         on G, driven by the complement, and drains
                                                         of M3 and M4 that never move, so the read
                                                         edges do not kick G
-Capacitor bias             MOS capacitor, 200 um wide   pfet_01v8 pair of M3's length with source,
-                                                        drain and well on VDD, so that it sits at
-                                                        M3's own Vsg and stays inverted whenever M3
-                                                        conducts (section 7)
+Capacitor bias             MOS capacitor, 200 um wide   sixteen pfet_01v8 units of M3's size with
+                                                        source, drain and well on VDD, so that they
+                                                        sit at M3's own Vsg and stay inverted
+                                                        whenever M3 conducts, sized from the held
+                                                        noise and more than half of CG (section 7)
 Signal switches            single devices               lvt transmission gates for write and read,
                                                         lvt NMOS dump switches, since regular
                                                         devices at 0.9 V and 1.62 V sit in the
                                                         dead zone
 Input                      current source               photodiode with 20 pF, and a keep-alive
-                                                        current of about 1 uA (or 6 nA, by the KEEP
-                                                        input) so that IN stays fast in darkness
-Matching                   not stated                   M3 and M4 of 343 um2 a unit and M1 and M2
-                                                        of 40 um2, for a channel within 100 nA at
-                                                        three sigma of mismatch (section 4.2)
+                                                        current of about 1 uA from a line of its own
+                                                        (or 6 nA, by the KEEP input, set by the
+                                                        sequencer) so that IN stays fast in darkness
+Matching                   not stated                   M3 and M4 of eight 343 um2 units each and
+                                                        M1 and M2 of four 40 um2 units each, for a
+                                                        channel within 100 nA at three sigma of
+                                                        mismatch at every corner (section 4.2)
 =========================  ===========================  ===========================================

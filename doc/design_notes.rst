@@ -531,3 +531,26 @@ gives a of about 2.5 nA squared that does not fall with CG, which the
 plan's kT/C scaling left out. Scratch runs with an ideal capacitor added
 on G (not in the product) showed that about 6 pF more was needed, so the
 support capacitor is twelve units, about 23 pF at 5 uA.
+
+35 The support capacitor left the channel's three sigma over its limit at ss
+=============================================================================
+
+The plan expected the larger support capacitor to bring the channel's
+three-sigma figure at ss within 100 nA, through a smaller injection
+step. With twelve support units ``signoff sim signoff/ambient_memory.toml
+channel --corner ss --samples 30`` on the extracted blocks gave 22.3 nA
+mean and 32.9 nA sigma, 121.1 nA at three sigma (commit 84d5683). Two
+schematic runs at ss that kept every other draw the same showed that the
+capacitor lowered the mean by 3.6 nA and left the spread as it was,
+because the injection step was no longer the large term. Turning off the
+mismatch of M3 and M4 (their threshold-mismatch multiplier at 1e12 in a
+scratch copy) left 6.3 nA of the 25.1 nA sigma, and turning off that of M1
+and M2 left 24.1 nA, so M3 and M4 set the spread. They are now eight 49/7
+units each at the same W/L, which halves their threshold variance at the
+same headroom (least margin 91.3 mV at ss and 11 uA, M2 in track,
+``signoff sim ... headroom --schematic`` on the resized core), and the
+support capacitor grew to sixteen units to stay above half of CG. The
+variance fell to about 0.6 of its value, not 0.5, because G rose by
+about 43 mV and gm/Id of M3 rose from 15.5 to 16.9 at 5 uA. The same
+30-seed run on the merged design gives 87.4 nA at ss and 46.4 to 65.1 nA
+at the other corners (commit 194dc4a).

@@ -11,9 +11,10 @@ that the design now carries, and the run that covers it. A result names
 the run that gave it. The results of R1 to R12 come from the first cut,
 on the schematic with estimated wire loads, unless a later run is named.
 Section 2 gives the findings of the review of the first cut, whose
-results come from the drawn and extracted blocks, and sections 3 and 4
-those of the signed-off channel and of the plan for darkness and yield,
-whose results come from the design as it stands.
+results come from the drawn and extracted blocks, and sections 3 to 6
+those of the signed-off channel, of the plan for darkness and yield, of
+the channel in darkness and at three sigma, and of the plan for the
+keep-alive leg, whose results come from the design as it stands.
 
 The following table lists the findings and their results.
 
@@ -401,12 +402,161 @@ built yet.
      - row channel_three_sigma
      - as D3
 
-5 Planted faults
+5 Review of the channel in darkness and at three sigma
+======================================================
+
+The channel in darkness and at three sigma was read at its landing, and
+its findings were fixed as the plan's section 12 sets out. The following
+table lists them. Results name the CI run of section 8 or the run that
+gave them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 18 22 8 22 25 25
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Result
+   * - E1
+     - Three sigma is judged at tt alone and fails at ss
+     - 30 seeds at ss: 25.9 nA mean, 27.1 nA sigma, 106.3 nA at three
+       sigma
+     - yield
+     - channel_three_sigma at every corner; the keep-alive line (E2), the
+       support capacitor (E4), and M3 and M4 doubled once the split
+       showed them to set the spread (design notes, note 35)
+     - row channel_three_sigma at the five corners, 30 seeds each
+     - @@E1@@
+   * - E2
+     - The keep-alive hangs on the cascode line
+     - ss: the 10-to-11 uA step overshoots 0.77 % in the high setting
+       against 0.004 % in the low one; 0.75 to 1.6 uA over the corners
+     - breaks a margin, adds error
+     - a keep line of its own: a 17-device sink of about 9 nA into a
+       pfet diode, 10.5 pF of low-threshold decoupling, a hundred
+       sources switched on their supply side; XBIAS after XCORE
+     - rows track_overshoot and keepalive_current (five corners, -20 and
+       85 C), channel_dark, keepalive_change, static_current
+     - @@E2@@
+   * - E3
+     - The track loop's stability is not shown
+     - no run of the loop's margin with about 14 pF on G
+     - specification item missing
+     - the loop bench, Tian's method through a replica of the track
+       switch in series with a probe from X3 to G
+     - row track_loop_margin (0, 1 and 11 uA, five corners);
+       tests/test_loop.py on a two-pole loop with a hand-worked margin
+     - @@E3@@
+   * - E4
+     - The support capacitor no longer does its job
+     - 1.4 of about 14 pF on G; the 5 ms error changes by a tenth
+     - the technique lost
+     - sixteen 49/7 support units, sized from the held noise and more
+       than half of CG, as the array's end dummies
+     - row held_noise (5 uA, tt, ss, ff); ``make cap-comparison``,
+       ``make leakage`` (tt and ff, both gmin), ``make noise``
+     - @@E4@@
+   * - E5
+     - A change of KEEP is not timed to the phases
+     - KEEP changed in hold or read puts 0.75 to 1.6 uA on that pulse
+     - breaks a pulse
+     - keep_req and keep in the sequencer, keep taken only where track
+       rises; the channel benches take KEEP from it
+     - the sequencer bench's keep cases; row keepalive_midread; planted
+       fault keep_every_state
+     - @@E5@@
+   * - E6
+     - The record programs repeat their netlist and provenance code
+     - two netlist readers and hold decks, four commit stamps in three
+       formats, sys.path edits
+     - upkeep
+     - scripts/netlists.py for the core netlist and hold decks,
+       record_tables' one stamp, plain imports through pytest.ini and
+       tests/conftest.py, the record rules in scripts/records.mk
+     - the tests; ``duplicates``; ``signoff sim`` of the model bench
+     - Done. The model bench at tt gives 0.0012 pp after the tidy
+       (``signoff sim`` on commit 2582452 with the print fix that commit
+       52de6a6 carries), as before it, and
+       ``duplicates --change`` lists no pair that the tidy added.
+   * - E minor
+     - Datasheet unit area, KEEP_S, README
+     - 196 um2 for a 49/7 unit; the KEEP_S output goes nowhere; numpy
+       and pytest not named
+     - upkeep
+     - 343 um2; KEEP_S removed from the drivers and their layout; the
+       README names both
+     - reading of the files; LVS of switch_drivers
+     - Done.
+
+6 Review of the plan for the keep-alive leg, loop margin, KEEP timing and support capacitor
+===========================================================================================
+
+Section 12 of the plan was reviewed by hand before it was built. The
+following table lists its findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 18 22 8 22 25 25
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Result
+   * - Q1
+     - A keep-alive leg turned off in the low setting restarts too slowly
+     - 12.5 nA into 2 pF: 59 to 96 us to fall back, the first pulse
+       about 0.5 uA off
+     - breaks keepalive_change
+     - the line stays biased in both settings and only the sources'
+       supply side is switched; the sink takes at most 10 nA
+     - rows keepalive_change and keepalive_midread at every corner;
+       static_current printed
+     - @@Q1@@
+   * - Q2
+     - Restarting the 25-tick wait on a keep change shortens or drops
+       LED windows
+     - 40 ticks of LED-off, 16 of LED: a request at tick 22 leaves 4
+       ticks of LED, at tick 31 none
+     - breaks a real user's use
+     - keep changes only on the tick that raises track and at the
+       release of reset, the wait is never restarted, the synchroniser
+       resets to 1
+     - the sequencer bench: requests 1, 10 and 24 ticks before led_en
+       rises, in every state, across reset, with the clock stopped, and
+       toggling
+     - @@Q2@@
+   * - Q3
+     - Half of CG does not bring the held noise to 3.0 nA
+     - 3.06 to 3.16 nA with the keep line counted
+     - misses its target
+     - the support capacitor sized from the noise target, the keep line
+       decoupled to about 10.5 pF
+     - row held_noise at tt, ss and ff
+     - @@Q3@@
+   * - Q4
+     - The yield budget credited the leg with 17 nA
+     - about 98 nA left at ss; a device added ahead of the core redraws
+       every seed
+     - misses its target at ss
+     - XBIAS placed after XCORE first; the five-corner row lands with
+       the support capacitor and, as it turned out, with M3 and M4
+       doubled
+     - row channel_three_sigma at five corners
+     - as E1
+
+7 Planted faults
 ================
 
 Each planted fault is a patch in tests/faults/ that signoff applies to a
 copy of the project, whose row must then fail. The following table lists
-them with the figure that caught each in the CI run of commit b87f36c.
+them with the figure that caught each in the CI run of section 8.
 
 .. list-table::
    :header-rows: 1
@@ -422,32 +572,37 @@ them with the figure that caught each in the CI run of commit b87f36c.
        schematic and the layout
      - circuit
      - channel_pattern
-     - caught, 26000 nA at tt
+     - @@F_SWAPPED@@
    * - m4_unit_on_vdd
-     - one M4 unit strapped to VDD with the end dummy, in the schematic
-       and the layout, so the held copy falls by a quarter
+     - one of the eight M4 units with its drain on VDD, in the schematic
+       and the layout, so the held copy falls by an eighth
      - circuit, moves the model's step
      - transfer_error
-     - caught, 27.0 to 28.9 % at the five corners
+     - @@F_M4VDD@@
    * - m4_drain_on_m3
      - one M4 unit's drain drawn onto S3 in the layout alone
      - layout
      - LVS of memory_core
-     - caught, XM3_1 245 um and XM4_1 147 um of width in the layout,
-       196 um each in the schematic
+     - @@F_M4M3@@
    * - led_on_from_register
      - led_on taken from the enable register alone, without the armed
        flag and the pin
      - logic
      - sequencer_failures
-     - caught, 143 failed checks
+     - @@F_LEDON@@
    * - keep_select_inverted
-     - the bias switched by the wrong phase of KEEP in the drivers, in the
-       schematic and the layout, so the keep-alive is off in the high
-       setting
+     - the keep select drawn as an inverter pair like the phase drivers,
+       so the bias takes the true phase of KEEP, in the schematic and
+       the layout, and the high keep-alive is off in the high setting
      - circuit, darkness input
      - channel_dark
-     - caught, 18.9 to 29.7 % at the five corners
+     - @@F_KEEPSEL@@
+   * - keep_every_state
+     - keep loaded from the keep_req synchroniser at every clock edge,
+       not only where track rises
+     - logic, keep timing
+     - keepalive_midread
+     - @@F_KEEPEVERY@@
 
 The circuit fault that moves the model was first sought where the
 architecture suggests it, in the track-switch dummy driven by the wrong
@@ -456,16 +611,20 @@ the schematic, on a copy of commit a5348bc with that slip, gives
 -0.25 % at tt, 10 uA and 7.7 nA at ff, 1 uA, within every limit, because
 the uncompensated charge of a 1/0.15 switch and its dummy is about 1 fC
 on 5.3 pF. No row can catch that slip, so the dead M4 unit was planted in
-its place. It moves the step that the model takes by a quarter of the
-current, which the transistors' error follows (R10).
+its place. It moves the step that the model takes by the share of one
+unit in the current (a quarter with four units, an eighth since M4 has
+eight), which the transistors' error follows (R10).
 
-6 Runs
+8 Runs
 ======
 
-The results of sections 3 to 5 come from the CI run of commit b87f36c on
-a clean clone with an empty HOME (.ci/run, 221 s on 8 cores, both
-configurations SIGNOFF PASS, five planted faults caught), and from the
+The results of sections 5 to 7 come from @@CI_RUN@@, and from the
 records and ``signoff sim`` runs that each names. The results of
+sections 3 and 4 come from the CI run of commit b87f36c on a clean clone
+with an empty HOME (.ci/run, 221 s on 8 cores, both configurations
+SIGNOFF PASS, five planted faults caught), on the design before the
+keep-alive line, the support capacitor's resizing and the doubling of M3
+and M4. The results of
 section 2 come from the CI run of commit 12cad34
 on a clean clone (``signoff run`` on signoff/memory_core.toml and
 signoff/ambient_memory.toml, which simulate the core, the cascode bias

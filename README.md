@@ -19,9 +19,11 @@ doc/datasheet.rst.
                 support pfet_01v8 on G, source, drain and well on VDD
  output_stage:  VDD -- M4 (G) -- M4C -- Y --[read]--> OUT --> next stage (0.9 V)
                                          Y --[write]--> DUMP (diode)
- cascode_bias:  IBIAS (50 nA) --> VCASN, VCASP, keep-alive (switched by KEEP_B)
+ cascode_bias:  IBIAS (50 nA) --> VCASN, VCASP; keep line KL (about 9 nA)
+                --> 100 keep-alive sources (supply side switched by KEEP_B)
  switch_drivers: inverters from TRACK, READ and KEEP
- phase_sequencer (rtl/): clk, rst_n, led_en --> track, read, led_on
+ phase_sequencer (rtl/): clk, rst_n, led_en, keep_req --> track, read, led_on,
+                 keep (to KEEP, changed only where track rises)
 ```
 
 ## Results
@@ -114,17 +116,22 @@ commit and whether the tree was clean:
 
 | Target | Record | Generated table |
 |---|---|---|
-| `make cap-comparison` | support pfet pair against an equal cap_mim_m3_1 and against none, schematic | doc/records/cap_capacitance.rst, cap_area.rst, cap_comparison.rst |
+| `make cap-comparison` | support pfet_01v8 units against an equal cap_mim_m3_1 and against none, schematic | doc/records/cap_capacitance.rst, cap_area.rst, cap_comparison.rst |
 | `make crossings` | each block's shortest bench at the crossings of the ranges | doc/records/crossings.rst |
-| `make leakage` | each device's current into G and the 5 ms hold, extracted core, bias and drivers | doc/records/leakage.rst, leakage_hold.rst |
+| `make leakage` | each device's current into G and the 5 ms hold at tt and ff, extracted core, bias and drivers | doc/records/leakage_tt.rst, leakage_ff.rst, leakage_hold_tt.rst, leakage_hold_ff.rst |
 | `make headroom` | saturation margins and the X3 dump current in track, schematic | doc/records/headroom.rst |
 | `make layout-png` | doc/memory_core_layout.png from the GDS | |
-| `make noise` | noise estimate from .noise, sampled on G in track and at OUT in read, extracted blocks | doc/records/noise.rst |
+| `make noise` | noise estimate from .noise, sampled on G in track and at OUT in read, with the PPG band and the photodiode's shot noise beside it, extracted blocks | doc/records/noise.rst |
+| `make loop-plot` | doc/loop_gain.png, the track loop's return ratio at ss and 11 uA from the loop bench | |
 | `make channel-plot` | doc/channel_waveform.png from a channel run at tt | |
 | `make model-records` | the model bench at the five corners, then the model's transfer error against held current and hold time, tables and plots in doc/records/ | doc/records/model_parameters.rst |
 
-The plots of `make model-records` and `make channel-plot` need matplotlib,
-which CI does not install, because no check uses them.
+The plots of `make model-records`, `make channel-plot` and `make loop-plot`
+need matplotlib, which CI does not install, because no check uses them.
+`make results RUN=<clone>` writes the results tables of a clone in which
+`make signoff` has run: the section above, doc/results.rst, the overload
+table and the tables of every condition of the keep-alive, loop-margin,
+held-noise and three-sigma rows (doc/results_<row>.rst).
 
 ## Files
 
@@ -134,9 +141,9 @@ which CI does not install, because no check uses them.
 | layout/ | the klayout.db scripts of the drawn core, bias and drivers, their drawing primitives (shapes.py), and the make rules |
 | rtl/ | phase_sequencer.sv and its make rules |
 | flow/ | the sequencer's ORFS configuration, its SDC and the run script |
-| benches/ | ngspice benches (hold, track, channel, pattern, overload, channel_dark, channel_darkstep, keepalive_change, static, headroom, noise, support_cap) and their includes |
+| benches/ | ngspice benches (hold, track, loop, channel, pattern, overload, channel_dark, channel_darkstep, keepalive, keepalive_change, keepalive_midread, static, headroom, noise, support_cap) and their includes, with the sequencer's d_cosim harness |
 | scripts/ | the model bench (model.py), the measurement program (measure.py), the reading of the core netlist and the hold decks shared by the model and leakage programs (netlists.py), the record and plot programs with their make rules in one include (records.mk), the writers of the generated tables (results.py for the CI run, sim_records.py for the noise and headroom runs, record_tables.py shared by the rest, with the one commit and tree stamp of every generated file) |
 | signoff/ | both sign-off configurations, the copied limits (with those of the two macros, which no configuration includes yet) and the open items |
 | model/ | the real-number model of the memory and its hold testbench |
-| tests/ | tests of the measurement, record and results programs, the Icarus test, the co-simulation deck, planted faults (faults/) and the project's own small inputs (cases/) |
-| doc/ | datasheet, design review results, design notes, the layout picture, the channel waveform and the generated model records (records/) |
+| tests/ | tests of the measurement, loop, record and results programs (with conftest.py, run from the root by pytest.ini), the Icarus test, the co-simulation deck, planted faults (faults/) and the project's own small inputs (cases/) |
+| doc/ | datasheet, design review results, design notes, the layout picture, the channel waveform, the loop plot, the generated results tables and the generated records (records/) |
