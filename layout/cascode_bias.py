@@ -49,6 +49,24 @@ KVDD_X   = 53.0              # VDD up the keep well, met1
 KCASN_X  = 48.3              # VCASN up to the keep line sink, met1
 
 # ----------------------------------------------------------------------------
+# Folded sinks
+# ----------------------------------------------------------------------------
+def join_folds(strips, folds, base_y):
+    # Each fold's shared end joins the next strip, on met1 at the left ends
+    # and on met2 at the right ends, so that no link crosses a gate bar.
+    for k in range(len(folds) - 1):
+        low, high = base_y + k * SINK_P + 0.21, base_y + (k + 1) * SINK_P + 0.21
+        shared = set(folds[k]) & set(folds[k + 1])
+        x = strips[k][0][shared.pop()][0]
+        if x < 1:
+            vline("met1", x, low, high)
+        else:
+            via1(x, low)
+            via1(x, high)
+            vline("met2", x, low, high, 0.32)
+
+
+# ----------------------------------------------------------------------------
 # VCASN stack and VCASP sink, side by side
 # ----------------------------------------------------------------------------
 # The stack runs drain to source from left to right with its gate heads
@@ -74,16 +92,7 @@ for k, terminals in enumerate(folds):
     bar_end = gate_end if len(terminals) == 4 else VCASN_X + 0.13
     box("met1", 0.65, y - 0.45, bar_end, y - 0.22)
 
-for k in range(len(folds) - 1):
-    low, high = SINK_Y + k * SINK_P + 0.21, SINK_Y + (k + 1) * SINK_P + 0.21
-    shared = set(folds[k]) & set(folds[k + 1])
-    x = sink[k][0][shared.pop()][0]
-    if x < 1:
-        vline("met1", x, low, high)
-    else:
-        via1(x, low)
-        via1(x, high)
-        vline("met2", x, low, high, 0.32)
+join_folds(sink, folds, SINK_Y)
 
 sink_vss_x = sink[-1][0]["VSS"][0]
 sink_vss_y = SINK_T + 0.21
@@ -194,16 +203,7 @@ for k, terminals in enumerate(keep_folds):
     keep_sink.append(strip)
     box("met1", x + 0.65, y - 0.45, KCASN_X + 0.13, y - 0.22)
 
-for k in range(len(keep_folds) - 1):
-    low, high = KSINK_Y + k * SINK_P + 0.21, KSINK_Y + (k + 1) * SINK_P + 0.21
-    shared = set(keep_folds[k]) & set(keep_folds[k + 1])
-    x = keep_sink[k][0][shared.pop()][0]
-    if x < 1:
-        vline("met1", x, low, high)
-    else:
-        via1(x, low)
-        via1(x, high)
-        vline("met2", x, low, high, 0.32)
+join_folds(keep_sink, keep_folds, KSINK_Y)
 
 tap(0, KTAP_Y - 0.205, END, KTAP_Y + 0.205, "p")
 vline("met1", keep_sink[0][0]["VSS"][0], KTAP_Y, KSINK_Y + 0.1)
