@@ -349,7 +349,7 @@ def write_rst(folder, out, measured, plan, runs):
                          f"the runs in {out}")
     letters = [label[:3] for _, label in OPTIONS]
     tables = {
-        "capacitance": (["Condition", "Input", "Vsg", "Pair (a)", "M3", "M4", "MIM (b)"],
+        "capacitance": (["Condition", "Input", "Vsg", "Support (a)", "M3", "M4", "MIM (b)"],
                         capacitance_rows(measured, plan)),
         "area": (["Option", "Support capacitor", "Area"], area_rows(plan)),
         "hold": (["Condition", "Hold", *(f"Error {letter}" for letter in letters),

@@ -46,7 +46,7 @@ def table(folder, name):
 def test_tables(case, monkeypatch):
     assert record(case, monkeypatch) == 0
     capacitance = table(case, "capacitance")
-    assert capacitance[0] == ["Condition", "Input", "Vsg", "Pair (a)", "M3", "M4", "MIM (b)"]
+    assert capacitance[0] == ["Condition", "Input", "Vsg", "Support (a)", "M3", "M4", "MIM (b)"]
     assert capacitance[1] == ["tt, 27 C", "1 uA", "980 mV", "1030 fF", "1539 fF", "1538 fF",
                               "1379 fF"]
     # The kit's low corner lowers the MIM at ff by 1.8/2.1.
