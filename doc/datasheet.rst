@@ -251,7 +251,7 @@ channel_darkstep                5 uA to 0, five corners      extracted, RTL     
 keepalive_change                1 uA, five corners           extracted, RTL      keepalive_change
 keepalive_midread               1 uA, five corners           extracted, RTL      keepalive_midread
 keepalive_current               -20 and 85 C, five corners   extracted           keepalive
-held_noise                      5 uA, tt, ss, ff             extracted           noise
+held_noise                      5 uA, tt, ss, ff             extracted           held_noise
 channel_three_sigma             5 uA + 1 uA, five corners,   extracted, RTL      channel
                                 30 seeds each
 ==============================  ===========================  ==================  ================
