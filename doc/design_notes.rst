@@ -547,8 +547,8 @@ mismatch of M3 and M4 (their threshold-mismatch multiplier at 1e12 in a
 scratch copy) left 6.3 nA of the 25.1 nA sigma, and turning off that of M1
 and M2 left 24.1 nA, so M3 and M4 set the spread. They are now eight 49/7
 units each at the same W/L, which halves their threshold variance at the
-same headroom (least margin 91.3 mV at ss and 11 uA, M2 in track,
-``signoff sim ... headroom --schematic`` on the resized core), and the
+same headroom (least margin 92.9 mV at ss and 11 uA, M2, from ``make
+headroom`` at commit a4c3e76 on the schematic), and the
 support capacitor grew to sixteen units to stay above half of CG. The
 variance fell to about 0.6 of its value, not 0.5, because G rose by
 about 43 mV and gm/Id of M3 rose from 15.5 to 16.9 at 5 uA. The same
