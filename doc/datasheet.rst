@@ -538,18 +538,18 @@ first comment names the commit.
 .. include:: records/cap_comparison.rst
 
 The drift is a voltage rate, with no capacitance assumed, so it falls
-with CG. With the support capacitor the drift is a little over half of
-that without, which is the share of the support units in the
-capacitance on G. The support units and the MIM hold within a few
+with CG. With the support capacitor the drift is a little under half of
+that without, since the support units are a little over half of the
+capacitance on G, and the 5 ms error is 2.2 to 2.8 times smaller. The support units and the MIM hold within a few
 hundredths of a percentage point of each other, as their capacitances
 are close. The support units sit at M3's own Vsg, so their capacitance
 rises with the stored current and falls when hot, while the MIM follows
 the kit's capacitor corner and is low at ff.
 
 The published cell gained a factor of 5.4 from its support capacitor
-(26.26 % to 4.88 % after 5 ms, section 12). The gain here is about a
-factor of two in the droop, because M3 and M4, eight 49/7 units each for
-matching, already put about 22 pF on G. At the binding 100 us hold and
+(26.26 % to 4.88 % after 5 ms, section 12). The gain here is smaller,
+because M3 and M4, eight 49/7 units each for matching, already put 19 to
+23 pF on G. At the binding 100 us hold and
 at the 1 ms stretch hold every option is well within 2 %. The sequencer
 ends the read phase after about 1000 ticks, so with the 1 MHz clock a
 hold never reaches 5 ms. The support units hold as well as the MIM in
@@ -572,7 +572,11 @@ schematic. The table's first comment names the commit. The design notes
 .. include:: records/crossings.rst
 
 The table's last column gives each figure's status at its worst
-crossing.
+crossing. The zero-input supply, a stretch row judged at tt in the low
+setting, reads 101 nA at the crossing of ff devices with high R and C
+(1.98 V, 85 C), over its 100 nA. The keep line's own 9.5 nA makes the
+difference from the first design, and the case stands in
+signoff/pending as static_current_crossing.
 
 The following table gives the saturation margin Vds - Vdsat (mV) of the
 first unit of each device in track or read, whichever is less, with G
