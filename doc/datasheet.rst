@@ -210,7 +210,7 @@ keep_req) to one period before the first synchroniser stage, constrains
 keep like track and read, and derates cell and net delays by 5 % (0.95
 early, 1.05 late). The routed result is timed one Liberty corner at a
 time with the flow's extracted parasitics. Its worst slack and its
-violations are rows of section 4. @@FLOW_SETUP@@ The kit's Liberty
+violations are rows of section 4. At both corners the worst slack is a hold slack. The worst setup slack is 3.44 ns at the slow corner and 4.29 ns at the fast one, from the flow's timing logs of the CI run of commit b63d5b3. The kit's Liberty
 corners are not the project's ss and ff corners of supply and
 temperature, and the parasitics are the flow's single nominal
 extraction.
@@ -282,14 +282,14 @@ middle of one read window and the low one in the middle of the next,
 and holds those pulses and the one after to the channel row's 100 nA.
 With the planted fault keep_every_state, which loads keep from the
 synchroniser at every clock edge, the keep-alive steps under the pulse,
-and keepalive_midread reads @@KEEP_EVERY@@ over the corners in the same
+and keepalive_midread reads 840 to 896 nA over the corners in the same
 CI run (design review, section 7).
 
 With the 6 nA of the first design, a pulse from darkness lost 17 % of
 its charge in a 15.5 us window and left up to 175 nA on OUT when read
 fell (design review, finding D1, extracted channel at tt). With the
 planted fault keep_select_inverted, which leaves the keep-alive low in
-the high setting, channel_dark reads @@KEEP_SELECT@@ over the five
+the high setting, channel_dark reads 16.5 to 27.2 % over the five
 corners in the CI run whose commit section 4 names (design review,
 section 7).
 
@@ -718,7 +718,17 @@ violation in the kit's KLayout deck or in Magic's full rules, and
 matches each cell's schematic by LVS. Parasitics are extracted as
 capacitance only.
 
-@@LAYOUT_TABLE@@
+================  ==================  ===========  ======================  ========
+Cell              Size                Area         LVS                     Wiring
+================  ==================  ===========  ======================  ========
+memory_core       133.7 x 152.1 um    20333 um2    60 devices, 10 ports    2116 fF
+cascode_bias      55.9 x 79.7 um      4454 um2     151 devices, 7 ports    668 fF
+switch_drivers    8.1 x 4.2 um        34 um2       10 devices, 10 ports    7.1 fF
+================  ==================  ===========  ======================  ========
+
+LVS counts every unit of the core as a device of its own. The shorted
+end dummies of the M1 and M2 row are not devices of the schematic, and
+LVS drops them.
 
 In cascode_bias the VCASN stack lies along the bottom, with a row of VSS
 taps above it to keep IBIAS off VCASN, and the VCASP sink, twelve

@@ -430,7 +430,7 @@ gave them.
        support capacitor (E4), and M3 and M4 doubled once the split
        showed them to set the spread (design notes, note 35)
      - row channel_three_sigma at the five corners, 30 seeds each
-     - @@E1@@
+     - Met. channel_three_sigma at most 87.4 nA (ss) over the five corners, 30 seeds each; 46.4 nA at ff, 62.4 nA at sf, 58.0 nA at fs and 65.1 nA at tt (CI run). The attempts at ss were 121.1 nA with the support capacitor alone and 93.5 nA with the keep-alive line (datasheet, section 4.2).
    * - E2
      - The keep-alive hangs on the cascode line
      - ss: the 10-to-11 uA step overshoots 0.77 % in the high setting
@@ -441,7 +441,7 @@ gave them.
        sources switched on their supply side; XBIAS after XCORE
      - rows track_overshoot and keepalive_current (five corners, -20 and
        85 C), channel_dark, keepalive_change, static_current
-     - @@E2@@
+     - Met. keepalive_current 0.904 to 0.965 uA over the corners and both temperatures; track_overshoot at most 0.0157 % (ss); channel_dark at most 0.348 %; keepalive_change at most 29.5 nA (ss); static_current 98.3 nA at tt, met (stretch), and 101 nA at the ff high-RC crossing, listed (CI run; ``make crossings`` at commit a4c3e76).
    * - E3
      - The track loop's stability is not shown
      - no run of the loop's margin with about 14 pF on G
@@ -450,7 +450,7 @@ gave them.
        switch in series with a probe from X3 to G
      - row track_loop_margin (0, 1 and 11 uA, five corners);
        tests/test_loop.py on a two-pole loop with a hand-worked margin
-     - @@E3@@
+     - Met. track_loop_margin 85.3 to 86.3 degrees at every corner and current, the least at sf and 11 uA (CI run). The two-pole test reads 66.79 degrees at 45.50 kHz, as worked by hand.
    * - E4
      - The support capacitor no longer does its job
      - 1.4 of about 14 pF on G; the 5 ms error changes by a tenth
@@ -459,7 +459,7 @@ gave them.
        than half of CG, as the array's end dummies
      - row held_noise (5 uA, tt, ss, ff); ``make cap-comparison``,
        ``make leakage`` (tt and ff, both gmin), ``make noise``
-     - @@E4@@
+     - Met. Sixteen units give 27.6 of 49.2 pF of device capacitance on G at 5 uA, tt (56 %). held_noise at most 2.53 nA (ss, CI run). The support units halve the droop against none and hold as the MIM does (``make cap-comparison`` at commit b63d5b3). The 5 ms hold at 85 C is 0.52 % and 0.16 % at tt and 0.72 % and 0.27 % at ff, default gmin and 1 fS (``make leakage`` at commit a4c3e76).
    * - E5
      - A change of KEEP is not timed to the phases
      - KEEP changed in hold or read puts 0.75 to 1.6 uA on that pulse
@@ -468,7 +468,7 @@ gave them.
        rises; the channel benches take KEEP from it
      - the sequencer bench's keep cases; row keepalive_midread; planted
        fault keep_every_state
-     - @@E5@@
+     - Met. The sequencer bench passes 2132 checks with no failure; keepalive_midread at most 29.5 nA (ss); keep_every_state caught at 840 to 896 nA (CI run).
    * - E6
      - The record programs repeat their netlist and provenance code
      - two netlist readers and hold decks, four commit stamps in three
@@ -518,7 +518,7 @@ following table lists its findings.
        supply side is switched; the sink takes at most 10 nA
      - rows keepalive_change and keepalive_midread at every corner;
        static_current printed
-     - @@Q1@@
+     - Met. keepalive_change and keepalive_midread at most 29.5 nA (ss); static_current 98.3 nA at tt (CI run). The line's step at a change, about 3.6 mV, is what remains (design notes, note 29).
    * - Q2
      - Restarting the 25-tick wait on a keep change shortens or drops
        LED windows
@@ -531,7 +531,7 @@ following table lists its findings.
      - the sequencer bench: requests 1, 10 and 24 ticks before led_en
        rises, in every state, across reset, with the clock stopped, and
        toggling
-     - @@Q2@@
+     - Met. 2132 checks pass with no failure, the keep cases among them, and the reset test reports no unknown output (CI run).
    * - Q3
      - Half of CG does not bring the held noise to 3.0 nA
      - 3.06 to 3.16 nA with the keep line counted
@@ -539,7 +539,7 @@ following table lists its findings.
      - the support capacitor sized from the noise target, the keep line
        decoupled to about 10.5 pF
      - row held_noise at tt, ss and ff
-     - @@Q3@@
+     - Met. held_noise 2.42, 2.53 and 2.30 nA at tt, ss and ff (CI run), with the line decoupled by about 10.5 pF and sixteen support units.
    * - Q4
      - The yield budget credited the leg with 17 nA
      - about 98 nA left at ss; a device added ahead of the core redraws
@@ -572,37 +572,37 @@ them with the figure that caught each in the CI run of section 8.
        schematic and the layout
      - circuit
      - channel_pattern
-     - @@F_SWAPPED@@
+     - caught, 46494 nA at tt
    * - m4_unit_on_vdd
      - one of the eight M4 units with its drain on VDD, in the schematic
        and the layout, so the held copy falls by an eighth
      - circuit, moves the model's step
      - transfer_error
-     - @@F_M4VDD@@
+     - caught, 13.6 to 13.9 % at the five corners
    * - m4_drain_on_m3
      - one M4 unit's drain drawn onto S3 in the layout alone
      - layout
      - LVS of memory_core
-     - @@F_M4M3@@
+     - caught, XM3_1 441 um and XM4_1 343 um of width in the layout, 392 um each in the schematic
    * - led_on_from_register
      - led_on taken from the enable register alone, without the armed
        flag and the pin
      - logic
      - sequencer_failures
-     - @@F_LEDON@@
+     - caught, 332 failed checks
    * - keep_select_inverted
      - the keep select drawn as an inverter pair like the phase drivers,
        so the bias takes the true phase of KEEP, in the schematic and
        the layout, and the high keep-alive is off in the high setting
      - circuit, darkness input
      - channel_dark
-     - @@F_KEEPSEL@@
+     - caught, 16.5 to 27.2 % at the five corners
    * - keep_every_state
      - keep loaded from the keep_req synchroniser at every clock edge,
        not only where track rises
      - logic, keep timing
      - keepalive_midread
-     - @@F_KEEPEVERY@@
+     - caught, 840 to 896 nA at the five corners
 
 The circuit fault that moves the model was first sought where the
 architecture suggests it, in the track-switch dummy driven by the wrong
@@ -618,7 +618,7 @@ eight), which the transistors' error follows (R10).
 8 Runs
 ======
 
-The results of sections 5 to 7 come from @@CI_RUN@@, and from the
+The results of sections 5 to 7 come from the CI run of commit b63d5b3 on a clean clone with an empty HOME (.ci/run, 843 s on 8 cores, both configurations SIGNOFF PASS, six planted faults caught), and from the
 records and ``signoff sim`` runs that each names. The results of
 sections 3 and 4 come from the CI run of commit b87f36c on a clean clone
 with an empty HOME (.ci/run, 221 s on 8 cores, both configurations
