@@ -21,35 +21,13 @@ XREPLICA xdut.xcore.x3 VDD RETURN 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15
 
 * Probe, return side to G
 * VPROBE injects a voltage in series and IPROBE a current into the return
-* side. Each run sets one of them to 1 and the other to 0.
-VPROBE RETURN xdut.xcore.g dc 0 ac {vinject}
+* side. Each run sets one of them to 1 and the other to 0. VFORWARD only
+* names G as the forward side for the shared injection runs.
+VPROBE RETURN FORWARD dc 0 ac {vinject}
 IPROBE 0 RETURN dc 0 ac {iinject}
+VFORWARD FORWARD xdut.xcore.g 0
 
 .csparam iin={iin}
 
-.control
-set wr_singlescale
-set wr_vecnames
-save v(RETURN) v(xdut.xcore.g) i(VPROBE)
-
-* Voltage injection
-alterparam vinject=1
-alterparam iinject=0
-reset
-ac dec 40 10 10g
-let return_re = real(v(RETURN))
-let return_im = imag(v(RETURN))
-let forward_re = real(v(xdut.xcore.g))
-let forward_im = imag(v(xdut.xcore.g))
-wrdata loop_voltage.dat return_re return_im forward_re forward_im
-
-* Current injection
-alterparam vinject=0
-alterparam iinject=1
-reset
-ac dec 40 10 10g
-let probe_re = real(i(VPROBE))
-let probe_im = imag(i(VPROBE))
-wrdata loop_current.dat probe_re probe_im
-.endc
+.include loop_injection.inc
 .end

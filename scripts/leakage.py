@@ -138,8 +138,9 @@ def write_deck(netlist, blocks, output, corner="tt"):
     core = netlists.read_core(netlist)
     includes = block_files(blocks)
     table = rows(devices_on_g(core))
-    groups = netlists.classify(netlists.statements(core))
-    wiring = netlists.wiring_capacitance(netlists.statements(core))
+    found = netlists.statements(core)
+    groups = netlists.classify(found)
+    wiring = netlists.wiring_capacitance(found)
     if not os.environ.get("PDK_ROOT"):
         raise LeakageError("PDK_ROOT is not set")
     kit = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/sky130.lib.spice"

@@ -1,7 +1,6 @@
 # ============================================================================
 # test_loop.py  Known answers and failures of the loop measurement
 # ============================================================================
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -49,8 +48,9 @@ FREQUENCY = np.logspace(1, 9, 321)
 # ----------------------------------------------------------------------------
 def test_two_pole_loop_in_ngspice(tmp_path):
     # Hand-worked: |T| = 1 at 45.50 kHz, margin 66.79 degrees, 33.98 dB at DC
-    shutil.copy(DECK, tmp_path)
-    result = subprocess.run(["ngspice", "-b", DECK.name], cwd=tmp_path, capture_output=True,
+    # The deck runs where it stands, so that it takes the bench's own
+    # injection runs, and writes its records into tmp_path.
+    result = subprocess.run(["ngspice", "-b", str(DECK)], cwd=tmp_path, capture_output=True,
                             text=True, stdin=subprocess.DEVNULL)
     assert result.returncode == 0, result.stdout[-2000:]
     figures = measure.loop_figures(tmp_path / "loop_voltage.dat", tmp_path / "loop_current.dat")

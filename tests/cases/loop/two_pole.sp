@@ -24,29 +24,6 @@ C2     RETURN 0 3.18310p
 VPROBE RETURN FORWARD dc 0 ac {vinject}
 IPROBE 0 RETURN dc 0 ac {iinject}
 
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-
-* Voltage injection
-alterparam vinject=1
-alterparam iinject=0
-reset
-ac dec 40 10 10g
-let return_re = real(v(RETURN))
-let return_im = imag(v(RETURN))
-let forward_re = real(v(FORWARD))
-let forward_im = imag(v(FORWARD))
-wrdata loop_voltage.dat return_re return_im forward_re forward_im
-
-* Current injection
-alterparam vinject=0
-alterparam iinject=1
-reset
-ac dec 40 10 10g
-let probe_re = real(i(VPROBE))
-let probe_im = imag(i(VPROBE))
-wrdata loop_current.dat probe_re probe_im
-.endc
+* Injection runs of the loop bench
+.include ../../../benches/loop_injection.inc
 .end
