@@ -15,7 +15,7 @@ from netlists import (WINDOW, NetlistError, classify, hold_circuit, hold_measure
 
 ROOT            = Path(__file__).resolve().parents[1]
 PARAMETER_FILE  = "model_parameters.txt"
-MODEL_SOURCES   = ("model/memory_model.sv", "model/memory_model_hold_tb.sv")
+MODEL_SOURCE    = "model/memory_model.sv"
 MODEL_TOP       = "memory_model_hold_tb"
 
 # Transistor runs
@@ -156,11 +156,14 @@ def read_parameters(path):
 # ----------------------------------------------------------------------------
 # Model in Icarus
 # ----------------------------------------------------------------------------
-def compile_model(folder, parameters, name="model"):
-    overrides = [f"-P{MODEL_TOP}.{key}={parameters[key]:.9e}" for key in PARAMETERS]
+def compile_model(folder, parameters, name="model", top=MODEL_TOP):
+    # Each testbench of the model is model/<top>.sv and takes the parameters
+    # of the model under the same names.
+    overrides = [f"-P{top}.{key}={parameters[key]:.9e}" for key in PARAMETERS]
     binary = Path(folder) / f"{name}.vvp"
-    result = subprocess.run(["iverilog", "-g2012", *overrides, "-s", MODEL_TOP, "-o", str(binary),
-                             *(str(ROOT / source) for source in MODEL_SOURCES)],
+    sources = (ROOT / MODEL_SOURCE, ROOT / "model" / f"{top}.sv")
+    result = subprocess.run(["iverilog", "-g2012", *overrides, "-s", top, "-o", str(binary),
+                             *(str(source) for source in sources)],
                             capture_output=True, text=True)
     if result.returncode != 0 or not binary.is_file():
         raise ModelError(f"iverilog exited with {result.returncode}: {result.stderr.strip()}")

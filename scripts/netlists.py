@@ -84,6 +84,8 @@ def run_ngspice(folder, name, names):
 # Core netlist
 # ----------------------------------------------------------------------------
 def core_lines(text, source):
+    # A schematic core holds instances of the blocks that the drawn core
+    # merges, and they are flattened into it, so both netlists read alike.
     lines, inside = [], False
     for line in text.splitlines():
         words = line.split()
@@ -92,7 +94,8 @@ def core_lines(text, source):
         if inside:
             lines.append(line)
             if words and words[0].lower() == ".ends":
-                return lines
+                cells = subcircuits(text.splitlines())
+                return [joined_lines(lines)[0], *flatten(cells, CORE), lines[-1]]
     raise NetlistError(f"{source}: no complete .subckt {CORE}")
 
 
@@ -104,9 +107,7 @@ def read_core(path):
     return core_lines(text, path)
 
 
-def statements(lines):
-    # Continuation lines are joined, and comments and the .subckt and .ends
-    # lines are dropped.
+def joined_lines(lines):
     joined = []
     for line in lines:
         words = line.split()
@@ -114,7 +115,75 @@ def statements(lines):
             joined[-1] += " " + line[1:]
         elif words and not words[0].startswith("*"):
             joined.append(line)
-    return [line for line in joined if not line.lstrip().startswith(".")]
+    return joined
+
+
+def statements(lines):
+    # Continuation lines are joined, and comments and the .subckt and .ends
+    # lines are dropped.
+    return [line for line in joined_lines(lines) if not line.lstrip().startswith(".")]
+
+
+# ----------------------------------------------------------------------------
+# Hierarchy
+# ----------------------------------------------------------------------------
+def subcircuits(lines):
+    # Ports and statements of every .subckt of a netlist, by lower-case name
+    cells, body = {}, None
+    for statement in joined_lines(lines):
+        words = statement.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1:
+            body = []
+            ports = [word.lower() for word in words[2:] if "=" not in word]
+            cells[words[1].lower()] = (ports, body)
+        elif keyword == ".ends":
+            body = None
+        elif body is not None and not keyword.startswith("."):
+            body.append(statement)
+    return cells
+
+
+def flatten(cells, name, prefix="", nodes=None, depth=0):
+    # Instances of cells of the same netlist are replaced by their own
+    # statements. Inner names and nets take the instance path as ngspice
+    # names them (xmemory.xm3_1, xmemory.s3), so that probe() reaches the
+    # device. Statements of the top cell are kept as written.
+    if depth > len(cells):
+        raise NetlistError(f".subckt {name} instantiates itself")
+    ports, body = cells[name]
+    if nodes is not None and len(nodes) != len(ports):
+        raise NetlistError(f"{prefix.rstrip('.')} has {len(nodes)} nodes, "
+                           f".subckt {name} has {len(ports)} ports")
+    mapping = dict(zip(ports, nodes if nodes is not None else ports))
+
+    def net(node):
+        node = node.lower()
+        return mapping.get(node, node if node == "0" else prefix + node)
+
+    found = []
+    for statement in body:
+        words = statement.split()
+        positional = [word for word in words if "=" not in word]
+        options = [word for word in words if "=" in word]
+        kind = positional[0][0].lower()
+        if kind == "x" and positional[-1].lower() in cells:
+            found += flatten(cells, positional[-1].lower(), f"{prefix}{positional[0].lower()}.",
+                             [net(node) for node in positional[1:-1]], depth + 1)
+            continue
+        if not prefix:
+            found.append(statement)
+            continue
+        if kind == "x":
+            count = len(positional) - 2
+        elif kind in "cr":
+            count = 2
+        else:
+            raise NetlistError(f"{prefix}{positional[0]}: a {kind} element can't be flattened")
+        found.append(" ".join([prefix + positional[0].lower(),
+                               *(net(node) for node in positional[1:count + 1]),
+                               *positional[count + 1:], *options]))
+    return found
 
 
 def core_statements(text, source):
