@@ -96,12 +96,19 @@ def read_table(stem):
 # ----------------------------------------------------------------------------
 # Parameters per corner
 # ----------------------------------------------------------------------------
-def bench_corner(signoff, corner, folder):
+def bench_corner(signoff, corner, folder, schematic=False):
+    # A run on the schematic keeps its signoff folder beside its parameter
+    # file, so it never takes the place of the runs on the extracted blocks.
     folder.mkdir(parents=True, exist_ok=True)
     (folder / model.PARAMETER_FILE).unlink(missing_ok=True)
+    command, runs = [signoff, "sim", CONFIG, BENCH, "--corner", corner], RUNS
+    if schematic:
+        out = folder.resolve() / "signoff"
+        command += ["--schematic", "--samples", "0", "--out", str(out)]
+        runs = out / "spec" / BENCH
     start = time.monotonic()
-    result = subprocess.run([signoff, "sim", CONFIG, BENCH, "--corner", corner], cwd=ROOT,
-                            capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True,
+                            stdin=subprocess.DEVNULL)
     seconds = time.monotonic() - start
     (folder / "signoff.log").write_text(result.stdout + result.stderr)
 
@@ -109,12 +116,12 @@ def bench_corner(signoff, corner, folder):
     if result.returncode != 0:
         raise RecordError(f"signoff sim exited with {result.returncode}", seconds)
     try:
-        log = (RUNS / corner / "command.log").read_text()
+        log = (runs / corner / "command.log").read_text()
         figures = read_figures(log, FIGURES, f"{corner}/command.log")
-        model.read_parameters(RUNS / corner / model.PARAMETER_FILE)
+        model.read_parameters(runs / corner / model.PARAMETER_FILE)
     except (OSError, NetlistError) as error:
         raise RecordError(str(error), seconds) from None
-    shutil.copy(RUNS / corner / model.PARAMETER_FILE, folder / model.PARAMETER_FILE)
+    shutil.copy(runs / corner / model.PARAMETER_FILE, folder / model.PARAMETER_FILE)
     return figures, verdict[0] if verdict else "no row line", seconds
 
 

@@ -11,9 +11,12 @@ LEAKAGE_BLOCKS  ?= build/extracted/cascode_bias.spice build/extracted/switch_dri
 LEAKAGE_CORNERS := tt ff
 MODEL_RECORDS   := build/records/model
 MODEL_TABLES    := doc/records
+REJECTION_BUILD := build/records/rejection
+REJECTION_NETLIST ?= schematic
 
 .PHONY: cap-comparison crossings leakage headroom noise channel-plot loop-plot results
 .PHONY: model-records model-parameters model-current model-hold model-plots
+.PHONY: rejection rejection-plot
 
 # ----------------------------------------------------------------------------
 # Support capacitor
@@ -137,6 +140,29 @@ model-records:
 	for target in model-parameters model-current model-hold model-plots; do \
 		$(MAKE) --no-print-directory $$target || status=1; \
 	done; exit $$status
+
+# ----------------------------------------------------------------------------
+# Ambient rejection
+# ----------------------------------------------------------------------------
+# The model bench at the five corners, the model over frequency and phase
+# for one channel and the pair, and the transistor check at tt, tabled in
+# doc/records/rejection.rst. The blocks are simulated from their schematics
+# unless REJECTION_NETLIST=extracted. Every step runs, and the target fails
+# afterwards if any did. Kept out of CI.
+rejection: rtl $(if $(filter extracted,$(REJECTION_NETLIST)),gds)
+	rm -rf $(REJECTION_BUILD)
+	@mkdir -p $(REJECTION_BUILD) doc/records
+	status=0; \
+	$(PYTHON) scripts/rejection.py parameters --signoff $(SIGNOFF) --netlist $(REJECTION_NETLIST) --out $(REJECTION_BUILD) || status=1; \
+	$(PYTHON) scripts/rejection.py sweep --out $(REJECTION_BUILD) || status=1; \
+	$(PYTHON) scripts/rejection.py check --signoff $(SIGNOFF) --netlist $(REJECTION_NETLIST) --out $(REJECTION_BUILD) || status=1; \
+	$(PYTHON) scripts/rejection.py rst --out $(REJECTION_BUILD) --rst doc/records/rejection.rst || status=1; \
+	exit $$status
+
+# doc/rejection.png from the tables of make rejection. matplotlib is needed
+# here alone.
+rejection-plot:
+	$(PYTHON) scripts/rejection.py plot --out $(REJECTION_BUILD) --png doc/rejection.png
 
 # ----------------------------------------------------------------------------
 # Results tables

@@ -85,6 +85,51 @@ def test_missing_core_fails():
         netlists.core_statements(CORE.replace(".ends memory_core", ""), "core.spice")
 
 
+# Schematic core, cut down
+# The core instantiates its blocks, which are flattened into it.
+SCHEMATIC = """\
+.subckt memory_cell G X3 VCASP TRACK TRACK_B VDD VSS
+XM3_1 S3 G VDD VDD sky130_fd_pr__pfet_01v8 w=7 l=7 ad=2 as=2 pd=14.6 ps=14.6
+XM3C  S3 VCASP X3 VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6
+XST   G TRACK X3 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCS1  VDD G VDD VDD sky130_fd_pr__pfet_01v8 w=7 l=7 ad=2 as=2 pd=14.6 ps=14.6
+.ends memory_cell
+.subckt output_stage G OUT VCASP VDD
+XM4_1 S4 G VDD VDD sky130_fd_pr__pfet_01v8 w=7 l=7 ad=2 as=2 pd=14.6 ps=14.6
+XM4C  S4 VCASP OUT VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6
+.ends output_stage
+.subckt memory_core IN OUT VCASN VCASP TRACK TRACK_B READ READ_B VDD VSS
+XMEMORY G X3 VCASP TRACK TRACK_B VDD VSS memory_cell
+XOUTPUT G OUT VCASP VDD output_stage
+.ends memory_core
+"""
+
+
+def test_schematic_core_is_flattened_with_instance_paths():
+    found = statements(SCHEMATIC)
+    assert "xmemory.xst g track x3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 " \
+           "pd=2.58 ps=2.58" in found
+    groups = netlists.classify(found)
+    names = {group: [device["name"] for device in members] for group, members in groups.items()}
+    assert names == {"m3": ["xmemory.xm3_1"], "m4": ["xoutput.xm4_1"], "support": ["xmemory.xcs1"]}
+    assert netlists.probe(groups["m3"][0], "gm") == \
+        "@m.xdut.xcore.xmemory.xm3_1.msky130_fd_pr__pfet_01v8[gm]"
+
+
+def test_instance_with_a_wrong_node_count_fails():
+    text = SCHEMATIC.replace("XOUTPUT G OUT VCASP VDD", "XOUTPUT G OUT VDD")
+    with pytest.raises(netlists.NetlistError, match="xoutput has 3 nodes"):
+        statements(text)
+
+
+def test_extracted_core_is_kept_as_written():
+    found = statements()
+    assert found[0] == "X3 xoutput_s4 g VDD VDD sky130_fd_pr__pfet_01v8 ad=14 pd=57 as=7 " \
+                       "ps=28.5 w=28 l=4"
+    assert len(found) == 14
+
+
 # ----------------------------------------------------------------------------
 # Fits
 # ----------------------------------------------------------------------------
