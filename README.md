@@ -133,9 +133,10 @@ commit and whether the tree was clean:
 | `make loop-plot` | doc/loop_gain.png, the track loop's return ratio at ss and 11 uA from the loop bench | |
 | `make channel-plot` | doc/channel_waveform.png from a channel run at tt | |
 | `make model-records` | the model bench at the five corners, then the model's transfer error against held current and hold time, tables and plots in doc/records/ | doc/records/model_parameters.rst |
+| `make rejection` | rejection of a 2 uA sine on 5 uA of ambient from 10 Hz to 10 kHz, from the model with each corner's parameters, for one channel and the pair, and a transistor check at tt, on the schematic (`REJECTION_NETLIST=extracted` for the extracted blocks); `make rejection-plot` draws doc/rejection.png | doc/records/rejection.rst |
 
-The plots of `make model-records`, `make channel-plot` and `make loop-plot`
-need matplotlib, which CI does not install, because no check uses them.
+The plots of `make model-records`, `make channel-plot`, `make loop-plot` and
+`make rejection-plot` need matplotlib, which CI does not install, because no check uses them.
 `make results RUN=<clone>` writes the results tables of a clone in which
 `make signoff` has run: the section above, doc/results.rst, the overload
 table and the tables of every condition of the keep-alive, loop-margin,
