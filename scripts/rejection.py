@@ -76,7 +76,7 @@ def rejection_db(amplitude, residue):
 
 
 def worst_residue(residues):
-    # The phase index and value of the largest residue in magnitude
+    # Largest residue in magnitude, with its phase index
     index = max(range(len(residues)), key=lambda k: abs(residues[k]))
     return index, residues[index]
 
@@ -86,16 +86,14 @@ def phase_degrees(index, phases):
 
 
 def pair_residues(channel_a, channel_b):
-    # Both inputs see the same ambient, so OUT_A - OUT_B keeps the
-    # difference of the two residues at each phase.
+    # OUT_A - OUT_B at each phase
     if len(channel_a) != len(channel_b):
         raise RejectionError(f"{len(channel_a)} phases of A against {len(channel_b)} of B")
     return [a - b for a, b in zip(channel_a, channel_b)]
 
 
 def ab_spread(sigma, sigmas=SPREAD_SIGMAS):
-    # A and B draw their devices apart, so their difference spreads by
-    # sqrt 2 times one channel's sigma.
+    # Difference of two independent channels
     return sigmas * math.sqrt(2) * sigma
 
 
@@ -111,7 +109,7 @@ def channel_spread(runs, ambient=AMBIENT, pulse=PULSE):
 
 
 def quadrature(at_zero, at_ninety):
-    # A residue that is a sine in the phase has this largest value.
+    # Largest value of a residue that is a sine in the phase
     return math.hypot(at_zero, at_ninety)
 
 
@@ -161,7 +159,7 @@ def corner_binary(out, corner):
 # CSV files
 # ----------------------------------------------------------------------------
 def write_csv(path, header, rows, notes):
-    # The generator line comes first and the notes follow as "# name = value"
+    # Generator line, then the notes as "# name = value"
     commit, clean = record_tables.tree_state()
     with open(path, "w", newline="") as handle:
         handle.write(f"# {record_tables.generator_line(TARGET, PROGRAM, commit, clean)}\n")
