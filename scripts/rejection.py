@@ -33,6 +33,11 @@ PULSE       = 1e-6
 FREQUENCIES = (10, 20, 50, 100, 200, 500, 1000, 2000, 5000, 10000)
 PHASES      = 16
 
+# Window of the pulse figure, from the sampling edge, as the model's
+# testbench takes it from the channel bench
+WINDOW_START = 49.75e-6
+WINDOW_STOP  = 97.5e-6
+
 # A to B spread of the pair
 # One sigma of a channel's pulse gain (M1 and M2) and of its held copy (M3
 # and M4), from the channel bench on 30 seeds at tt on the schematic of
@@ -438,7 +443,9 @@ def rst(args):
         f"The ambient is a sine of {AMPLITUDE * 1e6:g} uA on {AMBIENT * 1e6:g} uA with "
         f"{PULSE * 1e6:g} uA pulses, and each figure is 20 log10 of the sine's amplitude over "
         f"the largest change of the window mean of OUT that it causes, over {PHASES} phases of "
-        f"the sine at the sampling edge. The model takes each corner's parameters from the "
+        f"the sine at the sampling edge. The window runs from {WINDOW_START * 1e6:g} to "
+        f"{WINDOW_STOP * 1e6:g} us after the sampling edge, the second half of the channel "
+        f"bench's LED window. The model takes each corner's parameters from the "
         f"model bench on the {notes['netlist']} netlist" +
         (f", which failed at {', '.join(failed)}" if failed else "") + ".")
     text += paragraph("The following table gives the rejection of one channel in dB.")

@@ -10,10 +10,6 @@ import rejection
 
 NANO = 1e-9
 
-# Window of the pulse figure, from the sampling edge
-WINDOW_START = 49.75e-6
-WINDOW_STOP  = 97.5e-6
-
 
 # ----------------------------------------------------------------------------
 # Equations
@@ -164,8 +160,9 @@ def test_paragraph_lines_fit():
 # its value at the edge.
 def ideal_residue(frequency, phase):
     omega = 2 * math.pi * frequency
-    mean = (math.cos(omega * WINDOW_START + phase) - math.cos(omega * WINDOW_STOP + phase)) / \
-        (omega * (WINDOW_STOP - WINDOW_START))
+    start, stop = rejection.WINDOW_START, rejection.WINDOW_STOP
+    mean = (math.cos(omega * start + phase) - math.cos(omega * stop + phase)) / \
+        (omega * (stop - start))
     return rejection.AMPLITUDE * (mean - math.sin(phase))
 
 
