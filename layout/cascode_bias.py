@@ -3,7 +3,7 @@
 # ============================================================================
 import sys
 
-from shapes import Frame, box, hline, label, mos, port, spread, start, tap, via1, vline, write
+from shapes import Frame, box, hline, mos, port, spread, start, tap, via1, vline, write
 
 start("cascode_bias")
 
@@ -16,18 +16,15 @@ SINK_Y   = SPLIT_Y + 0.9     # XNC and XND1 to XND11, five strips
 SINK_P   = 1.3               # pitch of the sink strips
 SINK_T   = SINK_Y + 4 * SINK_P
 RES_Y    = SINK_T + 1.3      # XRF, 0.88 um off the sink's n+ (rpm.3, rpm.6, nsd.5a)
-ROW_Y    = RES_Y + 1.6       # decoupling, VCASP diode and low keep-alive
+ROW_Y    = RES_Y + 1.6       # decoupling and VCASP diode
 ROW_T    = ROW_Y + 10
 TAP_Y    = ROW_T + 0.55      # top taps, centre line
 KTAP_Y   = TAP_Y + 1.1       # VSS taps under the keep line sink
 KSINK_Y  = KTAP_Y + 0.9      # XNK1 to XNK17, six strips
 KWELL_Y  = KSINK_Y + 5 * SINK_P + 0.87
 KNTAP_Y  = KWELL_Y + 0.5     # VDD taps, bottom of the keep well
-KD_Y     = KNTAP_Y + 1.0     # XKD and XKS
-SOURCE_Y = KD_Y + 4.0        # XKH1 to XKH100, five strips
-SOURCE_P = 1.8
-SOURCE_T = SOURCE_Y + 4 * SOURCE_P
-CAP_Y    = SOURCE_T + 2.6    # XCK1 to XCK12, three strips
+KD_Y     = KNTAP_Y + 1.0     # XKD
+CAP_Y    = KD_Y + 1.6        # XCK1 to XCK12, three strips
 CAP_P    = 11.55
 RES_X    = -0.8
 RES_L    = 30
@@ -38,13 +35,9 @@ VSS_X    = END + 0.5
 IBIAS_X  = -0.6
 VCASN_X  = 33.0
 PA_X     = 0.0
-PK_X     = 5.65
 CP_X     = 15.3
 CN_X     = 36.0
-KS_X     = 5.0
 KL_X     = -1.2              # keep line, met1
-KSUP_X   = -2.2              # KS, met2
-KIN_X    = 51.5              # IN up the keep well, met2
 KVDD_X   = 53.0              # VDD up the keep well, met1
 KCASN_X  = 48.3              # VCASN up to the keep line sink, met1
 
@@ -127,10 +120,8 @@ for outer, inner in ((RES_X, RES_X + HEAD), (RES_END, RES_END - HEAD)):
 # ----------------------------------------------------------------------------
 # PMOS row
 # ----------------------------------------------------------------------------
-# XPA and XPK face the same way, drains left, and share the gate bar with
-# the decoupling device XCP.
+# XPA shares its gate bar with the decoupling device XCP.
 diode = mos(Frame(PA_X, ROW_Y), 4, 4, ["VCASP", "VDD"], ["low"], "p")
-keep = mos(Frame(PK_X, ROW_Y), 4, 8, ["IN", "VDD"], ["low"], "p")
 decap_p = mos(Frame(CP_X, ROW_Y), 10, 10, ["VDD", "VDD"], ["low"], "p", lvt=True)
 
 box("met1", PA_X + 0.12, ROW_Y - 0.45, decap_p[1][0] + 4.85, ROW_Y - 0.22)
@@ -163,13 +154,12 @@ for x in decap_n[0]["VSS"]:
 # ----------------------------------------------------------------------------
 # VDD
 # ----------------------------------------------------------------------------
-for x in (diode[0]["VDD"][0], keep[0]["VDD"][0]):
-    vline("met1", x, ROW_Y + 4, TAP_Y)
+vline("met1", diode[0]["VDD"][0], ROW_Y + 4, TAP_Y)
 for x in decap_p[0]["VDD"]:
     vline("met1", x, ROW_T, TAP_Y)
 
 # ----------------------------------------------------------------------------
-# IBIAS, VCASN, VCASP and IN
+# IBIAS, VCASN and VCASP
 # ----------------------------------------------------------------------------
 vline("met1", IBIAS_X, STACK_Y - 0.45, RES_Y + 0.32)
 
@@ -180,10 +170,6 @@ vcasp_x = sink[0][0]["VCASP"][0]
 via1(vcasp_x, SINK_Y + 0.21)
 via1(vcasp_x, ROW_Y - 0.335)
 vline("met2", vcasp_x, SINK_Y + 0.21, ROW_Y - 0.335, 0.32)
-
-in_x = keep[0]["IN"][0]
-via1(in_x, ROW_Y + 0.5)
-vline("met2", in_x, ROW_Y + 0.5, TAP_Y + 0.66, 0.32)
 
 # ----------------------------------------------------------------------------
 # Keep line sink
@@ -220,53 +206,14 @@ kl_y = KSINK_Y + 5 * SINK_P
 box("met1", KL_X - 0.13, kl_y + 0.05, 0.38, kl_y + 0.31)
 
 # ----------------------------------------------------------------------------
-# Keep well: line diode XKD and switch XKS
+# Keep well: line diode XKD
 # ----------------------------------------------------------------------------
 # The diode's drain is strapped to its gate bar, which runs on to the keep
-# line on the left. XKS is four 2.5 um fingers with KEEP_B on their heads
-# above, and its KS columns go left on met2 under the sources.
+# line on the left.
 line_diode = mos(Frame(0, KD_Y), 0.42, 2, ["KL", "VDD"], ["low"], "p")
 box("met1", KL_X - 0.13, KD_Y - 0.45, 2.2, KD_Y - 0.22)
 box("met1", 0.12, KD_Y - 0.45, 0.38, KD_Y + 0.3)
 vline("met1", line_diode[0]["VDD"][0], KNTAP_Y, KD_Y + 0.1)
-
-switch = mos(Frame(KS_X, KD_Y), 2.5, 0.35, ["VDD", "KS", "VDD", "KS", "VDD"], ["high"] * 4, "p")
-keep_b_y = KD_Y + 2.5 + 0.335
-keep_b_x = (switch[1][0] + switch[1][-1]) / 2
-hline("met1", keep_b_y, switch[1][0] - 0.145, switch[1][-1] + 0.145, 0.23)
-for x in switch[0]["VDD"]:
-    vline("met1", x, KNTAP_Y, KD_Y + 0.1)
-ks_y = KD_Y + 1.25
-for x in switch[0]["KS"]:
-    via1(x, ks_y)
-hline("met2", ks_y, KSUP_X - 0.16, switch[0]["KS"][-1] + 0.16, 0.32)
-
-# ----------------------------------------------------------------------------
-# Keep well: sources XKH1 to XKH100
-# ----------------------------------------------------------------------------
-# Twenty gates a strip between alternate KS and IN columns, with KL bars
-# below and IN and KS joined above each strip. The KS bus lies over the IN
-# bus, away from the next strip's KL bar, because KS steps by about 0.4 V
-# at a change of setting and every femtofarad to KL adds to the line's
-# step.
-for k in range(5):
-    y = SOURCE_Y + k * SOURCE_P
-    strip = mos(Frame(0, y), 0.42, 2, ["KS", "IN"] * 10 + ["KS"], ["low"] * 20, "p")
-    box("met1", KL_X - 0.13, y - 0.45, strip[1][-1] + 0.9, y - 0.22)
-    for x in strip[0]["IN"]:
-        vline("met1", x, y + 0.3, y + 0.93)
-    box("met1", strip[0]["IN"][0] - 0.13, y + 0.7, KIN_X + 0.16, y + 0.93)
-    via1(KIN_X, y + 0.815)
-    for x in strip[0]["KS"]:
-        via1(x, y + 0.21)
-        vline("met2", x, y + 0.21, y + 0.96, 0.32)
-    box("met2", KSUP_X - 0.16, y + 0.66, strip[0]["KS"][-1] + 0.16, y + 0.96)
-
-vline("met2", KSUP_X, ks_y, SOURCE_T + 0.96, 0.32)
-
-# IN comes up from XPK on met2, past the sink's right edge.
-hline("met2", TAP_Y + 0.5, in_x - 0.16, KIN_X + 0.16, 0.32)
-vline("met2", KIN_X, TAP_Y + 0.5, SOURCE_T + 0.815 + 0.16, 0.32)
 
 # ----------------------------------------------------------------------------
 # Keep well: decoupling XCK1 to XCK12
@@ -287,7 +234,6 @@ vline("met1", KL_X, kl_y + 0.05, CAP_Y + 2 * CAP_P - 0.22)
 # ----------------------------------------------------------------------------
 box("nwell", -0.5, KWELL_Y, KVDD_X + 0.5, KTOP_Y + 0.385)
 tap(0, KNTAP_Y - 0.205, KVDD_X + 0.2, KNTAP_Y + 0.205, "n")
-tap(0, SOURCE_T + 1.6 - 0.205, KVDD_X + 0.2, SOURCE_T + 1.6 + 0.205, "n")
 vline("met1", KVDD_X, KNTAP_Y, KTOP_Y)
 
 # VDD reaches the keep well from the top taps of the bias on met2.
@@ -301,10 +247,7 @@ vline("met2", 0.3, TAP_Y, KNTAP_Y, 0.32)
 port("IBIAS",   "met1", IBIAS_X - 0.13, STACK_Y + 0.5, IBIAS_X + 0.13, STACK_Y + 1.1)
 port("VCASN",   "met1", CN_X - 2.0, ROW_Y - 0.45, CN_X - 1.4, ROW_Y - 0.22)
 port("VCASP",   "met2", vcasp_x - 0.16, SINK_Y + 0.6, vcasp_x + 0.16, SINK_Y + 1.2)
-port("IN",      "met2", in_x - 0.16, TAP_Y - 0.3, in_x + 0.16, TAP_Y + 0.3)
-port("KEEP_B",  "met1", keep_b_x - 0.3, keep_b_y - 0.115, keep_b_x + 0.3, keep_b_y + 0.115)
-label("KS", "met2", KS_X - 1.0, KD_Y + 1.25)
-label("KL", "met1", KL_X, KD_Y + 1.0)
+port("KL",      "met1", KL_X - 0.13, KD_Y, KL_X + 0.13, KD_Y + 0.6)
 port("VDD",     "met1", PA_X, TAP_Y - 0.115, PA_X + 0.6, TAP_Y + 0.115)
 port("VSS",     "met1", 0.3, SPLIT_Y - 0.115, 0.9, SPLIT_Y + 0.115)
 

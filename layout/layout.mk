@@ -3,7 +3,7 @@
 # ============================================================================
 PYTHON_EXE ?= /opt/eda/bin/python3
 GDS_BUILD  := build/gds
-DRAWN      := memory_core cascode_bias switch_drivers
+DRAWN      := memory_core cascode_bias keepalive_source switch_drivers
 
 .PHONY: gds layout-png
 

@@ -14,7 +14,7 @@ import netlists
 from netlists import NetlistError, on_net, probe
 from record_tables import TableError, provenance, replace_files, rst_text, significant, tree_state
 
-BLOCKS     = ("cascode_bias", "switch_drivers")
+BLOCKS     = ("cascode_bias", "keepalive_source", "switch_drivers")
 TERMINALS  = ("drain", "gate", "source", "body")
 FIGURE     = re.compile(r"^(\w+)\s*=\s*(\S+)")
 IIN        = 10e-6
@@ -279,13 +279,13 @@ def main(argv=None):
     deck.add_argument("netlist")
     deck.add_argument("output")
     deck.add_argument("--blocks", nargs="+", required=True,
-                      help="netlists of cascode_bias and switch_drivers")
+                      help="netlists of cascode_bias, keepalive_source and switch_drivers")
     deck.add_argument("--corner", default="tt", help="a locked corner's process and supply")
     table = commands.add_parser("report", help="print the table from the ngspice log")
     table.add_argument("netlist")
     table.add_argument("log")
     table.add_argument("--blocks", nargs="+", required=True,
-                       help="netlists of cascode_bias and switch_drivers, as in the deck")
+                       help="netlists of cascode_bias, keepalive_source and switch_drivers, as in the deck")
     table.add_argument("--rst", help="currents into G as a table for the datasheet")
     table.add_argument("--hold-rst", help="transfer error after the hold, as a table")
     args = parser.parse_args(argv)

@@ -7,7 +7,8 @@ NOISE_RUNS      := --corner tt,ss,ff --at iin=1e-6,5e-6,10e-6
 EXTRACTED       := $(DRAWN:%=build/extracted/%.spice)
 LEAKAGE_BUILD   := build/leakage
 LEAKAGE_NETLIST ?= build/extracted/memory_core.spice
-LEAKAGE_BLOCKS  ?= build/extracted/cascode_bias.spice build/extracted/switch_drivers.spice
+LEAKAGE_BLOCKS  ?= build/extracted/cascode_bias.spice build/extracted/keepalive_source.spice \
+                   build/extracted/switch_drivers.spice
 LEAKAGE_CORNERS := tt ff
 MODEL_RECORDS   := build/records/model
 MODEL_TABLES    := doc/records

@@ -28,14 +28,21 @@ Rw0 g g__1 2.1
 
 BIAS = """\
 * cascode_bias, extracted
-.subckt cascode_bias IBIAS VCASN VCASP IN KEEP_B VDD VSS
+.subckt cascode_bias IBIAS VCASN VCASP KL VDD VSS
 X0 VDD VCASP VCASP VDD sky130_fd_pr__pfet_01v8 ad=2 pd=9 as=2 ps=9 w=4 l=4
+.ends
+"""
+
+KEEP = """\
+* keepalive_source, extracted
+.subckt keepalive_source IN KL VCASP KEEP_B VDD
+X0 IN VCASP VDD VDD sky130_fd_pr__pfet_01v8 ad=1 pd=9 as=1 ps=9 w=4 l=8
 .ends
 """
 
 DRIVERS = """\
 * switch_drivers, extracted
-.subckt switch_drivers TRACK READ KEEP TRACK_S TRACK_B READ_S READ_B KEEP_S KEEP_B VDD VSS
+.subckt switch_drivers TRACK READ KEEP TRACK_S TRACK_B READ_S READ_B KEEP_B VDD VSS
 X0 TRACK_B TRACK VSS VSS sky130_fd_pr__nfet_01v8 ad=0.1 pd=1 as=0.1 ps=1 w=0.42 l=0.15
 .ends
 """
@@ -54,9 +61,10 @@ def core_file(tmp_path, text=CORE):
     return path
 
 
-def block_files(tmp_path, bias=BIAS, drivers=DRIVERS):
-    paths = [tmp_path / "cascode_bias.spice", tmp_path / "switch_drivers.spice"]
-    for path, text in zip(paths, (bias, drivers)):
+def block_files(tmp_path, bias=BIAS, keep=KEEP, drivers=DRIVERS):
+    paths = [tmp_path / "cascode_bias.spice", tmp_path / "keepalive_source.spice",
+             tmp_path / "switch_drivers.spice"]
+    for path, text in zip(paths, (bias, keep, drivers)):
         path.write_text(text)
     return paths
 
@@ -136,15 +144,15 @@ def kit_root(tmp_path, monkeypatch):
 
 def test_deck_includes_the_given_blocks(tmp_path, capsys, monkeypatch):
     kit_root(tmp_path, monkeypatch)
-    bias, drivers = block_files(tmp_path)
+    bias, keep, drivers = block_files(tmp_path)
     deck = tmp_path / "leakage.sp"
     code, _, err = run(capsys, "deck", core_file(tmp_path, DECK_CORE), deck,
-                       "--blocks", drivers, bias)
+                       "--blocks", drivers, keep, bias)
     assert code == 0, err
     lines = deck.read_text().splitlines()
     includes = [line.split()[1] for line in lines if line.lower().startswith(".include")]
-    assert includes == [str(bias.resolve()), str(drivers.resolve())]
-    assert "cascode_bias.spice, switch_drivers.spice" in lines[0]
+    assert includes == [str(bias.resolve()), str(keep.resolve()), str(drivers.resolve())]
+    assert "cascode_bias.spice, keepalive_source.spice, switch_drivers.spice" in lines[0]
     assert not [line for line in lines if "cells/" in line]
 
 
@@ -172,16 +180,18 @@ def test_deck_of_an_unknown_corner_fails(tmp_path, capsys, monkeypatch):
     assert not deck.exists()
 
 
-@pytest.mark.parametrize("damage", ["missing bias", "no drivers", "drivers twice", "absent file"])
+@pytest.mark.parametrize("damage", ["missing bias", "no keep-alive", "no drivers", "drivers twice",
+                                    "absent file"])
 def test_deck_block_failures(tmp_path, capsys, monkeypatch, damage):
     kit_root(tmp_path, monkeypatch)
-    bias, drivers = block_files(tmp_path)
+    bias, keep, drivers = block_files(tmp_path)
     copy = tmp_path / "copy.spice"
     copy.write_text(DRIVERS)
-    blocks = {"missing bias": [drivers],
-              "no drivers": [bias],
-              "drivers twice": [bias, drivers, copy],
-              "absent file": [bias, tmp_path / "absent.spice"]}[damage]
+    blocks = {"missing bias": [keep, drivers],
+              "no keep-alive": [bias, drivers],
+              "no drivers": [bias, keep],
+              "drivers twice": [bias, keep, drivers, copy],
+              "absent file": [bias, keep, tmp_path / "absent.spice"]}[damage]
     deck = tmp_path / "leakage.sp"
     code, _, err = run(capsys, "deck", core_file(tmp_path, DECK_CORE), deck, "--blocks", *blocks)
     assert code != 0
@@ -192,8 +202,8 @@ def test_deck_block_failures(tmp_path, capsys, monkeypatch, damage):
 def test_report_needs_the_blocks(tmp_path, capsys):
     path = core_file(tmp_path)
     log = log_file(tmp_path, dict.fromkeys(range(1, 7), -0.1))
-    bias, _ = block_files(tmp_path)
-    code, out, err = run(capsys, "report", path, log, "--blocks", bias)
+    bias, keep, _ = block_files(tmp_path)
+    code, out, err = run(capsys, "report", path, log, "--blocks", bias, keep)
     assert code != 0
     assert "switch_drivers" in err
 

@@ -1,0 +1,98 @@
+# ============================================================================
+# keepalive_source.py  Drawn keep-alive sources of one input
+# ============================================================================
+import sys
+
+from shapes import Frame, box, hline, mos, port, start, tap, via1, vline, write
+
+start("keepalive_source")
+
+# ----------------------------------------------------------------------------
+# Floor plan
+# ----------------------------------------------------------------------------
+NTAP_Y   = 0.5               # VDD taps, bottom of the well
+SWITCH_Y = NTAP_Y + 1.0      # XKS and XPK
+SOURCE_Y = SWITCH_Y + 4.0    # XKH1 to XKH100, ten strips
+SOURCE_P = 1.8
+SOURCES  = 10                # gates a strip
+STRIPS   = 10
+SOURCE_T = SOURCE_Y + (STRIPS - 1) * SOURCE_P
+TOP_Y    = SOURCE_T + 1.6    # VDD taps, top of the well
+KS_X     = 5.0
+KL_X     = -1.2              # keep line, met1
+KSUP_X   = -2.2              # KS, met2
+KIN_X    = 26.5              # IN, met2
+PK_X     = 27.6
+VDD_X    = 37.6              # VDD between the taps, met1
+
+# ----------------------------------------------------------------------------
+# Keep-alive switch XKS
+# ----------------------------------------------------------------------------
+# Four 2.5 um fingers with KEEP_B on their heads above. The KS columns go
+# left on met2 to the column that feeds the sources.
+switch = mos(Frame(KS_X, SWITCH_Y), 2.5, 0.35, ["VDD", "KS", "VDD", "KS", "VDD"], ["high"] * 4, "p")
+keep_b_y = SWITCH_Y + 2.5 + 0.335
+hline("met1", keep_b_y, switch[1][0] - 0.145, switch[1][-1] + 0.145, 0.23)
+for x in switch[0]["VDD"]:
+    vline("met1", x, NTAP_Y, SWITCH_Y + 0.1)
+ks_y = SWITCH_Y + 1.25
+for x in switch[0]["KS"]:
+    via1(x, ks_y)
+hline("met2", ks_y, KSUP_X - 0.16, switch[0]["KS"][-1] + 0.16, 0.32)
+
+# ----------------------------------------------------------------------------
+# Low keep-alive XPK
+# ----------------------------------------------------------------------------
+# The gate head faces up, clear of the taps, and its bar is the VCASP port.
+low_keep = mos(Frame(PK_X, SWITCH_Y), 4, 8, ["IN", "VDD"], ["high"], "p")
+(pk_in_x,), (pk_vdd_x,) = low_keep[0]["IN"], low_keep[0]["VDD"]
+vcasp_y = SWITCH_Y + 4 + 0.335
+vline("met1", pk_vdd_x, NTAP_Y, SWITCH_Y + 0.1)
+via1(pk_in_x, SWITCH_Y + 2.0)
+hline("met2", SWITCH_Y + 2.0, KIN_X - 0.16, pk_in_x + 0.16, 0.32)
+
+# ----------------------------------------------------------------------------
+# High keep-alive sources XKH1 to XKH100
+# ----------------------------------------------------------------------------
+# Ten gates a strip between alternate KS and IN columns, with KL bars
+# below and IN and KS joined above each strip. The KS bus lies over the IN
+# bus, away from the next strip's KL bar, because KS steps by about 0.4 V
+# at a change of setting and every femtofarad to KL adds to the line's
+# step.
+for k in range(STRIPS):
+    y = SOURCE_Y + k * SOURCE_P
+    strip = mos(Frame(0, y), 0.42, 2, ["KS", "IN"] * (SOURCES // 2) + ["KS"], ["low"] * SOURCES, "p")
+    box("met1", KL_X - 0.13, y - 0.45, strip[1][-1] + 0.9, y - 0.22)
+    for x in strip[0]["IN"]:
+        vline("met1", x, y + 0.3, y + 0.93)
+    box("met1", strip[0]["IN"][0] - 0.13, y + 0.7, KIN_X + 0.16, y + 0.93)
+    via1(KIN_X, y + 0.815)
+    for x in strip[0]["KS"]:
+        via1(x, y + 0.21)
+        vline("met2", x, y + 0.21, y + 0.96, 0.32)
+    box("met2", KSUP_X - 0.16, y + 0.66, strip[0]["KS"][-1] + 0.16, y + 0.96)
+
+vline("met2", KSUP_X, ks_y - 0.16, SOURCE_T + 0.96, 0.32)
+vline("met2", KIN_X, SWITCH_Y + 1.84, SOURCE_T + 0.815 + 0.16, 0.32)
+vline("met1", KL_X, SOURCE_Y - 0.45, SOURCE_T - 0.22)
+
+# ----------------------------------------------------------------------------
+# Well and VDD
+# ----------------------------------------------------------------------------
+box("nwell", -0.5, NTAP_Y - 0.5, VDD_X + 0.5, TOP_Y + 0.385)
+tap(0, NTAP_Y - 0.205, VDD_X + 0.2, NTAP_Y + 0.205, "n")
+tap(0, TOP_Y - 0.205, VDD_X + 0.2, TOP_Y + 0.205, "n")
+vline("met1", VDD_X, NTAP_Y - 0.115, TOP_Y + 0.115)
+for y in (NTAP_Y, TOP_Y):
+    hline("met1", y, VDD_X - 1.0, VDD_X, 0.23)
+
+# ----------------------------------------------------------------------------
+# Labels
+# ----------------------------------------------------------------------------
+port("IN",     "met2", KIN_X - 0.16, SWITCH_Y + 2.4, KIN_X + 0.16, SWITCH_Y + 3.0)
+port("KL",     "met1", KL_X - 0.13, SOURCE_Y, KL_X + 0.13, SOURCE_Y + 0.6)
+port("VCASP",  "met1", pk_in_x + 1.0, vcasp_y - 0.085, pk_in_x + 1.6, vcasp_y + 0.085)
+port("KEEP_B", "met1", switch[1][0], keep_b_y - 0.115, switch[1][0] + 0.6, keep_b_y + 0.115)
+port("VDD",    "met1", VDD_X - 0.13, NTAP_Y + 0.5, VDD_X + 0.13, NTAP_Y + 1.1)
+
+write(sys.argv[1])
