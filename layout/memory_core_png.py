@@ -1,5 +1,5 @@
 # ============================================================================
-# memory_core_png.py  Makes the committed picture of the drawn core
+# memory_core_png.py  Makes the committed pictures of the drawn layouts
 # ============================================================================
 import os
 import sys
@@ -9,7 +9,7 @@ import klayout.lay as lay
 # Implants and cuts are left out so that the straps stay readable.
 SHOWN = {
     (64, 20), (65, 20), (65, 44), (66, 20), (67, 20),
-    (68, 20), (69, 20), (70, 20), (68, 5), (69, 5), (70, 5),
+    (68, 20), (69, 20), (70, 20), (71, 20), (68, 5), (69, 5), (70, 5), (71, 5),
 }
 
 view = lay.LayoutView()
@@ -28,4 +28,5 @@ while not layer.at_end():
 
 view.max_hier()
 view.zoom_fit()
-view.save_image(sys.argv[2], 900, 1100)
+width, height = (int(sys.argv[3]), int(sys.argv[4])) if len(sys.argv) > 4 else (900, 1100)
+view.save_image(sys.argv[2], width, height)

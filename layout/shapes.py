@@ -25,6 +25,8 @@ LAYERS = {
     "met2":    (69, 20),
     "via2":    (69, 44),
     "met3":    (70, 20),
+    "via3":    (70, 44),
+    "met4":    (71, 20),
     "npc":     (95, 20),
     "nsdm":    (93, 44),
     "psdm":    (94, 20),
@@ -55,6 +57,45 @@ def label(name, layer, x, y):
 
 def write(path):
     layout.write(path)
+
+
+# ----------------------------------------------------------------------------
+# Placed cells
+# ----------------------------------------------------------------------------
+class Placed:
+    """A leaf read from its GDS and placed in the top cell, with its pins."""
+
+    read = {}
+
+    def __init__(self, path, x, y, mirrored=False):
+        if path not in Placed.read:
+            before = {cell.cell_index() for cell in layout.each_cell()}
+            layout.read(path)
+            leaves = [cell for cell in layout.top_cells() if cell.cell_index() not in before]
+            if len(leaves) != 1:
+                raise SystemExit(f"{path}: expected one top cell, found {len(leaves)}")
+            Placed.read[path] = leaves[0]
+        self.cell = Placed.read[path]
+        rotation = db.DTrans.M90 if mirrored else db.DTrans.R0
+        self.trans = db.DTrans(rotation, db.DVector(x, y))
+        top.insert(db.DCellInstArray(self.cell.cell_index(), self.trans))
+        self.box = self.trans * self.cell.dbbox()
+
+    def pin(self, name):
+        """Centre of the pin box that holds the label NAME, in the top cell."""
+        for layer, (number, _) in LAYERS.items():
+            texts = layout.find_layer(number, LABEL)
+            pins = layout.find_layer(number, PIN)
+            if texts is None or pins is None:
+                continue
+            for text in self.cell.shapes(texts).each():
+                if not text.is_text() or text.text_string != name:
+                    continue
+                point = db.DPoint(text.dtext.x, text.dtext.y)
+                for shape in self.cell.shapes(pins).each():
+                    if shape.dbbox().contains(point):
+                        return layer, self.trans * shape.dbbox().center()
+        raise SystemExit(f"{self.cell.name}: no pin {name}")
 
 
 # ----------------------------------------------------------------------------
@@ -102,6 +143,12 @@ def via2(x, y):
     box("via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
     box("met2", x - 0.185, y - 0.185, x + 0.185, y + 0.185)
     box("met3", x - 0.185, y - 0.185, x + 0.185, y + 0.185)
+
+
+def via3(x, y):
+    box("via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    box("met3", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+    box("met4", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
 
 
 def hline(layer, y, x1, x2, width=0.3):
