@@ -23,7 +23,7 @@ let supply_na = -1e9 * i(VDD)
 * Each needs the schematic, since extraction renumbers devices.
 let vcasn_na = 1e9 * @m.xdut.xbias.xna.msky130_fd_pr__nfet_01v8[id]
 let vcasp_na = 1e9 * @m.xdut.xbias.xpa.msky130_fd_pr__pfet_01v8[id]
-let keep_alive_na = 1e9 * @m.xdut.xbias.xpk.msky130_fd_pr__pfet_01v8[id]
+let keep_alive_na = 1e9 * @m.xdut.xkeep.xpk.msky130_fd_pr__pfet_01v8[id]
 let keep_line_na = 1e9 * @m.xdut.xbias.xnk1.msky130_fd_pr__nfet_01v8[id]
 let m3_na = 0
 let m4_na = 0
