@@ -11,7 +11,7 @@ from pathlib import Path
 
 from netlists import (WINDOW, NetlistError, classify, hold_circuit, hold_measures,
                       operating_point, parameter_lines, read_core, read_figures, run_ngspice,
-                      spice_number, statements, wiring_capacitance)
+                      scope_of, spice_number, statements, wiring_capacitance)
 
 ROOT            = Path(__file__).resolve().parents[1]
 PARAMETER_FILE  = "model_parameters.txt"
@@ -39,16 +39,17 @@ class ModelError(NetlistError):
 # Deck
 # ----------------------------------------------------------------------------
 def write_deck(path, title, header, netlist, vdd, iin, thold, groups=None):
+    scope = scope_of(netlist)
     deck = [
         f"* {title}",
         f".include {header}",
         f".include {netlist}",
-        *hold_circuit(),
+        *hold_circuit(scope),
         ".control",
         "set num_threads=1",
-        "save i(VNEXT) v(xdut.track_s) v(xdut.xcore.g)",
-        *(operating_point(groups) if groups else []),
-        *hold_measures(),
+        f"save i(VNEXT) v(xdut.track_s) v({scope.g})",
+        *(operating_point(groups, scope) if groups else []),
+        *hold_measures(scope=scope),
         ".endc",
         *parameter_lines({"vdd": vdd, "iin": iin, "thold": thold}),
         ".end",

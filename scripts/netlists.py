@@ -4,10 +4,13 @@
 import math
 import re
 import subprocess
+from dataclasses import dataclass
 from pathlib import Path
 
 ROOT   = Path(__file__).resolve().parents[1]
 CORE   = "memory_core"
+MACRO  = "ambient_memory"
+INNER  = "xcore_"
 NET    = "g"
 SUPPLY = "vdd"
 MOS    = re.compile(r"sky130_fd_pr__([np])fet_01v8(_lvt|_hvt)?", re.IGNORECASE)
@@ -27,6 +30,21 @@ SETTLED = 5e-6
 
 class NetlistError(Exception):
     pass
+
+
+# Where the core's devices and G sit in a deck that instantiates the top
+# cell as XDUT. A netlist of the leaves keeps the core as a subcircuit,
+# while the drawn macro is extracted flat with the core's nets renamed
+# xcore_<net>, and it is itself the top cell.
+@dataclass(frozen=True)
+class Scope:
+    devices: str
+    g: str
+    top_cell: bool
+
+
+LEAVES = Scope("xdut.xcore", "xdut.xcore.g", True)
+FLAT   = Scope("xdut", "xdut.xcore_g", False)
 
 
 # ----------------------------------------------------------------------------
@@ -96,12 +114,38 @@ def core_lines(text, source):
     raise NetlistError(f"{source}: no complete .subckt {CORE}")
 
 
-def read_core(path):
+def macro_lines(text, source):
+    # The macro's statements with the core's nets named as in the core's own
+    # netlist, so that G and the switch's far side are found alike
+    lines, inside = [], False
+    for line in text.splitlines():
+        words = line.split()
+        if words[:2] and words[0].lower() == ".subckt" and words[1].lower() == MACRO:
+            inside = True
+        if inside:
+            lines.append(re.sub(rf"(?i)(?<![\w.]){INNER}(\w)", r"\1", line))
+            if words and words[0].lower() == ".ends":
+                return lines
+    raise NetlistError(f"{source}: no complete .subckt {MACRO}")
+
+
+def read_text(path):
     try:
-        text = Path(path).read_text()
+        return Path(path).read_text()
     except OSError as error:
         raise NetlistError(f"{path}: {error.strerror or error}") from None
-    return core_lines(text, path)
+
+
+def scope_of(path):
+    text = read_text(path)
+    return LEAVES if re.search(rf"(?im)^\.subckt\s+{CORE}\s", text) else FLAT
+
+
+def read_core(path):
+    text = read_text(path)
+    if scope_of(path) is LEAVES:
+        return core_lines(text, path)
+    return macro_lines(text, path)
 
 
 def statements(lines):
@@ -187,12 +231,12 @@ def wiring_capacitance(found):
     return total
 
 
-def probe(device, parameter):
-    return f"@m.xdut.xcore.{device['name']}.m{device['model']}[{parameter}]"
+def probe(device, parameter, scope=LEAVES):
+    return f"@m.{scope.devices}.{device['name']}.m{device['model']}[{parameter}]"
 
 
-def sum_of(members, parameter):
-    return " + ".join(probe(device, parameter) for device in members)
+def sum_of(members, parameter, scope=LEAVES):
+    return " + ".join(probe(device, parameter, scope) for device in members)
 
 
 # ----------------------------------------------------------------------------
@@ -217,10 +261,12 @@ def project_lines(path, start=None, stop=None):
     return lines
 
 
-def hold_circuit():
-    # The top cell, the fixture and the hold bench's stimulus, without the
-    # bench's title line and control block
-    return [*project_lines("cells/ambient_memory.spice", start="ambient_memory"),
+def hold_circuit(scope=LEAVES):
+    # The top cell, unless the netlist is the macro itself, the fixture and
+    # the hold bench's stimulus, without the bench's title line and control
+    # block
+    top = project_lines("cells/ambient_memory.spice", start=MACRO) if scope.top_cell else []
+    return [*top,
             *project_lines("benches/fixture.inc"),
             *project_lines("benches/hold.sp", stop=".control")[1:]]
 
@@ -231,18 +277,18 @@ def parameter_lines(values):
     return [f".param {name}={value:g}" for name, value in values.items()]
 
 
-def operating_point(groups):
+def operating_point(groups, scope=LEAVES):
     everything = groups["m3"] + groups["m4"] + groups["support"]
     return [
         "op",
-        f"let m3_gm = {sum_of(groups['m3'], 'gm')}",
-        f"let m3_id = abs({sum_of(groups['m3'], 'id')})",
-        f"let g_cgg = {sum_of(everything, 'cgg')}",
+        f"let m3_gm = {sum_of(groups['m3'], 'gm', scope)}",
+        f"let m3_id = abs({sum_of(groups['m3'], 'id', scope)})",
+        f"let g_cgg = {sum_of(everything, 'cgg', scope)}",
         "print m3_gm m3_id g_cgg",
     ]
 
 
-def hold_measures(suffix=""):
+def hold_measures(suffix="", scope=LEAVES):
     # One transient of the hold deck, printing the signed error, G at the
     # settled point and its drift rate in V/s, each name ending in SUFFIX.
     # The measure of G prints its own line, so it is not printed again.
@@ -255,8 +301,8 @@ def hold_measures(suffix=""):
         f"let settled_t = edge + {SETTLED:g}",
         "meas tran iout_mean avg i(VNEXT) from=$&from_t to=$&to_t",
         f"let error_signed_pct{suffix} = -100 * iout_mean / iin",
-        f"meas tran g_start{suffix} find v(xdut.xcore.g) at=$&settled_t",
-        "meas tran g_end find v(xdut.xcore.g) at=$&to_t",
+        f"meas tran g_start{suffix} find v({scope.g}) at=$&settled_t",
+        f"meas tran g_end find v({scope.g}) at=$&to_t",
         f"let g_rate{suffix} = (g_end - g_start{suffix}) / (to_t - settled_t)",
         f"print error_signed_pct{suffix} g_rate{suffix}",
     ]
