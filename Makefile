@@ -3,7 +3,7 @@
 # ============================================================================
 SIGNOFF := signoff
 CONFIG  := signoff/ambient_memory.toml
-CONFIGS := signoff/memory_core.toml signoff/ambient_memory.toml
+CONFIGS := signoff/memory_core.toml signoff/ambient_memory.toml signoff/channel_macro.toml
 PYTHON  := python3
 
 .PHONY: all test test-measure signoff channel clean
@@ -32,8 +32,8 @@ test: test-measure test-rtl cosim-rtl
 test-measure:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-# Both configurations run whole, and the target fails if either does.
-signoff: rtl gds
+# Every configuration runs whole, and the target fails if any does.
+signoff: rtl gds lef
 	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 clean:

@@ -24,6 +24,7 @@ CORE_X    = CORE_EDGE + 66.36    # core origin, its left edge on CORE_EDGE
 KEEP_DX   = -62.0            # keep-alive sources in the core's free corner
 KEEP_DY   = 4.0
 BOTTOM    = -5.0             # macro's lower edge, where the inputs are
+KEEP_LINE_Y = 18.3           # KL taken between two KS runs of the sources
 
 # Levels of the met4 runs
 READ_S_Y  = -1.0             # under the core
@@ -175,23 +176,24 @@ def side(sign, nodes):
     lengths = {}
 
     # Core pins on its near edge, joined to the tracks by met2 stubs
+    pin_y = {}
     for net, source in (("VCASN", "VCASN"), ("VCASP", "VCASP"), ("TRACK", "TRACK_S"),
                         ("TRACK_B", "TRACK_B"), ("VDD", "VDD")):
         _, point = core.pin(net)
         hline("met2", point.y, min(point.x, track[source]) - 0.2, max(point.x, track[source]) + 0.2, 0.3)
         via2(track[source], point.y)
-        nodes.setdefault("core_" + source, []).append(point.y)
+        pin_y[source] = point.y
 
     # Bias lines and driver outputs along the tracks
     runs = {
-        "VCASP":   (nodes["VCASP"][1], 45.6),
-        "VCASN":   (nodes["VCASN"][1], 44.035),
-        "KL":      (18.3, nodes["KL"][1]),
-        "TRACK_S": (37.2, SPLIT_Y["TRACK_S"]),
-        "TRACK_B": (36.6, SPLIT_Y["TRACK_B"]),
+        "VCASP":   (nodes["VCASP"][1], pin_y["VCASP"]),
+        "VCASN":   (nodes["VCASN"][1], pin_y["VCASN"]),
+        "KL":      (KEEP_LINE_Y, nodes["KL"][1]),
+        "TRACK_S": (pin_y["TRACK_S"], SPLIT_Y["TRACK_S"]),
+        "TRACK_B": (pin_y["TRACK_B"], SPLIT_Y["TRACK_B"]),
         "READ_S":  (READ_S_Y, SPLIT_Y["READ_S"]),
         "READ_B":  (READ_B_Y, SPLIT_Y["READ_B"]),
-        "KEEP_B":  (KEEP_DY + 4.335, SPLIT_Y["KEEP_B"]),
+        "KEEP_B":  (keep.pin("KEEP_B")[1].y, SPLIT_Y["KEEP_B"]),
         "VDD":     (BOTTOM, DRIVERS_VDD_Y),
     }
     for net, (low, high) in runs.items():
@@ -222,8 +224,8 @@ def side(sign, nodes):
         metal4(level, min(point.x, track[net]) - 0.2, max(point.x, track[net]) + 0.2)
         via3(track[net], level)
         lengths[net] = abs(track[net]) + (SPLIT_Y[net] - level) + abs(point.x - track[net]) + (0.6 - level)
-    for net, level in (("TRACK_S", 37.2), ("TRACK_B", 36.6)):
-        lengths[net] = abs(track[net]) + (SPLIT_Y[net] - level) + abs(X(CORE_EDGE) - track[net])
+    for net in ("TRACK_S", "TRACK_B"):
+        lengths[net] = abs(track[net]) + (SPLIT_Y[net] - pin_y[net]) + abs(X(CORE_EDGE) - track[net])
 
     # Ground under the core
     _, vss = core.pin("VSS")
@@ -251,7 +253,7 @@ def side(sign, nodes):
     via3(track["KEEP_B"], point.y)
 
     _, point = keep.pin("KL")
-    y = 18.3                   # between two KS runs of the sources
+    y = KEEP_LINE_Y
     via1(point.x, y)
     up_to_4(point.x, y)
     metal4(y, min(point.x, track["KL"]) - 0.2, max(point.x, track["KL"]) + 0.2)
