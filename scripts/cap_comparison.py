@@ -17,6 +17,7 @@ from record_tables import TableError, provenance, replace_files, rst_text, stamp
 
 MEMORY_CELL = Path("cells/memory_cell.spice")
 CORE_BLOCKS = ["input_mirror", "memory_cell", "output_stage"]
+MACRO_LEAVES = ["memory_core", "cascode_bias", "keepalive_source", "switch_drivers"]
 KIT_CAP     = "sky130A/libs.tech/combined/continuous/parameters_cap_{cap}.spice"
 
 CAP_IIN      = "10e-6"
@@ -128,10 +129,14 @@ def option_config(out, option, benches, schematic=None):
                                       "name": f"ambient_memory-support_{option}"})
     if "models" in limits:
         text += "\n" + toml_table("[models]", limits["models"])
-    # The drawn core is listed by its three schematic blocks, so that the
-    # variant of memory_cell takes the product's place.
-    cells = []
+    # The drawn macro is listed by its leaves and the drawn core by its three
+    # schematic blocks, so that the variant of memory_cell takes the
+    # product's place.
+    leaves = []
     for cell in library["cells"]:
+        leaves += MACRO_LEAVES if cell == "ambient_memory" else [cell]
+    cells = []
+    for cell in leaves:
         cells += CORE_BLOCKS if cell == "memory_core" else [cell]
     text += "\n" + toml_table("[library]", {"cells": cells,
                                             "schematic": library["schematic"]})
