@@ -13,16 +13,19 @@ from pathlib import Path
 import record_tables
 from record_tables import TableError, replace_files, rst_table, significant
 
-CONFIGS     = ["memory_core", "ambient_memory"]
+CONFIGS     = ["memory_core", "ambient_memory", "channel_macro", "pair_macro"]
 TABLE       = "build/signoff/{config}/spec/table.md"
 COLUMNS     = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 BEGIN       = "<!-- results: begin -->"
 END         = "<!-- results: end -->"
 LEAD_IN     = {"memory_core": "The core's own configuration:",
-               "ambient_memory": "The whole memory:"}
+               "ambient_memory": "The whole memory, on the drawn macro ambient_memory:",
+               "channel_macro": "The drawn single-channel macro alone:",
+               "pair_macro": "The drawn pair macro ambient_pair:"}
 SEPARATOR   = re.compile(r"^\|(?:\s*:?-+:?\s*\|)+$")
 
 VALUES      = "build/signoff/ambient_memory/spec/values.csv"
+CONFIG_VALUES = "build/signoff/{config}/spec/values.csv"
 VALUE_LINE  = ["row", "where", "value", "unit", "netlist"]
 LIMITS      = "signoff/ambient_memory.limits.toml"
 PULSE_LOG   = "build/signoff/ambient_memory/spec/overload/{corner}/post.log"
@@ -239,7 +242,8 @@ def generate(run, readme, rst_path, overload_path, conditions=()):
     run = Path(run)
     tables = {config: read_table(run / TABLE.format(config=config)) for config in CONFIGS}
     overload = overload_rows(run)
-    by_row = {row: condition_rows(run / VALUES, row) for row, _ in conditions}
+    by_row = {row: condition_rows(run / CONFIG_VALUES.format(config=config), row)
+              for config, row, _ in conditions}
     commit, clean = record_tables.tree_state(run)
     try:
         old = readme.read_text()
@@ -249,7 +253,7 @@ def generate(run, readme, rst_path, overload_path, conditions=()):
                    rst_path: "\n".join(rst(tables, commit, clean)).rstrip("\n") + "\n",
                    overload_path: overload_rst(overload, commit, clean),
                    **{path: condition_rst(row, by_row[row], commit, clean)
-                      for row, path in conditions}})
+                      for _, row, path in conditions}})
     state = "clean" if clean else "with uncommitted changes"
     print(f"results: {sum(map(len, tables.values()))} rows and {len(overload)} overload "
           f"corners of commit {commit} ({state}) into {readme}, {rst_path} and {overload_path}")
@@ -259,10 +263,13 @@ def generate(run, readme, rst_path, overload_path, conditions=()):
 # Command line
 # ----------------------------------------------------------------------------
 def condition(text):
-    row, equals, path = text.partition("=")
-    if not equals or not re.fullmatch(r"\w+", row) or not path:
-        raise argparse.ArgumentTypeError(f"{text!r} is not ROW=PATH")
-    return row, Path(path)
+    # A row of another configuration than ambient_memory is CONFIG:ROW.
+    name, equals, path = text.partition("=")
+    config, colon, row = name.rpartition(":")
+    config = config if colon else "ambient_memory"
+    if not equals or not re.fullmatch(r"\w+", row) or config not in CONFIGS or not path:
+        raise argparse.ArgumentTypeError(f"{text!r} is not [CONFIG:]ROW=PATH")
+    return config, row, Path(path)
 
 
 def main(argv=None):
@@ -272,7 +279,7 @@ def main(argv=None):
     parser.add_argument("--rst", default="doc/results.rst")
     parser.add_argument("--overload", default="doc/results_overload.rst")
     parser.add_argument("--condition", type=condition, action="append", default=[],
-                        metavar="ROW=PATH", help="every condition of one row, as a table")
+                        metavar="[CONFIG:]ROW=PATH", help="every condition of one row, as a table")
     args = parser.parse_args(argv)
 
     try:
