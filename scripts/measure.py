@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ============================================================================
-# measure.py  Pulse, charge, settling, overshoot and loop figures
+# measure.py  Pulse, pair, charge, settling, overshoot and loop figures
 # ============================================================================
 import argparse
 import math
@@ -111,21 +111,29 @@ def mean(time, values, start, stop):
 # ----------------------------------------------------------------------------
 # Channel pulse and ambient residue
 # ----------------------------------------------------------------------------
-def pulse_figures(path, vdd, pulses, pulse_amps, picks=()):
-    record = read_record(path, ["led_on", "read", "iout"])
-    time, iout = record["time"], record["iout"]
-
-    led = high_windows(*edges(time, record["led_on"], vdd / 2))
+def led_windows(record, vdd, pulses):
+    led = high_windows(*edges(record["time"], record["led_on"], vdd / 2))
     if len(led) != pulses:
         raise MeasureError(f"{len(led)} complete LED windows, {pulses} expected")
+    return led
+
+
+def window_means(record, led, values):
+    # Mean over the second half of each LED window
+    return [mean(record["time"], values, (rise + fall) / 2, fall) for rise, fall in led]
+
+
+def pulse_figures(path, vdd, pulses, pulse_amps, picks=(), current="iout"):
+    record = read_record(path, ["led_on", "read", current])
+    time, iout = record["time"], record[current]
+    led = led_windows(record, vdd, pulses)
     _, read_falls = edges(time, record["read"], vdd / 2)
 
     figures = {}
     errors = []
-    for k, (rise, fall) in enumerate(led, start=1):
-        current = mean(time, iout, (rise + fall) / 2, fall)
-        figures[f"pulse{k}_na"] = current / NANO
-        errors.append((current - pulse_amps) / NANO)
+    for k, level in enumerate(window_means(record, led, iout), start=1):
+        figures[f"pulse{k}_na"] = level / NANO
+        errors.append((level - pulse_amps) / NANO)
     worst = max(errors, key=abs)
     figures["pulse_error_na"] = abs(worst)
     figures["pulse_error_signed_na"] = worst
@@ -145,6 +153,80 @@ def pulse_figures(path, vdd, pulses, pulse_amps, picks=()):
         residues.append(abs(residue))
     figures["residue_na"] = max(residues)
     return figures
+
+
+# ----------------------------------------------------------------------------
+# Pseudo-differential pair
+# ----------------------------------------------------------------------------
+SIDES = ("a", "b")
+
+
+def pair_figures(path, vdd, pulses, pulse_amps):
+    figures = {}
+    for side, amps in zip(SIDES, pulse_amps):
+        found = pulse_figures(path, vdd, pulses, amps, current=f"iout_{side}")
+        figures.update({f"{side}_{name}": value for name, value in found.items()})
+    worst = max(SIDES, key=lambda side: figures[f"{side}_pulse_error_na"])
+    figures["pulse_error_na"] = figures[f"{worst}_pulse_error_na"]
+    figures["pulse_error_signed_na"] = figures[f"{worst}_pulse_error_signed_na"]
+    return figures
+
+
+def side_means(path, vdd, pulses):
+    # Window means of OUT_A, OUT_B and OUT_A - OUT_B
+    record = read_record(path, ["led_on", "iout_a", "iout_b"])
+    led = led_windows(record, vdd, pulses)
+    return {"a": window_means(record, led, record["iout_a"]),
+            "b": window_means(record, led, record["iout_b"]),
+            "difference": window_means(record, led, record["iout_a"] - record["iout_b"])}
+
+
+def signed_worst(values):
+    return max(values, key=abs)
+
+
+def offset_figures(path, vdd, pulses):
+    means = side_means(path, vdd, pulses)["difference"]
+    figures = {f"offset{k}_na": value / NANO for k, value in enumerate(means, start=1)}
+    figures["offset_na"] = sum(means) / len(means) / NANO
+    return figures
+
+
+def flicker_figures(path, vdd, pulses, steady, flicker, least_drift):
+    # Each window under flicker is compared with the steady window of the
+    # same place in its list.
+    means = side_means(path, vdd, pulses)
+    moves = {name: [(values[after - 1] - values[before - 1]) / NANO
+                    for before, after in zip(steady, flicker)]
+             for name, values in means.items()}
+
+    figures = {}
+    for k in range(len(steady)):
+        figures[f"residue{k + 1}_na"] = moves["difference"][k]
+        for side in SIDES:
+            figures[f"{side}_drift{k + 1}_na"] = moves[side][k]
+    residue = signed_worst(moves["difference"])
+    figures["residue_na"] = abs(residue)
+    figures["residue_signed_na"] = residue
+    for side in SIDES:
+        figures[f"{side}_drift_na"] = abs(signed_worst(moves[side]))
+
+    # A flicker that does not reach the outputs would pass any limit on
+    # the residue, so the smaller drift of the two outputs must reach
+    # least_drift.
+    smallest = min(figures[f"{side}_drift_na"] for side in SIDES)
+    if smallest < least_drift / NANO:
+        raise MeasureError(f"the flicker moves an output by only {smallest:.4g} nA, "
+                           f"under the {least_drift / NANO:.4g} nA asked for")
+    return figures
+
+
+def crosstalk_figures(path, vdd):
+    # OUT_B's window mean in the second LED window against the first
+    means = side_means(path, vdd, 2)["b"]
+    change = (means[1] - means[0]) / NANO
+    return {"b_window1_na": means[0] / NANO, "b_window2_na": means[1] / NANO,
+            "crosstalk_na": abs(change), "crosstalk_signed_na": change}
 
 
 # ----------------------------------------------------------------------------
@@ -400,7 +482,34 @@ def main(argv=None):
     pulse.add_argument("--pulse-amps", type=finite, default=1e-6)
     pulse.add_argument("--pick", type=pick, action="append", default=[],
                        help="print NAME_error_na, the error of pulse PULSE")
+    pulse.add_argument("--current", default="iout", help="column of the output current")
     pulse.add_argument("file")
+
+    pair = commands.add_parser("pair", help="pulse errors of both outputs of the pair")
+    pair.add_argument("--vdd", type=finite, required=True)
+    pair.add_argument("--pulses", type=int, required=True)
+    pair.add_argument("--pulse-amps", type=finite, nargs=2, required=True, metavar=("A", "B"))
+    pair.add_argument("file")
+
+    offset = commands.add_parser("offset", help="window mean of OUT_A - OUT_B")
+    offset.add_argument("--vdd", type=finite, required=True)
+    offset.add_argument("--pulses", type=int, required=True)
+    offset.add_argument("file")
+
+    flicker = commands.add_parser("flicker", help="change of OUT_A - OUT_B under flicker")
+    flicker.add_argument("--vdd", type=finite, required=True)
+    flicker.add_argument("--pulses", type=int, required=True)
+    flicker.add_argument("--steady", type=window_list, required=True, metavar="PULSE,...",
+                         help="the LED windows without flicker")
+    flicker.add_argument("--flicker", type=window_list, required=True, metavar="PULSE,...",
+                         help="the LED windows under flicker, in the order of --steady")
+    flicker.add_argument("--least-drift", type=finite, required=True,
+                         help="least move of either output under the flicker, in A")
+    flicker.add_argument("file")
+
+    crosstalk = commands.add_parser("crosstalk", help="change of OUT_B between two LED windows")
+    crosstalk.add_argument("--vdd", type=finite, required=True)
+    crosstalk.add_argument("file")
 
     charge = commands.add_parser("charge", help="pulse charge in darkness against an ambient")
     charge.add_argument("--vdd", type=finite, required=True)
@@ -428,7 +537,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     if getattr(args, "vdd", None) is not None and not args.vdd > 0:
         parser.error("--vdd must be positive")
-    if args.command == "pulse" and args.pulses < 1:
+    if args.command in ("pulse", "pair", "offset", "flicker") and args.pulses < 1:
         parser.error("--pulses must be at least 1")
     if args.command == "charge":
         chosen = args.dark + args.ambient
@@ -444,13 +553,32 @@ def main(argv=None):
             parser.error("--pick names must differ from each other and from pulse")
         if any(not 1 <= number <= args.pulses for _, number in args.pick):
             parser.error(f"--pick takes a pulse from 1 to {args.pulses}")
+    if args.command == "flicker":
+        chosen = args.steady + args.flicker
+        if len(args.steady) != len(args.flicker):
+            parser.error("--steady and --flicker take as many windows each")
+        if len(set(chosen)) != len(chosen):
+            parser.error("--steady and --flicker name each window once")
+        if any(not 1 <= number <= args.pulses for number in chosen):
+            parser.error(f"--steady and --flicker take windows from 1 to {args.pulses}")
+        if not args.least_drift > 0:
+            parser.error("--least-drift must be positive")
     if args.command == "settling" and not args.tolerance > 0:
         parser.error("--tolerance must be positive")
 
     try:
         if args.command == "pulse":
             figures = pulse_figures(args.file, args.vdd, args.pulses, args.pulse_amps,
-                                    args.pick)
+                                    args.pick, args.current)
+        elif args.command == "pair":
+            figures = pair_figures(args.file, args.vdd, args.pulses, args.pulse_amps)
+        elif args.command == "offset":
+            figures = offset_figures(args.file, args.vdd, args.pulses)
+        elif args.command == "flicker":
+            figures = flicker_figures(args.file, args.vdd, args.pulses, args.steady,
+                                      args.flicker, args.least_drift)
+        elif args.command == "crosstalk":
+            figures = crosstalk_figures(args.file, args.vdd)
         elif args.command == "charge":
             figures = charge_figures(args.file, args.vdd, args.windows, args.dark, args.ambient)
         elif args.command == "settling":
@@ -460,7 +588,7 @@ def main(argv=None):
         else:
             figures = overshoot_figures(args.files, args.vdd)
     except MeasureError as error:
-        where = f"{args.file}: " if args.command in ("pulse", "charge") else ""
+        where = f"{args.file}: " if hasattr(args, "file") else ""
         print(f"measure.py {args.command}: {where}{error}", file=sys.stderr)
         return 1
 

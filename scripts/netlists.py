@@ -221,6 +221,7 @@ def hold_circuit():
     # The top cell, the fixture and the hold bench's stimulus, without the
     # bench's title line and control block
     return [*project_lines("cells/ambient_memory.spice", start="ambient_memory"),
+            *project_lines("benches/supplies.inc"),
             *project_lines("benches/fixture.inc"),
             *project_lines("benches/hold.sp", stop=".control")[1:]]
 
