@@ -57,7 +57,7 @@ PERIOD = 40 * US
 WIDTH  = 20 * US
 
 
-def pulse_file(path, halves, residues=None, vdd=1.8):
+def pulse_shape(halves, residues=None):
     residues = residues or [0.0] * len(halves)
     leds, reads, current = [], [], [(0.0, 0.0)]
     for k, ((first, second), residue) in enumerate(zip(halves, residues)):
@@ -75,14 +75,23 @@ def pulse_file(path, halves, residues=None, vdd=1.8):
     # Windows cut by the record ends
     end = 5 * US + len(halves) * PERIOD
     leds = [(-1 * US, 1 * US), *leds, (end - 1 * US, end + 1 * US)]
+    return leds, reads, current, end
 
+
+def write_pulses(path, leds, reads, end, vdd, currents):
     edges = [t for window in leds + reads for t in window]
     edges += [t + d for t in edges for d in (-5 * NS, 5 * NS)]
-    times = uneven_grid(end, corners_of(current) + edges, 200 * NS)
-    x, y = zip(*current)
-    return write_wrdata(path, {"time": times, "led_on": logic(times, leds, vdd),
-                               "read": logic(times, reads, vdd),
-                               "iout": np.interp(times, x, y)})
+    times = uneven_grid(end, corners_of(*currents.values()) + edges, 200 * NS)
+    columns = {"time": times, "led_on": logic(times, leds, vdd), "read": logic(times, reads, vdd)}
+    for name, points in currents.items():
+        x, y = zip(*points)
+        columns[name] = np.interp(times, x, y)
+    return write_wrdata(path, columns)
+
+
+def pulse_file(path, halves, residues=None, vdd=1.8):
+    leds, reads, current, end = pulse_shape(halves, residues)
+    return write_pulses(path, leds, reads, end, vdd, {"iout": current})
 
 
 def run(capsys, *argv):
@@ -452,6 +461,182 @@ def test_overshoot_ignores_the_sampling_edge(tmp_path, capsys):
     assert code == 0
     assert figures["overshoot_to11u_pct"] == pytest.approx(damped_peak_pct(2 * US, 4 * US),
                                                            rel=2e-3)
+
+
+# ----------------------------------------------------------------------------
+# Pair records
+# ----------------------------------------------------------------------------
+def pair_file(path, levels_a, levels_b, vdd=1.8):
+    # Each LED window's first half is 200 nA off its second, so a mean over
+    # the wrong span shows.
+    leds, reads, current_a, end = pulse_shape([(level + 200 * NA, level) for level in levels_a])
+    _, _, current_b, _ = pulse_shape([(level - 200 * NA, level) for level in levels_b])
+    return write_pulses(path, leds, reads, end, vdd, {"iout_a": current_a, "iout_b": current_b})
+
+
+def pair(capsys, path, pulses, amps=(1e-6, 0.5e-6)):
+    return run(capsys, "pair", "--vdd", 1.8, "--pulses", pulses, "--pulse-amps", *amps, path)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_pair_worse_output(tmp_path, capsys, swap):
+    # A is 20 nA high and B 30 nA low, or A 30 nA low and B 20 nA high
+    a, b = ([1.020 * UA] * 2, [0.470 * UA] * 2) if not swap else ([0.970 * UA] * 2,
+                                                                   [0.520 * UA] * 2)
+    code, figures, _ = pair(capsys, pair_file(tmp_path / "pulse.dat", a, b), 2)
+    assert code == 0
+    assert figures["a_pulse_error_na"] == pytest.approx(20.0 if not swap else 30.0, abs=1e-3)
+    assert figures["b_pulse_error_na"] == pytest.approx(30.0 if not swap else 20.0, abs=1e-3)
+    assert figures["b_pulse1_na"] == pytest.approx(b[0] / NA, abs=1e-3)
+    assert figures["pulse_error_na"] == pytest.approx(30.0, abs=1e-3)
+    assert figures["pulse_error_signed_na"] == pytest.approx(-30.0, abs=1e-3)
+
+
+def test_pair_amps_in_order(tmp_path, capsys):
+    path = pair_file(tmp_path / "pulse.dat", [1.0 * UA] * 2, [0.5 * UA] * 2)
+    code, figures, _ = pair(capsys, path, 2)
+    assert code == 0
+    assert figures["pulse_error_na"] == pytest.approx(0.0, abs=1e-3)
+    code, figures, _ = pair(capsys, path, 2, amps=(0.5e-6, 1e-6))
+    assert code == 0
+    assert figures["pulse_error_na"] == pytest.approx(500.0, abs=1e-3)
+
+
+def test_pulse_current_column(tmp_path, capsys):
+    path = pair_file(tmp_path / "pulse.dat", [1.0 * UA] * 2, [0.96 * UA] * 2)
+    code, figures, _ = pulse(capsys, path, 2, "--current", "iout_b")
+    assert code == 0
+    assert figures["pulse_error_signed_na"] == pytest.approx(-40.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("levels, offset", [((1.030, 1.000), 30.0), ((1.000, 1.030), -30.0)])
+def test_offset_known_answer(tmp_path, capsys, levels, offset):
+    path = pair_file(tmp_path / "pulse.dat", [levels[0] * UA], [levels[1] * UA])
+    code, figures, _ = run(capsys, "offset", "--vdd", 1.8, "--pulses", 1, path)
+    assert code == 0
+    assert figures["offset1_na"] == pytest.approx(offset, abs=1e-3)
+    assert figures["offset_na"] == pytest.approx(offset, abs=1e-3)
+
+
+def test_offset_mean_of_windows(tmp_path, capsys):
+    path = pair_file(tmp_path / "pulse.dat", [1.030 * UA, 1.010 * UA], [1.0 * UA] * 2)
+    code, figures, _ = run(capsys, "offset", "--vdd", 1.8, "--pulses", 2, path)
+    assert code == 0
+    assert figures["offset2_na"] == pytest.approx(10.0, abs=1e-3)
+    assert figures["offset_na"] == pytest.approx(20.0, abs=1e-3)
+
+
+def flicker(capsys, path, steady="1,2", moved="3,4", least=20e-9):
+    return run(capsys, "flicker", "--vdd", 1.8, "--pulses", 4, "--steady", steady,
+               "--flicker", moved, "--least-drift", least, path)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_flicker_known_answer(tmp_path, capsys, swap):
+    # Under flicker A moves by 90 and 92 nA, B by 85 and 94 nA, so the
+    # residues are +5 and -2 nA, or -5 and +2 with the outputs swapped.
+    a = [1.0 * UA, 1.0 * UA, 1.090 * UA, 1.092 * UA]
+    b = [1.0 * UA, 1.0 * UA, 1.085 * UA, 1.094 * UA]
+    if swap:
+        a, b = b, a
+    code, figures, _ = flicker(capsys, pair_file(tmp_path / "pulse.dat", a, b))
+    sign = -1 if swap else 1
+    assert code == 0
+    assert figures["residue1_na"] == pytest.approx(5.0 * sign, abs=1e-3)
+    assert figures["residue2_na"] == pytest.approx(-2.0 * sign, abs=1e-3)
+    assert figures["residue_na"] == pytest.approx(5.0, abs=1e-3)
+    assert figures["residue_signed_na"] == pytest.approx(5.0 * sign, abs=1e-3)
+    assert figures["a_drift_na"] == pytest.approx(94.0 if swap else 92.0, abs=1e-3)
+    assert figures["b_drift_na"] == pytest.approx(92.0 if swap else 94.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("order", [(-6.0, 3.0), (3.0, -6.0)])
+def test_flicker_signed_worst_of_two(tmp_path, capsys, order):
+    a = [1.0 * UA, 1.0 * UA, 1.050 * UA, 1.050 * UA]
+    b = [1.0 * UA, 1.0 * UA, *[(1.050 * UA - residue * NA) for residue in order]]
+    code, figures, _ = flicker(capsys, pair_file(tmp_path / "pulse.dat", a, b))
+    assert code == 0
+    assert figures["residue_signed_na"] == pytest.approx(-6.0, abs=1e-3)
+    assert figures["residue_na"] == pytest.approx(6.0, abs=1e-3)
+
+
+def test_flicker_windows_in_order(tmp_path, capsys):
+    # Windows are paired in the order named, and naming the steady ones as
+    # flickering turns the sign.
+    a = [1.0 * UA, 1.010 * UA, 1.090 * UA, 1.080 * UA]
+    b = [1.0 * UA, 1.000 * UA, 1.080 * UA, 1.080 * UA]
+    path = pair_file(tmp_path / "pulse.dat", a, b)
+    code, figures, _ = flicker(capsys, path)
+    assert code == 0
+    assert figures["residue1_na"] == pytest.approx(10.0, abs=1e-3)
+    assert figures["residue2_na"] == pytest.approx(-10.0, abs=1e-3)
+    code, figures, _ = flicker(capsys, path, steady="2,1", moved="4,3")
+    assert code == 0
+    assert figures["residue1_na"] == pytest.approx(-10.0, abs=1e-3)
+    assert figures["residue2_na"] == pytest.approx(10.0, abs=1e-3)
+    code, figures, _ = flicker(capsys, path, steady="3,4", moved="1,2")
+    assert code == 0
+    assert figures["residue1_na"] == pytest.approx(-10.0, abs=1e-3)
+    assert figures["residue2_na"] == pytest.approx(10.0, abs=1e-3)
+
+
+def test_flicker_too_small_fails(tmp_path, capsys):
+    a = [1.0 * UA, 1.0 * UA, 1.030 * UA, 1.030 * UA]
+    b = [1.0 * UA, 1.0 * UA, 1.015 * UA, 1.015 * UA]
+    path = pair_file(tmp_path / "pulse.dat", a, b)
+    assert_fails(*flicker(capsys, path))
+    code, figures, _ = flicker(capsys, path, least=10e-9)
+    assert code == 0
+    assert figures["b_drift_na"] == pytest.approx(15.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("levels, change", [((6.5, 8.0), 1.5), ((8.0, 6.5), -1.5)])
+def test_crosstalk_known_answer(tmp_path, capsys, levels, change):
+    # A's own pulse must not reach the figure
+    path = pair_file(tmp_path / "pulse.dat", [0.0, 1.0 * UA], [level * NA for level in levels])
+    code, figures, _ = run(capsys, "crosstalk", "--vdd", 1.8, path)
+    assert code == 0
+    assert figures["b_window1_na"] == pytest.approx(levels[0], abs=1e-3)
+    assert figures["crosstalk_signed_na"] == pytest.approx(change, abs=1e-3)
+    assert figures["crosstalk_na"] == pytest.approx(abs(change), abs=1e-3)
+
+
+@pytest.mark.parametrize("command", ["pair", "offset", "flicker", "crosstalk"])
+@pytest.mark.parametrize("damage", ["missing file", "missing column", "garbled line",
+                                    "wrong count"])
+def test_pair_failures(tmp_path, capsys, command, damage):
+    windows = 2 if command == "crosstalk" else 4
+    path = pair_file(tmp_path / "pulse.dat", [1.1 * UA] * windows, [1.0 * UA] * windows)
+    if damage == "missing file":
+        path = tmp_path / "absent.dat"
+    elif damage == "missing column":
+        edit_line(path, 0, replace_field(4, "iout"))
+    elif damage == "garbled line":
+        edit_line(path, 40, replace_field(3, "1.0e-06e"))
+    elif damage == "wrong count":
+        path = pair_file(tmp_path / "pulse.dat", [1.1 * UA] * 3, [1.0 * UA] * 3)
+    if command == "pair":
+        result = pair(capsys, path, 4)
+    elif command == "offset":
+        result = run(capsys, "offset", "--vdd", 1.8, "--pulses", 4, path)
+    elif command == "flicker":
+        result = flicker(capsys, path, least=1e-9)
+    else:
+        result = run(capsys, "crosstalk", "--vdd", 1.8, path)
+    assert_fails(*result)
+
+
+@pytest.mark.parametrize("steady, moved, least", [("1,2", "3", 20e-9), ("1,2", "2,3", 20e-9),
+                                                  ("1,2", "3,5", 20e-9), ("0,2", "3,4", 20e-9),
+                                                  ("1,2", "3,4", 0), ("1 2", "3,4", 20e-9)])
+def test_flicker_refused(tmp_path, capsys, steady, moved, least):
+    path = pair_file(tmp_path / "pulse.dat", [1.1 * UA] * 4, [1.0 * UA] * 4)
+    with pytest.raises(SystemExit) as refusal:
+        flicker(capsys, path, steady=steady, moved=moved, least=least)
+    out, err = capsys.readouterr()
+    assert refusal.value.code != 0
+    assert out == ""
+    assert "--" in err
 
 
 # ----------------------------------------------------------------------------
