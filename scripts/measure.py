@@ -472,33 +472,33 @@ def window_list(text):
     return [int(number) for number in text.split(",")]
 
 
+def led_parser(commands, name, help, pulses=True):
+    # A command on the LED windows of one record
+    parser = commands.add_parser(name, help=help)
+    parser.add_argument("--vdd", type=finite, required=True)
+    if pulses:
+        parser.add_argument("--pulses", type=int, required=True)
+    return parser
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Figures from ngspice wrdata files")
     commands = parser.add_subparsers(dest="command", required=True)
 
-    pulse = commands.add_parser("pulse", help="LED pulse error and ambient residue")
-    pulse.add_argument("--vdd", type=finite, required=True)
-    pulse.add_argument("--pulses", type=int, required=True)
+    pulse = led_parser(commands, "pulse", "LED pulse error and ambient residue")
     pulse.add_argument("--pulse-amps", type=finite, default=1e-6)
     pulse.add_argument("--pick", type=pick, action="append", default=[],
                        help="print NAME_error_na, the error of pulse PULSE")
     pulse.add_argument("--current", default="iout", help="column of the output current")
     pulse.add_argument("file")
 
-    pair = commands.add_parser("pair", help="pulse errors of both outputs of the pair")
-    pair.add_argument("--vdd", type=finite, required=True)
-    pair.add_argument("--pulses", type=int, required=True)
+    pair = led_parser(commands, "pair", "pulse errors of both outputs of the pair")
     pair.add_argument("--pulse-amps", type=finite, nargs=2, required=True, metavar=("A", "B"))
     pair.add_argument("file")
 
-    offset = commands.add_parser("offset", help="window mean of OUT_A - OUT_B")
-    offset.add_argument("--vdd", type=finite, required=True)
-    offset.add_argument("--pulses", type=int, required=True)
-    offset.add_argument("file")
+    led_parser(commands, "offset", "window mean of OUT_A - OUT_B").add_argument("file")
 
-    flicker = commands.add_parser("flicker", help="change of OUT_A - OUT_B under flicker")
-    flicker.add_argument("--vdd", type=finite, required=True)
-    flicker.add_argument("--pulses", type=int, required=True)
+    flicker = led_parser(commands, "flicker", "change of OUT_A - OUT_B under flicker")
     flicker.add_argument("--steady", type=window_list, required=True, metavar="PULSE,...",
                          help="the LED windows without flicker")
     flicker.add_argument("--flicker", type=window_list, required=True, metavar="PULSE,...",
@@ -507,9 +507,8 @@ def main(argv=None):
                          help="least move of either output under the flicker, in A")
     flicker.add_argument("file")
 
-    crosstalk = commands.add_parser("crosstalk", help="change of OUT_B between two LED windows")
-    crosstalk.add_argument("--vdd", type=finite, required=True)
-    crosstalk.add_argument("file")
+    led_parser(commands, "crosstalk", "change of OUT_B between two LED windows",
+               pulses=False).add_argument("file")
 
     charge = commands.add_parser("charge", help="pulse charge in darkness against an ambient")
     charge.add_argument("--vdd", type=finite, required=True)

@@ -560,24 +560,19 @@ def test_flicker_signed_worst_of_two(tmp_path, capsys, order):
     assert figures["residue_na"] == pytest.approx(6.0, abs=1e-3)
 
 
-def test_flicker_windows_in_order(tmp_path, capsys):
+@pytest.mark.parametrize("steady, moved, residues", [("1,2", "3,4", (10.0, -10.0)),
+                                                     ("2,1", "4,3", (-10.0, 10.0)),
+                                                     ("3,4", "1,2", (-10.0, 10.0))])
+def test_flicker_windows_in_order(tmp_path, capsys, steady, moved, residues):
     # Windows are paired in the order named, and naming the steady ones as
     # flickering turns the sign.
     a = [1.0 * UA, 1.010 * UA, 1.090 * UA, 1.080 * UA]
     b = [1.0 * UA, 1.000 * UA, 1.080 * UA, 1.080 * UA]
     path = pair_file(tmp_path / "pulse.dat", a, b)
-    code, figures, _ = flicker(capsys, path)
+    code, figures, _ = flicker(capsys, path, steady=steady, moved=moved)
     assert code == 0
-    assert figures["residue1_na"] == pytest.approx(10.0, abs=1e-3)
-    assert figures["residue2_na"] == pytest.approx(-10.0, abs=1e-3)
-    code, figures, _ = flicker(capsys, path, steady="2,1", moved="4,3")
-    assert code == 0
-    assert figures["residue1_na"] == pytest.approx(-10.0, abs=1e-3)
-    assert figures["residue2_na"] == pytest.approx(10.0, abs=1e-3)
-    code, figures, _ = flicker(capsys, path, steady="3,4", moved="1,2")
-    assert code == 0
-    assert figures["residue1_na"] == pytest.approx(-10.0, abs=1e-3)
-    assert figures["residue2_na"] == pytest.approx(10.0, abs=1e-3)
+    assert figures["residue1_na"] == pytest.approx(residues[0], abs=1e-3)
+    assert figures["residue2_na"] == pytest.approx(residues[1], abs=1e-3)
 
 
 def test_flicker_too_small_fails(tmp_path, capsys):
