@@ -6,9 +6,9 @@
 
 .param vdd=1.8
 
-* The shot noise is left out, because the two LED windows take different
-* samples of it, which move OUT_B's window mean by about 1.4 nA rms
-* against the 2 nA that the row judges.
+* The shot noise is left out, because each LED window takes its own
+* sample of it, which moved OUT_B's window mean by up to 0.7 nA in a run
+* at tt, a third of the row's limit.
 .param inoise=0
 
 * Channel A is dark without a pulse in the first LED window, and steps to
