@@ -218,9 +218,11 @@ def project_lines(path, start=None, stop=None):
 
 
 def hold_circuit():
-    # The top cell, the fixture and the hold bench's stimulus, without the
-    # bench's title line and control block
+    # The top cell with the keep-alive sources, which no configuration
+    # lists as a cell, the fixture and the hold bench's stimulus, without
+    # the bench's title line and control block
     return [*project_lines("cells/ambient_memory.spice", start="ambient_memory"),
+            *project_lines("cells/keepalive_source.spice", start="keepalive_source"),
             *project_lines("benches/supplies.inc"),
             *project_lines("benches/fixture.inc"),
             *project_lines("benches/hold.sp", stop=".control")[1:]]
