@@ -14,7 +14,7 @@
 * Ambient of both photodiodes
 * The ambient holds 5 uA over the first two LED windows. The 100 Hz
 * flicker starts in the track window before the third, stepping the
-* ambient by 0.19 uA, and crosses 5 uA rising at 440 us, between the
+* ambient down by 0.19 uA, and crosses 5 uA rising at 440 us, between the
 * third and fourth LED windows, so the ambient moves at its fastest
 * (1.26 nA/us) over both holds. A phase that put a peak there would
 * leave almost no drift for the pair to cancel.
