@@ -336,6 +336,7 @@ def hold_circuit(scope=LEAVES):
     # block
     top = project_lines("cells/ambient_memory.spice", start=MACRO) if scope.top_cell else []
     return [*top,
+            *project_lines("benches/supplies.inc"),
             *project_lines("benches/fixture.inc"),
             *project_lines("benches/hold.sp", stop=".control")[1:]]
 
