@@ -54,27 +54,43 @@ hline("met2", SWITCH_Y + 2.0, KIN_X - 0.16, pk_in_x + 0.16, 0.32)
 # ----------------------------------------------------------------------------
 # High keep-alive sources XKH1 to XKH100
 # ----------------------------------------------------------------------------
-# Ten gates a strip between alternate KS and IN columns, with KL bars
-# below and IN and KS joined above each strip. The KS bus lies over the IN
-# bus, away from the next strip's KL bar, because KS steps by about 0.4 V
-# at a change of setting and every femtofarad to KL adds to the line's
-# step.
+# Ten gates a strip between alternate KS and IN columns, with the KL bar
+# on one side of each strip and IN and KS joined on the other. Every
+# second strip is mirrored, so that IN buses face IN buses and KL bars
+# face KL bars. IN steps by up to 0.14 V when the ambient of its channel
+# changes, and every femtofarad from IN to KL moves the keep-alive of the
+# other channel of a pair. The KS bus lies over the IN bus, because KS
+# steps by about 0.4 V at a change of setting.
 for k in range(STRIPS):
     y = SOURCE_Y + k * SOURCE_P
-    strip = mos(Frame(0, y), 0.42, 2, ["KS", "IN"] * (SOURCES // 2) + ["KS"], ["low"] * SOURCES, "p")
-    box("met1", KL_X - 0.13, y - 0.45, strip[1][-1] + 0.9, y - 0.22)
+    flip = k % 2 == 1
+    frame = Frame(0, y)
+
+    def band(low, high):
+        # A band given for a strip whose gate heads face down, placed on
+        # this strip's own side
+        return (y + 0.42 - high, y + 0.42 - low) if flip else (y + low, y + high)
+
+    strip = mos(frame, 0.42, 2, ["KS", "IN"] * (SOURCES // 2) + ["KS"], ["high" if flip else "low"] * SOURCES, "p")
+    bar = band(-0.45, -0.22)
+    box("met1", KL_X - 0.13, bar[0], strip[1][-1] + 0.9, bar[1])
+    column = band(0.3, 0.93)
     for x in strip[0]["IN"]:
-        vline("met1", x, y + 0.3, y + 0.93)
-    box("met1", strip[0]["IN"][0] - 0.13, y + 0.7, KIN_X + 0.16, y + 0.93)
-    via1(KIN_X, y + 0.815)
+        box("met1", x - 0.13, column[0], x + 0.13, column[1])
+    bus = band(0.7, 0.93)
+    box("met1", strip[0]["IN"][0] - 0.13, bus[0], KIN_X + 0.16, bus[1])
+    via1(KIN_X, (bus[0] + bus[1]) / 2)
+    riser = band(0.21, 0.96)
     for x in strip[0]["KS"]:
         via1(x, y + 0.21)
-        vline("met2", x, y + 0.21, y + 0.96, 0.32)
-    box("met2", KSUP_X - 0.16, y + 0.66, strip[0]["KS"][-1] + 0.16, y + 0.96)
+        box("met2", x - 0.16, riser[0], x + 0.16, riser[1])
+    supply = band(0.66, 0.96)
+    box("met2", KSUP_X - 0.16, supply[0], strip[0]["KS"][-1] + 0.16, supply[1])
 
+last = SOURCE_T + (0.87 if STRIPS % 2 == 0 else -0.22)
 vline("met2", KSUP_X, ks_y - 0.16, SOURCE_T + 0.96, 0.32)
 vline("met2", KIN_X, SWITCH_Y + 1.84, SOURCE_T + 0.815 + 0.16, 0.32)
-vline("met1", KL_X, SOURCE_Y - 0.45, SOURCE_T - 0.22)
+vline("met1", KL_X, SOURCE_Y - 0.45, last)
 
 # ----------------------------------------------------------------------------
 # Well and VDD

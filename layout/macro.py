@@ -24,7 +24,7 @@ CORE_X    = CORE_EDGE + 66.36    # core origin, its left edge on CORE_EDGE
 KEEP_DX   = -62.0            # keep-alive sources in the core's free corner
 KEEP_DY   = 4.0
 BOTTOM    = -5.0             # macro's lower edge, where the inputs are
-KEEP_LINE_Y = 18.3           # KL taken between two KS runs of the sources
+KEEP_LINE_Y = 19.6           # KL taken between two facing KL bars of the sources
 
 # Levels of the met4 runs
 READ_S_Y  = -1.0             # under the core
@@ -254,7 +254,7 @@ def side(sign, nodes):
 
     _, point = keep.pin("KL")
     y = KEEP_LINE_Y
-    via1(point.x, y)
+    land(point.x, y, False)
     up_to_4(point.x, y)
     metal4(y, min(point.x, track["KL"]) - 0.2, max(point.x, track["KL"]) + 0.2)
     via3(track["KL"], y)
