@@ -11,17 +11,22 @@
 * at tt, a third of the row's limit.
 .param inoise=0
 
-* Channel A is dark without a pulse in the first LED window, and steps to
-* 11 uA with a 1 uA pulse once read has fallen after it. B holds 5 uA
-* with no pulse throughout.
-VAMB_A   AMBIENT_A 0 pwl(0 0 150u 0 151u 11)
-VPULSE_A PULSE_A 0 pwl(0 0 150u 0 151u 1)
+* Channel A is dark without a pulse in the first three LED windows, and
+* steps to astep uA of ambient with an apulse uA pulse once read has
+* fallen after the third. B holds 5 uA with no pulse throughout. The
+* first two windows let the keep line, whose time constant is near 60 us,
+* settle from the operating point, so the last two differ by what A does.
+.param astep=11 apulse=1
+VAMB_A   AMBIENT_A 0 pwl(0 0 430u 0 431u {astep})
+VPULSE_A PULSE_A 0 pwl(0 0 430u 0 431u {apulse})
 VAMB_B   AMBIENT_B 0 5
 VPULSE_B PULSE_B 0 0
 VLEDEN   LED_EN_S 0 pwl(0 0 40u 0 40.005u {vdd} 140u {vdd} 140.005u 0
-+                       180u 0 180.005u {vdd} 280u {vdd} 280.005u 0)
++                       180u 0 180.005u {vdd} 280u {vdd} 280.005u 0
++                       320u 0 320.005u {vdd} 420u {vdd} 420.005u 0
++                       460u 0 460.005u {vdd} 560u {vdd} 560.005u 0)
 
-.tran 10n 290u 0 100n
+.tran 10n 570u 0 100n
 
 .include pair_record.inc
 .end

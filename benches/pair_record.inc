@@ -4,11 +4,12 @@
 .control
 set wr_singlescale
 set wr_vecnames
-save i(VNEXT_A) i(VNEXT_B) v(LED_ON) v(READ_S)
+save i(VNEXT_A) i(VNEXT_B) v(LED_ON) v(READ_S) v(AMBIENT_A)
 run
 let led_on = v(LED_ON)
 let read = v(READ_S)
 let iout_a = -i(VNEXT_A)
 let iout_b = -i(VNEXT_B)
-wrdata pulse.dat led_on read iout_a iout_b
+let ambient_a = v(AMBIENT_A) * 1e-6
+wrdata pulse.dat led_on read iout_a iout_b ambient_a
 .endc

@@ -192,7 +192,7 @@ def offset_figures(path, vdd, pulses):
     return figures
 
 
-def flicker_figures(path, vdd, pulses, steady, flicker, least_drift):
+def flicker_figures(path, vdd, pulses, steady, flicker, least_move):
     # Each window under flicker is compared with the steady window of the
     # same place in its list.
     means = side_means(path, vdd, pulses)
@@ -211,22 +211,35 @@ def flicker_figures(path, vdd, pulses, steady, flicker, least_drift):
     for side in SIDES:
         figures[f"{side}_drift_na"] = abs(signed_worst(moves[side]))
 
-    # A flicker that does not reach the outputs would pass any limit on
-    # the residue, so the smaller drift of the two outputs must reach
-    # least_drift.
-    smallest = min(figures[f"{side}_drift_na"] for side in SIDES)
-    if smallest < least_drift / NANO:
-        raise MeasureError(f"the flicker moves an output by only {smallest:.4g} nA, "
-                           f"under the {least_drift / NANO:.4g} nA asked for")
+    # A flicker that is not there would pass any limit on the residue, so
+    # in every window under flicker the ambient must leave the mean of its
+    # steady window by least_move somewhere. The drift of each output
+    # serves only the phase that moves the ambient over the hold.
+    record = read_record(path, ["led_on", "ambient_a"])
+    time, ambient = record["time"], record["ambient_a"]
+    led = led_windows(record, vdd, pulses)
+    reach = []
+    for before, after in zip(steady, flicker):
+        level = mean(time, ambient, *led[before - 1])
+        inside = (time >= led[after - 1][0]) & (time <= led[after - 1][1])
+        reach.append(float(np.max(np.abs(ambient[inside] - level))))
+    figures["ambient_move_ua"] = min(reach) / 1e-6
+    if min(reach) < least_move:
+        raise MeasureError(f"the flicker moves the ambient of a window by only "
+                           f"{min(reach) / 1e-6:.4g} uA, under the {least_move / 1e-6:.4g} uA "
+                           "asked for")
     return figures
 
 
-def crosstalk_figures(path, vdd):
-    # OUT_B's window mean in the second LED window against the first
-    means = side_means(path, vdd, 2)["b"]
-    change = (means[1] - means[0]) / NANO
-    return {"b_window1_na": means[0] / NANO, "b_window2_na": means[1] / NANO,
-            "crosstalk_na": abs(change), "crosstalk_signed_na": change}
+def crosstalk_figures(path, vdd, pulses):
+    # OUT_B's window mean in the last LED window against the one before it.
+    # The windows ahead of them let the shared lines settle from the
+    # operating point.
+    means = [value / NANO for value in side_means(path, vdd, pulses)["b"]]
+    change = means[-1] - means[-2]
+    figures = {f"b_window{k}_na": value for k, value in enumerate(means, start=1)}
+    figures.update({"crosstalk_na": abs(change), "crosstalk_signed_na": change})
+    return figures
 
 
 # ----------------------------------------------------------------------------
@@ -472,12 +485,11 @@ def window_list(text):
     return [int(number) for number in text.split(",")]
 
 
-def led_parser(commands, name, help, pulses=True):
+def led_parser(commands, name, help):
     # A command on the LED windows of one record
     parser = commands.add_parser(name, help=help)
     parser.add_argument("--vdd", type=finite, required=True)
-    if pulses:
-        parser.add_argument("--pulses", type=int, required=True)
+    parser.add_argument("--pulses", type=int, required=True)
     return parser
 
 
@@ -503,12 +515,12 @@ def main(argv=None):
                          help="the LED windows without flicker")
     flicker.add_argument("--flicker", type=window_list, required=True, metavar="PULSE,...",
                          help="the LED windows under flicker, in the order of --steady")
-    flicker.add_argument("--least-drift", type=finite, required=True,
-                         help="least move of either output under the flicker, in A")
+    flicker.add_argument("--least-move", type=finite, required=True,
+                         help="least move of the ambient in each window under flicker, in A")
     flicker.add_argument("file")
 
-    led_parser(commands, "crosstalk", "change of OUT_B between two LED windows",
-               pulses=False).add_argument("file")
+    led_parser(commands, "crosstalk", "change of OUT_B between the last two LED windows"
+               ).add_argument("file")
 
     charge = commands.add_parser("charge", help="pulse charge in darkness against an ambient")
     charge.add_argument("--vdd", type=finite, required=True)
@@ -538,6 +550,8 @@ def main(argv=None):
         parser.error("--vdd must be positive")
     if args.command in ("pulse", "pair", "offset", "flicker") and args.pulses < 1:
         parser.error("--pulses must be at least 1")
+    if args.command == "crosstalk" and args.pulses < 2:
+        parser.error("--pulses must be at least 2")
     if args.command == "charge":
         chosen = args.dark + args.ambient
         if len(args.dark) < 2 or len(args.dark) != len(args.ambient):
@@ -560,8 +574,8 @@ def main(argv=None):
             parser.error("--steady and --flicker name each window once")
         if any(not 1 <= number <= args.pulses for number in chosen):
             parser.error(f"--steady and --flicker take windows from 1 to {args.pulses}")
-        if not args.least_drift > 0:
-            parser.error("--least-drift must be positive")
+        if not args.least_move > 0:
+            parser.error("--least-move must be positive")
     if args.command == "settling" and not args.tolerance > 0:
         parser.error("--tolerance must be positive")
 
@@ -575,9 +589,9 @@ def main(argv=None):
             figures = offset_figures(args.file, args.vdd, args.pulses)
         elif args.command == "flicker":
             figures = flicker_figures(args.file, args.vdd, args.pulses, args.steady,
-                                      args.flicker, args.least_drift)
+                                      args.flicker, args.least_move)
         elif args.command == "crosstalk":
-            figures = crosstalk_figures(args.file, args.vdd)
+            figures = crosstalk_figures(args.file, args.vdd, args.pulses)
         elif args.command == "charge":
             figures = charge_figures(args.file, args.vdd, args.windows, args.dark, args.ambient)
         elif args.command == "settling":

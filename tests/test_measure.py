@@ -466,12 +466,17 @@ def test_overshoot_ignores_the_sampling_edge(tmp_path, capsys):
 # ----------------------------------------------------------------------------
 # Pair records
 # ----------------------------------------------------------------------------
-def pair_file(path, levels_a, levels_b, vdd=1.8):
+def pair_file(path, levels_a, levels_b, vdd=1.8, ambient=None):
     # Each LED window's first half is 200 nA off its second, so a mean over
-    # the wrong span shows.
+    # the wrong span shows. The ambient holds one level a window, 5 uA
+    # unless given.
     leds, reads, current_a, end = pulse_shape([(level + 200 * NA, level) for level in levels_a])
     _, _, current_b, _ = pulse_shape([(level - 200 * NA, level) for level in levels_b])
-    return write_pulses(path, leds, reads, end, vdd, {"iout_a": current_a, "iout_b": current_b})
+    ambient = ambient or [5 * UA] * len(levels_a)
+    light = [point for (start, stop), level in zip(leds[1:-1], ambient)
+             for point in ((start - 2 * US, level), (stop + 3 * US, level))]
+    return write_pulses(path, leds, reads, end, vdd,
+                        {"iout_a": current_a, "iout_b": current_b, "ambient_a": light})
 
 
 def pair(capsys, path, pulses, amps=(1e-6, 0.5e-6)):
@@ -526,9 +531,12 @@ def test_offset_mean_of_windows(tmp_path, capsys):
     assert figures["offset_na"] == pytest.approx(20.0, abs=1e-3)
 
 
-def flicker(capsys, path, steady="1,2", moved="3,4", least=20e-9):
+FLICKERED = [5 * UA, 5 * UA, 5.15 * UA, 4.85 * UA]
+
+
+def flicker(capsys, path, steady="1,2", moved="3,4", least=0.1e-6):
     return run(capsys, "flicker", "--vdd", 1.8, "--pulses", 4, "--steady", steady,
-               "--flicker", moved, "--least-drift", least, path)
+               "--flicker", moved, "--least-move", least, path)
 
 
 @pytest.mark.parametrize("swap", [False, True])
@@ -539,7 +547,7 @@ def test_flicker_known_answer(tmp_path, capsys, swap):
     b = [1.0 * UA, 1.0 * UA, 1.085 * UA, 1.094 * UA]
     if swap:
         a, b = b, a
-    code, figures, _ = flicker(capsys, pair_file(tmp_path / "pulse.dat", a, b))
+    code, figures, _ = flicker(capsys, pair_file(tmp_path / "pulse.dat", a, b, ambient=FLICKERED))
     sign = -1 if swap else 1
     assert code == 0
     assert figures["residue1_na"] == pytest.approx(5.0 * sign, abs=1e-3)
@@ -548,13 +556,14 @@ def test_flicker_known_answer(tmp_path, capsys, swap):
     assert figures["residue_signed_na"] == pytest.approx(5.0 * sign, abs=1e-3)
     assert figures["a_drift_na"] == pytest.approx(94.0 if swap else 92.0, abs=1e-3)
     assert figures["b_drift_na"] == pytest.approx(92.0 if swap else 94.0, abs=1e-3)
+    assert figures["ambient_move_ua"] == pytest.approx(0.15, abs=1e-6)
 
 
 @pytest.mark.parametrize("order", [(-6.0, 3.0), (3.0, -6.0)])
 def test_flicker_signed_worst_of_two(tmp_path, capsys, order):
     a = [1.0 * UA, 1.0 * UA, 1.050 * UA, 1.050 * UA]
     b = [1.0 * UA, 1.0 * UA, *[(1.050 * UA - residue * NA) for residue in order]]
-    code, figures, _ = flicker(capsys, pair_file(tmp_path / "pulse.dat", a, b))
+    code, figures, _ = flicker(capsys, pair_file(tmp_path / "pulse.dat", a, b, ambient=FLICKERED))
     assert code == 0
     assert figures["residue_signed_na"] == pytest.approx(-6.0, abs=1e-3)
     assert figures["residue_na"] == pytest.approx(6.0, abs=1e-3)
@@ -568,39 +577,73 @@ def test_flicker_windows_in_order(tmp_path, capsys, steady, moved, residues):
     # flickering turns the sign.
     a = [1.0 * UA, 1.010 * UA, 1.090 * UA, 1.080 * UA]
     b = [1.0 * UA, 1.000 * UA, 1.080 * UA, 1.080 * UA]
-    path = pair_file(tmp_path / "pulse.dat", a, b)
+    path = pair_file(tmp_path / "pulse.dat", a, b, ambient=FLICKERED)
     code, figures, _ = flicker(capsys, path, steady=steady, moved=moved)
     assert code == 0
     assert figures["residue1_na"] == pytest.approx(residues[0], abs=1e-3)
     assert figures["residue2_na"] == pytest.approx(residues[1], abs=1e-3)
 
 
-def test_flicker_too_small_fails(tmp_path, capsys):
+def test_flicker_absent_fails(tmp_path, capsys):
+    # The outputs move, but the ambient of the fourth window stays within
+    # 50 nA of its steady window's, so the flicker is not there.
     a = [1.0 * UA, 1.0 * UA, 1.030 * UA, 1.030 * UA]
     b = [1.0 * UA, 1.0 * UA, 1.015 * UA, 1.015 * UA]
-    path = pair_file(tmp_path / "pulse.dat", a, b)
+    light = [5 * UA, 5 * UA, 5.15 * UA, 5.05 * UA]
+    path = pair_file(tmp_path / "pulse.dat", a, b, ambient=light)
     assert_fails(*flicker(capsys, path))
-    code, figures, _ = flicker(capsys, path, least=10e-9)
+    code, figures, _ = flicker(capsys, path, least=0.04e-6)
     assert code == 0
-    assert figures["b_drift_na"] == pytest.approx(15.0, abs=1e-3)
+    assert figures["ambient_move_ua"] == pytest.approx(0.05, abs=1e-6)
+
+
+def test_flicker_at_its_peak(tmp_path, capsys):
+    # Sampled at the peak, the outputs barely drift and the residue is the
+    # spread of the held copies, so the ambient alone shows the flicker.
+    a = [1.0 * UA, 1.0 * UA, 1.002 * UA, 1.002 * UA]
+    b = [1.0 * UA, 1.0 * UA, 0.975 * UA, 0.975 * UA]
+    path = pair_file(tmp_path / "pulse.dat", a, b, ambient=[5 * UA, 5 * UA, 7 * UA, 7 * UA])
+    code, figures, _ = flicker(capsys, path)
+    assert code == 0
+    assert figures["residue_signed_na"] == pytest.approx(27.0, abs=1e-3)
+    assert figures["ambient_move_ua"] == pytest.approx(2.0, abs=1e-6)
 
 
 @pytest.mark.parametrize("levels, change", [((6.5, 8.0), 1.5), ((8.0, 6.5), -1.5)])
 def test_crosstalk_known_answer(tmp_path, capsys, levels, change):
     # A's own pulse must not reach the figure
     path = pair_file(tmp_path / "pulse.dat", [0.0, 1.0 * UA], [level * NA for level in levels])
-    code, figures, _ = run(capsys, "crosstalk", "--vdd", 1.8, path)
+    code, figures, _ = run(capsys, "crosstalk", "--vdd", 1.8, "--pulses", 2, path)
     assert code == 0
     assert figures["b_window1_na"] == pytest.approx(levels[0], abs=1e-3)
     assert figures["crosstalk_signed_na"] == pytest.approx(change, abs=1e-3)
     assert figures["crosstalk_na"] == pytest.approx(abs(change), abs=1e-3)
 
 
+def test_crosstalk_last_two_windows(tmp_path, capsys):
+    # The settling windows ahead of the last two are printed but not judged
+    levels = [20.0, 12.0, 10.5, 11.0]
+    path = pair_file(tmp_path / "pulse.dat", [0.0, 0.0, 0.0, 1.0 * UA],
+                     [level * NA for level in levels])
+    code, figures, _ = run(capsys, "crosstalk", "--vdd", 1.8, "--pulses", 4, path)
+    assert code == 0
+    assert figures["b_window1_na"] == pytest.approx(20.0, abs=1e-3)
+    assert figures["crosstalk_signed_na"] == pytest.approx(0.5, abs=1e-3)
+    assert figures["crosstalk_na"] == pytest.approx(0.5, abs=1e-3)
+
+
+def test_crosstalk_needs_two_windows(tmp_path, capsys):
+    path = pair_file(tmp_path / "pulse.dat", [1.0 * UA], [1.0 * UA])
+    with pytest.raises(SystemExit) as refusal:
+        run(capsys, "crosstalk", "--vdd", 1.8, "--pulses", 1, path)
+    assert refusal.value.code != 0
+
+
 @pytest.mark.parametrize("command", ["pair", "offset", "flicker", "crosstalk"])
 @pytest.mark.parametrize("damage", ["missing file", "missing column", "garbled line",
                                     "wrong count"])
 def test_pair_failures(tmp_path, capsys, command, damage):
-    windows = 2 if command == "crosstalk" else 4
+    windows = 4
     path = pair_file(tmp_path / "pulse.dat", [1.1 * UA] * windows, [1.0 * UA] * windows)
     if damage == "missing file":
         path = tmp_path / "absent.dat"
@@ -615,15 +658,15 @@ def test_pair_failures(tmp_path, capsys, command, damage):
     elif command == "offset":
         result = run(capsys, "offset", "--vdd", 1.8, "--pulses", 4, path)
     elif command == "flicker":
-        result = flicker(capsys, path, least=1e-9)
+        result = flicker(capsys, path, least=1e-12)
     else:
-        result = run(capsys, "crosstalk", "--vdd", 1.8, path)
+        result = run(capsys, "crosstalk", "--vdd", 1.8, "--pulses", 4, path)
     assert_fails(*result)
 
 
-@pytest.mark.parametrize("steady, moved, least", [("1,2", "3", 20e-9), ("1,2", "2,3", 20e-9),
-                                                  ("1,2", "3,5", 20e-9), ("0,2", "3,4", 20e-9),
-                                                  ("1,2", "3,4", 0), ("1 2", "3,4", 20e-9)])
+@pytest.mark.parametrize("steady, moved, least", [("1,2", "3", 0.1e-6), ("1,2", "2,3", 0.1e-6),
+                                                  ("1,2", "3,5", 0.1e-6), ("0,2", "3,4", 0.1e-6),
+                                                  ("1,2", "3,4", 0), ("1 2", "3,4", 0.1e-6)])
 def test_flicker_refused(tmp_path, capsys, steady, moved, least):
     path = pair_file(tmp_path / "pulse.dat", [1.1 * UA] * 4, [1.0 * UA] * 4)
     with pytest.raises(SystemExit) as refusal:
