@@ -3,7 +3,7 @@
 # ============================================================================
 SIGNOFF := signoff
 CONFIG  := signoff/ambient_memory.toml
-CONFIGS := signoff/memory_core.toml signoff/ambient_memory.toml signoff/channel_macro.toml
+CONFIGS := signoff/memory_core.toml signoff/ambient_memory.toml signoff/channel_macro.toml signoff/pair_macro.toml
 PYTHON  := python3
 
 .PHONY: all test test-measure signoff channel clean

@@ -172,9 +172,10 @@ rejection-plot:
 # section between its markers, doc/results.rst and the overload table in
 # doc/results_overload.rst are rewritten from it.
 # Every condition of the keep-alive, loop margin, held noise and three-sigma
-# rows goes to doc/results_<row>.rst.
+# rows, and of the pair's rows at the corners, goes to doc/results_<row>.rst.
 RESULT_CONDITIONS := keepalive_current track_loop_margin held_noise channel_three_sigma
+PAIR_CONDITIONS   := pair_channel pair_flicker pair_crosstalk pair_open
 
 results:
 	@test -n "$(RUN)" || { echo "usage: make results RUN=<root of a clone that ran make signoff>" >&2; exit 1; }
-	$(PYTHON) scripts/results.py --run $(RUN) --readme README.md --rst doc/results.rst --overload doc/results_overload.rst $(foreach row,$(RESULT_CONDITIONS),--condition $(row)=doc/results_$(row).rst)
+	$(PYTHON) scripts/results.py --run $(RUN) --readme README.md --rst doc/results.rst --overload doc/results_overload.rst $(foreach row,$(RESULT_CONDITIONS),--condition $(row)=doc/results_$(row).rst) $(foreach row,$(PAIR_CONDITIONS),--condition pair_macro:$(row)=doc/results_$(row).rst)
