@@ -3,7 +3,7 @@
 # ============================================================================
 import sys
 
-from shapes import Frame, box, hline, mos, port, start, tap, via1, vline, write
+from shapes import Frame, box, hline, label, mos, port, start, tap, via1, vline, write
 
 start("keepalive_source")
 
@@ -21,8 +21,11 @@ TOP_Y    = SOURCE_T + 1.6    # VDD taps, top of the well
 KS_X     = 5.0
 KL_X     = -1.2              # keep line, met1
 KSUP_X   = -2.2              # KS, met2
-KIN_X    = 26.5              # IN, met2
+KD_X     = 26.5              # KD, met2, above the IN port
+IN_X     = KD_X              # IN, met2, where the macro meets it
+CASCODE_X = 22.5             # XKC, its KD column under that of the sources
 PK_X     = 27.6
+VCASP_X  = 30.0              # VCASP, met1 over XPK's gate
 VDD_X    = 37.6              # VDD between the taps, met1
 
 # ----------------------------------------------------------------------------
@@ -48,19 +51,33 @@ low_keep = mos(Frame(PK_X, SWITCH_Y), 4, 8, ["IN", "VDD"], ["high"], "p")
 (pk_in_x,), (pk_vdd_x,) = low_keep[0]["IN"], low_keep[0]["VDD"]
 vcasp_y = SWITCH_Y + 4 + 0.335
 vline("met1", pk_vdd_x, NTAP_Y, SWITCH_Y + 0.1)
-via1(pk_in_x, SWITCH_Y + 2.0)
-hline("met2", SWITCH_Y + 2.0, KIN_X - 0.16, pk_in_x + 0.16, 0.32)
+in_y = SWITCH_Y + 2.0
+via1(pk_in_x, in_y)
+hline("met2", in_y, IN_X - 0.16, pk_in_x + 0.16, 0.32)
+
+# ----------------------------------------------------------------------------
+# Keep-alive cascode XKC
+# ----------------------------------------------------------------------------
+# The gate head faces down, and VCASP runs under XPK and up across its
+# gate to XPK's head, so no IN wiring passes near the keep line.
+cascode = mos(Frame(CASCODE_X, SWITCH_Y), 2, 0.5, ["KD", "IN"], ["low"], "p", lvt=True)
+(kc_kd_x,), (kc_in_x,) = cascode[0]["KD"], cascode[0]["IN"]
+via1(kc_in_x, in_y)
+hline("met2", in_y, kc_in_x - 0.16, IN_X + 0.16, 0.32)
+vcasp_low = SWITCH_Y - 0.335
+hline("met1", vcasp_low, cascode[1][0] - 0.2, VCASP_X + 0.13, 0.23)
+vline("met1", VCASP_X, vcasp_low - 0.115, vcasp_y + 0.115)
+kd_low = SWITCH_Y + 1.0
+via1(kc_kd_x, kd_low)
 
 # ----------------------------------------------------------------------------
 # High keep-alive sources XKH1 to XKH100
 # ----------------------------------------------------------------------------
-# Ten gates a strip between alternate KS and IN columns, with the KL bar
-# on one side of each strip and IN and KS joined on the other. Every
-# second strip is mirrored, so that IN buses face IN buses and KL bars
-# face KL bars. IN steps by up to 0.14 V when the ambient of its channel
-# changes, and every femtofarad from IN to KL moves the keep-alive of the
-# other channel of a pair. The KS bus lies over the IN bus, because KS
-# steps by about 0.4 V at a change of setting.
+# Ten gates a strip between alternate KS and KD columns, with the KL bar
+# on one side of each strip and KD and KS joined on the other. Every
+# second strip is mirrored, so that KD buses face KD buses and KL bars
+# face KL bars. The KS bus lies over the KD bus, because KS steps by
+# about 0.4 V at a change of setting.
 for k in range(STRIPS):
     y = SOURCE_Y + k * SOURCE_P
     flip = k % 2 == 1
@@ -71,15 +88,20 @@ for k in range(STRIPS):
         # this strip's own side
         return (y + 0.42 - high, y + 0.42 - low) if flip else (y + low, y + high)
 
-    strip = mos(frame, 0.42, 2, ["KS", "IN"] * (SOURCES // 2) + ["KS"], ["high" if flip else "low"] * SOURCES, "p")
+    strip = mos(frame, 0.42, 2, ["KS", "KD"] * (SOURCES // 2) + ["KS"], ["high" if flip else "low"] * SOURCES, "p")
     bar = band(-0.45, -0.22)
     box("met1", KL_X - 0.13, bar[0], strip[1][-1] + 0.9, bar[1])
     column = band(0.3, 0.93)
-    for x in strip[0]["IN"]:
+    for x in strip[0]["KD"]:
         box("met1", x - 0.13, column[0], x + 0.13, column[1])
     bus = band(0.7, 0.93)
-    box("met1", strip[0]["IN"][0] - 0.13, bus[0], KIN_X + 0.16, bus[1])
-    via1(KIN_X, (bus[0] + bus[1]) / 2)
+    box("met1", strip[0]["KD"][0] - 0.13, bus[0], KD_X + 0.16, bus[1])
+    via1(KD_X, (bus[0] + bus[1]) / 2)
+    if k == 0:
+        kd_high = y + 0.21
+        via1(kc_kd_x, kd_high)
+        vline("met2", kc_kd_x, kd_low, kd_high, 0.32)
+        kd_bottom = (bus[0] + bus[1]) / 2 - 0.16
     riser = band(0.21, 0.96)
     for x in strip[0]["KS"]:
         via1(x, y + 0.21)
@@ -89,7 +111,8 @@ for k in range(STRIPS):
 
 last = SOURCE_T + (0.87 if STRIPS % 2 == 0 else -0.22)
 vline("met2", KSUP_X, ks_y - 0.16, SOURCE_T + 0.96, 0.32)
-vline("met2", KIN_X, SWITCH_Y + 1.84, SOURCE_T + 0.815 + 0.16, 0.32)
+vline("met2", KD_X, kd_bottom, SOURCE_T + 0.815 + 0.16, 0.32)
+vline("met2", IN_X, in_y - 0.16, SWITCH_Y + 3.0, 0.32)
 vline("met1", KL_X, SOURCE_Y - 0.45, last)
 
 # ----------------------------------------------------------------------------
@@ -105,7 +128,8 @@ for y in (NTAP_Y, TOP_Y):
 # ----------------------------------------------------------------------------
 # Labels
 # ----------------------------------------------------------------------------
-port("IN",     "met2", KIN_X - 0.16, SWITCH_Y + 2.4, KIN_X + 0.16, SWITCH_Y + 3.0)
+label("KD", "met2", KD_X, kd_bottom + 0.6)
+port("IN",     "met2", IN_X - 0.16, SWITCH_Y + 2.4, IN_X + 0.16, SWITCH_Y + 3.0)
 port("KL",     "met1", KL_X - 0.13, SOURCE_Y, KL_X + 0.13, SOURCE_Y + 0.6)
 port("VCASP",  "met1", pk_in_x + 1.0, vcasp_y - 0.085, pk_in_x + 1.6, vcasp_y + 0.085)
 port("KEEP_B", "met1", switch[1][0], keep_b_y - 0.115, switch[1][0] + 0.6, keep_b_y + 0.115)
