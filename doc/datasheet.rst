@@ -159,8 +159,13 @@ clears to 1.
 The high keep-alive has a line of its own, KL, in the cascode bias. A
 sink of seventeen 0.42/15 devices in series on VCASN takes about 9 nA
 of IBIAS into the diode XKD, a pfet_01v8 of 0.42/2, and a hundred
-sources XKH of the same unit copy it into IN at a ratio of 100, in weak
-inversion. Twelve low-threshold MOS capacitors of 10/12.5 hold the line
+sources XKH of the same unit copy it at a ratio of 100, in weak
+inversion. The sources sit in a block of their own, keepalive_source,
+one for each input, and feed IN through an lvt cascode XKC (2/0.5, its
+gate on VCASP), so that the swing of IN reaches neither the sources nor
+the line. The current then moves by under 0.05 % over the IN range,
+and in the pair an input's step does not move the other input's
+keep-alive through the shared line (section 13). Twelve low-threshold MOS capacitors of 10/12.5 hold the line
 at about 10.5 pF, which keeps its own noise in a held sample at 5 uA
 under 0.5 nA rms. No cascode or switch gate is on the line, so the read
 and track edges do not reach it. The line stays biased in both settings,
@@ -169,7 +174,8 @@ the line does not have to start again at a change. At a change the
 sources' gates step the line by about 3.6 mV, which recovers with a time
 constant of 56 to 75 us, and the first pulse after the change carries
 what is left of it at the next sample (row keepalive_change). The low
-keep-alive XPK (4/8) hangs on the VCASP diode, as in the first design.
+keep-alive XPK (4/8) in the same block hangs on the VCASP diode, as in
+the first design.
 The keep-alive flows in M1 to M4 with the photocurrent, so it is sampled
 and subtracted with the ambient, and the range of IN (0 to 11 uA) is
 photocurrent on top of it.
@@ -219,12 +225,14 @@ extraction.
 ============================
 
 The figures of this section come from the CI run whose commit the
-included table names (``signoff run`` on signoff/memory_core.toml and
-signoff/ambient_memory.toml on a clean clone). The analog rows are
-simulated on the extracted blocks, which are the core, the cascode bias
-and the switch drivers, each drawn and extracted by Magic with
-capacitance only. The sign-off tool labels these netlists "configured"
-in the values file of ambient_memory. The following table gives what
+included table names (``signoff run`` on the four configurations in
+signoff/ on a clean clone). The analog rows of ambient_memory are
+simulated on the drawn macro ambient_memory, in which the core, the
+cascode bias, the keep-alive sources and the switch drivers are placed
+and strapped (section 14), extracted flat by Magic with capacitance
+only, so the straps between the blocks are in every run. The sign-off
+tool labels this netlist "configured" in the values file of
+ambient_memory. The following table gives what
 each row is simulated on and by which bench.
 
 ==============================  ===========================  ==================  ================
@@ -818,3 +826,176 @@ Matching                   not stated                   M3 and M4 of eight 343 u
                                                         channel within 100 nA at three sigma of
                                                         mismatch at every corner (section 4.2)
 =========================  ===========================  ===========================================
+
+13 Pseudo-differential pair
+===========================
+
+The pair ``ambient_pair`` holds two channels, A and B, sampled at the
+same edges by one sequencer, for a receive channel with two
+photodiodes. The next stage takes OUT_A - OUT_B, or each output alone.
+When both photodiodes see the same ambient, the difference also cancels
+the ambient's change during the hold, which one sample and subtract
+leaves at its output (a 100 Hz lamp flicker of 2 uA moves a single
+output by about 93 nA over a window, section 13.4).
+
+13.1 Ports
+----------
+
+The pair has the ports of ``ambient_memory`` with IN and OUT doubled,
+as the following table gives.
+
+=============  =========  ==========================================================
+Port           Direction  Function
+=============  =========  ==========================================================
+VDD, VSS       supply     1.62 to 1.98 V, ground
+IN_A, IN_B     input      photodiode anodes, 0 to 11 uA into each pin
+OUT_A, OUT_B   output     to the next stage inputs near 0.9 V, open outside read
+IBIAS          input      50 nA reference current into the pin, shared
+TRACK, READ    input      phases from the one sequencer, shared by both channels
+KEEP           input      keep-alive setting from the sequencer's keep, both inputs
+=============  =========  ==========================================================
+
+13.2 Operation
+--------------
+
+Both cores share one cascode bias, so VCASN, VCASP and the keep line KL
+are common, and IBIAS is not doubled. Each input has its own
+keepalive_source on the one keep line, set by the one KEEP input. One
+set of switch drivers drives both cores, so both track switches open at
+the same edge, and the drawn pair gives the straps from the drivers
+equal lengths to both cores (section 14). The read edges of both cores
+kick the shared lines at once, and an input that steps while the other
+holds loads them unequally. The cascode of each keep-alive source keeps
+an input's swing off the keep line, which carried it to the other
+channel in the first drawing (design notes, note 38). An input left
+open leaves the other channel within its rows.
+
+13.3 Figures
+------------
+
+The pair's rows are judged on the drawn macro ``ambient_pair``
+(signoff/pair_macro.toml), extracted flat by Magic with capacitance
+only, with the sequencer RTL in the loop. The corner runs carry no
+mismatch, so there the two channels differ only by their inputs and by
+the drawn asymmetry. The flicker and offset figures also run on 30
+mismatch seeds at tt. The following table gives the rows and their
+conditions.
+
+=========================  ==================================================  ==========
+Row                        Condition                                           Limit
+=========================  ==================================================  ==========
+pair_channel               A at 2 uA and B at 9 uA, pulses of 1 and 0.5 uA,    100 nA
+                           worse output, five corners
+pair_flicker               change of the window mean of OUT_A - OUT_B under    10 nA
+                           2 uA of 100 Hz flicker on 5 uA, equal 1 uA
+                           pulses, phase 0 and 90, five corners
+pair_flicker_three_sigma   the same on 30 seeds at tt, both phases             -10 to 10 nA
+pair_offset                window mean of OUT_A - OUT_B at 5 uA, sigma of      40 nA
+                           30 seeds at tt
+pair_crosstalk             change of OUT_B's window mean at 5 uA while A       2 nA
+                           steps from darkness to 11 uA with a 1 uA pulse,
+                           five corners
+pair_supply                both inputs at 10 uA, tt, one cycle                 120 uA
+pair_open                  IN_B open, A's pulse error at 5 uA, five corners    100 nA
+=========================  ==================================================  ==========
+
+The flicker's phase matters because the lamp is not locked to the LED
+cycle. At phase 0 the ambient crosses 5 uA between the two flickering
+windows and moves fastest over each hold, and each output drifts by
+about 93 nA, which the pair cancels to its A to B gain spread. At phase
+90 the peak lies at the sampling edges, so both windows sample about
+7 uA, and the spread of the two held copies (M3 against M4 in each
+channel) shows in the difference. The crosstalk bench lets the shared
+lines settle for two LED windows before the two that it compares. The
+figures of every configuration are in the results of section 4; the
+following tables give every condition of the pair's corner rows from
+the same CI run, first pair_channel, then pair_flicker, pair_crosstalk
+and pair_open.
+
+.. include:: results_pair_channel.rst
+
+.. include:: results_pair_flicker.rst
+
+.. include:: results_pair_crosstalk.rst
+
+.. include:: results_pair_open.rst
+
+13.4 Rejection of a changing ambient
+------------------------------------
+
+``make rejection`` takes the real-number model of section 5 with each
+corner's parameters through LED cycles of the channel bench's timing
+under a sine of 2 uA on 5 uA of ambient, with 1 uA pulses, and gives the
+ratio of the sine's amplitude to the largest change of the output's
+window mean that it causes, over 16 phases, from 10 Hz to 10 kHz. For
+the pair it takes B's gain, and then also B's held copy, three sigma of
+the A to B difference above A's. Two transistor runs of the single
+channel at tt, at 100 Hz and 1 kHz, check the model. The record and its
+plot follow, and the record's first comment names its commit and
+netlist.
+
+.. include:: records/rejection.rst
+
+.. image:: rejection.png
+   :width: 70 %
+
+The figure is made by ``make rejection-plot``. Commercial PPG front ends
+quote about 60 dB of ambient rejection up to 1 kHz. One channel of this
+design gives far less at 100 Hz, because the window mean lies tens of
+microseconds after the sample and a single sample and subtract follows
+the ambient's slope over that time. The pair recovers most of it while
+the two channels' gains match, but the spread of the held copies sets a
+floor near 37 dB at three sigma below 1 kHz, which the row
+pair_flicker_three_sigma judges at 100 Hz and which is open (section
+4 and signoff/pending). A shorter LED window, or a sample taken closer
+to the window's middle, would raise the single channel's figure, and
+neither is part of this design.
+
+14 Macros
+=========
+
+Each product is handed over as one drawn macro with its LEF. A short
+klayout.db script places the drawn leaves as cell instances and joins
+them with straps that it places itself (layout/macro.py, called by
+layout/ambient_memory.py and layout/ambient_pair.py). The bias and the
+drivers sit on the macro's vertical axis, with a channel of met3 tracks
+between them and each core, and met4 straps run across. In the pair,
+core B is placed as in the single channel and core A is its mirror image
+about the axis, so every strap from the drivers has the same length to
+both cores. The keep-alive sources of each input sit in the free lower
+corner of its core, next to the core's IN. ``make gds`` writes the
+leaves and both macros to build/gds/, and ``make lef`` has Magic write
+each macro's LEF from its GDS (``lef write -pinonly``, CLASS BLOCK) into
+build/lef/, neither of which is committed. Each macro is the one cell of
+its own configuration (signoff/channel_macro.toml and
+signoff/pair_macro.toml), whose drc, lvs, pex and lef checks run in CI,
+and ambient_memory is also the one cell of signoff/ambient_memory.toml,
+so every row of the single channel runs on the macro's extraction.
+
+The following table gives the two macros.
+
+==============  ====================  ==================================================
+Macro           Size                  Ports on the lower edge, except where named
+==============  ====================  ==================================================
+ambient_memory  197.8 x 157.1 um      IN, TRACK, READ, KEEP, VDD, VSS on met3, IBIAS on
+                                      met1, OUT on met2 at the core's outer edge
+ambient_pair    340.4 x 157.1 um      IN_A, IN_B, TRACK, READ, KEEP, VDD, VSS on met3,
+                                      IBIAS on met1, OUT_A and OUT_B on met2 at the
+                                      outer edges
+==============  ====================  ==================================================
+
+The layout script prints the length of each drive strap from the axis
+to each core. ``make gds`` at the commit of the CI run gives the same
+length to A and to B for every drive: 69.90 um for TRACK_S, 76.90 um
+for TRACK_B, 200.26 um for READ_S and 211.06 um for READ_B. The drawn
+macros are shown below, the single channel first.
+
+.. image:: ambient_memory_layout.png
+   :width: 60 %
+
+.. image:: ambient_pair_layout.png
+   :width: 90 %
+
+Both figures are made from the GDS by ``make macro-png``. The supply
+pins are small met3 pins at the lower edge, to which the integrator's
+power straps connect, and the macros carry no power ring of their own.

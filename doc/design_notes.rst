@@ -554,3 +554,108 @@ variance fell to about 0.6 of its value, not 0.5, because G rose by
 about 43 mV and gm/Id of M3 rose from 15.5 to 16.9 at 5 uA. The same
 30-seed run on the merged design gives 87.4 nA at ss and 46.4 to 65.1 nA
 at the other corners (commit 194dc4a).
+
+36 The model bench lost the keep-alive sources when they left the bias
+=======================================================================
+
+When the hundred keep-alive sources moved from cascode_bias into their
+own block keepalive_source (commit 330594b), the model bench failed with
+"unknown subckt keepalive_source" on every netlist, because its hold
+deck drops the ``.include`` lines of the top cell and the bench's cell
+list did not hold the new block. The bench now takes the drawn macro
+ambient_memory as its one cell, and scripts/netlists.py finds the core
+inside the macro's flat extraction by the names that signoff gives its
+nets (xcore_g). On the schematic, where the core is a hierarchy of three
+blocks, the same script flattens it, so the model's records also run on
+the schematic (``make rejection`` does).
+
+37 The keep-alive leaf and the macros at their first DRC and LVS
+================================================================
+
+Four slips of the first drawings, each found by ``signoff run ... --only
+drc,lvs``. The VDD line of keepalive_source stopped 0.03 um short of the
+tap metal, which gave met1 spacing errors and a floating well in LVS,
+and now joins both taps. Pin centres of the leaves fall between grid
+points (2.8925 um), so the two edges of a cut centred there rounded
+apart into a 0.155 um via1 and a 0.205 um via2, and every cut of the
+macro script is now centred on the 5 nm grid first. The core's VDD line
+starts 0.385 um inside its edge, so a stub to the edge missed it and LVS
+showed the core's well as a net of its own, and each stub now runs to
+the pin's centre. After the source strips were mirrored (note 38), the
+macro's landing on KL fell on a KS bus, which shorted KL to KS, and a
+landing pad wider than the KL column left notches of 0.09 um to the KL
+bars, so KL is now taken between two facing KL bars on a pad as narrow
+as the column. Magic's plain ``lef write`` put the local interconnect of
+the bias's resistor head into the pin IBIAS, which signoff's lef check
+refused as metal off the pin's net, so the LEF is written with
+``-pinonly`` and the rest of the metal goes to obstructions.
+
+38 Channel A's input reached channel B through the keep line
+=============================================================
+
+On the drawn pair, ``signoff sim signoff/pair_macro.toml pair_crosstalk``
+gave 2.15 nA at sf against 2 nA. A's IN moves by 0.136 V when A steps
+from darkness to 11 uA and by 37 mV for a 1 uA pulse. It reached KL
+through 29.6 fF of the source strips' wiring, where each strip's IN bus
+faced the next strip's KL bar, and through the sources' own gate-drain
+capacitance. KL then stepped by about 0.4 mV and recovered over its time
+constant near 60 us, so B's sample and B's read window saw keep-alive
+currents that differed by about 2.8 % a millivolt of 0.93 uA. Mirroring
+every second strip, so that IN buses face IN buses and KL bars face KL
+bars, lowered the wiring to 15.7 fF and the figure to 1.16 nA. That
+figure was too kind, because the bench compared the first two LED
+windows after the operating point, where KL was still settling: with A
+doing nothing OUT_B moved by 1.73 nA between them at sf. The bench now
+judges the last two of four windows, and then read 2.86 nA at sf. The
+fix is an lvt cascode XKC (2/0.5, gate on VCASP) between the sources'
+drains and IN, so that IN's swing no longer reaches the sources or KL
+(IN to KL 0.04 fF in the leaf's extraction). The row then reads 1.27 to
+1.57 nA at the five corners on the drawn macro. About 1.5 nA of A's step
+is left, and the waveforms point to VCASN, which A's step kicks by about
+1.5 mV and which sets the keep line's sink, but that path was not
+isolated. The cascode lowered the keep-alive current by about 5 %
+(0.862 uA at ss, -20 C) and raised keepalive_change by about 3.3 nA,
+because the sources' drains now float in the low setting and kick KL
+when they turn on.
+
+39 The flicker figure hid the spread of the held copies
+========================================================
+
+The first pair_flicker bench put the flicker's zero crossing between the
+two flickering LED windows, where the ambient moves fastest over each
+hold and the A to B gain spread lets part of the drift through. On 30
+seeds at tt that gave 4.26 nA at three sigma on the schematic, within
+10 nA. The rejection record showed that the spread of the two held
+copies (M3 against M4 in each channel, a sigma near 0.32 %) multiplies
+the level of the ambient at the sampling edge, so a flicker whose peak
+lies there moves OUT_A - OUT_B by that spread times 2 uA. The mains
+flicker is not locked to the LED cycle, so both rows now take the worse
+of the two phases. At phase 90, 30 seeds at tt give -17.2 to 20.2 nA at
+three sigma on the drawn macro. The figure falls only with the area of
+M3 and M4 (doc/attempts/pair_flicker_three_sigma.rst), and the row stays
+open.
+
+40 Smaller slips of the pair's benches
+======================================
+
+d_cosim can't run Icarus again after a ``reset`` ("This VVP simulation
+has already run and can not be reused"), so a deck can't run the pair
+with and without flicker as two transients. The flicker bench runs one
+transient with two steady LED windows and then two under flicker. Without
+mismatch the two channels are exactly alike and the residue prints near
+1e-7 nA, which signoff refuses as a figure that lacks its unit's prefix,
+so the bench lists both residue figures as printed, and a run fails
+unless the ambient of each flickering window leaves its steady window's
+by at least 0.1 uA, so a missing flicker can't pass.
+
+41 The macro left the static current 0.3 nA under its stretch limit
+====================================================================
+
+The zero-input supply in the low setting is 99.70 nA at tt on the drawn
+macro against 98.27 nA on the separate leaves (``signoff sim
+signoff/ambient_memory.toml static --corner tt``), and 99.47 nA with the
+cascode of note 38. The likely cause is the drive straps between the
+drivers and the core, 23 to 45 fF on each of TRACK_S, TRACK_B, READ_S and
+READ_B, charged once a cycle; this is an estimate from the extracted
+capacitances, not a separate run. The row is a stretch row and still
+met at tt.

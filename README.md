@@ -8,6 +8,13 @@ current-transfer memory cell with a support MOS capacitor on the memory gate,
 driven by a phase sequencer written in SystemVerilog. The datasheet is
 doc/datasheet.rst.
 
+Two products are handed over, each as one drawn macro with its GDS and LEF:
+`ambient_memory`, the single channel, and `ambient_pair`, a
+pseudo-differential pair of two channels on one bias and one set of switch
+drivers, for a receive channel with two photodiodes, where OUT_A - OUT_B also
+cancels an ambient that both photodiodes share while it changes during the
+hold.
+
 ## Block diagram
 
 ```
@@ -20,7 +27,9 @@ doc/datasheet.rst.
  output_stage:  VDD -- M4 (G) -- M4C -- Y --[read]--> OUT --> next stage (0.9 V)
                                          Y --[write]--> DUMP (diode)
  cascode_bias:  IBIAS (50 nA) --> VCASN, VCASP; keep line KL (about 9 nA)
-                --> 100 keep-alive sources (supply side switched by KEEP_B)
+ keepalive_source (one an input): 100 sources on KL, supply side switched by
+                KEEP_B, drains on KD --> cascode XKC (gate VCASP) --> IN;
+                XPK (6 nA from VCASP) --> IN
  switch_drivers: inverters from TRACK, READ and KEEP
  phase_sequencer (rtl/): clk, rst_n, led_en, keep_req --> track, read, led_on,
                  keep (to KEEP, changed only where track rises)
@@ -106,9 +115,10 @@ pulses and the worst pulse error:
     make channel
 
 The tests (measurement tests, the sequencer's Icarus test, its
-co-simulation run, and `signoff run` on signoff/memory_core.toml and
-signoff/ambient_memory.toml, after the GDS of the drawn blocks is built
-from layout/) run with:
+co-simulation run, and `signoff run` on signoff/memory_core.toml,
+signoff/ambient_memory.toml, signoff/channel_macro.toml and
+signoff/pair_macro.toml, after the GDS of the drawn blocks and macros and the
+macros' LEF are built from layout/) run with:
 
     make test
 
@@ -129,6 +139,7 @@ commit and whether the tree was clean:
 | `make leakage` | each device's current into G and the 5 ms hold at tt and ff, extracted core, bias and drivers | doc/records/leakage_tt.rst, leakage_ff.rst, leakage_hold_tt.rst, leakage_hold_ff.rst |
 | `make headroom` | saturation margins and the X3 dump current in track, schematic | doc/records/headroom.rst |
 | `make layout-png` | doc/memory_core_layout.png from the GDS | |
+| `make macro-png` | doc/ambient_memory_layout.png and doc/ambient_pair_layout.png from the macros' GDS | |
 | `make noise` | noise estimate from .noise, sampled on G in track and at OUT in read, with the PPG band and the photodiode's shot noise beside it, extracted blocks | doc/records/noise.rst |
 | `make loop-plot` | doc/loop_gain.png, the track loop's return ratio at ss and 11 uA from the loop bench | |
 | `make channel-plot` | doc/channel_waveform.png from a channel run at tt | |
@@ -140,19 +151,22 @@ The plots of `make model-records`, `make channel-plot`, `make loop-plot` and
 `make results RUN=<clone>` writes the results tables of a clone in which
 `make signoff` has run: the section above, doc/results.rst, the overload
 table and the tables of every condition of the keep-alive, loop-margin,
-held-noise and three-sigma rows (doc/results_<row>.rst).
+held-noise and three-sigma rows and of the pair's rows at the corners
+(doc/results_<row>.rst). `make gds` draws the leaves and both macros into
+build/gds/, and `make lef` has Magic write each macro's LEF from its GDS into
+build/lef/.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
-| cells/ | one SPICE subcircuit a block, and the top ambient_memory |
-| layout/ | the klayout.db scripts of the drawn core, bias and drivers, their drawing primitives (shapes.py), and the make rules |
+| cells/ | one SPICE subcircuit a block, and the tops ambient_memory and ambient_pair |
+| layout/ | the klayout.db scripts of the drawn core, bias, keep-alive sources and drivers, the two macros that place them with their straps (macro.py shared by ambient_memory.py and ambient_pair.py), the drawing primitives (shapes.py), Magic's LEF script and the make rules |
 | rtl/ | phase_sequencer.sv and its make rules |
 | flow/ | the sequencer's ORFS configuration, its SDC and the run script |
-| benches/ | ngspice benches (hold, track, loop, channel, pattern, overload, channel_dark, channel_darkstep, keepalive, keepalive_change, keepalive_midread, static, headroom, noise, support_cap) and their includes, with the sequencer's d_cosim harness |
+| benches/ | ngspice benches (hold, track, loop, channel, pattern, overload, channel_dark, channel_darkstep, keepalive, keepalive_change, keepalive_midread, static, headroom, noise, support_cap, rejection, and the pair's pair, pair_flicker, pair_offset, pair_crosstalk, pair_supply, pair_open) and their includes, with the sequencer's d_cosim harness |
 | scripts/ | the model bench (model.py), the measurement program (measure.py), the reading of the core netlist and the hold decks shared by the model and leakage programs (netlists.py), the record and plot programs with their make rules in one include (records.mk), the writers of the generated tables (results.py for the CI run, sim_records.py for the noise and headroom runs, record_tables.py shared by the rest, with the one commit and tree stamp of every generated file) |
-| signoff/ | both sign-off configurations, the copied limits (with those of the two macros, which no configuration includes yet) and the open items |
-| model/ | the real-number model of the memory and its hold testbench |
+| signoff/ | the four sign-off configurations (the core, the whole memory, and the two macros), the copied limits and the open items |
+| model/ | the real-number model of the memory, its hold testbench and its testbench of LED cycles under a sine ambient |
 | tests/ | tests of the measurement, loop, record and results programs (with conftest.py, run from the root by pytest.ini), the Icarus test, the co-simulation deck, planted faults (faults/) and the project's own small inputs (cases/) |
-| doc/ | datasheet, design review results, design notes, the layout picture, the channel waveform, the loop plot, the generated results tables and the generated records (records/) |
+| doc/ | datasheet, design review results, design notes, the layout pictures, the channel waveform, the loop and rejection plots, the generated results tables, the generated records (records/) and the records of attempts at open limits (attempts/) |
