@@ -3,8 +3,8 @@
 # ============================================================================
 import sys
 
-from macro import BOTTOM, centre, edge_port, ground, side
-from shapes import port, start, write
+from macro import centre, edge_port, ground, output_port, shared_ports, side
+from shapes import start, write
 
 start("ambient_memory")
 
@@ -18,14 +18,8 @@ ground(nodes)
 # ----------------------------------------------------------------------------
 # Ports
 # ----------------------------------------------------------------------------
-edge_port("IBIAS", "met1", nodes["IBIAS"])
-edge_port("VSS",   "met3", nodes["VSS_PORT"])
-edge_port("TRACK", "met3", nodes["TRACK"])
-edge_port("READ",  "met3", nodes["READ"])
-edge_port("KEEP",  "met3", nodes["KEEP"])
-edge_port("VDD",   "met3", channel["VDD"])
-edge_port("IN",    "met3", channel["IN"])
-out = channel["OUT"]
-port("OUT", "met2", out.x - 0.3, out.y - 0.15, out.x + 0.3, out.y + 0.15)
+shared_ports(nodes, channel)
+edge_port("IN", "met3", channel["IN"])
+output_port("OUT", channel)
 
 write(sys.argv[1])

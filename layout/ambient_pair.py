@@ -3,8 +3,8 @@
 # ============================================================================
 import sys
 
-from macro import centre, edge_port, ground, side
-from shapes import port, start, write
+from macro import centre, edge_port, ground, output_port, shared_ports, side
+from shapes import start, write
 
 start("ambient_pair")
 
@@ -26,16 +26,10 @@ for net in sorted(channel_b["lengths"]):
 # ----------------------------------------------------------------------------
 # Ports
 # ----------------------------------------------------------------------------
-edge_port("IBIAS", "met1", nodes["IBIAS"])
-edge_port("VSS",   "met3", nodes["VSS_PORT"])
-edge_port("TRACK", "met3", nodes["TRACK"])
-edge_port("READ",  "met3", nodes["READ"])
-edge_port("KEEP",  "met3", nodes["KEEP"])
-edge_port("VDD",   "met3", channel_b["VDD"])
-edge_port("IN_A",  "met3", channel_a["IN"])
-edge_port("IN_B",  "met3", channel_b["IN"])
-for name, channel in (("OUT_A", channel_a), ("OUT_B", channel_b)):
-    out = channel["OUT"]
-    port(name, "met2", out.x - 0.3, out.y - 0.15, out.x + 0.3, out.y + 0.15)
+shared_ports(nodes, channel_b)
+edge_port("IN_A", "met3", channel_a["IN"])
+edge_port("IN_B", "met3", channel_b["IN"])
+output_port("OUT_A", channel_a)
+output_port("OUT_B", channel_b)
 
 write(sys.argv[1])

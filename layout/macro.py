@@ -281,3 +281,19 @@ def ground(nodes):
 def edge_port(name, layer, x):
     width = 0.13 if layer == "met1" else 0.2
     port(name, layer, x - width, BOTTOM, x + width, BOTTOM + 0.6)
+
+
+def shared_ports(nodes, channel):
+    """Ports that both macros hold once, on the lower edge."""
+    edge_port("IBIAS", "met1", nodes["IBIAS"])
+    edge_port("VSS",   "met3", nodes["VSS_PORT"])
+    edge_port("TRACK", "met3", nodes["TRACK"])
+    edge_port("READ",  "met3", nodes["READ"])
+    edge_port("KEEP",  "met3", nodes["KEEP"])
+    edge_port("VDD",   "met3", channel["VDD"])
+
+
+def output_port(name, channel):
+    """OUT on the core's outer edge."""
+    out = channel["OUT"]
+    port(name, "met2", out.x - 0.3, out.y - 0.15, out.x + 0.3, out.y + 0.15)
