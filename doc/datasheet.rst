@@ -291,7 +291,7 @@ and holds those pulses and the one after to the channel row's 100 nA.
 With the planted fault keep_every_state, which loads keep from the
 synchroniser at every clock edge, the keep-alive steps under the pulse,
 and keepalive_midread reads 840 to 896 nA over the corners in the same
-CI run (design review, section 7).
+CI run (design review, section 8).
 
 With the 6 nA of the first design, a pulse from darkness lost 17 % of
 its charge in a 15.5 us window and left up to 175 nA on OUT when read
@@ -299,7 +299,7 @@ fell (design review, finding D1, extracted channel at tt). With the
 planted fault keep_select_inverted, which leaves the keep-alive low in
 the high setting, channel_dark reads 16.5 to 27.2 % over the five
 corners in the CI run whose commit section 4 names (design review,
-section 7).
+section 8).
 
 4.2 Mismatch of the channel
 ---------------------------

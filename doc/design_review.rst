@@ -407,7 +407,7 @@ built yet.
 
 The channel in darkness and at three sigma was read at its landing, and
 its findings were fixed as the plan's section 12 sets out. The following
-table lists them. Results name the CI run of section 8 or the run that
+table lists them. Results name the CI run of section 9 or the run that
 gave them.
 
 .. list-table::
@@ -551,12 +551,100 @@ following table lists its findings.
      - row channel_three_sigma at five corners
      - as E1
 
-7 Planted faults
+7 Review of the pseudo-differential pair and the macros
+======================================================
+
+Finding P5 of section 4 was taken up with the pair, whose rows it
+defined. The pair and the two macros were then read as they were built,
+and the following table lists P5 with the findings of that reading.
+Results name the CI run of section 9 or the run that gave them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 18 22 8 22 25 25
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Result
+   * - P5
+     - The pair's figures passed trivially at the corners
+     - without mismatch the two channels are alike, so the flicker
+       residue of the difference is near zero whatever the pair does
+     - figure defined wrongly
+     - the flicker figure as the change between runs with and without
+       flicker, also on 30 seeds at tt, and the offset of the difference
+       as a sigma figure of its own
+     - rows pair_flicker, pair_flicker_three_sigma and pair_offset
+     - CI_P5
+   * - F1
+     - P5's estimate left out the spread of the held copies
+     - a flicker whose peak lies at the sampling edges moves OUT_A -
+       OUT_B by the A to B spread of M3 against M4 (a sigma near 0.32 %
+       a channel) times 2 uA; at phase 90 the 30 seeds give -17.2 to
+       20.2 nA at three sigma on the drawn macro, against 10 nA
+     - breaks targets
+     - both flicker rows take phase 0 and phase 90; the spread falls
+       only with the area of M3 and M4, about six times today's for the
+       row, so the row is open after three recorded attempts
+     - row pair_flicker_three_sigma; doc/attempts/pair_flicker_three_sigma.rst
+     - CI_F1
+   * - F2
+     - Channel A's input reached channel B through the shared keep line
+     - A's step from darkness to 11 uA moved OUT_B by 2.86 nA at sf on
+       the drawn pair (design notes, note 38), against 2 nA
+     - breaks targets
+     - source strips mirrored, then an lvt cascode XKC between each
+       input's keep-alive sources and its IN
+     - row pair_crosstalk at five corners
+     - CI_F2
+   * - F3
+     - The crosstalk bench compared the first LED windows after the
+       operating point
+     - with A doing nothing OUT_B moved by 1.73 nA between the first two
+       windows at sf, which hid part of A's effect
+     - figure defined wrongly
+     - two LED windows to settle, then the two that the row compares
+     - tests/test_measure.py (the last two windows); row pair_crosstalk
+     - CI_F3
+   * - F4
+     - The three-sigma rows judged only the upper bound of a signed
+       figure
+     - a lone max on a signed figure passes any negative spread; the
+       schematic's flicker seeds gave -24.5 to 23.8 nA
+     - gate too weak
+     - channel_three_sigma within -100 and 100 nA, pair_flicker_three_sigma
+       within -10 and 10 nA
+     - rows channel_three_sigma and pair_flicker_three_sigma
+     - CI_F4
+   * - F5
+     - No pair row sees channel B's keep-alive set from the wrong line
+     - B's keep-alive units gated from VCASP in place of KL pass every
+       pair row on the schematic, since only B in darkness would show
+       the fifth of the keep-alive that is left
+     - coverage gap
+     - none in this design; the planted circuit fault is core A's
+       cascode line on KL, which pair_crosstalk catches
+     - planted fault cascode_a_on_keep_line
+     - CI_F5
+   * - F6
+     - The straps of the macro add to the zero-input supply
+     - 99.70 nA at tt on the macro against 98.27 nA on the separate
+       leaves (design notes, note 41), with a stretch limit of 100 nA
+     - stretch
+     - none; the row is printed
+     - row static_current
+     - CI_F6
+
+8 Planted faults
 ================
 
 Each planted fault is a patch in tests/faults/ that signoff applies to a
 copy of the project, whose row must then fail. The following table lists
-them with the figure that caught each in the CI run of section 8.
+them with the figure that caught each in the CI run of section 9.
 
 .. list-table::
    :header-rows: 1
@@ -615,7 +703,7 @@ its place. It moves the step that the model takes by the share of one
 unit in the current (a quarter with four units, an eighth since M4 has
 eight), which the transistors' error follows (R10).
 
-8 Runs
+9 Runs
 ======
 
 The results of sections 5 to 7 come from the CI run of commit b63d5b3 on a clean clone with an empty HOME (.ci/run, 843 s on 8 cores, both configurations SIGNOFF PASS, six planted faults caught), and from the
