@@ -630,8 +630,9 @@ copies (M3 against M4 in each channel, a sigma near 0.32 %) multiplies
 the level of the ambient at the sampling edge, so a flicker whose peak
 lies there moves OUT_A - OUT_B by that spread times 2 uA. The mains
 flicker is not locked to the LED cycle, so both rows now take the worse
-of the two phases. At phase 90, 30 seeds at tt give -17.2 to 20.2 nA at
-three sigma on the drawn macro. The figure falls only with the area of
+of the two phases. At phase 90, 30 seeds at tt give -21.1 to 17.5 nA at
+three sigma on the drawn macro (CI run of commit b8cf362), and phase 0
+gives -2.8 to 3.8 nA. The figure falls only with the area of
 M3 and M4 (doc/attempts/pair_flicker_three_sigma.rst), and the row stays
 open.
 

@@ -552,7 +552,7 @@ following table lists its findings.
      - as E1
 
 7 Review of the pseudo-differential pair and the macros
-======================================================
+=======================================================
 
 Finding P5 of section 4 was taken up with the pair, whose rows it
 defined. The pair and the two macros were then read as they were built,
@@ -579,19 +579,25 @@ Results name the CI run of section 9 or the run that gave them.
        flicker, also on 30 seeds at tt, and the offset of the difference
        as a sigma figure of its own
      - rows pair_flicker, pair_flicker_three_sigma and pair_offset
-     - CI_P5
+     - Open. pair_flicker is met at both phases and every corner (below
+       0.001 nA without mismatch), pair_offset is met at a sigma of
+       25.2 nA, and pair_flicker_three_sigma is met at phase 0 (-2.8 to
+       3.8 nA) and missed at phase 90 (F1).
    * - F1
      - P5's estimate left out the spread of the held copies
      - a flicker whose peak lies at the sampling edges moves OUT_A -
        OUT_B by the A to B spread of M3 against M4 (a sigma near 0.32 %
-       a channel) times 2 uA; at phase 90 the 30 seeds give -17.2 to
-       20.2 nA at three sigma on the drawn macro, against 10 nA
+       a channel) times 2 uA; at phase 90 the 30 seeds give -21.1 to
+       17.5 nA at three sigma on the drawn macro, against 10 nA
      - breaks targets
      - both flicker rows take phase 0 and phase 90; the spread falls
-       only with the area of M3 and M4, about six times today's for the
-       row, so the row is open after three recorded attempts
+       with the area and length of M3 and M4, which would redraw the
+       core, so the row is open after four recorded attempts
      - row pair_flicker_three_sigma; doc/attempts/pair_flicker_three_sigma.rst
-     - CI_F1
+     - Open. -21.1 to 17.5 nA at phase 90 in the CI run; four attempts
+       recorded, the best -12.4 to 12.2 nA on the schematic with M3 and
+       M4 twice as long and twice the area; the row stays in
+       signoff/pending.
    * - F2
      - Channel A's input reached channel B through the shared keep line
      - A's step from darkness to 11 uA moved OUT_B by 2.86 nA at sf on
@@ -600,7 +606,10 @@ Results name the CI run of section 9 or the run that gave them.
      - source strips mirrored, then an lvt cascode XKC between each
        input's keep-alive sources and its IN
      - row pair_crosstalk at five corners
-     - CI_F2
+     - Met. 1.27 to 1.57 nA at the five corners (ss worst); IN to KL
+       0.04 fF in the leaf's extraction. About 1.5 nA of A's step is left,
+       most of it through VCASN into the keep line's sink (design notes,
+       note 38), not isolated.
    * - F3
      - The crosstalk bench compared the first LED windows after the
        operating point
@@ -609,7 +618,10 @@ Results name the CI run of section 9 or the run that gave them.
      - figure defined wrongly
      - two LED windows to settle, then the two that the row compares
      - tests/test_measure.py (the last two windows); row pair_crosstalk
-     - CI_F3
+     - Met. In the CI run's crosstalk benches the first two windows differ
+       by 1.4 to 2.1 nA and windows 2 and 3 by 0.2 to 0.4 nA, a tenth a
+       cycle, so the compared pair carries a few hundredths of a nA of
+       settling.
    * - F4
      - The three-sigma rows judged only the upper bound of a signed
        figure
@@ -619,7 +631,8 @@ Results name the CI run of section 9 or the run that gave them.
      - channel_three_sigma within -100 and 100 nA, pair_flicker_three_sigma
        within -10 and 10 nA
      - rows channel_three_sigma and pair_flicker_three_sigma
-     - CI_F4
+     - Met. channel_three_sigma within -61.4 and 97.1 nA over the five
+       corners (ss worst); pair_flicker_three_sigma as F1.
    * - F5
      - No pair row sees channel B's keep-alive set from the wrong line
      - B's keep-alive units gated from VCASP in place of KL pass every
@@ -629,7 +642,7 @@ Results name the CI run of section 9 or the run that gave them.
      - none in this design; the planted circuit fault is core A's
        cascode line on KL, which pair_crosstalk catches
      - planted fault cascode_a_on_keep_line
-     - CI_F5
+     - Left open as a coverage gap; the planted fault is caught (section 8).
    * - F6
      - The straps of the macro add to the zero-input supply
      - 99.70 nA at tt on the macro against 98.27 nA on the separate
@@ -637,7 +650,7 @@ Results name the CI run of section 9 or the run that gave them.
      - stretch
      - none; the row is printed
      - row static_current
-     - CI_F6
+     - Met as a stretch row, 99.47 nA at tt.
 
 8 Planted faults
 ================
@@ -660,7 +673,7 @@ them with the figure that caught each in the CI run of section 9.
        schematic and the layout
      - circuit
      - channel_pattern
-     - caught, 46494 nA at tt
+     - caught, 46515 nA at tt
    * - m4_unit_on_vdd
      - one of the eight M4 units with its drain on VDD, in the schematic
        and the layout, so the held copy falls by an eighth
@@ -690,7 +703,20 @@ them with the figure that caught each in the CI run of section 9.
        not only where track rises
      - logic, keep timing
      - keepalive_midread
-     - caught, 840 to 896 nA at the five corners
+     - caught, 792 to 860 nA at the five corners
+   * - cascode_a_on_keep_line
+     - core A's PMOS cascode line taken from the keep line KL, the bias
+       block's next port after VCASP, in the pair's schematic and in the
+       macro drawn from it
+     - circuit, pair
+     - pair_crosstalk
+     - caught, 2.16 to 2.83 nA at the five corners
+   * - track_strap_on_complement
+     - in the pair's macro, core B's track strap carried on to the
+       TRACK_B track, which shorts the two drives in the layout alone
+     - layout, pair macro
+     - LVS of ambient_pair
+     - caught, track_s and track_b unmatched, one layout net in their place
 
 The circuit fault that moves the model was first sought where the
 architecture suggests it, in the track-switch dummy driven by the wrong
@@ -706,7 +732,13 @@ eight), which the transistors' error follows (R10).
 9 Runs
 ======
 
-The results of sections 5 to 7 come from the CI run of commit b63d5b3 on a clean clone with an empty HOME (.ci/run, 843 s on 8 cores, both configurations SIGNOFF PASS, six planted faults caught), and from the
+The results of sections 7 and 8 come from the CI run of commit b8cf362
+on a clean clone with an empty HOME and no other environment than PATH
+and PDK_ROOT (.ci/run, 1473 s on 8 cores; memory_core, ambient_memory
+and channel_macro SIGNOFF PASS, pair_macro SIGNOFF OPEN on the one row
+of F1 that signoff/pending lists; eight planted faults caught), and from
+the ``signoff sim`` runs and records that each names. The results of
+sections 5 and 6 come from the CI run of commit b63d5b3 on a clean clone with an empty HOME (.ci/run, 843 s on 8 cores, both configurations SIGNOFF PASS, six planted faults caught), on the separate leaves before the macros and the keep-alive cascode, and from the
 records and ``signoff sim`` runs that each names. The results of
 sections 3 and 4 come from the CI run of commit b87f36c on a clean clone
 with an empty HOME (.ci/run, 221 s on 8 cores, both configurations

@@ -1,6 +1,6 @@
-==================================================
+=====================================================
 Attempts at the pair's flicker residue at three sigma
-==================================================
+=====================================================
 
 The row pair_flicker_three_sigma holds the change of the window mean of
 OUT_A - OUT_B under 2 uA of 100 Hz flicker on 5 uA, on 30 mismatch seeds
@@ -29,9 +29,11 @@ Attempt  M3 and M4, each                         Three-sigma bounds    Headroom 
 4        sixteen 24.5/14 units                   -12.4 to 12.2 nA      92.5 mV (M2); M4C at fs, 1 uA, 121.6 mV
 =======  ======================================  ====================  =====================================
 
-The design as built gives -17.2 to 20.2 nA on the drawn macro
-(``signoff sim signoff/pair_macro.toml pair_flicker --corner tt
---samples 30 --at phase=90`` at commit afd1312, extracted). Twice the
+The design as built gives -21.1 to 17.5 nA on the drawn macro in the
+CI run of commit b8cf362, and gave -17.2 to 20.2 nA there before the
+keep-alive cascode (``signoff sim signoff/pair_macro.toml pair_flicker
+--corner tt --samples 30 --at phase=90`` at commit afd1312), since the
+cascode's devices move the draws of the extracted netlist. Twice the
 area lowers the spread by about the square root of two, as the
 threshold mismatch predicts. Twice the length at the same area lowers
 it further, because gm/Id of M3 and M4 falls and their threshold

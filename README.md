@@ -37,22 +37,26 @@ hold.
 
 ## Results
 
-The tables below are spec/table.md of the two configurations from one run of
-`.ci/run` on a clean clone of commit b63d5b3 with an empty HOME (843 s on 8
-cores, while two records ran beside it for its first four minutes),
-generated into this file by `make results`. Both
-signoff/memory_core.toml and signoff/ambient_memory.toml ended in SIGNOFF
-PASS, with all six planted faults caught. signoff/pending lists the
-pseudo-differential pair and the two drawn macros, which are not built yet,
-and the zero-input supply at one crossing of the ranges, 101 nA over the
-stretch row's 100 nA.
-The analog rows are simulated on the extracted blocks: the core, the
-cascode bias and the switch drivers, each drawn, matched by LVS and extracted
-by Magic with capacitance only. The sign-off tool labels these netlists
-"layout" in the core's values.csv and "configured" in that of ambient_memory.
+The tables below are spec/table.md of the four configurations from one run
+of `.ci/run` on a clean clone of commit b8cf362 with an empty HOME and no
+other environment than PATH and PDK_ROOT (1473 s on 8 cores), generated into
+this file by `make results`. signoff/memory_core.toml,
+signoff/ambient_memory.toml and signoff/channel_macro.toml ended in SIGNOFF
+PASS. signoff/pair_macro.toml ended in SIGNOFF OPEN, because the pair's
+flicker residue at three sigma is missed at phase 90 (-21.1 to 17.5 nA
+against -10 to 10 nA), which signoff/pending lists with its attempts; every
+other row of the pair is met. All eight planted faults were caught.
+signoff/pending also lists the zero-input supply at one crossing of the
+ranges, from an older run on the separate leaves.
+The core's own rows are simulated on the extracted leaves (core, bias,
+keep-alive sources and drivers), and every other analog row on the drawn
+macro ambient_memory or ambient_pair, extracted flat by Magic with
+capacitance only, so the straps between the blocks are in every run. The
+sign-off tool labels these netlists "layout" in the values.csv of the core and
+the pair, and "configured" in that of ambient_memory.
 Every row runs in the high keep-alive setting (KEEP high) except the static
 stretch row, which runs in the low setting. The model row compares the
-real-number model with the same extracted blocks, the sequencer rows run the
+real-number model with the same extracted macro, the sequencer rows run the
 RTL around the model in Icarus, and the flow rows time the sequencer routed
 by the stock OpenROAD flow on sky130hd.
 
