@@ -139,14 +139,17 @@ def read_text(path):
         raise NetlistError(f"{path}: {error.strerror or error}") from None
 
 
-def scope_of(path):
-    text = read_text(path)
+def scope_in(text):
     return LEAVES if re.search(rf"(?im)^\.subckt\s+{CORE}\s", text) else FLAT
+
+
+def scope_of(path):
+    return scope_in(read_text(path))
 
 
 def read_core(path):
     text = read_text(path)
-    if scope_of(path) is LEAVES:
+    if scope_in(text) is LEAVES:
         return core_lines(text, path)
     return macro_lines(text, path)
 
