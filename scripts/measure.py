@@ -172,13 +172,15 @@ def pair_figures(path, vdd, pulses, pulse_amps):
     return figures
 
 
-def side_means(path, vdd, pulses):
-    # Window means of OUT_A, OUT_B and OUT_A - OUT_B
-    record = read_record(path, ["led_on", "iout_a", "iout_b"])
+def side_means(path, vdd, pulses, extra=()):
+    # Window means of OUT_A, OUT_B and OUT_A - OUT_B, with the record and
+    # its LED windows for a caller that reads the extra columns too
+    record = read_record(path, ["led_on", "iout_a", "iout_b", *extra])
     led = led_windows(record, vdd, pulses)
-    return {"a": window_means(record, led, record["iout_a"]),
-            "b": window_means(record, led, record["iout_b"]),
-            "difference": window_means(record, led, record["iout_a"] - record["iout_b"])}
+    means = {"a": window_means(record, led, record["iout_a"]),
+             "b": window_means(record, led, record["iout_b"]),
+             "difference": window_means(record, led, record["iout_a"] - record["iout_b"])}
+    return means, record, led
 
 
 def signed_worst(values):
@@ -186,7 +188,7 @@ def signed_worst(values):
 
 
 def offset_figures(path, vdd, pulses):
-    means = side_means(path, vdd, pulses)["difference"]
+    means = side_means(path, vdd, pulses)[0]["difference"]
     figures = {f"offset{k}_na": value / NANO for k, value in enumerate(means, start=1)}
     figures["offset_na"] = sum(means) / len(means) / NANO
     return figures
@@ -195,7 +197,7 @@ def offset_figures(path, vdd, pulses):
 def flicker_figures(path, vdd, pulses, steady, flicker, least_move):
     # Each window under flicker is compared with the steady window of the
     # same place in its list.
-    means = side_means(path, vdd, pulses)
+    means, record, led = side_means(path, vdd, pulses, extra=["ambient_a"])
     moves = {name: [(values[after - 1] - values[before - 1]) / NANO
                     for before, after in zip(steady, flicker)]
              for name, values in means.items()}
@@ -215,9 +217,7 @@ def flicker_figures(path, vdd, pulses, steady, flicker, least_move):
     # in every window under flicker the ambient must leave the mean of its
     # steady window by least_move somewhere. The drift of each output
     # serves only the phase that moves the ambient over the hold.
-    record = read_record(path, ["led_on", "ambient_a"])
     time, ambient = record["time"], record["ambient_a"]
-    led = led_windows(record, vdd, pulses)
     reach = []
     for before, after in zip(steady, flicker):
         level = mean(time, ambient, *led[before - 1])
@@ -235,7 +235,7 @@ def crosstalk_figures(path, vdd, pulses):
     # OUT_B's window mean in the last LED window against the one before it.
     # The windows ahead of them let the shared lines settle from the
     # operating point.
-    means = [value / NANO for value in side_means(path, vdd, pulses)["b"]]
+    means = [value / NANO for value in side_means(path, vdd, pulses)[0]["b"]]
     change = means[-1] - means[-2]
     figures = {f"b_window{k}_na": value for k, value in enumerate(means, start=1)}
     figures.update({"crosstalk_na": abs(change), "crosstalk_signed_na": change})
