@@ -182,6 +182,13 @@ The keep-alive flows in M1 to M4 with the photocurrent, so it is sampled
 and subtracted with the ambient, and the range of IN (0 to 11 uA) is
 photocurrent on top of it.
 
+At power-up, and whenever VDD or IBIAS returns after a loss, the keep
+line starts near VDD, and only its 9 nA sink pulls its 10.5 pF down to
+the working level. The high keep-alive then rises through the first
+holds, and those pulses miss the channel row's 100 nA. Pulses meet the
+rows of section 4 only once the line has settled, and every figure of
+section 4 is taken from a settled operating point.
+
 The keepalive bench takes the high keep-alive's current in the whole
 fixture. At 0, 1, 5 and 11 uA of photocurrent it lets IN settle, holds
 IN there, and takes the change of the holding source's current between

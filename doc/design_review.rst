@@ -651,6 +651,13 @@ Results name the CI run of section 9 or the run that gave them.
      - none; the row is printed
      - row static_current
      - Met as a stretch row, 99.47 nA at tt.
+   * - F7
+     - Seen after landing: pulses after power-up miss the channel row
+     - the keep line falls from near VDD through the first holds
+     - behaviour not stated
+     - datasheet, section 3
+     - none, benches start settled
+     - Stated. No wake-up time is required.
 
 8 Planted faults
 ================
